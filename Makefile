@@ -1,0 +1,59 @@
+# ============================================================================
+#  Makefile  Grolen build, benches and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/grolen.toml
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: all install netlists check-netlists tables test pytest signoff pending clean
+
+# ----------------------------------------------------------------------------
+#  Whole macro at typical
+# ----------------------------------------------------------------------------
+all: install netlists
+	$(SIM) function --corner tt
+	$(SIM) read --corner tt
+
+install:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+
+# ----------------------------------------------------------------------------
+#  Generated netlists and stimulus
+# ----------------------------------------------------------------------------
+netlists:
+	$(PYTHON) -m grolen.netlist cells
+	$(PYTHON) -m grolen.stimulus benches/stimulus
+
+check-netlists:
+	rm -rf build/generated && mkdir -p build/generated/stimulus
+	$(PYTHON) -m grolen.netlist build/generated
+	$(PYTHON) -m grolen.stimulus build/generated/stimulus
+	diff -u cells/column.spice build/generated/column.spice
+	diff -u cells/array.spice build/generated/array.spice
+	diff -ru benches/stimulus build/generated/stimulus
+
+tables:
+	$(PYTHON) -m grolen.tables
+
+# ----------------------------------------------------------------------------
+#  Tests and sign-off
+# ----------------------------------------------------------------------------
+test: install check-netlists pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

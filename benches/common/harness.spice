@@ -1,0 +1,43 @@
+* ============================================================================
+*  harness.spice  Macro instance, bench supply and output loads
+* ============================================================================
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/column.spice
+.include cells/array.spice
+.include cells/grolen.spice
+
+* ----------------------------------------------------------------------------
+*  Supplies
+* ----------------------------------------------------------------------------
+* The macro has its own supply source so its current alone is measured; the
+* input buffers and the output loads sit on vdd_bench.
+Vmacro  vdd_macro 0 {vdd}
+Vbench  vdd_bench 0 {vdd}
+
+* ----------------------------------------------------------------------------
+*  Macro
+* ----------------------------------------------------------------------------
+Xmacro vdd_macro 0 clk en we margin a4 a3 a2 a1 a0
++ d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 grolen
+
+* ----------------------------------------------------------------------------
+*  Output loads
+* ----------------------------------------------------------------------------
+* 10 fF of wire and one flip-flop D input on each Q; the flip-flop clock is
+* tied low and its reset held off by tie cells.
+.subckt q_load Q VDD VSS
+XCwire Q VSS cparasitic c=10f
+Xtielo clk_off VDD VSS sg13g2_tielo
+Xtiehi reset_off VDD VSS sg13g2_tiehi
+Xflop  qff clk_off Q reset_off VDD VSS sg13g2_dfrbpq_1
+.ends q_load
+
+Xload7 q7 vdd_bench 0 q_load
+Xload6 q6 vdd_bench 0 q_load
+Xload5 q5 vdd_bench 0 q_load
+Xload4 q4 vdd_bench 0 q_load
+Xload3 q3 vdd_bench 0 q_load
+Xload2 q2 vdd_bench 0 q_load
+Xload1 q1 vdd_bench 0 q_load
+Xload0 q0 vdd_bench 0 q_load

@@ -1,0 +1,18 @@
+Grolen read bench: worst bitline pattern, normal and margin mode
+* ============================================================================
+*  read.sp  Worst-pattern read of rows 14 and 15
+* ============================================================================
+
+.include benches/common/harness.spice
+.include benches/stimulus/read.spice
+
+.tran 5p {t_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.wl15) v(xmacro.rdone) v(xmacro.sae) v(xmacro.xarray.xcolumn0.bl_0) v(xmacro.xarray.xcolumn0.blb_0) v(xmacro.xarray.xcolumn1.bl_0) v(xmacro.xarray.xcolumn1.blb_0) v(xmacro.xarray.xcolumn2.bl_0) v(xmacro.xarray.xcolumn2.blb_0) v(xmacro.xarray.xcolumn3.bl_0) v(xmacro.xarray.xcolumn3.blb_0) v(xmacro.xarray.xcolumn4.bl_0) v(xmacro.xarray.xcolumn4.blb_0) v(xmacro.xarray.xcolumn5.bl_0) v(xmacro.xarray.xcolumn5.blb_0) v(xmacro.xarray.xcolumn6.bl_0) v(xmacro.xarray.xcolumn6.blb_0) v(xmacro.xarray.xcolumn7.bl_0) v(xmacro.xarray.xcolumn7.blb_0)
+run
+wrdata read.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.wl15) v(xmacro.rdone) v(xmacro.sae) v(xmacro.xarray.xcolumn0.bl_0) v(xmacro.xarray.xcolumn0.blb_0) v(xmacro.xarray.xcolumn1.bl_0) v(xmacro.xarray.xcolumn1.blb_0) v(xmacro.xarray.xcolumn2.bl_0) v(xmacro.xarray.xcolumn2.blb_0) v(xmacro.xarray.xcolumn3.bl_0) v(xmacro.xarray.xcolumn3.blb_0) v(xmacro.xarray.xcolumn4.bl_0) v(xmacro.xarray.xcolumn4.blb_0) v(xmacro.xarray.xcolumn5.bl_0) v(xmacro.xarray.xcolumn5.blb_0) v(xmacro.xarray.xcolumn6.bl_0) v(xmacro.xarray.xcolumn6.blb_0) v(xmacro.xarray.xcolumn7.bl_0) v(xmacro.xarray.xcolumn7.blb_0)
+.endc
+.end

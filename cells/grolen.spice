@@ -1,0 +1,111 @@
+* ============================================================================
+*  grolen.spice  Grolen 32 x 8 SRAM macro, top level
+* ============================================================================
+
+.subckt grolen VDD VSS CLK EN WE MARGIN A4 A3 A2 A1 A0
++ D7 D6 D5 D4 D3 D2 D1 D0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
+
+* ----------------------------------------------------------------------------
+*  Input registers
+* ----------------------------------------------------------------------------
+Xreg_a4  A4  clk_reg a4_r  a4_n  VDD VSS input_register
+Xreg_a3  A3  clk_reg a3_r  a3_n  VDD VSS input_register
+Xreg_a2  A2  clk_reg a2_r  a2_n  VDD VSS input_register
+Xreg_a1  A1  clk_reg a1_r  a1_n  VDD VSS input_register
+Xreg_a0  A0  clk_reg a0_r  a0_n  VDD VSS input_register
+Xreg_we  WE  clk_reg we_r  we_n  VDD VSS input_register
+Xreg_d7  D7  clk_reg d7_r  d7_n  VDD VSS input_register
+Xreg_d6  D6  clk_reg d6_r  d6_n  VDD VSS input_register
+Xreg_d5  D5  clk_reg d5_r  d5_n  VDD VSS input_register
+Xreg_d4  D4  clk_reg d4_r  d4_n  VDD VSS input_register
+Xreg_d3  D3  clk_reg d3_r  d3_n  VDD VSS input_register
+Xreg_d2  D2  clk_reg d2_r  d2_n  VDD VSS input_register
+Xreg_d1  D1  clk_reg d1_r  d1_n  VDD VSS input_register
+Xreg_d0  D0  clk_reg d0_r  d0_n  VDD VSS input_register
+
+* ----------------------------------------------------------------------------
+*  Control and decoder
+* ----------------------------------------------------------------------------
+Xcontrol CLK EN we_r a0_r a0_n MARGIN rdone pre_n wlen rwlb
++ sae_drv wen_drv rsel0_drv rsel1_drv wsel0_drv wsel1_drv VDD VSS control
+
+Xdecoder a1_r a1_n a2_r a2_n a3_r a3_n a4_r a4_n wlen
++ wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13
++ wlb14 wlb15 VDD VSS row_decoder
+
+* ----------------------------------------------------------------------------
+*  Wordline drivers
+* ----------------------------------------------------------------------------
+Xwl0     wlb0  wl0  VDD VSS wordline_driver
+Xwl1     wlb1  wl1  VDD VSS wordline_driver
+Xwl2     wlb2  wl2  VDD VSS wordline_driver
+Xwl3     wlb3  wl3  VDD VSS wordline_driver
+Xwl4     wlb4  wl4  VDD VSS wordline_driver
+Xwl5     wlb5  wl5  VDD VSS wordline_driver
+Xwl6     wlb6  wl6  VDD VSS wordline_driver
+Xwl7     wlb7  wl7  VDD VSS wordline_driver
+Xwl8     wlb8  wl8  VDD VSS wordline_driver
+Xwl9     wlb9  wl9  VDD VSS wordline_driver
+Xwl10    wlb10 wl10 VDD VSS wordline_driver
+Xwl11    wlb11 wl11 VDD VSS wordline_driver
+Xwl12    wlb12 wl12 VDD VSS wordline_driver
+Xwl13    wlb13 wl13 VDD VSS wordline_driver
+Xwl14    wlb14 wl14 VDD VSS wordline_driver
+Xwl15    wlb15 wl15 VDD VSS wordline_driver
+Xwl_rep  rwlb  rwl  VDD VSS wordline_driver
+
+* ----------------------------------------------------------------------------
+*  Write drivers
+* ----------------------------------------------------------------------------
+Xwrite7  d7_r wen wd7 wdb7 VDD VSS write_driver
+Xwrite6  d6_r wen wd6 wdb6 VDD VSS write_driver
+Xwrite5  d5_r wen wd5 wdb5 VDD VSS write_driver
+Xwrite4  d4_r wen wd4 wdb4 VDD VSS write_driver
+Xwrite3  d3_r wen wd3 wdb3 VDD VSS write_driver
+Xwrite2  d2_r wen wd2 wdb2 VDD VSS write_driver
+Xwrite1  d1_r wen wd1 wdb1 VDD VSS write_driver
+Xwrite0  d0_r wen wd0 wdb0 VDD VSS write_driver
+
+* ----------------------------------------------------------------------------
+*  Array
+* ----------------------------------------------------------------------------
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl pre_n rsel0_n rsel1_n wsel0 wsel1
++ wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wdb0 wdb1 wdb2 wdb3 wdb4 wdb5 wdb6 wdb7
++ sae so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
++ rdone VDD VSS array
+
+* ----------------------------------------------------------------------------
+*  Output latches
+* ----------------------------------------------------------------------------
+Xlatch7  so7 sob7 Q7 VDD VSS output_latch
+Xlatch6  so6 sob6 Q6 VDD VSS output_latch
+Xlatch5  so5 sob5 Q5 VDD VSS output_latch
+Xlatch4  so4 sob4 Q4 VDD VSS output_latch
+Xlatch3  so3 sob3 Q3 VDD VSS output_latch
+Xlatch2  so2 sob2 Q2 VDD VSS output_latch
+Xlatch1  so1 sob1 Q1 VDD VSS output_latch
+Xlatch0  so0 sob0 Q0 VDD VSS output_latch
+
+* ----------------------------------------------------------------------------
+*  Wire loads
+* ----------------------------------------------------------------------------
+* Control lines run across the 16 columns (48 um of Metal1, about 0.15 fF
+* and 0.9 Ohm a um), the clock across the 14 registers (about 40 um).
+XRclk     CLK       clk_reg   Rparasitic r=35
+XCclk     clk_reg   VSS       cparasitic c=6f
+XRsae     sae_drv   sae       Rparasitic r=45
+XCsae     sae       VSS       cparasitic c=7.2f
+XRwen     wen_drv   wen       Rparasitic r=45
+XCwen     wen       VSS       cparasitic c=7.2f
+XRrsel0   rsel0_drv rsel0_n   Rparasitic r=45
+XCrsel0   rsel0_n   VSS       cparasitic c=7.2f
+XRrsel1   rsel1_drv rsel1_n   Rparasitic r=45
+XCrsel1   rsel1_n   VSS       cparasitic c=7.2f
+XRwsel0   wsel0_drv wsel0     Rparasitic r=45
+XCwsel0   wsel0     VSS       cparasitic c=7.2f
+XRwsel1   wsel1_drv wsel1     Rparasitic r=45
+XCwsel1   wsel1     VSS       cparasitic c=7.2f
+XCpre     pre_n     VSS       cparasitic c=7.2f
+
+.ends grolen

@@ -1,0 +1,31 @@
+* ============================================================================
+*  write_driver.spice  write driver for one bit
+* ============================================================================
+
+.subckt write_driver D WEN WD WDB VDD VSS
+
+* data complement
+XMDN  DB D  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XMDP  DB D  VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+
+* WD side: low for WEN and not D
+XMA1N WDX WEN AN  VSS sg13_lv_nmos w=0.60u l=0.13u
+XMA2N AN  DB  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XMA1P WDX WEN VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMA2P WDX DB  VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMA3N WDI WDX VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XMA3P WDI WDX VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMA4N WD  WDI VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XMA4P WD  WDI VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+
+* WDB side: low for WEN and D
+XMB1N WDBX WEN BN  VSS sg13_lv_nmos w=0.60u l=0.13u
+XMB2N BN   D   VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XMB1P WDBX WEN VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMB2P WDBX D   VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMB3N WDBI WDBX VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XMB3P WDBI WDBX VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMB4N WDB  WDBI VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XMB4P WDB  WDBI VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+
+.ends write_driver

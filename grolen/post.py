@@ -1,0 +1,187 @@
+# ============================================================================
+#  post.py  Figures of the benches from their waveform files
+# ============================================================================
+"""`python3 -m grolen.post BENCH` runs after a bench's deck in $SIGNOFF_DIR
+and prints its figures as 'name = value' lines. Any failure exits non-zero."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from grolen import stimulus
+from grolen.measure import (MeasureError, clock_to_q, crossings, differential_at_enable,
+                            first_crossing, read_wrdata, snm_butterfly, value_at)
+
+BITS = 8
+Q_NAMES = [f"v(q{bit})" for bit in range(BITS)]
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def folder():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_DIR is not set") from None
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+#  Q checks
+# ----------------------------------------------------------------------------
+
+def check_clock(time, clock, cycles, vdd):
+    """The simulated clock must have its edges where the program put them."""
+    edges = crossings(time, clock, vdd / 2, "rise")
+    if len(edges) != len(cycles):
+        raise MeasureError(f"{len(edges)} clock edges, the program has {len(cycles)}")
+    planned = np.array([stimulus.edge_time(index) for index in range(len(cycles))])
+    late = np.abs(edges - planned).max()
+    if late > 0.5e-9:
+        raise MeasureError(f"a clock edge lies {late * 1e9:.2f} ns from its planned time")
+
+
+def q_errors(time, waves, cycles, vdd):
+    """Bits of Q that differ from the program's expectation, or sit between levels."""
+    errors = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        moment = stimulus.edge_time(index + 1) - stimulus.SAMPLE
+        for bit in range(BITS):
+            level = value_at(time, waves[Q_NAMES[bit]], moment)
+            want = (cycle.expect >> bit) & 1
+            if want and level < 0.7 * vdd or not want and level > 0.3 * vdd:
+                errors += 1
+    return errors
+
+
+def average_power(time, current, start, end, vdd):
+    window = (time >= start) & (time <= end)
+    if window.sum() < 10:
+        raise MeasureError("too few points in the power window")
+    charge = np.trapezoid(current[window], time[window])
+    return -charge / (time[window][-1] - time[window][0]) * vdd
+
+
+# ----------------------------------------------------------------------------
+#  Benches
+# ----------------------------------------------------------------------------
+
+def function():
+    vdd = supply()
+    cycles = stimulus.function_program()
+    waves = read_wrdata(folder() / "function.txt", ["v(clk)", *Q_NAMES, "i(vmacro)"])
+    time = waves["scale"]
+    check_clock(time, waves["v(clk)"], cycles, vdd)
+    show("bit_errors", q_errors(time, waves, cycles, vdd))
+
+    alternate = [index for index, cycle in enumerate(cycles) if cycle.label == "alternate"]
+    start = stimulus.edge_time(alternate[0])
+    end = stimulus.edge_time(alternate[-1] + 1)
+    show("power_uw", average_power(time, waves["i(vmacro)"], start, end, vdd) * 1e6)
+
+
+def bitline_names(bit):
+    column = f"xmacro.xarray.xcolumn{bit}"
+    return f"v({column}.bl_0)", f"v({column}.blb_0)"
+
+
+READ_PROBES = ["v(clk)", *Q_NAMES, "v(xmacro.wl15)", "v(xmacro.rdone)", "v(xmacro.sae)",
+               *[name for bit in range(BITS) for name in bitline_names(bit)]]
+
+
+def read():
+    vdd = supply()
+    cycles = stimulus.read_program()
+    waves = read_wrdata(folder() / "read.txt", READ_PROBES)
+    time = waves["scale"]
+    check_clock(time, waves["v(clk)"], cycles, vdd)
+    show("read_errors", q_errors(time, waves, cycles, vdd))
+
+    worst = [index for index, cycle in enumerate(cycles) if cycle.label == "row15"]
+    normal, margin = worst
+    previous = cycles[normal - 1].expect
+    stored = cycles[normal].expect
+
+    # access time, both output edges
+    start = stimulus.edge_time(normal) - 0.2e-9
+    expected = {}
+    for bit in range(BITS):
+        was, now = (previous >> bit) & 1, (stored >> bit) & 1
+        expected[Q_NAMES[bit]] = "hold" if was == now else ("rise" if now else "fall")
+    delays = clock_to_q(time, waves["v(clk)"], {name: waves[name] for name in Q_NAMES},
+                        expected, vdd, start, stimulus.edge_time(normal + 1))
+    for edge in ("rise", "fall"):
+        if edge not in delays:
+            raise MeasureError(f"the worst-pattern read has no {edge}ing Q")
+        show("access_ns", delays[edge] * 1e9)
+
+    # differential at SAE and leakage droop
+    differentials = {}
+    for index in worst:
+        after = stimulus.edge_time(index)
+        for bit in range(BITS):
+            bl, blb = (waves[name] for name in bitline_names(bit))
+            value = (stored >> bit) & 1
+            differentials[index, bit] = differential_at_enable(
+                time, bl, blb, waves["v(xmacro.sae)"], vdd, value, after)
+    for edge, value in (("rise", 1), ("fall", 0)):
+        bits = [bit for bit in range(BITS) if (stored >> bit) & 1 == value]
+        show("bitline_mv", min(differentials[normal, bit] for bit in bits) * 1e3)
+
+    moment = first_crossing(time, waves["v(xmacro.sae)"], vdd / 2, "rise", stimulus.edge_time(normal))
+    droop = []
+    for bit in range(BITS):
+        bl, blb = (waves[name] for name in bitline_names(bit))
+        high = bl if (stored >> bit) & 1 else blb
+        droop.append(vdd - value_at(time, high, moment))
+    show("leak_mv", max(droop) * 1e3)
+
+    ratios = [differentials[margin, bit] / differentials[normal, bit] * 100 for bit in range(BITS)]
+    show("margin_pct", min(ratios))
+    show("margin_pct", max(ratios))
+
+    # wordline-to-SAE time, replica and fixed parts
+    for index, name in ((normal, ""), (margin, "_margin")):
+        after = stimulus.edge_time(index)
+        wordline = first_crossing(time, waves["v(xmacro.wl15)"], vdd / 2, "rise", after)
+        done = first_crossing(time, waves["v(xmacro.rdone)"], vdd / 2, "rise", after)
+        enable = first_crossing(time, waves["v(xmacro.sae)"], vdd / 2, "rise", after)
+        show(f"replica{name}_ns", (done - wordline) * 1e9)
+        show(f"fixed{name}_ns", (enable - done) * 1e9)
+        show(f"wl_to_sae{name}_ns", (enable - wordline) * 1e9)
+
+
+def snm():
+    curves = read_wrdata(folder() / "butterfly.txt", ["v(out_a)", "v(out_b)"])
+    show("read_snm_mv", snm_butterfly(curves["scale"], curves["v(out_a)"], curves["v(out_b)"]) * 1e3)
+
+
+BENCHES = {"function": function, "read": read, "snm": snm}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m grolen.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except MeasureError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

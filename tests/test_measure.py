@@ -1,0 +1,162 @@
+# ============================================================================
+#  test_measure.py  Tests of SNM, differential and timing code
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from grolen.measure import (MeasureError, clock_to_q, differential_at_enable,
+                            read_wrdata, snm_butterfly)
+
+VDD = 1.2
+
+
+def step(sweep, threshold, width=1e-3):
+    """Inverter curve falling from VDD to 0 around threshold."""
+    return VDD * np.clip(0.5 - (sweep - threshold) / width, 0.0, 1.0)
+
+
+def ramp(time, start, end, low, high):
+    return np.interp(time, [start, end], [low, high])
+
+
+# ----------------------------------------------------------------------------
+#  SNM
+# ----------------------------------------------------------------------------
+
+SWEEP = np.linspace(0.0, VDD, 2401)
+
+
+def test_snm_symmetric_steps_give_half_supply():
+    curve = step(SWEEP, VDD / 2)
+    assert snm_butterfly(SWEEP, curve, curve) == pytest.approx(0.6, abs=3e-3)
+
+
+def test_snm_takes_the_smaller_lobe_in_both_orders():
+    # thresholds 0.4 and 0.6: lobes of 0.4 and 0.6 V, whichever half is which
+    low, high = step(SWEEP, 0.4), step(SWEEP, 0.6)
+    assert snm_butterfly(SWEEP, low, high) == pytest.approx(0.4, abs=3e-3)
+    assert snm_butterfly(SWEEP, high, low) == pytest.approx(0.4, abs=3e-3)
+
+
+def test_snm_soft_curve_known_answer():
+    # linear transfer of gain -2 through (VDD/2, VDD/2), clipped at the rails:
+    # the largest square of each lobe has a side of VDD/4
+    curve = np.clip(VDD / 2 - 2 * (SWEEP - VDD / 2), 0, VDD)
+    assert snm_butterfly(SWEEP, curve, curve) == pytest.approx(0.3, abs=3e-3)
+
+
+def test_snm_closed_lobe_gives_zero():
+    # read disturb lifts one half's low level to 0.7 V, above the other's
+    # 0.6 V threshold, so that half's low state is gone
+    disturbed = np.where(SWEEP < 0.6, VDD, 0.7)
+    normal = step(SWEEP, 0.6)
+    assert snm_butterfly(SWEEP, disturbed, normal) <= 1e-3
+    assert snm_butterfly(SWEEP, normal, disturbed) <= 1e-3
+
+
+def test_snm_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        snm_butterfly(SWEEP, SWEEP[:-1], SWEEP)
+    with pytest.raises(MeasureError):
+        snm_butterfly(SWEEP[::-1], SWEEP, SWEEP)
+    with pytest.raises(MeasureError):
+        snm_butterfly(SWEEP[:5], SWEEP[:5], SWEEP[:5])
+
+
+# ----------------------------------------------------------------------------
+#  Bitline differential
+# ----------------------------------------------------------------------------
+
+TIME = np.linspace(0, 2e-9, 2001)
+BL = np.full_like(TIME, VDD)
+BLB = ramp(TIME, 0.5e-9, 1.5e-9, VDD, VDD - 0.5)       # 0.5 mV/ps from 0.5 ns
+SAE = ramp(TIME, 0.9e-9, 1.1e-9, 0, VDD)               # crosses VDD/2 at 1.0 ns
+
+
+def test_differential_known_answer():
+    assert differential_at_enable(TIME, BL, BLB, SAE, VDD, 1) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_differential_sign_follows_bit():
+    assert differential_at_enable(TIME, BLB, BL, SAE, VDD, 0) == pytest.approx(0.25, abs=1e-3)
+    assert differential_at_enable(TIME, BL, BLB, SAE, VDD, 0) == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_differential_takes_the_rising_edge():
+    falling = SAE[::-1]                                   # falls through VDD/2 at 1.0 ns
+    late = ramp(TIME, 1.4e-9, 1.6e-9, 0, VDD) + falling * 0
+    with pytest.raises(MeasureError):
+        differential_at_enable(TIME, BL, BLB, falling, VDD, 1)
+    assert differential_at_enable(TIME, BL, BLB, late, VDD, 1) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_differential_missing_enable_fails():
+    with pytest.raises(MeasureError):
+        differential_at_enable(TIME, BL, BLB, np.zeros_like(TIME), VDD, 1)
+    with pytest.raises(MeasureError):
+        differential_at_enable(TIME, BL, BLB, SAE, VDD, 2)
+
+
+# ----------------------------------------------------------------------------
+#  Clock to Q
+# ----------------------------------------------------------------------------
+
+CLOCK = ramp(TIME, 0.2e-9, 0.3e-9, 0, VDD)             # 50% at 0.25 ns
+
+
+def test_clock_to_q_worst_of_each_edge_in_both_orders():
+    early = ramp(TIME, 0.9e-9, 1.0e-9, 0, VDD)          # 50% at 0.95 ns: 0.70 ns
+    late = ramp(TIME, 1.2e-9, 1.3e-9, 0, VDD)           # 50% at 1.25 ns: 1.00 ns
+    fall = ramp(TIME, 1.0e-9, 1.1e-9, VDD, 0)           # 50% at 1.05 ns: 0.80 ns
+    want = {"a": "rise", "b": "rise", "c": "fall"}
+    forward = clock_to_q(TIME, CLOCK, {"a": early, "b": late, "c": fall}, want, VDD, 0)
+    backward = clock_to_q(TIME, CLOCK, {"a": late, "b": early, "c": fall}, want, VDD, 0)
+    for result in (forward, backward):
+        assert result["rise"] == pytest.approx(1.0e-9, abs=2e-12)
+        assert result["fall"] == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_clock_to_q_swapped_edge_fails():
+    fall = ramp(TIME, 1.0e-9, 1.1e-9, VDD, 0)
+    with pytest.raises(MeasureError):
+        clock_to_q(TIME, CLOCK, {"a": fall}, {"a": "rise"}, VDD, 0)
+
+
+def test_clock_to_q_hold_and_missing_edge():
+    still = np.full_like(TIME, VDD)
+    assert clock_to_q(TIME, CLOCK, {"a": still}, {"a": "hold"}, VDD, 0) == {}
+    with pytest.raises(MeasureError):
+        clock_to_q(TIME, CLOCK, {"a": still}, {"a": "fall"}, VDD, 0)
+    glitch = ramp(TIME, 1.0e-9, 1.1e-9, VDD, 0)
+    with pytest.raises(MeasureError):
+        clock_to_q(TIME, CLOCK, {"a": glitch}, {"a": "hold"}, VDD, 0)
+    with pytest.raises(MeasureError):
+        clock_to_q(TIME, np.zeros_like(TIME), {"a": glitch}, {"a": "fall"}, VDD, 0)
+
+
+# ----------------------------------------------------------------------------
+#  Waveform files
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n")
+    columns = read_wrdata(good, ["v(a)", "v(b)"])
+    assert list(columns["v(b)"]) == [2, 4]
+    assert list(columns["scale"]) == [0, 1e-9]
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1 x\n",
+                                  " time v(a)\n 0 1\n 1 2 3\n", " time v(c)\n 0 1\n 1 2\n",
+                                  " time v(a)\n 0 nan\n 1 2\n"])
+def test_read_wrdata_rejects_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt", ["v(a)"])
