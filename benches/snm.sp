@@ -28,10 +28,11 @@ VOUTB  out_b xb.qb 0
 
 .dc VX 0 {vdd} 2m
 
+* grolen.post reads one sweep column and a header of vector names
 .control
 set num_threads=1
-set wr_singlescale=false
-set wr_vecnames=false
+set wr_singlescale
+set wr_vecnames
 run
 wrdata butterfly.txt v(out_a) v(out_b)
 .endc

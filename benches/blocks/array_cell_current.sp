@@ -16,13 +16,9 @@ XCELL bl blb wl vdd 0 bitcell
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
 .tran 10p 1n
-.meas tran read_ua   find par('1e6*i(VBL)')  at=1n
-.meas tran q_mv      find par('1e3*v(xcell.q)') at=1n
-.meas tran idle_na   find par('1e9*i(VBLB)') at=1n
+.meas tran read_ua      find par('1e6*i(VBL)')  at=1n
+.meas tran read_bump_mv find par('1e3*v(xcell.q)') at=1n
 
-.control
-set num_threads=1
-run
-.endc
+.save i(VBL) v(xcell.q)
 
 .end

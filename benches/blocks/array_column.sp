@@ -2,7 +2,7 @@
 *  array_column.sp  16-cell bitline pair for the unit benches
 * ============================================================================
 * The ports are the mux end. The accessed cell sits at the far end (b16,
-* bb16) on WL, and the other 15 keep their wordlines at VSS.
+* bb16) on WL, and the other 15 keep their wordlines at VSS and hold a 1.
 
 .subckt array_column BL BLB WL VDD VSS
 
@@ -88,6 +88,22 @@ XCELL11  b12   bb12  VSS VDD VSS bitcell
 XCELL12  b13   bb13  VSS VDD VSS bitcell
 XCELL13  b14   bb14  VSS VDD VSS bitcell
 XCELL14  b15   bb15  VSS VDD VSS bitcell
+
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0
+.ic v(xcell1.q)={vdd} v(xcell1.qb)=0
+.ic v(xcell2.q)={vdd} v(xcell2.qb)=0
+.ic v(xcell3.q)={vdd} v(xcell3.qb)=0
+.ic v(xcell4.q)={vdd} v(xcell4.qb)=0
+.ic v(xcell5.q)={vdd} v(xcell5.qb)=0
+.ic v(xcell6.q)={vdd} v(xcell6.qb)=0
+.ic v(xcell7.q)={vdd} v(xcell7.qb)=0
+.ic v(xcell8.q)={vdd} v(xcell8.qb)=0
+.ic v(xcell9.q)={vdd} v(xcell9.qb)=0
+.ic v(xcell10.q)={vdd} v(xcell10.qb)=0
+.ic v(xcell11.q)={vdd} v(xcell11.qb)=0
+.ic v(xcell12.q)={vdd} v(xcell12.qb)=0
+.ic v(xcell13.q)={vdd} v(xcell13.qb)=0
+.ic v(xcell14.q)={vdd} v(xcell14.qb)=0
 
 * accessed cell
 XCELL15  b16   bb16  WL  VDD VSS bitcell
