@@ -15,7 +15,7 @@ LENGTHS = (("l013", 0.13), ("l026", 0.26), ("l050", 0.50))
 OVERDRIVES = [round(-0.15 + 0.05 * step, 2) for step in range(14)]
 RATIOS = (("r10", 1.0), ("r15", 1.5), ("r20", 2.0), ("r25", 2.5), ("r30", 3.0))
 FANOUTS = (1, 2, 4, 8, 16)
-CORNERS = {"tt": "tt, 1.2 V, 27 C", "ss": "ss, 1.08 V, -40 C"}
+CORNERS = {"tt": "tt (1.2 V, 27 C)", "ss": "ss (1.08 V, -40 C)"}
 FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 
 
@@ -28,7 +28,7 @@ def command(bench, corner, extra=()):
 
 
 def run_all(jobs):
-    """Run up to three signoff sims at once and return their figures."""
+    """Run signoff sims, at most three ngspice processes at once, and return their figures."""
     results = {}
     pending = list(jobs)
     while pending:
@@ -42,7 +42,7 @@ def run_all(jobs):
                 sys.exit(f"tables: {' '.join(command(*dict(batch)[key]))} failed\n{output}")
             figures = {}
             for line in output.splitlines():
-                if line.startswith(key[0]):
+                if line.startswith(key[0] + " " + key[1]):
                     figures.update((name, float(value)) for name, value in FIGURE.findall(line))
             results[key] = figures
     return results
@@ -92,7 +92,7 @@ def gmid_table(device, vds, thresholds):
     ]
     for tag, length in LENGTHS:
         rows = read_sweep(os.path.join(folder, f"sweep_{tag}.txt"))
-        lines.append(f"# L = {length} um, VT = {thresholds[tag]:.3f} V at VGS = VDS")
+        lines.append(f"# L = {length:.2f} um, VT = {thresholds[tag]:.3f} V at VGS = VDS")
         for overdrive in OVERDRIVES:
             point = at_overdrive(rows, overdrive)
             if point is None:
@@ -127,7 +127,7 @@ def delay_table(ratios, chosen, delays):
                      f" {ratios['tplh_' + tag] * 1e12:8.1f} {average(ratios, tag) * 1e12:7.1f}")
     lines += [
         "#",
-        f"# Fan-out at Wp/Wn {chosen}, tt is {CORNERS['tt']}, ss is {CORNERS['ss']}",
+        f"# Fan-out at Wp/Wn {chosen}, {CORNERS['tt']} and {CORNERS['ss']}",
         f"# {'FO':>3} {'tpHL_tt':>8} {'tpLH_tt':>8} {'tp_tt':>7} {'tpHL_ss':>8} {'tpLH_ss':>8}"
         f" {'tp_ss':>7}   (ps)",
     ]
@@ -164,11 +164,16 @@ def main():
             sys.exit(f"tables: inverter_ratio printed no delay for {tag}")
     chosen = min(RATIOS, key=lambda item: average(ratios, item[0]))[1]
 
-    second = run_all([
-        (("inverter_delay", corner), ("inverter_delay", corner, ("--at", f"ratio={chosen}")))
-        for corner in ("tt", "ss")
-    ])
-    delays = {corner: second[("inverter_delay", corner)] for corner in ("tt", "ss")}
+    # One sim for both corners, because signoff keeps one run folder per bench.
+    output = subprocess.run(command("inverter_delay", "tt,ss", ("--at", f"ratio={chosen}")),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if output.returncode != 0 or "ERROR" in output.stdout:
+        sys.exit(f"tables: inverter_delay failed\n{output.stdout}")
+    delays = {"tt": {}, "ss": {}}
+    for line in output.stdout.splitlines():
+        for corner in delays:
+            if line.startswith(f"inverter_delay {corner} "):
+                delays[corner].update((name, float(value)) for name, value in FIGURE.findall(line))
     for corner, figures in delays.items():
         for fanout in FANOUTS:
             for edge in ("tphl", "tplh"):

@@ -108,7 +108,7 @@ X4  in b4  c4  vdd fo4  r={ratio}
 X8  in b8  c8  vdd fo8  r={ratio}
 X16 in b16 c16 vdd fo16 r={ratio}
 
-.tran 1p 3.5n
+.tran 1p 5n
 
 * ----------------------------------------------------------------------------
 *  Delays at half supply

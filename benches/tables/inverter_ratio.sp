@@ -56,7 +56,7 @@ XR20 in b20 c20 vdd fo4 r=2
 XR25 in b25 c25 vdd fo4 r=2.5
 XR30 in b30 c30 vdd fo4 r=3
 
-.tran 1p 3.5n
+.tran 1p 5n
 
 * ----------------------------------------------------------------------------
 *  Delays at half supply
