@@ -5,7 +5,8 @@ Grolen sense amplifier input offset
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* differential in mV (SBL side minus SBLB side) and its common mode
+* Differential in mV, SBL side minus SBLB side. The offset is the
+* differential at which the decision changes.
 .param vdiff = 0
 .param vcm   = {vdd - 0.07}
 
@@ -133,7 +134,7 @@ XCsob    sob      0  cparasitic c=5f
 *  Strobe drivers
 * ----------------------------------------------------------------------------
 
-* The mux opens as SAE rises, as in a read.
+* RSEL0_N rises with SAE, so the mux isolates the SA as in a read.
 VSTROBE  strobe   0  PWL(0 0 400p 0 500p {vdd})
 Xsae     sae      strobe vddx 0 sg13g2_buf_4
 Xrsel    rsel0_n  strobe vddx 0 sg13g2_buf_2
@@ -158,9 +159,10 @@ repeat 7
   set mid = $&middle
   alterparam vdiff = $mid
   reset
-  tran 10p 0.9n
+  tran 25p 1.5n
   let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
-  if decision > 0
+  echo "step at $mid mV, SO minus SOB $&decision V"
+  if decision gt 0
     set hi = $mid
   else
     set lo = $mid
@@ -172,9 +174,9 @@ set bracket = 1
 if $lo = -64
   alterparam vdiff = -64
   reset
-  tran 10p 0.9n
+  tran 25p 1.5n
   let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
-  if decision > 0
+  if decision gt 0
     set bracket = 0
     echo "SBL wins at -64 mV, offset out of range"
   end
@@ -183,9 +185,9 @@ end
 if $hi = 64
   alterparam vdiff = 64
   reset
-  tran 10p 0.9n
+  tran 25p 1.5n
   let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
-  if decision < 0
+  if decision lt 0
     set bracket = 0
     echo "SBLB wins at +64 mV, offset out of range"
   end

@@ -5,6 +5,9 @@ Grolen standby bench: clock stopped, EN low
 
 .include benches/common/harness.spice
 
+Vmacro vdd_macro 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+
 * inputs held low through the bench buffers
 Vsrc_low src_low 0 0
 Xdrv_clk    clk    src_low vdd_bench 0 sg13g2_buf_2

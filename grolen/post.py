@@ -92,6 +92,17 @@ def function():
     show("power_uw", average_power(time, waves["i(vmacro)"], start, end, vdd) * 1e6)
 
 
+def function16():
+    vdd = supply()
+    cycles = stimulus.short_program()
+    waves = read_wrdata(folder() / "function16.txt", ["v(clk)", *Q_NAMES, "i(vmacro)"])
+    time = waves["scale"]
+    check_clock(time, waves["v(clk)"], cycles, vdd)
+    show("bit_errors", q_errors(time, waves, cycles, vdd))
+    start, end = stimulus.edge_time(0), stimulus.edge_time(len(cycles))
+    show("power_uw", average_power(time, waves["i(vmacro)"], start, end, vdd) * 1e6)
+
+
 def bitline_names(bit):
     column = f"xmacro.xarray.xcolumn{bit}"
     return f"v({column}.bl_0)", f"v({column}.blb_0)"
@@ -163,12 +174,44 @@ def read():
         show(f"wl_to_sae{name}_ns", (enable - wordline) * 1e9)
 
 
+STARTUP_CASES = {"ramp_clk_low": False, "ramp_clk_high": False, "start_set": True,
+                 "start_and_stop_set": True, "stop_set": True, "both_clear": True}
+STARTUP_WORD = 0xA5
+RAMP = 1e-6
+STRAY = ["v(xmacro.wl{})".format(row) for row in range(16)] + \
+    ["v(xmacro.rwl)", "v(xmacro.sae)", "v(xmacro.wen)", "v(xmacro.wsel0)", "v(xmacro.wsel1)",
+     "v(xmacro.pre_n)"]
+BITLINES = [f"v(xmacro.xarray.x{kind}{bit}.{line}_0)" for kind in ("column", "partner")
+            for bit in range(BITS) for line in ("bl", "blb")]
+
+
+def startup():
+    """Idle 20 ns after the supply passes 90%, then a first write and read of A5 (hex)."""
+    vdd = supply()
+    total = 0
+    for case, forced in STARTUP_CASES.items():
+        waves = read_wrdata(folder() / f"startup_{case}.txt", [*Q_NAMES, *STRAY, *BITLINES])
+        time = waves["scale"]
+        ready = 0.0 if forced else 0.9 * RAMP
+        check = ready + 20e-9
+        errors = sum(value_at(time, waves[name], check) > 0.1 * vdd for name in STRAY)
+        errors += sum(value_at(time, waves[name], check) < vdd - 0.1 for name in BITLINES)
+        moment = ready + 25e-9 + 24.5e-9
+        for bit in range(BITS):
+            level = value_at(time, waves[Q_NAMES[bit]], moment)
+            want = (STARTUP_WORD >> bit) & 1
+            errors += bool(want and level < 0.7 * vdd or not want and level > 0.3 * vdd)
+        print(f"startup case {case}: {errors} errors")
+        total += errors
+    show("errors", total)
+
+
 def snm():
     curves = read_wrdata(folder() / "butterfly.txt", ["v(out_a)", "v(out_b)"])
     show("read_snm_mv", snm_butterfly(curves["scale"], curves["v(out_a)"], curves["v(out_b)"]) * 1e3)
 
 
-BENCHES = {"function": function, "read": read, "snm": snm}
+BENCHES = {"function": function, "function16": function16, "read": read, "startup": startup, "snm": snm}
 
 
 def main(argv):

@@ -94,6 +94,13 @@ def settle(cycles):
     return cycles
 
 
+def short_program():
+    """Eight checkerboard writes and their reads, for timing a whole-macro run."""
+    cycles = [Cycle(1, 1, word, checkerboard(word), label="fill") for word in range(8)]
+    cycles += [Cycle(1, 0, word, 0, label="readback") for word in range(8)]
+    return settle(cycles)
+
+
 WORST_ROW = 15
 WORST_EVEN_BITS = 0x55    # rows 0 to 14 of the even columns; row 15 holds AA
 
@@ -175,6 +182,9 @@ def main(folder="benches/stimulus"):
     function = function_program()
     (folder / "function.spice").write_text(
         spice(function, "function.spice  Function bench stimulus", stop_time(function)))
+    short = short_program()
+    (folder / "function16.spice").write_text(
+        spice(short, "function16.spice  Eight writes and reads, for timing", stop_time(short)))
     read = read_program()
     (folder / "read.spice").write_text(
         spice(read, "read.spice  Read bench stimulus", stop_time(read)))

@@ -1,5 +1,5 @@
 * ============================================================================
-*  harness.spice  Macro instance, bench supply and output loads
+*  harness.spice  Macro instance and output loads
 * ============================================================================
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -8,16 +8,11 @@
 .include cells/grolen.spice
 
 * ----------------------------------------------------------------------------
-*  Supplies
-* ----------------------------------------------------------------------------
-* The macro has its own supply source so its current alone is measured; the
-* input buffers and the output loads sit on vdd_bench.
-Vmacro  vdd_macro 0 {vdd}
-Vbench  vdd_bench 0 {vdd}
-
-* ----------------------------------------------------------------------------
 *  Macro
 * ----------------------------------------------------------------------------
+* The macro has its own supply, vdd_macro, so its current alone is measured;
+* the input buffers and the output loads sit on vdd_bench. Each deck defines
+* both sources.
 Xmacro vdd_macro 0 clk en we margin a4 a3 a2 a1 a0
 + d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 grolen
 
