@@ -149,6 +149,8 @@ XCsae    sae      0  cparasitic c=20f
 * The run keeps one mismatch draw through every step. Seven halvings of
 * +-64 mV leave a 1 mV interval. An end of the range that was never crossed
 * is checked once more, and a missing bracket prints no result.
+* The decision is read 1 ns after SAE, because at ss an input of a few mV
+* takes most of that to resolve.
 .control
 set num_threads=1
 set lo = -64

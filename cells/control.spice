@@ -41,25 +41,21 @@ XMstartbn_p1   start_b    clear_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 * ----------------------------------------------------------------------------
 
 * delay segment, bypassed by MARGIN
-* Sized at tt to two thirds of the margin-mode RWL to SAE time (0.31 ns).
-XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.26u   $ segment stage, 0.2 ns in all at tt
-XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.26u   $ segment stage, 0.2 ns in all at tt
-XMsd2_n        segment_2  segment_1  VSS        VSS sg13_lv_nmos w=0.30u l=0.20u   $ segment stage, 0.2 ns in all at tt
-XMsd2_p        segment_2  segment_1  VDD        VDD sg13_lv_pmos w=0.60u l=0.20u   $ segment stage, 0.2 ns in all at tt
-XMsd3_n        segment_3  segment_2  VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ segment stage, 0.2 ns in all at tt
-XMsd3_p        segment_3  segment_2  VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ segment stage, 0.2 ns in all at tt
-XMsd4_n        rdone_late segment_3  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives the trip gate, fan-out 3
-XMsd4_p        rdone_late segment_3  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the trip gate, fan-out 3
+* Sized at tt to two thirds of the margin-mode WL to SAE time (0.19 ns).
+XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.20u   $ segment stage, 0.13 ns in all at tt
+XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.20u   $ segment stage, 0.13 ns in all at tt
+XMsd2_n        rdone_late segment_1  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives the trip and sense gates, fan-out 5
+XMsd2_p        rdone_late segment_1  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the trip and sense gates, fan-out 5
 
 * trip
 * Falls with RDONE in both modes, so SAE ends as soon as the replica
 * bitline is precharged.
-XMtripg_na     trip_b     RDONE      tripg_x    VSS sg13_lv_nmos w=2.00u l=0.13u   $ drives the SAE NOR2, fan-out 4
-XMtripg_nb     tripg_x    MARGIN     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ drives the SAE NOR2, fan-out 4
-XMtripg_nc     tripg_x    rdone_late VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ drives the SAE NOR2, fan-out 4
-XMtripg_pa     trip_b     RDONE      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the SAE NOR2, fan-out 4
-XMtripg_pb     trip_b     MARGIN     tripg_y    VDD sg13_lv_pmos w=4.00u l=0.13u   $ drives the SAE NOR2, fan-out 4
-XMtripg_pc     tripg_y    rdone_late VDD        VDD sg13_lv_pmos w=4.00u l=0.13u   $ drives the SAE NOR2, fan-out 4
+XMtripg_na     trip_b     RDONE      tripg_x    VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMtripg_nb     tripg_x    MARGIN     VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMtripg_nc     tripg_x    rdone_late VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMtripg_pa     trip_b     RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMtripg_pb     trip_b     MARGIN     tripg_y    VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMtripg_pc     tripg_y    rdone_late VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMtripi_n      trip       trip_b     VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ stop and write extension only
 XMtripi_p      trip       trip_b     VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stop and write extension only
 
@@ -148,15 +144,24 @@ XMrwl_p0       RWLB       WLEN       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 XMrwl_p1       RWLB       VDD        VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ as the decoder output NAND2
 
 * sense enable
-* A NOR2 of trip_b and a read gate that settles before the replica fires.
+* Two stages from RDONE: a gate that also holds the read enable, then the
+* SAE inverter.
 XMsaebn_n0     saebn_0    read       VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMsaebn_n1     sae_block  start      saebn_0    VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMsaebn_p0     sae_block  start      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMsaebn_p1     sae_block  read       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMsae_na       SAE        trip_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ falling SAE ends the sense, 40 fF
-XMsae_nb       SAE        sae_block  VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ holds SAE low outside reads
-XMsae_pa       sae_x      sae_block  VDD        VDD sg13_lv_pmos w=6.00u l=0.13u   $ stack of 2, 8 SA tails and wire, 40 fF
-XMsae_pb       SAE        trip_b     sae_x      VDD sg13_lv_pmos w=6.00u l=0.13u   $ stack of 2, 8 SA tails and wire, 40 fF
+XMsaei_n       sae_enable sae_block  VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
+XMsaei_p       sae_enable sae_block  VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
+XMsense_na     sense_b    RDONE      sense_x    VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
+XMsense_nb     sense_x    sae_enable sense_y    VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
+XMsense_nc     sense_y    MARGIN     VSS        VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
+XMsense_nd     sense_y    rdone_late VSS        VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
+XMsense_pa     sense_b    RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE only, not timed
+XMsense_pb     sense_b    sae_enable VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE only, not timed
+XMsense_pc     sense_b    MARGIN     sense_z    VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
+XMsense_pd     sense_z    rdone_late VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
+XMsaeo_n       SAE        sense_b    VSS        VSS sg13_lv_nmos w=3.00u l=0.13u   $ 8 SA tails and wire, 40 fF
+XMsaeo_p       SAE        sense_b    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ 8 SA tails and wire, 40 fF
 
 * ----------------------------------------------------------------------------
 *  Column select and write enable
@@ -187,7 +192,7 @@ XMws1o_n       WSEL1      wsel1_b    VSS        VSS sg13_lv_nmos w=1.00u l=0.13u
 XMws1o_p       WSEL1      wsel1_b    VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 write pass gates and wire, 30 fF
 
 * read
-* RSEL0_N and RSEL1_N rise one stage after trip_b, with SAE, so the mux
+* RSEL0_N and RSEL1_N rise one stage after sense_b, with SAE, so the mux
 * isolates the SA before kickback can reach the bitlines through mismatched
 * pass gates.
 XMrs0n_n0      rs0n_0     A0_RN      VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
@@ -199,9 +204,9 @@ XMrs0n_p2      rsel0_b    A0_RN      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 XMrs0i_n       rsel0      rsel0_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMrs0i_p       rsel0      rsel0_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs0o_n0      RSEL0_N    rsel0      rs0o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs0o_n1      rs0o_x     trip_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
+XMrs0o_n1      rs0o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs0o_p0      RSEL0_N    rsel0      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs0o_p1      RSEL0_N    trip_b     VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ closing edge, 30 fF
+XMrs0o_p1      RSEL0_N    sense_b    VDD        VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
 XMrs1n_n0      rs1n_0     A0_R       VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
 XMrs1n_n1      rs1n_1     read       rs1n_0     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
 XMrs1n_n2      rsel1_b    go         rs1n_1     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
@@ -211,8 +216,8 @@ XMrs1n_p2      rsel1_b    A0_R       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 XMrs1i_n       rsel1      rsel1_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMrs1i_p       rsel1      rsel1_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs1o_n0      RSEL1_N    rsel1      rs1o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs1o_n1      rs1o_x     trip_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
+XMrs1o_n1      rs1o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs1o_p0      RSEL1_N    rsel1      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs1o_p1      RSEL1_N    trip_b     VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ closing edge, 30 fF
+XMrs1o_p1      RSEL1_N    sense_b    VDD        VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
 
 .ends control

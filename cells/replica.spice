@@ -94,7 +94,7 @@ XMu15  q15    VDD    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p pd=0.98u as
 *  Detector
 * ----------------------------------------------------------------------------
 
-XMdetp   RDONE  rbl    VDD    VDD sg13_lv_pmos w=1.20u l=0.13u   $ 4x the NMOS width, trip point near 0.6 VDD
-XMdetn   RDONE  rbl    VSS    VSS sg13_lv_nmos w=0.30u l=0.13u   $ weak side of the skew, 2 fF on RBL
+XMdetp   RDONE  rbl    VDD    VDD sg13_lv_pmos w=2.00u l=0.13u   $ 4x the NMOS width, trip point near 0.6 VDD
+XMdetn   RDONE  rbl    VSS    VSS sg13_lv_nmos w=0.50u l=0.13u   $ weak side of the skew, 3 fF on RBL with XMdetp
 
 .ends replica
