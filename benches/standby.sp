@@ -5,8 +5,10 @@ Grolen standby bench: clock stopped, EN low
 
 .include benches/common/harness.spice
 
-Vmacro vdd_macro 0 {vdd}
-Vbench vdd_bench 0 {vdd}
+* The supplies ramp up in 2 ns and the transient starts from 0 V (uic),
+* because the operating point of the latches failed at 125 C.
+Vmacro vdd_macro 0 PWL(0 0 2n {vdd})
+Vbench vdd_bench 0 PWL(0 0 2n {vdd})
 
 * inputs held low through the bench buffers
 Vsrc_low src_low 0 0
@@ -30,7 +32,7 @@ Xdrv_d0     d0     src_low vdd_bench 0 sg13g2_buf_2
 
 * The first 30 ns let the self-reset and the cells settle; the average is
 * taken over the last 30 ns, never from an operating point.
-.tran 20p 60n
+.tran 20p 60n uic
 .meas tran supply_avg avg i(vmacro) from=30n to=60n
 .meas tran current_ua param='-supply_avg*1e6'
 .end

@@ -9,7 +9,9 @@ Grolen startup bench: supply ramps and forced control states
 *  Case parameters
 * ----------------------------------------------------------------------------
 * A ramp case starts from 0 V with every node at 0 V. A forced case starts
-* at full supply with the control's start and stop latches set by .ic.
+* at full supply with the control's start and stop latches set by .ic and
+* every other node at 0 V (uic, since the operating point of the latches
+* fails at 125 C).
 * t_go comes 25 ns after the supply passes 90%, and the idle check is at
 * 20 ns after it.
 .param forced=0 clk_idle=0 start_ic=0 stop_ic=0
@@ -62,7 +64,7 @@ Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 * Trapezoidal integration at the default reltol takes a third of the
 * iterations of the configuration's gear at 1e-4 on this 3,000-device run.
 .option method=trap reltol=1e-3
-.tran 0.5n {t_stop}
+.tran 0.5n {t_stop} uic
 
 * ----------------------------------------------------------------------------
 *  Cases

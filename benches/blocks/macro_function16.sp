@@ -5,14 +5,16 @@ Grolen 16-cycle timing run
 
 .include benches/common/harness.spice
 
-Vmacro vdd_macro 0 {vdd}
-Vbench vdd_bench 0 {vdd}
+* The supplies ramp up in 2 ns and the transient starts from 0 V (uic),
+* because the operating point of the latches failed at 125 C.
+Vmacro vdd_macro 0 PWL(0 0 2n {vdd})
+Vbench vdd_bench 0 PWL(0 0 2n {vdd})
 .include benches/stimulus/function16.spice
 
 * Trapezoidal integration at the default reltol takes a third of the
 * iterations of the configuration's gear at 1e-4 on this 3,000-device run.
 .option method=trap reltol=1e-3
-.tran 0.5n {t_stop}
+.tran 0.5n {t_stop} uic
 
 .control
 set wr_singlescale
