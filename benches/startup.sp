@@ -12,13 +12,13 @@ Grolen startup bench: supply ramps and forced control states
 * at full supply with the control's start and stop latches set by .ic and
 * every other node at 0 V (uic, since the operating point of the latches
 * fails at 125 C).
-* t_go comes 25 ns after the supply passes 90%, and the idle check is at
-* 20 ns after it.
+* The idle check is 20 ns after the supply passes 90% (t_ready). The first
+* write and read start at t_go, once the supply has settled.
 .param forced=0 clk_idle=0 start_ic=0 stop_ic=0
 .param v_start='forced*vdd'
 .param t_ramp='forced > 0.5 ? 1e-9 : 1e-6'
 .param t_ready='forced > 0.5 ? 0 : 0.9*t_ramp'
-.param t_go='t_ready + 25e-9'
+.param t_go='forced > 0.5 ? 25e-9 : t_ramp + 5e-9'
 .param t_stop='t_go + 25e-9'
 
 * ----------------------------------------------------------------------------
@@ -35,7 +35,7 @@ Vbench vdd_bench 0 PWL(0 {v_start} {t_ramp} {vdd})
 *  Stimulus
 * ----------------------------------------------------------------------------
 * Write A5 (hex) to word 22 at t_go + 5 ns, read it back at t_go + 15 ns.
-Vsrc_clk src_clk 0 PWL(0 {clk_idle*v_start} {t_ramp} {clk_idle*vdd} {t_go} {clk_idle*vdd}
+Vsrc_clk src_clk 0 PWL(0 {clk_idle*vdd} {t_go} {clk_idle*vdd}
 + {t_go+0.1e-9} 0 {t_go+5e-9} 0 {t_go+5.1e-9} {vdd} {t_go+6.5e-9} {vdd} {t_go+6.6e-9} 0
 + {t_go+15e-9} 0 {t_go+15.1e-9} {vdd} {t_go+16.5e-9} {vdd} {t_go+16.6e-9} 0)
 Vsrc_en  src_en  0 PWL(0 0 {t_go} 0 {t_go+0.1e-9} {vdd})
@@ -84,10 +84,10 @@ set probes = ( v(vdd_macro) v(clk) v(q0) v(q1)
 + v(xmacro.xarray.xcolumn2.bl_0) v(xmacro.xarray.xcolumn2.blb_0) v(xmacro.xarray.xcolumn3.bl_0) v(xmacro.xarray.xcolumn3.blb_0)
 + v(xmacro.xarray.xcolumn4.bl_0) v(xmacro.xarray.xcolumn4.blb_0) v(xmacro.xarray.xcolumn5.bl_0) v(xmacro.xarray.xcolumn5.blb_0)
 + v(xmacro.xarray.xcolumn6.bl_0) v(xmacro.xarray.xcolumn6.blb_0) v(xmacro.xarray.xcolumn7.bl_0) v(xmacro.xarray.xcolumn7.blb_0)
-+ v(xmacro.xarray.xpartner0.bl_0) v(xmacro.xarray.xpartner0.blb_0) v(xmacro.xarray.xpartner1.bl_0) v(xmacro.xarray.xpartner1.blb_0)
-+ v(xmacro.xarray.xpartner2.bl_0) v(xmacro.xarray.xpartner2.blb_0) v(xmacro.xarray.xpartner3.bl_0) v(xmacro.xarray.xpartner3.blb_0)
-+ v(xmacro.xarray.xpartner4.bl_0) v(xmacro.xarray.xpartner4.blb_0) v(xmacro.xarray.xpartner5.bl_0) v(xmacro.xarray.xpartner5.blb_0)
-+ v(xmacro.xarray.xpartner6.bl_0) v(xmacro.xarray.xpartner6.blb_0) v(xmacro.xarray.xpartner7.bl_0) v(xmacro.xarray.xpartner7.blb_0) )
++ v(xmacro.xarray.blp0) v(xmacro.xarray.blbp0) v(xmacro.xarray.blp1) v(xmacro.xarray.blbp1)
++ v(xmacro.xarray.blp2) v(xmacro.xarray.blbp2) v(xmacro.xarray.blp3) v(xmacro.xarray.blbp3)
++ v(xmacro.xarray.blp4) v(xmacro.xarray.blbp4) v(xmacro.xarray.blp5) v(xmacro.xarray.blbp5)
++ v(xmacro.xarray.blp6) v(xmacro.xarray.blbp6) v(xmacro.xarray.blp7) v(xmacro.xarray.blbp7) )
 save $probes
 
 * ramp clk low

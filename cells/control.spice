@@ -42,8 +42,8 @@ XMstartbn_p1   start_b    clear_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 
 * delay segment, bypassed by MARGIN
 * Sized at tt to two thirds of the margin-mode WL to SAE time (0.19 ns).
-XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.20u   $ segment stage, 0.13 ns in all at tt
-XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.20u   $ segment stage, 0.13 ns in all at tt
+XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ segment stage, 0.10 ns in all at tt
+XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ segment stage, 0.10 ns in all at tt
 XMsd2_n        rdone_late segment_1  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives the trip and sense gates, fan-out 5
 XMsd2_p        rdone_late segment_1  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the trip and sense gates, fan-out 5
 
@@ -194,7 +194,11 @@ XMws1o_p       WSEL1      wsel1_b    VDD        VDD sg13_lv_pmos w=2.00u l=0.13u
 * read
 * RSEL0_N and RSEL1_N rise one stage after sense_b, with SAE, so the mux
 * isolates the SA before kickback can reach the bitlines through mismatched
-* pass gates.
+* pass gates. Both stay low while idle, so the SA inputs are precharged with
+* the bitlines. Left floating after a read, the low input pulled the next
+* read's high bitline down by about 190 mV when the mux opened.
+XMidle_n       idle       start      VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives two AOI21 inputs, 20 um of gate
+XMidle_p       idle       start      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives two AOI21 inputs, 20 um of gate
 XMrs0n_n0      rs0n_0     A0_RN      VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
 XMrs0n_n1      rs0n_1     read       rs0n_0     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
 XMrs0n_n2      rsel0_b    go         rs0n_1     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
@@ -205,8 +209,10 @@ XMrs0i_n       rsel0      rsel0_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u
 XMrs0i_p       rsel0      rsel0_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs0o_n0      RSEL0_N    rsel0      rs0o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs0o_n1      rs0o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs0o_p0      RSEL0_N    rsel0      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs0o_p1      RSEL0_N    sense_b    VDD        VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
+XMrs0o_n2      RSEL0_N    idle       VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
+XMrs0o_p0      RSEL0_N    rsel0      rs0o_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
+XMrs0o_p1      RSEL0_N    sense_b    rs0o_y     VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
+XMrs0o_p2      rs0o_y     idle       VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
 XMrs1n_n0      rs1n_0     A0_R       VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
 XMrs1n_n1      rs1n_1     read       rs1n_0     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
 XMrs1n_n2      rsel1_b    go         rs1n_1     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
@@ -217,7 +223,9 @@ XMrs1i_n       rsel1      rsel1_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u
 XMrs1i_p       rsel1      rsel1_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs1o_n0      RSEL1_N    rsel1      rs1o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs1o_n1      rs1o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs1o_p0      RSEL1_N    rsel1      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs1o_p1      RSEL1_N    sense_b    VDD        VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
+XMrs1o_n2      RSEL1_N    idle       VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
+XMrs1o_p0      RSEL1_N    rsel1      rs1o_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
+XMrs1o_p1      RSEL1_N    sense_b    rs1o_y     VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
+XMrs1o_p2      rs1o_y     idle       VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
 
 .ends control

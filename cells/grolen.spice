@@ -8,26 +8,26 @@
 * ----------------------------------------------------------------------------
 *  Input registers
 * ----------------------------------------------------------------------------
-Xreg_a4  A4  clk_reg a4_r  a4_n  VDD VSS input_register
-Xreg_a3  A3  clk_reg a3_r  a3_n  VDD VSS input_register
-Xreg_a2  A2  clk_reg a2_r  a2_n  VDD VSS input_register
-Xreg_a1  A1  clk_reg a1_r  a1_n  VDD VSS input_register
-Xreg_a0  A0  clk_reg a0_r  a0_n  VDD VSS input_register
-Xreg_we  WE  clk_reg we_r  we_n  VDD VSS input_register
-Xreg_d7  D7  clk_reg d7_r  d7_n  VDD VSS input_register
-Xreg_d6  D6  clk_reg d6_r  d6_n  VDD VSS input_register
-Xreg_d5  D5  clk_reg d5_r  d5_n  VDD VSS input_register
-Xreg_d4  D4  clk_reg d4_r  d4_n  VDD VSS input_register
-Xreg_d3  D3  clk_reg d3_r  d3_n  VDD VSS input_register
-Xreg_d2  D2  clk_reg d2_r  d2_n  VDD VSS input_register
-Xreg_d1  D1  clk_reg d1_r  d1_n  VDD VSS input_register
-Xreg_d0  D0  clk_reg d0_r  d0_n  VDD VSS input_register
+Xreg_a4  A4  CLK a4_r  a4_n  VDD VSS input_register
+Xreg_a3  A3  CLK a3_r  a3_n  VDD VSS input_register
+Xreg_a2  A2  CLK a2_r  a2_n  VDD VSS input_register
+Xreg_a1  A1  CLK a1_r  a1_n  VDD VSS input_register
+Xreg_a0  A0  CLK a0_r  a0_n  VDD VSS input_register
+Xreg_we  WE  CLK we_r  we_n  VDD VSS input_register
+Xreg_d7  D7  CLK d7_r  d7_n  VDD VSS input_register
+Xreg_d6  D6  CLK d6_r  d6_n  VDD VSS input_register
+Xreg_d5  D5  CLK d5_r  d5_n  VDD VSS input_register
+Xreg_d4  D4  CLK d4_r  d4_n  VDD VSS input_register
+Xreg_d3  D3  CLK d3_r  d3_n  VDD VSS input_register
+Xreg_d2  D2  CLK d2_r  d2_n  VDD VSS input_register
+Xreg_d1  D1  CLK d1_r  d1_n  VDD VSS input_register
+Xreg_d0  D0  CLK d0_r  d0_n  VDD VSS input_register
 
 * ----------------------------------------------------------------------------
 *  Control and decoder
 * ----------------------------------------------------------------------------
 Xcontrol CLK EN we_r a0_r a0_n MARGIN rdone pre_n wlen rwlb
-+ sae_drv wen_drv rsel0_drv rsel1_drv wsel0_drv wsel1_drv VDD VSS control
++ sae wen rsel0_n rsel1_n wsel0 wsel1 VDD VSS control
 
 Xdecoder a1_r a1_n a2_r a2_n a3_r a3_n a4_r a4_n wlen
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13
@@ -90,21 +90,17 @@ Xlatch0  so0 sob0 Q0 VDD VSS output_latch
 * ----------------------------------------------------------------------------
 *  Wire loads
 * ----------------------------------------------------------------------------
-* Control lines run across the 16 columns (48 um of Metal1, about 0.15 fF
-* and 0.9 Ohm a um), the clock across the 14 registers (about 40 um).
-XRclk     CLK       clk_reg   Rparasitic r=35
-XCclk     clk_reg   VSS       cparasitic c=6f
-XRsae     sae_drv   sae       Rparasitic r=45
+* Control lines run across the 16 columns (48 um of Metal1, about 0.15 fF a
+* um) and the clock across the 14 registers (about 40 um). Only their
+* capacitance is modelled: their 35 to 45 Ohm of wire with the driver's own
+* capacitance forms a 0.2 ps time constant that stalled the transient at
+* 125 C, and it moves no edge by more than 1 ps.
+XCclk     CLK       VSS       cparasitic c=6f
 XCsae     sae       VSS       cparasitic c=7.2f
-XRwen     wen_drv   wen       Rparasitic r=45
 XCwen     wen       VSS       cparasitic c=7.2f
-XRrsel0   rsel0_drv rsel0_n   Rparasitic r=45
 XCrsel0   rsel0_n   VSS       cparasitic c=7.2f
-XRrsel1   rsel1_drv rsel1_n   Rparasitic r=45
 XCrsel1   rsel1_n   VSS       cparasitic c=7.2f
-XRwsel0   wsel0_drv wsel0     Rparasitic r=45
 XCwsel0   wsel0     VSS       cparasitic c=7.2f
-XRwsel1   wsel1_drv wsel1     Rparasitic r=45
 XCwsel1   wsel1     VSS       cparasitic c=7.2f
 XCpre     pre_n     VSS       cparasitic c=7.2f
 

@@ -65,3 +65,47 @@ cause and its fix. Figures are from the schematic.
    ngspice vector(5) returns 0 to 4, vectors are lost at each new analysis
    (search state is kept in set variables), and signoff refuses two runs of
    the same bench at once, so corners go in one call.
+
+3. Sense amplifier, replica and control
+---------------------------------------
+
+3.1 Offset read before the latch had resolved
+   The offset search first read the decision 0.4 ns after SAE, which took
+   unresolved outputs at ss and gave 11.4 mV sigma instead of 7.6 mV. The
+   decision is now read 1 ns after SAE.
+
+3.2 Mux closing late
+   With RSEL rising 0.15 ns after SAE, the kickback of the latch passed
+   through the mismatched pass gates onto the bitlines and the offset sigma
+   at ff reached 15.6 mV. RSEL is now gated with SAE and rises 12 ps after
+   it.
+
+3.3 Output glitch of the sense amplifier
+   A skewed 1.2/0.4 um output inverter passed the common-mode droop of the
+   latch nodes as a 0.5 to 0.6 V glitch at ff. A 0.5/0.8 um inverter keeps
+   its threshold near VDD/2 and the glitch is now 0.26 V.
+
+3.4 Differential too large
+   The first control took about 0.2 ns in its fixed SAE path and 0.2 ns in
+   the delay segment, which gave 828 mV at tt and -40 C, above 0.6 VDD. A
+   complex gate and an inverter now drive SAE and the segment is 0.13 ns.
+
+3.5 Slow precharge release
+   CLK to PRE_N took 0.48 ns at ss through a clock buffer pair and a
+   three-stage driver. CLK now drives the set gate directly and PRE_N is one
+   stage, 0.35 ns at ss.
+
+3.6 Operating point of the self-resetting control
+   The control's operating point failed at ss because of its self-resetting
+   loop, and the whole-macro operating point failed at 125 C on the input
+   registers. The control unit bench sets its latches to idle with .nodeset,
+   and the whole-macro benches start from 0 V with a 2 ns supply ramp
+   (uic), which the startup row covers.
+
+3.7 First offset cut
+   A 0.72 um2 input pair with the latch at L 0.2 um gave 12.9 mV sigma at
+   tt. The latch went to L 0.3 um and the pair to 0.96 um2.
+
+3.8 ngspice control language
+   .meas with param= fails under run in a .control block, and > or < in a
+   let are taken as redirections, so gt and lt are used.

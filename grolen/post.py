@@ -151,12 +151,16 @@ def read():
         bits = [bit for bit in range(BITS) if (stored >> bit) & 1 == value]
         show("bitline_mv", min(differentials[normal, bit] for bit in bits) * 1e3)
 
-    moment = first_crossing(time, waves["v(xmacro.sae)"], vdd / 2, "rise", stimulus.edge_time(normal))
+    # droop of the bitline that should stay high, from wordline rise to SAE,
+    # so the precharge release kick is left out
+    after = stimulus.edge_time(normal)
+    opened = first_crossing(time, waves["v(xmacro.wl15)"], vdd / 2, "rise", after)
+    moment = first_crossing(time, waves["v(xmacro.sae)"], vdd / 2, "rise", after)
     droop = []
     for bit in range(BITS):
         bl, blb = (waves[name] for name in bitline_names(bit))
         high = bl if (stored >> bit) & 1 else blb
-        droop.append(vdd - value_at(time, high, moment))
+        droop.append(value_at(time, high, opened) - value_at(time, high, moment))
     show("leak_mv", max(droop) * 1e3)
 
     ratios = [differentials[margin, bit] / differentials[normal, bit] * 100 for bit in range(BITS)]
@@ -181,8 +185,8 @@ RAMP = 1e-6
 STRAY = ["v(xmacro.wl{})".format(row) for row in range(16)] + \
     ["v(xmacro.rwl)", "v(xmacro.sae)", "v(xmacro.wen)", "v(xmacro.wsel0)", "v(xmacro.wsel1)",
      "v(xmacro.pre_n)"]
-BITLINES = [f"v(xmacro.xarray.x{kind}{bit}.{line}_0)" for kind in ("column", "partner")
-            for bit in range(BITS) for line in ("bl", "blb")]
+BITLINES = [f"v(xmacro.xarray.xcolumn{bit}.{line}_0)" for bit in range(BITS) for line in ("bl", "blb")] + \
+    [f"v(xmacro.xarray.{line}{bit})" for bit in range(BITS) for line in ("blp", "blbp")]
 
 
 def startup():
@@ -196,7 +200,8 @@ def startup():
         check = ready + 20e-9
         errors = sum(value_at(time, waves[name], check) > 0.1 * vdd for name in STRAY)
         errors += sum(value_at(time, waves[name], check) < vdd - 0.1 for name in BITLINES)
-        moment = ready + 25e-9 + 24.5e-9
+        start = 25e-9 if forced else RAMP + 5e-9
+        moment = start + 24.5e-9
         for bit in range(BITS):
             level = value_at(time, waves[Q_NAMES[bit]], moment)
             want = (STARTUP_WORD >> bit) & 1
