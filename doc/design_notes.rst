@@ -109,3 +109,64 @@ cause and its fix. Figures are from the schematic.
 3.8 ngspice control language
    .meas with param= fails under run in a .control block, and > or < in a
    let are taken as redirections, so gt and lt are used.
+
+4. Whole macro
+--------------
+
+4.1 Sense inputs left floating after a read
+   The sense-amplifier inputs were isolated by the read mux after SAE and
+   kept the low level of the last read. When the mux opened for the next
+   read, charge sharing pulled the bitline that should stay high down by
+   about 190 mV before the wordline rose (read bench at tt). The control now
+   holds both read selects low while idle, so the inputs are precharged with
+   the bitlines, and the unselected column is cut off at the start of an
+   access. The normal-mode differential at tt rose from 597 to 642 mV.
+
+4.2 Operating point of the whole macro at 125 C
+   The operating point failed at tt and 125 C on the input registers' clock
+   nodes, and ngspice fell back to a transient operating point that also
+   failed. The whole-macro benches now ramp both supplies from 0 V in 2 ns
+   and start the transient without an operating point (uic). The first
+   clock edge comes 28 ns after the ramp, later than the 20 ns within which
+   the startup row requires idle.
+
+4.3 Time step stalled on the clock wire
+   With the 35 Ohm wire resistors between the clock pin and the registers,
+   the trapezoidal integration stalled at 2.3 ns and 125 C ("timestep too
+   small" on the register clock node). The resistor and the driver's output
+   capacitance formed a 0.2 ps time constant. The short control wires now
+   carry only their capacitance, since their resistance moves no edge by
+   more than 1 ps.
+
+4.4 Run time of the function bench
+   A 16-cycle whole-macro run took 9 min 53 s with gear integration at
+   reltol 1e-4, because the maximum step followed the 10 ps print step and
+   every step evaluates about 3,000 PSP devices at 16 ms an iteration.
+   With a 0.5 ns print step, trapezoidal integration at reltol 1e-3 and no
+   operating point, the same run took 3 min 56 s, and the whole function
+   bench (144 cycles) took 30 min 17 s at tt. This is twice the 15 minutes
+   planned for a function run. The test was not shortened.
+
+4.5 Startup clock held at its idle level
+   The first startup bench placed a clock point at the end of the 1 us
+   ramp, after the first write edge, so the PWL times went backwards and the
+   ramp cases were never clocked. The write and read now start 5 ns after
+   the ramp ends, and the idle check stays 20 ns after the supply passes
+   90%.
+
+4.6 Replica tracking
+   The replica wordline rises about 0.12 ns ahead of the addressed wordline
+   and its three pull-down cells discharge the replica bitline within a few
+   tens of ps, so the replica's share of the wordline-to-SAE time is 5 to
+   30 ps at tt and ss (read bench). The sense delay is set almost wholly by
+   the fixed detector, delay segment and SAE gates. The differential stays
+   above 530 mV at tt and ss at both temperatures, so no row is missed, but
+   the replica does not yet track cell current over corners as planned.
+
+4.7 Startup check against the final supply
+   The startup post script first held every bitline to the final supply
+   less 0.1 V at the idle check, 20 ns after the supply passes 90%, while
+   the supply was still ramping. At ff (1.32 V) the precharged bitlines sat
+   at 1.214 V, the supply of that moment, and 64 errors were reported for a
+   circuit that was idle. The bitlines are now held to the supply at the
+   moment of the check, and the same waveforms give no error.

@@ -48,9 +48,12 @@ reason for none, and the test or run that covers it.
      - A circuit fault caught by the function bench reruns five 15-minute
        runs, which puts CI over its 120-minute limit on two cores.
      - high on 2 cores
-     - Circuit faults are caught by short rows (margin_mode, model, snm).
-       One 16-cycle whole-macro run was timed before the function bench was
-       fixed.
+     - Circuit faults are to be caught by short rows (margin_mode, model,
+       snm). One 16-cycle whole-macro run was timed before the function
+       bench was fixed: 9 min 53 s with gear at reltol 1e-4, 3 min 56 s
+       with trapezoidal integration at 1e-3 (tt). The whole function run
+       takes about 30 min, twice the plan, so a function fault is still
+       out of budget on two cores.
      - CI wall time, recorded in the README with the run that made it
    * - R5
      - The 180 mV differential figure was the replica share alone, and the

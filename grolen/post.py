@@ -194,12 +194,17 @@ def startup():
     vdd = supply()
     total = 0
     for case, forced in STARTUP_CASES.items():
-        waves = read_wrdata(folder() / f"startup_{case}.txt", [*Q_NAMES, *STRAY, *BITLINES])
+        waves = read_wrdata(folder() / f"startup_{case}.txt",
+                            ["v(vdd_macro)", *Q_NAMES, *STRAY, *BITLINES])
         time = waves["scale"]
         ready = 0.0 if forced else 0.9 * RAMP
         check = ready + 20e-9
+
+        # the supply is still ramping at the check, so bitlines are held to
+        # its level then, not to the final one
+        now = value_at(time, waves["v(vdd_macro)"], check)
         errors = sum(value_at(time, waves[name], check) > 0.1 * vdd for name in STRAY)
-        errors += sum(value_at(time, waves[name], check) < vdd - 0.1 for name in BITLINES)
+        errors += sum(value_at(time, waves[name], check) < now - 0.1 for name in BITLINES)
         start = 25e-9 if forced else RAMP + 5e-9
         moment = start + 24.5e-9
         for bit in range(BITS):
