@@ -11,9 +11,10 @@ Vmacro vdd_macro 0 PWL(0 0 2n {vdd})
 Vbench vdd_bench 0 PWL(0 0 2n {vdd})
 .include benches/stimulus/read.spice
 
-* Trapezoidal integration at the default reltol takes a third of the
-* iterations of the configuration's gear at 1e-4 on this 3,000-device run.
-.option method=trap reltol=1e-3
+* Gear at reltol 1e-3 takes half the iterations of the configuration's
+* 1e-4 on this 3,000-device run. Trapezoidal integration was faster still
+* but stalled on the register clock nodes at -40 C.
+.option method=gear reltol=1e-3
 .tran 0.2n {t_stop} uic
 
 .control

@@ -61,9 +61,10 @@ Xdrv_d2     d2     src_one vdd_bench 0 sg13g2_buf_2
 Xdrv_d1     d1     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 
-* Trapezoidal integration at the default reltol takes a third of the
-* iterations of the configuration's gear at 1e-4 on this 3,000-device run.
-.option method=trap reltol=1e-3
+* Gear at reltol 1e-3 takes half the iterations of the configuration's
+* 1e-4 on this 3,000-device run. Trapezoidal integration was faster still
+* but stalled on the register clock nodes at -40 C.
+.option method=gear reltol=1e-3
 .tran 0.5n {t_stop} uic
 
 * ----------------------------------------------------------------------------

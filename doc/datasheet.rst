@@ -17,18 +17,18 @@ high time.
 
 The macro subcircuit ``grolen`` has the pins below, in this order.
 
-==========  =========  ======================================================
-Pin         Direction  Function
-==========  =========  ======================================================
-VDD, VSS    supply     1.08 to 1.32 V, one domain
-CLK         input      rising edge starts an access
-EN          input      access enable, active high, sampled at the CLK edge
-WE          input      write when high, read when low
-MARGIN      input      static test pin, shortens the sense delay
-A4..A0      input      word address (A4..A1 row, A0 even or odd column)
-D7..D0      input      write data
-Q7..Q0      output     read data, held until the next read
-==========  =========  ======================================================
+========  =========  ===================================================
+Pin       Direction  Function
+========  =========  ===================================================
+VDD, VSS  supply     1.08 to 1.32 V, one domain
+CLK       input      rising edge starts an access
+EN        input      access enable, active high, sampled at the CLK edge
+WE        input      write when high, read when low
+MARGIN    input      static test pin, shortens the sense delay
+A4..A0    input      word address (A4..A1 row, A0 even or odd column)
+D7..D0    input      write data
+Q7..Q0    output     read data, held until the next read
+========  =========  ===================================================
 
 3. Operation
 ------------
@@ -54,12 +54,66 @@ Q7..Q0      output     read data, held until the next read
 4. Electrical characteristics
 -----------------------------
 
-CHARACTERISTICS_TABLE
+The figures below are from schematic simulations with junction areas and
+estimated wire loads. Whole-macro figures come from ``signoff run
+signoff/grolen.toml``, and block figures from the unit benches in
+``benches/blocks/`` run through ``signoff sim`` at the corner named.
+
+=================================  ===========================  ===========  ==============================
+Parameter                          Value                        Corner       Run
+=================================  ===========================  ===========  ==============================
+Clock to Q, worst bit and edge     1.33 ns                      tt, 27 C     read bench
+Clock to Q, worst bit and edge     2.14 ns                      ss, 125 C    read bench
+Bitline differential at SAE        642 mV                       tt, 27 C     read bench
+Bitline differential at SAE        509 mV                       sf, 125 C    read bench
+Margin-mode share of differential  54.4%                        tt, 27 C     read bench
+Wordline to SAE, normal / margin   0.28 / 0.16 ns               tt, 27 C     read bench
+Sense-amplifier offset sigma       8.9 mV                       tt           sense_offset bench, 40 samples
+Sense-amplifier offset sigma       11.3 mV                      ff           sense_offset bench, 40 samples
+Read SNM, mean minus 3 sigma       184 mV                       tt           snm bench, 40 samples
+Read SNM, mean minus 3 sigma       116 mV                       fs           snm bench, 40 samples
+Supply power, alternating access   POWER                        tt, 100 MHz  function bench
+Standby current                    7.0 uA                       ff, 1.32 V   standby bench
+Standby current                    0.08 uA                      tt           standby bench
+Cell read current                  39 uA                        tt           array_cell_current
+Cell read current                  22 uA                        ss, -40 C    array_cell_current
+Bitline capacitance, 16 cells      13.8 fF                      tt           array_precharge
+Write, bitline below 0.1 VDD       0.23 ns                      sf, -40 C    array_write
+Cell flip after WEN                0.30 ns                      sf, -40 C    array_write
+Precharge restore to VDD - 50 mV   0.40 ns                      ss, -40 C    array_precharge
+SA resolve, 100 mV input           0.41 ns                      ss, -40 C    sense_resolve
+Internal cycle back to precharge   1.91 ns read, 2.96 ns write  ss           sense_control
+EN hold after CLK                  0.25 ns                      ss           sense_control
+=================================  ===========================  ===========  ==============================
+
+The sense amplifier resolves in 0.41 ns at ss against a stage budget of
+0.2 ns. The access time still meets its limit with 2.9 ns to spare. EN is
+sampled by a set pulse three inverters long, so it must be held 0.25 ns
+after the rising clock edge at ss, longer than the 0.2 ns of the input
+registers.
 
 5. Read margin
 --------------
 
-READ_MARGIN
+A read is decided by the differential that the addressed cell builds on its
+bitline pair before SAE, against the sense amplifier's offset. The worst
+data pattern holds the opposite value in the other 15 cells of the column,
+so their leakage pulls down the bitline that should stay high.
+
+The budget at tt, 1.2 V and 27 C is given below (read and sense_offset
+benches, schematic).
+
+===========================================  ======
+Term                                         Value
+===========================================  ======
+Differential at SAE, 15 opposite cells       642 mV
+Droop of the other bitline, wordline to SAE  30 mV
+Sense-amplifier offset, 6 sigma              53 mV
+Margin left                                  589 mV
+===========================================  ======
+
+The droop is already inside the measured differential. No noise figure is
+given yet, because the .noise estimate has not been run.
 
 6. Sources of the figures
 -------------------------

@@ -37,7 +37,34 @@ The diagram shows the signal flow for one bit.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its limit and its worst
+figure over the corners that the row covers. Every figure comes from a
+schematic simulation (junction areas and estimated wire loads, no extracted
+layout yet) in one `signoff run signoff/grolen.toml`, except where a row says
+otherwise. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
+125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C), and the read rows are run
+at -40 and 125 C at each of them.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| access_time | at most 5 ns | 2.14 ns | ss, 125 C | schematic, read bench |
+| bitline_differential | at least 120 mV | 509 mV | sf, 125 C | schematic, read bench |
+| sense_offset (sigma of 40) | at most 15 mV | 11.3 mV | ff | schematic, sense_offset bench |
+| read_snm (mean minus 3 sigma of 40) | at least 50 mV | 116 mV | fs | schematic, snm bench |
+| margin_mode | 50 to 70% | 54.4% | tt | schematic, read bench |
+| function_typical | 0 bit errors | FUNC_TT | tt | schematic, function bench |
+| function | 0 bit errors | FUNC_ALL | every corner | schematic, function bench |
+| supply_power | at most 500 uW | POWER | tt | schematic, function bench |
+| standby_current | at most 25 uA | 7.0 uA | ff | schematic, standby bench |
+| startup | 0 errors | STARTUP | every corner | schematic, startup bench |
+| model_agreement | at most 15% | not built | | pending |
+| sampled_failure (stretch) | ratio 0.5 to 2 | not built | | pending |
+| bist_bench, bist_faults, bist_reset | 0 | not built | | pending |
+| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
+
+The critical column is not drawn yet, so no row is judged on an extracted
+layout. The model, the self-test controller, the drawn column and the
+planted faults are listed in `signoff/pending`, which CI prints.
 
 ## 3. Read-margin budget
 
