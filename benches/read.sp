@@ -5,16 +5,19 @@ Grolen read bench: worst bitline pattern, normal and margin mode
 
 .include benches/common/harness.spice
 
-* The supplies ramp up in 2 ns and the transient starts from 0 V (uic),
-* because the operating point of the latches failed at 125 C.
-Vmacro vdd_macro 0 PWL(0 0 2n {vdd})
-Vbench vdd_bench 0 PWL(0 0 2n {vdd})
+* The supplies ramp up in 0.1 ns and the transient starts from 0 V (uic),
+* because the operating point of the latches failed at 125 C. A 2 ns ramp
+* stalled the time step at -40 C while the registers sat in weak inversion.
+Vmacro vdd_macro 0 PWL(0 0 0.1n {vdd})
+Vbench vdd_bench 0 PWL(0 0 0.1n {vdd})
 .include benches/stimulus/read.spice
 
 * Gear at reltol 1e-3 takes half the iterations of the configuration's
 * 1e-4 on this 3,000-device run. Trapezoidal integration was faster still
-* but stalled on the register clock nodes at -40 C.
-.option method=gear reltol=1e-3
+* but stalled on the register clock nodes at -40 C, and gear did too at ss
+* during the supply ramp until gmin was raised to 1e-10 S (0.1 nA a
+* junction at full supply).
+.option method=gear reltol=1e-3 gmin=1e-10
 .tran 0.2n {t_stop} uic
 
 .control

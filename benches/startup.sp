@@ -63,8 +63,10 @@ Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 
 * Gear at reltol 1e-3 takes half the iterations of the configuration's
 * 1e-4 on this 3,000-device run. Trapezoidal integration was faster still
-* but stalled on the register clock nodes at -40 C.
-.option method=gear reltol=1e-3
+* but stalled on the register clock nodes at -40 C, and gear did too at ss
+* during the supply ramp until gmin was raised to 1e-10 S (0.1 nA a
+* junction at full supply).
+.option method=gear reltol=1e-3 gmin=1e-10
 .tran 0.5n {t_stop} uic
 
 * ----------------------------------------------------------------------------

@@ -125,10 +125,13 @@ cause and its fix. Figures are from the schematic.
 4.2 Operating point of the whole macro at 125 C
    The operating point failed at tt and 125 C on the input registers' clock
    nodes, and ngspice fell back to a transient operating point that also
-   failed. The whole-macro benches now ramp both supplies from 0 V in 2 ns
-   and start the transient without an operating point (uic). The first
-   clock edge comes 28 ns after the ramp, later than the 20 ns within which
-   the startup row requires idle.
+   failed. The whole-macro benches now ramp both supplies from 0 V and
+   start the transient without an operating point (uic). The first clock
+   edge comes 30 ns after the ramp, later than the 20 ns within which the
+   startup row requires idle. A 2 ns ramp stalled the time step at ss and
+   fs at -40 C ("timestep too small" on a register clock node and on the
+   delay segment), since the registers spent the ramp in weak inversion.
+   The ramp is now 0.1 ns, and gmin is raised to 1e-10 S in these decks.
 
 4.3 Time step stalled on the clock wire
    With the 35 Ohm wire resistors between the clock pin and the registers,
@@ -144,8 +147,12 @@ cause and its fix. Figures are from the schematic.
    every step evaluates about 3,000 PSP devices at 16 ms an iteration.
    With a 0.5 ns print step, trapezoidal integration at reltol 1e-3 and no
    operating point, the same run took 3 min 56 s, and the whole function
-   bench (144 cycles) took 30 min 17 s at tt. This is twice the 15 minutes
-   planned for a function run. The test was not shortened.
+   bench (144 cycles) took 30 min 17 s at tt. Trapezoidal integration then
+   stalled at -40 C ("timestep too small" on the register clock and slave
+   nodes at ss and sf), so the whole-macro decks use gear at reltol 1e-3,
+   about 1.5 times slower than trapezoidal on a 60 ns run. A function run is
+   therefore about three times the 15 minutes planned. The test was not
+   shortened.
 
 4.5 Startup clock held at its idle level
    The first startup bench placed a clock point at the end of the 1 us
