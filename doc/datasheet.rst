@@ -55,24 +55,24 @@ Q7..Q0    output     read data, held until the next read
 -----------------------------
 
 The figures below are from schematic simulations with junction areas and
-estimated wire loads. Whole-macro figures come from ``signoff run
-signoff/grolen.toml``, and block figures from the unit benches in
+estimated wire loads. Whole-macro figures come from the CI run of ``signoff
+run signoff/grolen.toml``, and block figures from the unit benches in
 ``benches/blocks/`` run through ``signoff sim`` at the corner named.
 
 =================================  ===========================  ===========  ==============================
 Parameter                          Value                        Corner       Run
 =================================  ===========================  ===========  ==============================
-Clock to Q, worst bit and edge     1.33 ns                      tt, 27 C     read bench
-Clock to Q, worst bit and edge     2.14 ns                      ss, 125 C    read bench
-Bitline differential at SAE        642 mV                       tt, 27 C     read bench
-Bitline differential at SAE        509 mV                       sf, 125 C    read bench
-Margin-mode share of differential  54.4%                        tt, 27 C     read bench
-Wordline to SAE, normal / margin   0.28 / 0.16 ns               tt, 27 C     read bench
+Clock to Q, worst bit and edge     1.31 ns                      tt, 27 C     read bench
+Clock to Q, worst bit and edge     2.13 ns                      ss, 125 C    read bench
+Bitline differential at SAE        674 mV                       tt, 27 C     read bench
+Bitline differential at SAE        494 mV                       sf, 125 C    read bench
+Margin-mode share of differential  50.1%                        tt, 27 C     read bench
+Wordline to SAE, normal / margin   0.29 / 0.16 ns               tt, 27 C     read bench
 Sense-amplifier offset sigma       8.9 mV                       tt           sense_offset bench, 40 samples
 Sense-amplifier offset sigma       11.3 mV                      ff           sense_offset bench, 40 samples
 Read SNM, mean minus 3 sigma       184 mV                       tt           snm bench, 40 samples
 Read SNM, mean minus 3 sigma       116 mV                       fs           snm bench, 40 samples
-Supply power, alternating access   POWER                        tt, 100 MHz  function bench
+Supply power, alternating access   228 uW                       tt, 100 MHz  function bench
 Standby current                    7.0 uA                       ff, 1.32 V   standby bench
 Standby current                    0.08 uA                      tt           standby bench
 Cell read current                  39 uA                        tt           array_cell_current
@@ -87,7 +87,7 @@ EN hold after CLK                  0.25 ns                      ss           sen
 =================================  ===========================  ===========  ==============================
 
 The sense amplifier resolves in 0.41 ns at ss against a stage budget of
-0.2 ns. The access time still meets its limit with 2.9 ns to spare. EN is
+0.2 ns. The access time still meets its limit with 2.8 ns to spare. EN is
 sampled by a set pulse three inverters long, so it must be held 0.25 ns
 after the rising clock edge at ss, longer than the 0.2 ns of the input
 registers.
@@ -106,13 +106,14 @@ benches, schematic).
 ===========================================  ======
 Term                                         Value
 ===========================================  ======
-Differential at SAE, 15 opposite cells       642 mV
-Droop of the other bitline, wordline to SAE  30 mV
+Differential at SAE, 15 opposite cells       674 mV
+Droop of the other bitline, wordline to SAE  -3 mV
 Sense-amplifier offset, 6 sigma              53 mV
-Margin left                                  589 mV
+Margin left                                  621 mV
 ===========================================  ======
 
-The droop is already inside the measured differential. No noise figure is
+The droop is already inside the measured differential, and at tt it is a
+small rise from wordline coupling rather than a fall. No noise figure is
 given yet, because the .noise estimate has not been run.
 
 6. Sources of the figures

@@ -177,3 +177,23 @@ cause and its fix. Figures are from the schematic.
    at 1.214 V, the supply of that moment, and 64 errors were reported for a
    circuit that was idle. The bitlines are now held to the supply at the
    moment of the check, and the same waveforms give no error.
+
+4.8 Margin mode close to its lower limit
+   With gear integration the margin-mode share of the differential at tt is
+   50.1% (read bench in CI), against 54.4% with trapezoidal integration on
+   the same circuit, and the normal differential moved from 642 to 674 mV.
+   The row is met, but with little margin. The delay segment was shortened
+   once (first stage from L 0.20 to 0.13 um), which moved the share by only
+   0.4 points, because most of the 0.125 ns between the two modes is in the
+   segment's second stage and the trip gate. A shorter segment, or a
+   replica that tracks the cell, is the next step.
+
+4.9 Time step stalls left at three corners
+   In the CI run on a clean clone, ngspice stopped with "timestep too
+   small" in the function bench at fs (at 423 ns, on the clock pin node)
+   and in the startup bench at tt and sf (on a register clock node, during
+   the 1 us supply ramp). The same decks ran to the end at the other
+   corners, and the startup bench passed at tt in an earlier run with
+   trapezoidal integration, so the stalls follow the integration path
+   rather than the circuit. They stand in signoff/pending until the clock
+   network and the integration settings are made robust.
