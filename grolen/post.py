@@ -78,29 +78,30 @@ def average_power(time, current, start, end, vdd):
 #  Benches
 # ----------------------------------------------------------------------------
 
-def function():
+def clocked_run(name, cycles):
+    """Waveforms of a whole-macro run, its clock checked and its Q errors printed."""
     vdd = supply()
-    cycles = stimulus.function_program()
-    waves = read_wrdata(folder() / "function.txt", ["v(clk)", *Q_NAMES, "i(vmacro)"])
+    waves = read_wrdata(folder() / name, ["v(clk)", *Q_NAMES, "i(vmacro)"])
     time = waves["scale"]
     check_clock(time, waves["v(clk)"], cycles, vdd)
     show("bit_errors", q_errors(time, waves, cycles, vdd))
+    return vdd, time, waves["i(vmacro)"]
 
+
+def function():
+    cycles = stimulus.function_program()
+    vdd, time, current = clocked_run("function.txt", cycles)
     alternate = [index for index, cycle in enumerate(cycles) if cycle.label == "alternate"]
     start = stimulus.edge_time(alternate[0])
     end = stimulus.edge_time(alternate[-1] + 1)
-    show("power_uw", average_power(time, waves["i(vmacro)"], start, end, vdd) * 1e6)
+    show("power_uw", average_power(time, current, start, end, vdd) * 1e6)
 
 
 def function16():
-    vdd = supply()
     cycles = stimulus.short_program()
-    waves = read_wrdata(folder() / "function16.txt", ["v(clk)", *Q_NAMES, "i(vmacro)"])
-    time = waves["scale"]
-    check_clock(time, waves["v(clk)"], cycles, vdd)
-    show("bit_errors", q_errors(time, waves, cycles, vdd))
+    vdd, time, current = clocked_run("function16.txt", cycles)
     start, end = stimulus.edge_time(0), stimulus.edge_time(len(cycles))
-    show("power_uw", average_power(time, waves["i(vmacro)"], start, end, vdd) * 1e6)
+    show("power_uw", average_power(time, current, start, end, vdd) * 1e6)
 
 
 def bitline_names(bit):
