@@ -2,60 +2,69 @@
 *  control.spice  self-timed access control
 * ============================================================================
 
-.subckt control CLK EN WE_R A0_R A0_RN MARGIN RDONE PRE_N WLEN RWLB SAE WEN RSEL0_N RSEL1_N WSEL0 WSEL1 VDD VSS
+.subckt control CLK EN WE_R A0_R A0_RN MARGIN RDONE PRE_N WLEN SAE KILL_B WEN RSEL0_N RSEL1_N WSEL0 WSEL1 VDD VSS
 
 * ----------------------------------------------------------------------------
 *  Clock pulse and start latch
 * ----------------------------------------------------------------------------
 
 * set pulse
-* The pulse lasts three inverter delays (0.25 ns at ss), so EN must be held
-* that long after the rising CLK edge.
+* The pulse ends as soon as the start latch holds itself (start_b low), so
+* EN is sampled for only the latch's set time. The window of five slow
+* stages caps it if the latch never sets, and is at least twice the set
+* time at every corner (control bench).
 XMpd1_n        pulse_1    CLK        VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ light load on the CLK pin
 XMpd1_p        pulse_1    CLK        VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ light load on the CLK pin
-XMpd2_n        pulse_2    pulse_1    VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ pulse stage, FO1 27 ps at tt (tables/inverter_delay.txt)
-XMpd2_p        pulse_2    pulse_1    VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ pulse stage, FO1 27 ps at tt (tables/inverter_delay.txt)
-XMpd3_n        clk_late_b pulse_2    VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ pulse stage, FO1 27 ps at tt (tables/inverter_delay.txt)
-XMpd3_p        clk_late_b pulse_2    VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ pulse stage, FO1 27 ps at tt (tables/inverter_delay.txt)
-XMsetn_n0      setn_0     EN         VSS        VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 3, drives the start latch fast
-XMsetn_n1      setn_1     clk_late_b setn_0     VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 3, drives the start latch fast
-XMsetn_n2      set_b      CLK        setn_1     VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 3, drives the start latch fast
-XMsetn_p0      set_b      CLK        VDD        VDD sg13_lv_pmos w=1.20u l=0.13u   $ stack of 3, drives the start latch fast
-XMsetn_p1      set_b      clk_late_b VDD        VDD sg13_lv_pmos w=1.20u l=0.13u   $ stack of 3, drives the start latch fast
-XMsetn_p2      set_b      EN         VDD        VDD sg13_lv_pmos w=1.20u l=0.13u   $ stack of 3, drives the start latch fast
+XMpd2_n        pulse_2    pulse_1    VSS        VSS sg13_lv_nmos w=0.30u l=0.26u   $ window stage, long L
+XMpd2_p        pulse_2    pulse_1    VDD        VDD sg13_lv_pmos w=0.60u l=0.26u   $ window stage, long L
+XMpd3_n        pulse_3    pulse_2    VSS        VSS sg13_lv_nmos w=0.30u l=0.26u   $ window stage, long L
+XMpd3_p        pulse_3    pulse_2    VDD        VDD sg13_lv_pmos w=0.60u l=0.26u   $ window stage, long L
+XMpd4_n        pulse_4    pulse_3    VSS        VSS sg13_lv_nmos w=0.30u l=0.26u   $ window stage, long L
+XMpd4_p        pulse_4    pulse_3    VDD        VDD sg13_lv_pmos w=0.60u l=0.26u   $ window stage, long L
+XMpd5_n        clk_late_b pulse_4    VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ drives the set stack
+XMpd5_p        clk_late_b pulse_4    VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ drives the set stack
+XMsetn_n0      setn_0     EN         VSS        VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 4, drives the start latch fast
+XMsetn_n1      setn_1     clk_late_b setn_0     VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 4, drives the start latch fast
+XMsetn_n2      setn_2     start_b    setn_1     VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 4, drives the start latch fast
+XMsetn_n3      set_b      CLK        setn_2     VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 4, drives the start latch fast
+XMsetn_p0      set_b      CLK        VDD        VDD sg13_lv_pmos w=0.80u l=0.13u   $ restores set_b, not timed
+XMsetn_p1      set_b      clk_late_b VDD        VDD sg13_lv_pmos w=0.80u l=0.13u   $ restores set_b, not timed
+XMsetn_p2      set_b      EN         VDD        VDD sg13_lv_pmos w=0.80u l=0.13u   $ restores set_b, not timed
+XMsetn_p3      set_b      start_b    VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ ends the pulse on the latch's acknowledgement
 
 * start latch
 * Cleared by the end of the access, never by CLK, so the clock may stay
-* high for the whole cycle.
-XMstartn_n0    startn_0   start_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ start fans out to five gates
-XMstartn_n1    start      set_b      startn_0   VSS sg13_lv_nmos w=2.00u l=0.13u   $ start fans out to five gates
-XMstartn_p0    start      set_b      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ start fans out to five gates
-XMstartn_p1    start      start_b    VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ start fans out to five gates
-XMstartbn_n0   startbn_0  clear_b    VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMstartbn_n1   start_b    start      startbn_0  VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMstartbn_p0   start_b    start      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMstartbn_p1   start_b    clear_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+* high for the whole cycle. The latch pair is kept light so that it holds
+* itself, and ends the set pulse, within two gate delays. A two-stage buffer
+* carries start to its fan-out.
+XMlatn_n0      latn_0     start_b    VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ clear edge only, light load on start_b
+XMlatn_n1      start_set  set_b      latn_0     VSS sg13_lv_nmos w=1.00u l=0.13u   $ clear edge only, light load on set_b
+XMlatn_p0      start_set  set_b      VDD        VDD sg13_lv_pmos w=3.00u l=0.13u   $ set edge, FO 2 into 6 fF
+XMlatn_p1      start_set  start_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ holds the set state
+XMstartbn_n0   startbn_0  clear_b    VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ stack of 2, acknowledgement edge into 6 fF
+XMstartbn_n1   start_b    start_set  startbn_0  VSS sg13_lv_nmos w=4.00u l=0.13u   $ stack of 2, acknowledgement edge into 6 fF
+XMstartbn_p0   start_b    start_set  VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ clear edge, not timed
+XMstartbn_p1   start_b    clear_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ clear edge, not timed
+XMstartx_n     start_x    start_set  VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ light load on the latch
+XMstartx_p     start_x    start_set  VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ light load on the latch
+XMstart_n      start      start_x    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ start fans out to five gates, 15 fF
+XMstart_p      start      start_x    VDD        VDD sg13_lv_pmos w=4.00u l=0.13u   $ start fans out to five gates, 15 fF
 
 * ----------------------------------------------------------------------------
 *  Sense timing
 * ----------------------------------------------------------------------------
 
 * delay segment, bypassed by MARGIN
-* Sized at tt to two thirds of the margin-mode WL to SAE time (0.19 ns).
-XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ segment stage, 0.10 ns in all at tt
-XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ segment stage, 0.10 ns in all at tt
-XMsd2_n        rdone_late segment_1  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives the trip and sense gates, fan-out 5
-XMsd2_p        rdone_late segment_1  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the trip and sense gates, fan-out 5
+* Sized on the pull time of the real bitline (first movement to SAE), so
+* that margin mode keeps about 60% of the differential at tt (read bench).
+XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ light load on RDONE
+XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ light load on RDONE
+XMsd2_n        rdone_late segment_1  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives the sense gate and the trip inverter
+XMsd2_p        rdone_late segment_1  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the sense gate and the trip inverter
 
-* trip
-* Falls with RDONE in both modes, so SAE ends as soon as the replica
-* bitline is precharged.
-XMtripg_na     trip_b     RDONE      tripg_x    VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMtripg_nb     tripg_x    MARGIN     VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMtripg_nc     tripg_x    rdone_late VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMtripg_pa     trip_b     RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMtripg_pb     trip_b     MARGIN     tripg_y    VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMtripg_pc     tripg_y    rdone_late VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, sized to a unit inverter
+* trip, stop and write extension timing after the segment in both modes
+XMtripb_n      trip_b     rdone_late VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ unit logic inverter
+XMtripb_p      trip_b     rdone_late VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ unit logic inverter
 XMtripi_n      trip       trip_b     VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ stop and write extension only
 XMtripi_p      trip       trip_b     VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stop and write extension only
 
@@ -96,9 +105,9 @@ XMstopg_pc     stopg_y    stop       VDD        VDD sg13_lv_pmos w=2.00u l=0.13u
 XMstopi_n      stop       stop_b     VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMstopi_p      stop       stop_b     VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 
-* clear once RDONE has fallen again
-XMrdi_n        rdone_b    RDONE      VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
-XMrdi_p        rdone_b    RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
+* clear once the replica bitline is restored
+XMrdi_n        rdone_b    rdone_late VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter, off RDONE to keep it light
+XMrdi_p        rdone_b    rdone_late VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMclearn_n0    clearn_0   rdone_b    VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMclearn_n1    clear_b    stop       clearn_0   VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMclearn_p0    clear_b    stop       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
@@ -132,34 +141,47 @@ XMpreo_n       PRE_N      active_b   VSS        VSS sg13_lv_nmos w=4.00u l=0.13u
 XMpreo_p       PRE_N      active_b   VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ 17 precharge cells and wire, 60 fF
 
 * wordline enable
-XMwleno_n      WLEN       go_b       VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ 16 decoder NAND inputs and wire, 30 fF
-XMwleno_p      WLEN       go_b       VDD        VDD sg13_lv_pmos w=4.00u l=0.13u   $ 16 decoder NAND inputs and wire, 30 fF
-
-* replica wordline
-* RWLB goes through a NAND2 like the decoder output, so RWL rises with the
-* real wordline.
-XMrwl_n0       RWLB       WLEN       rwl_x      VSS sg13_lv_nmos w=1.20u l=0.13u   $ as the decoder output NAND2
-XMrwl_n1       rwl_x      VDD        VSS        VSS sg13_lv_nmos w=1.20u l=0.13u   $ as the decoder output NAND2
-XMrwl_p0       RWLB       WLEN       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ as the decoder output NAND2
-XMrwl_p1       RWLB       VDD        VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ as the decoder output NAND2
+* In a read the wordline closes with SAE, so the low bitline stops short of
+* ground. A write keeps it open through the extension.
+XMgoh_n        go_hold    go         VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ holds both read selects open until go
+XMgoh_p        go_hold    go         VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ holds both read selects open until go
+XMwlenn_n0     wlenn_0    KILL_B     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, unit pull-down of 1 um
+XMwlenn_n1     wlen_b     go         wlenn_0    VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, unit pull-down of 1 um
+XMwlenn_p0     wlen_b     go         VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ WLEN fall on go
+XMwlenn_p1     wlen_b     KILL_B     VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ WLEN fall with SAE
+XMwleno_n      WLEN       wlen_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ 5 predecoder NAND3 inputs, 12 fF
+XMwleno_p      WLEN       wlen_b     VDD        VDD sg13_lv_pmos w=4.00u l=0.13u   $ 5 predecoder NAND3 inputs, 12 fF
 
 * sense enable
-* Two stages from RDONE: a gate that also holds the read enable, then the
-* SAE inverter.
+* SAE follows RDONE through one gate and the SAE inverter in margin mode,
+* and rdone_late, after the segment, in normal mode. Each mode has its own
+* two-high stack, armed before RDONE by the read enable and MARGIN.
 XMsaebn_n0     saebn_0    read       VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMsaebn_n1     sae_block  start      saebn_0    VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMsaebn_p0     sae_block  start      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMsaebn_p1     sae_block  read       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMsaei_n       sae_enable sae_block  VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMsaei_p       sae_enable sae_block  VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
-XMsense_na     sense_b    RDONE      sense_x    VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
-XMsense_nb     sense_x    sae_enable sense_y    VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
-XMsense_nc     sense_y    MARGIN     VSS        VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
-XMsense_nd     sense_y    rdone_late VSS        VSS sg13_lv_nmos w=3.00u l=0.13u   $ stack of 3, drives the SAE inverter, fan-out 4
-XMsense_pa     sense_b    RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE only, not timed
-XMsense_pb     sense_b    sae_enable VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE only, not timed
-XMsense_pc     sense_b    MARGIN     sense_z    VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
-XMsense_pd     sense_z    rdone_late VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
+XMarmn_n0      armn_0     MARGIN     VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, static before RDONE
+XMarmn_n1      arm_b      sae_enable armn_0     VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, static before RDONE
+XMarmn_p0      arm_b      sae_enable VDD        VDD sg13_lv_pmos w=0.50u l=0.13u   $ static before RDONE
+XMarmn_p1      arm_b      MARGIN     VDD        VDD sg13_lv_pmos w=0.50u l=0.13u   $ static before RDONE
+XMarmi_n       arm_margin arm_b      VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
+XMarmi_p       arm_margin arm_b      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
+XMsense_na     sense_b    RDONE      sense_x    VSS sg13_lv_nmos w=4.00u l=0.13u   $ margin stack of 2, FO 2.5 into the SAE inverter
+XMsense_nb     sense_x    arm_margin VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ margin stack of 2
+XMsense_nc     sense_b    rdone_late sense_y    VSS sg13_lv_nmos w=4.00u l=0.13u   $ normal stack of 2, FO 2.5 into the SAE inverter
+XMsense_nd     sense_y    sae_enable VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ normal stack of 2
+XMsense_pa     sense_b    RDONE      sense_z    VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
+XMsense_pb     sense_b    arm_margin sense_z    VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
+XMsense_pc     sense_z    rdone_late VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
+XMsense_pd     sense_z    sae_enable VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
+
+* KILL_B closes the wordlines and ends WLEN one stage after SAE.
+XMkillx_n      kill_x     sense_b    VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ FO 3.5 into the KILL_B inverter
+XMkillx_p      kill_x     sense_b    VDD        VDD sg13_lv_pmos w=3.00u l=0.13u   $ FO 3.5 into the KILL_B inverter
+XMkill_n       KILL_B     kill_x     VSS        VSS sg13_lv_nmos w=10.0u l=0.13u   $ 17 wordline drivers, WLEN gate and wire, 65 fF
+XMkill_p       KILL_B     kill_x     VDD        VDD sg13_lv_pmos w=6.00u l=0.13u   $ rise after the read is not timed
 XMsaeo_n       SAE        sense_b    VSS        VSS sg13_lv_nmos w=3.00u l=0.13u   $ 8 SA tails and wire, 40 fF
 XMsaeo_p       SAE        sense_b    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ 8 SA tails and wire, 40 fF
 
@@ -192,40 +214,34 @@ XMws1o_n       WSEL1      wsel1_b    VSS        VSS sg13_lv_nmos w=1.00u l=0.13u
 XMws1o_p       WSEL1      wsel1_b    VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 write pass gates and wire, 30 fF
 
 * read
-* RSEL0_N and RSEL1_N rise one stage after sense_b, with SAE, so the mux
-* isolates the SA before kickback can reach the bitlines through mismatched
-* pass gates. Both stay low while idle, so the SA inputs are precharged with
-* the bitlines. Left floating after a read, the low input pulled the next
-* read's high bitline down by about 190 mV when the mux opened.
-XMidle_n       idle       start      VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives two AOI21 inputs, 20 um of gate
-XMidle_p       idle       start      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives two AOI21 inputs, 20 um of gate
-XMrs0n_n0      rs0n_0     A0_RN      VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs0n_n1      rs0n_1     read       rs0n_0     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs0n_n2      rsel0_b    go         rs0n_1     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs0n_p0      rsel0_b    go         VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs0n_p1      rsel0_b    read       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs0n_p2      rsel0_b    A0_RN      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 3, sized to a unit inverter
+* A read select is low while idle, so the sense inputs are precharged with
+* the bitlines, and go_hold keeps it low until go. From go on, the selected
+* one stays low until sense_b falls with SAE, and the other rises. Left
+* floating after a read, the low input pulled the next read's high bitline
+* down by about 190 mV when the mux opened.
+XMrs0n_n0      rs0n_0     A0_RN      VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMrs0n_n1      rsel0_b    read       rs0n_0     VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMrs0n_p0      rsel0_b    read       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMrs0n_p1      rsel0_b    A0_RN      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMrs0i_n       rsel0      rsel0_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMrs0i_p       rsel0      rsel0_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs0o_n0      RSEL0_N    rsel0      rs0o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs0o_n1      rs0o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs0o_n2      RSEL0_N    idle       VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
+XMrs0o_n2      RSEL0_N    go_hold    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
 XMrs0o_p0      RSEL0_N    rsel0      rs0o_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs0o_p1      RSEL0_N    sense_b    rs0o_y     VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
-XMrs0o_p2      rs0o_y     idle       VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
-XMrs1n_n0      rs1n_0     A0_R       VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs1n_n1      rs1n_1     read       rs1n_0     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs1n_n2      rsel1_b    go         rs1n_1     VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs1n_p0      rsel1_b    go         VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs1n_p1      rsel1_b    read       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 3, sized to a unit inverter
-XMrs1n_p2      rsel1_b    A0_R       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 3, sized to a unit inverter
+XMrs0o_p1      RSEL0_N    sense_b    rs0o_y     VDD sg13_lv_pmos w=3.00u l=0.13u   $ closing edge, in parallel with SAE
+XMrs0o_p2      rs0o_y     go_hold    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
+XMrs1n_n0      rs1n_0     A0_R       VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMrs1n_n1      rsel1_b    read       rs1n_0     VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMrs1n_p0      rsel1_b    read       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMrs1n_p1      rsel1_b    A0_R       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMrs1i_n       rsel1      rsel1_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMrs1i_p       rsel1      rsel1_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs1o_n0      RSEL1_N    rsel1      rs1o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs1o_n1      rs1o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs1o_n2      RSEL1_N    idle       VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
+XMrs1o_n2      RSEL1_N    go_hold    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
 XMrs1o_p0      RSEL1_N    rsel1      rs1o_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs1o_p1      RSEL1_N    sense_b    rs1o_y     VDD sg13_lv_pmos w=5.00u l=0.13u   $ closing edge, 12 ps after SAE at tt
-XMrs1o_p2      rs1o_y     idle       VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
+XMrs1o_p1      RSEL1_N    sense_b    rs1o_y     VDD sg13_lv_pmos w=3.00u l=0.13u   $ closing edge, in parallel with SAE
+XMrs1o_p2      rs1o_y     go_hold    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
 
 .ends control

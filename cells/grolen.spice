@@ -26,33 +26,33 @@ Xreg_d0  D0  CLK d0_r  d0_n  VDD VSS input_register
 * ----------------------------------------------------------------------------
 *  Control and decoder
 * ----------------------------------------------------------------------------
-Xcontrol CLK EN we_r a0_r a0_n MARGIN rdone pre_n wlen rwlb
-+ sae wen rsel0_n rsel1_n wsel0 wsel1 VDD VSS control
+Xcontrol CLK EN we_r a0_r a0_n MARGIN rdone pre_n wlen
++ sae kill_b wen rsel0_n rsel1_n wsel0 wsel1 VDD VSS control
 
-Xdecoder a1_r a1_n a2_r a2_n a3_r a3_n a4_r a4_n wlen
+Xdecoder a1_r a1_n a2_r a2_n a3_r a3_n a4_r a4_n wlen rwlb
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13
 + wlb14 wlb15 VDD VSS row_decoder
 
 * ----------------------------------------------------------------------------
 *  Wordline drivers
 * ----------------------------------------------------------------------------
-Xwl0     wlb0  wl0  VDD VSS wordline_driver
-Xwl1     wlb1  wl1  VDD VSS wordline_driver
-Xwl2     wlb2  wl2  VDD VSS wordline_driver
-Xwl3     wlb3  wl3  VDD VSS wordline_driver
-Xwl4     wlb4  wl4  VDD VSS wordline_driver
-Xwl5     wlb5  wl5  VDD VSS wordline_driver
-Xwl6     wlb6  wl6  VDD VSS wordline_driver
-Xwl7     wlb7  wl7  VDD VSS wordline_driver
-Xwl8     wlb8  wl8  VDD VSS wordline_driver
-Xwl9     wlb9  wl9  VDD VSS wordline_driver
-Xwl10    wlb10 wl10 VDD VSS wordline_driver
-Xwl11    wlb11 wl11 VDD VSS wordline_driver
-Xwl12    wlb12 wl12 VDD VSS wordline_driver
-Xwl13    wlb13 wl13 VDD VSS wordline_driver
-Xwl14    wlb14 wl14 VDD VSS wordline_driver
-Xwl15    wlb15 wl15 VDD VSS wordline_driver
-Xwl_rep  rwlb  rwl  VDD VSS wordline_driver
+Xwl0     wlb0 kill_b wl0 VDD VSS wordline_driver
+Xwl1     wlb1 kill_b wl1 VDD VSS wordline_driver
+Xwl2     wlb2 kill_b wl2 VDD VSS wordline_driver
+Xwl3     wlb3 kill_b wl3 VDD VSS wordline_driver
+Xwl4     wlb4 kill_b wl4 VDD VSS wordline_driver
+Xwl5     wlb5 kill_b wl5 VDD VSS wordline_driver
+Xwl6     wlb6 kill_b wl6 VDD VSS wordline_driver
+Xwl7     wlb7 kill_b wl7 VDD VSS wordline_driver
+Xwl8     wlb8 kill_b wl8 VDD VSS wordline_driver
+Xwl9     wlb9 kill_b wl9 VDD VSS wordline_driver
+Xwl10    wlb10 kill_b wl10 VDD VSS wordline_driver
+Xwl11    wlb11 kill_b wl11 VDD VSS wordline_driver
+Xwl12    wlb12 kill_b wl12 VDD VSS wordline_driver
+Xwl13    wlb13 kill_b wl13 VDD VSS wordline_driver
+Xwl14    wlb14 kill_b wl14 VDD VSS wordline_driver
+Xwl15    wlb15 kill_b wl15 VDD VSS wordline_driver
+Xwl_rep  rwlb kill_b rwl VDD VSS wordline_driver
 
 * ----------------------------------------------------------------------------
 *  Write drivers
@@ -97,6 +97,7 @@ Xlatch0  so0 sob0 Q0 VDD VSS output_latch
 * 125 C, and it moves no edge by more than 1 ps.
 XCclk     CLK       VSS       cparasitic c=6f
 XCsae     sae       VSS       cparasitic c=7.2f
+XCkill    kill_b    VSS       cparasitic c=5f
 XCwen     wen       VSS       cparasitic c=7.2f
 XCrsel0   rsel0_n   VSS       cparasitic c=7.2f
 XCrsel1   rsel1_n   VSS       cparasitic c=7.2f

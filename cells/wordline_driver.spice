@@ -2,7 +2,7 @@
 *  wordline_driver.spice  wordline driver
 * ============================================================================
 
-.subckt wordline_driver WLB WL VDD VSS
+.subckt wordline_driver WLB KILL_B WL VDD VSS
 
 * ----------------------------------------------------------------------------
 *  Input stage
@@ -16,8 +16,12 @@ XM1N  N1  WLB  VSS  VSS  sg13_lv_nmos  w=0.3u   l=0.13u           $ only dischar
 * ----------------------------------------------------------------------------
 *  Middle stage
 * ----------------------------------------------------------------------------
-XM2P  N2  N1   VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.13u           $ sets WL fall start, FO 3.4 into the output stage
-XM2N  N2  N1   VSS  VSS  sg13_lv_nmos  w=1.0u   l=0.13u           $ WL rise path, FO 3.4 (tables/inverter_delay.txt, 0.2 ns at ss)
+* A NAND2 with KILL_B, which falls one stage after SAE, so a read closes its
+* wordline there instead of after the whole decode path.
+XM2P  N2  N1     VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.13u         $ sets WL fall start, FO 3.4 into the output stage
+XM2K  N2  KILL_B VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.13u         $ WL fall on KILL_B, as fast as the normal fall
+XM2N  N2  N1     N2S  VSS  sg13_lv_nmos  w=2.0u   l=0.13u         $ stack of 2 at twice the width, WL rise path as the first cut's 1 um
+XM2S  N2S KILL_B VSS  VSS  sg13_lv_nmos  w=2.0u   l=0.13u         $ stack of 2
 
 * ----------------------------------------------------------------------------
 *  Output stage

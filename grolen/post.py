@@ -15,7 +15,7 @@ from grolen.measure import (MeasureError, clock_to_q, crossings, differential_at
                             first_crossing, read_wrdata, snm_butterfly, value_at)
 
 BITS = 8
-Q_NAMES = [f"v(q{bit})" for bit in range(BITS)]
+Q_NAMES = stimulus.Q_NAMES
 
 
 def supply():
@@ -104,26 +104,37 @@ def function16():
     show("power_uw", average_power(time, current, start, end, vdd) * 1e6)
 
 
-def bitline_names(bit):
-    column = f"xmacro.xarray.xcolumn{bit}"
-    return f"v({column}.bl_0)", f"v({column}.blb_0)"
+def read_windows(time, waves, index, vdd):
+    """Wordline, replica wordline, RDONE and SAE rise times of the read at cycle index."""
+    after = stimulus.edge_time(index)
+    return {name: first_crossing(time, waves[probe], vdd / 2, "rise", after)
+            for name, probe in (("wordline", "v(xmacro.xarray.wl15_16)"),
+                                ("replica", "v(xmacro.xarray.rwl_far)"),
+                                ("done", "v(xmacro.rdone)"), ("enable", "v(xmacro.sae)"))}
 
 
-READ_PROBES = ["v(clk)", *Q_NAMES, "v(xmacro.wl15)", "v(xmacro.rdone)", "v(xmacro.sae)",
-               *[name for bit in range(BITS) for name in bitline_names(bit)]]
+def differentials(time, waves, index, stored, vdd):
+    """{bit: bitline differential at SAE} for the read at cycle index."""
+    after = stimulus.edge_time(index)
+    result = {}
+    for bit in range(BITS):
+        bl, blb = (waves[name] for name in stimulus.bitline_names(bit))
+        result[bit] = differential_at_enable(time, bl, blb, waves["v(xmacro.sae)"], vdd,
+                                             (stored >> bit) & 1, after)
+    return result
 
 
 def read():
     vdd = supply()
     cycles = stimulus.read_program()
-    waves = read_wrdata(folder() / "read.txt", READ_PROBES)
+    waves = read_wrdata(folder() / "read.txt", stimulus.READ_PROBES)
     time = waves["scale"]
     check_clock(time, waves["v(clk)"], cycles, vdd)
     show("read_errors", q_errors(time, waves, cycles, vdd))
 
     worst = [index for index, cycle in enumerate(cycles) if cycle.label == "row15"]
     normal, margin = worst
-    previous = cycles[normal - 1].expect
+    previous = cycles[normal - 1].expect if normal else stimulus.READ_START_Q
     stored = cycles[normal].expect
 
     # access time, both output edges
@@ -139,44 +150,58 @@ def read():
             raise MeasureError(f"the worst-pattern read has no {edge}ing Q")
         show("access_ns", delays[edge] * 1e9)
 
-    # differential at SAE and leakage droop
-    differentials = {}
-    for index in worst:
-        after = stimulus.edge_time(index)
-        for bit in range(BITS):
-            bl, blb = (waves[name] for name in bitline_names(bit))
-            value = (stored >> bit) & 1
-            differentials[index, bit] = differential_at_enable(
-                time, bl, blb, waves["v(xmacro.sae)"], vdd, value, after)
-    for edge, value in (("rise", 1), ("fall", 0)):
-        bits = [bit for bit in range(BITS) if (stored >> bit) & 1 == value]
-        show("bitline_mv", min(differentials[normal, bit] for bit in bits) * 1e3)
+    # differential at SAE, each mode
+    normal_mv = differentials(time, waves, normal, stored, vdd)
+    margin_mv = differentials(time, waves, margin, stored, vdd)
+    show("bitline_mv", worst_value(normal_mv.values(), "min") * 1e3)
+    show("margin_bitline_mv", worst_value(margin_mv.values(), "min") * 1e3)
+    ratios = [margin_mv[bit] / normal_mv[bit] * 100 for bit in range(BITS)]
+    show("margin_pct", worst_value(ratios, "min"))
+    show("margin_pct", worst_value(ratios, "max"))
 
-    # droop of the bitline that should stay high, from wordline rise to SAE,
-    # so the precharge release kick is left out
-    after = stimulus.edge_time(normal)
-    opened = first_crossing(time, waves["v(xmacro.wl15)"], vdd / 2, "rise", after)
-    moment = first_crossing(time, waves["v(xmacro.sae)"], vdd / 2, "rise", after)
-    droop = []
-    for bit in range(BITS):
-        bl, blb = (waves[name] for name in bitline_names(bit))
-        high = bl if (stored >> bit) & 1 else blb
-        droop.append(value_at(time, high, opened) - value_at(time, high, moment))
-    show("leak_mv", max(droop) * 1e3)
+    # leakage of the 15 opposite cells: the same read with every cell of the
+    # column holding the value of row 15, less the worst-pattern read
+    uniform = read_wrdata(folder() / "read_uniform.txt", stimulus.READ_PROBES)
+    uniform_mv = differentials(uniform["scale"], uniform, normal, stored, vdd)
+    show("leak_mv", worst_value([(uniform_mv[bit] - normal_mv[bit]) * 1e3 for bit in range(BITS)], "max"))
 
-    ratios = [differentials[margin, bit] / differentials[normal, bit] * 100 for bit in range(BITS)]
-    show("margin_pct", min(ratios))
-    show("margin_pct", max(ratios))
-
-    # wordline-to-SAE time, replica and fixed parts
+    # replica and fixed parts, timed from the far end of the replica wordline
     for index, name in ((normal, ""), (margin, "_margin")):
-        after = stimulus.edge_time(index)
-        wordline = first_crossing(time, waves["v(xmacro.wl15)"], vdd / 2, "rise", after)
-        done = first_crossing(time, waves["v(xmacro.rdone)"], vdd / 2, "rise", after)
-        enable = first_crossing(time, waves["v(xmacro.sae)"], vdd / 2, "rise", after)
-        show(f"replica{name}_ns", (done - wordline) * 1e9)
-        show(f"fixed{name}_ns", (enable - done) * 1e9)
-        show(f"wl_to_sae{name}_ns", (enable - wordline) * 1e9)
+        moments = read_windows(time, waves, index, vdd)
+        show(f"replica{name}_ns", (moments["done"] - moments["replica"]) * 1e9)
+        show(f"fixed{name}_ns", (moments["enable"] - moments["done"]) * 1e9)
+        show(f"wl_to_sae{name}_ns", (moments["enable"] - moments["wordline"]) * 1e9)
+        show(f"wordline_lead{name}_ns", (moments["wordline"] - moments["replica"]) * 1e9)
+
+    # the wordline closes with SAE, and the selected mux closes after SAE
+    moments = read_windows(time, waves, normal, vdd)
+    closed = first_crossing(time, waves["v(xmacro.xarray.wl15_16)"], vdd / 2, "fall", moments["enable"])
+    show("wordline_close_ns", (closed - moments["enable"]) * 1e9)
+    select = "v(xmacro.rsel0_n)"
+    opened = stimulus.edge_time(normal)
+    early = [t for t in crossings(time, waves[select], vdd / 2, "rise") if opened <= t < moments["enable"]]
+    if early:
+        raise MeasureError(f"the selected read mux closed {(moments['enable'] - early[0]) * 1e12:.0f} ps before SAE")
+    mux = first_crossing(time, waves[select], vdd / 2, "rise", opened)
+    show("mux_close_ps", (mux - moments["enable"]) * 1e12)
+
+    # lowest bitline level and highest bitline level of the normal read
+    window = (time >= opened) & (time <= stimulus.edge_time(normal + 1))
+    levels = np.array([waves[name][window] for bit in range(BITS) for name in stimulus.bitline_names(bit)])
+    show("low_bitline_v", levels.min())
+    show("overshoot_mv", (levels.max() - vdd) * 1e3)
+
+
+def worst_value(values, pick):
+    """The smallest or largest of values; a pick other than 'min' or 'max' raises."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick from")
+    if pick == "min":
+        return min(values)
+    if pick == "max":
+        return max(values)
+    raise MeasureError(f"unknown pick {pick!r}")
 
 
 STARTUP_CASES = {"ramp_clk_low": False, "ramp_clk_high": False, "start_set": True,

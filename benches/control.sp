@@ -1,0 +1,156 @@
+Grolen control bench: start pulse and access sequence
+* ============================================================================
+*  control.sp  Start pulse margin and read, write and idle sequences
+* ============================================================================
+
+.include cells/array.spice
+
+.param margin = 0
+
+VDD      vdd      0  {vdd}
+VDDX     vddx     0  {vdd}
+
+* ----------------------------------------------------------------------------
+*  Inputs
+* ----------------------------------------------------------------------------
+* Cycles start at 2, 12, 22, 32 and 42 ns: read A0=0, write A0=1, EN low,
+* read A0=1, and a read A0=1 with the clock held high for the whole cycle.
+* Inputs change 0.3 ns after the falling clock edge.
+VCLK     clk_in   0  PWL(0 0 2n 0 2.1n {vdd} 3.5n {vdd} 3.6n 0 12n 0 12.1n {vdd} 13.5n {vdd} 13.6n 0
++                       22n 0 22.1n {vdd} 23.5n {vdd} 23.6n 0 32n 0 32.1n {vdd} 33.5n {vdd} 33.6n 0
++                       42n 0 42.1n {vdd} 51.5n {vdd} 51.6n 0)
+VEN      en_in    0  PWL(0 {vdd} 13.8n {vdd} 13.9n 0 23.8n 0 23.9n {vdd})
+VWE      we_in    0  PWL(0 0 3.8n 0 3.9n {vdd} 13.8n {vdd} 13.9n 0)
+VA0      a0_in    0  PWL(0 0 3.8n 0 3.9n {vdd})
+VMARGIN  margin_in 0 {margin * vdd}
+
+Xclk     clk        clk_in    vddx 0 sg13g2_buf_2
+Xen      en         en_in     vddx 0 sg13g2_buf_1
+Xwe      we         we_in     vddx 0 sg13g2_buf_1
+Xa0      a0         a0_in     vddx 0 sg13g2_buf_1
+Xmargin  margin_pin margin_in vddx 0 sg13g2_buf_1
+
+* input registers on the same CLK, row address fixed at row 15
+Xwe_reg  we  clk we_r we_n  vdd 0 input_register
+Xa0_reg  a0  clk a0_r a0_rn vdd 0 input_register
+
+* ----------------------------------------------------------------------------
+*  Control, replica path and loads
+* ----------------------------------------------------------------------------
+Xcontrol clk en we_r a0_r a0_rn margin_pin rdone pre_n wlen sae kill_b wen rsel0_n rsel1_n wsel0 wsel1 vdd 0 control
+Xdecoder vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlb
++ wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd 0 row_decoder
+Xdriver  rwlb kill_b rwl vdd 0 wordline_driver
+XCkill   kill_b 0 cparasitic c=60f
+Xrow     rwl rwl_far vdd 0 replica_row
+Xcolumn  rwl_far pre_n rbl vdd 0 replica_column
+Xreplica rbl rdone vdd 0 replica
+
+* estimated loads of the array nets: cells, drivers and wire
+XCpre    pre_n    0  cparasitic c=60f
+XCsae    sae      0  cparasitic c=40f
+XCwen    wen      0  cparasitic c=30f
+XCrs0    rsel0_n  0  cparasitic c=30f
+XCrs1    rsel1_n  0  cparasitic c=30f
+XCws0    wsel0    0  cparasitic c=30f
+XCws1    wsel1    0  cparasitic c=30f
+
+.ic v(xcontrol.start_set)=0 v(xcontrol.start_b)={vdd} v(xcontrol.stop)=0 v(xcontrol.stop_b)={vdd}
+.ic v(xwe_reg.s1)={vdd} v(xwe_reg.s2)=0 v(xa0_reg.s1)={vdd} v(xa0_reg.s2)=0
+
+.save v(clk) v(en) v(xcontrol.set_b) v(xcontrol.start_b) v(xcontrol.clk_late_b) v(pre_n) v(wlen)
++ v(rwl_far) v(rbl) v(kill_b) v(xcontrol.sense_b) v(xcontrol.rdone_late) v(rdone) v(sae) v(wen) v(rsel0_n) v(rsel1_n) v(wsel0) v(wsel1) v(vdd)
+
+* ----------------------------------------------------------------------------
+*  Measurements
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+option klu
+tran 10p 52n
+rusage traniter tranpoints
+set wr_singlescale
+set wr_vecnames
+wrdata control.txt v(clk) v(rwl_far) v(rbl) v(rdone) v(xcontrol.rdone_late) v(xcontrol.sense_b) v(sae) v(kill_b) v(rsel0_n) v(rsel1_n) v(wlen) v(xcontrol.set_b) v(xcontrol.start_b) v(xcontrol.clk_late_b)
+let half = v(vdd)[0] / 2
+
+* start pulse of the first read
+* EN may fall once the start latch holds itself (start_b low), which also
+* ends the set pulse.
+meas tran en_hold     trig v(clk)  val=$&half rise=1 targ v(xcontrol.start_b) val=$&half fall=1
+meas tran set_time    trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.start_b) val=$&half fall=1
+meas tran window      trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.clk_late_b) val=$&half fall=1
+
+* read, even column
+meas tran clk_wlen    trig v(clk)  val=$&half rise=1 targ v(wlen)  val=$&half rise=1
+meas tran rwl_rdone   trig v(rwl_far) val=$&half rise=1 targ v(rdone) val=$&half rise=1
+meas tran rdone_sae   trig v(rdone) val=$&half rise=1 targ v(sae)  val=$&half rise=1
+meas tran sae_rise    when v(sae)=$&half rise=1
+meas tran rsel_sae    trig v(sae)  val=$&half rise=1 targ v(rsel0_n) val=$&half rise=1
+meas tran wl_close    trig v(sae)  val=$&half rise=1 targ v(rwl_far) val=$&half fall=1
+meas tran read_cycle  trig v(clk)  val=$&half rise=1 targ v(pre_n) val=$&half fall=1
+meas tran sense_fall  when v(xcontrol.sense_b)=$&half fall=1
+meas tran rsel0_early max v(rsel0_n) from=2n to=$&sense_fall
+meas tran rsel1_read  max v(rsel1_n) from=2n to=$&sense_fall
+
+* write, odd column
+meas tran wlen_write  trig v(wlen) val=$&half rise=2 targ v(wlen) val=$&half fall=2
+meas tran write_cycle trig v(clk)  val=$&half rise=2 targ v(pre_n) val=$&half fall=2
+meas tran wsel1_write max v(wsel1) from=12n to=22n
+meas tran sae_write   max v(sae)   from=12n to=22n
+meas tran wsel0_write max v(wsel0) from=12n to=22n
+meas tran rsel0_write max v(rsel0_n) from=12n to=22n
+meas tran rsel1_write max v(rsel1_n) from=12n to=22n
+
+* EN low at 22 ns
+meas tran idle_pre    max v(pre_n) from=22n to=32n
+meas tran idle_wlen   max v(wlen)  from=22n to=32n
+meas tran idle_sae    max v(sae)   from=22n to=32n
+meas tran idle_wen    max v(wen)   from=22n to=32n
+meas tran idle_rsel   max v(rsel0_n) from=22n to=32n
+
+* read, odd column
+meas tran sae_odd     when v(sae)=$&half rise=2
+meas tran sense_odd   when v(xcontrol.sense_b)=$&half fall=2
+meas tran rsel1_early max v(rsel1_n) from=32n to=$&sense_odd
+meas tran rsel0_odd   max v(rsel0_n) from=32n to=$&sae_odd
+
+* clock held high
+meas tran held_cycle  trig v(clk)  val=$&half rise=5 targ v(pre_n) val=$&half fall=4
+meas tran held_pre    find v(pre_n) at=51n
+meas tran held_wlen   max v(wlen)  from=46n to=51.4n
+
+let en_hold_ns       = en_hold * 1e9
+let pulse_ratio      = window / set_time
+let clk_to_wlen_ps   = clk_wlen * 1e12
+let rwl_to_rdone_ps  = rwl_rdone * 1e12
+let rdone_to_sae_ps  = rdone_sae * 1e12
+let mux_after_sae_ps = rsel_sae * 1e12
+let wl_close_ps      = wl_close * 1e12
+let read_cycle_ns    = read_cycle * 1e9
+let write_cycle_ns   = write_cycle * 1e9
+let held_cycle_ns    = held_cycle * 1e9
+
+* sequence checks, one count each
+let top = 0.9 * v(vdd)[0]
+let bottom = 0.1 * v(vdd)[0]
+let wrong = (rsel0_early gt bottom) + (rsel1_read lt top) + (mux_after_sae_ps lt -50) + (mux_after_sae_ps gt 100)
+let wrong = wrong + (wl_close_ps gt 350) + (sae_write gt bottom) + (wsel0_write gt bottom) + (wsel1_write lt top)
+let wrong = wrong + (rsel0_write lt top) + (rsel1_write lt top)
+let wrong = wrong + (idle_pre gt bottom) + (idle_wlen gt bottom) + (idle_sae gt bottom) + (idle_wen gt bottom) + (idle_rsel gt bottom)
+let wrong = wrong + (rsel1_early gt bottom) + (rsel0_odd lt top)
+let wrong = wrong + (held_pre gt bottom) + (held_wlen gt bottom)
+echo "en_hold_ns = $&en_hold_ns"
+echo "pulse_ratio = $&pulse_ratio"
+echo "clk_to_wlen_ps = $&clk_to_wlen_ps"
+echo "rwl_to_rdone_ps = $&rwl_to_rdone_ps"
+echo "rdone_to_sae_ps = $&rdone_to_sae_ps"
+echo "mux_after_sae_ps = $&mux_after_sae_ps"
+echo "wl_close_ps = $&wl_close_ps"
+echo "read_cycle_ns = $&read_cycle_ns"
+echo "write_cycle_ns = $&write_cycle_ns"
+echo "held_cycle_ns = $&held_cycle_ns"
+echo "sequence_errors = $&wrong"
+.endc
+
+.end
