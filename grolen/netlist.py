@@ -55,13 +55,16 @@ def cells():
 
 
 def column():
+    """The drawn column: its wire loads come from extraction, so none are written.
+
+    The bitlines keep the names bl_0 and blb_0 of the precharge end, which
+    the read bench probes.
+    """
     lines = banner("column.spice", "Critical column: 16 cells, precharge, mux, SA")
     lines += [f".subckt column {wordline_ports()} PRE_N BLP BLBP",
               "+ RSEL0_N RSEL1_N WSEL0 WSEL1 WD WDB SAE SO SOB VDD VSS"]
-    lines += section("Bitline wire, one segment a cell pitch")
-    lines += bitline("bl") + bitline("blb")
     lines += section("Cells")
-    lines += cells()
+    lines += [f"Xcell{row:<3} bl_0   blb_0  WL{row:<3} VDD VSS bitcell" for row in range(ROWS)]
     lines += section("Precharge, mux and sense amplifier")
     lines += ["Xprecharge bl_0 blb_0 PRE_N VDD precharge",
               "Xmux       bl_0 blb_0 BLP BLBP RSEL0_N RSEL1_N WSEL0 WSEL1 sbl sblb WD WDB VDD VSS column_mux",

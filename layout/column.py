@@ -1,0 +1,616 @@
+# ============================================================================
+#  column.py  Drawn critical column for SG13G2
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# ----------------------------------------------------------------------------
+#  Sense-amplifier devices: width and length in um, fingers
+# ----------------------------------------------------------------------------
+SENSE = {
+    "tail":    (2.0, 0.13, 2),
+    "input":   (3.2, 0.30, 2),
+    "cross_n": (1.5, 0.30, 1),
+    "cross_p": (1.0, 0.30, 1),
+    "reset_l": (0.5, 0.13, 1),
+    "reset_d": (0.3, 0.13, 1),
+    "out_n":   (0.5, 0.13, 1),
+    "out_p":   (0.8, 0.13, 1),
+}
+
+# ----------------------------------------------------------------------------
+#  Layers (layer, datatype)
+# ----------------------------------------------------------------------------
+ACTIV   = (1, 0)
+POLY    = (5, 0)
+CONT    = (6, 0)
+METAL1  = (8, 0)
+METAL2  = (10, 0)
+PSD     = (14, 0)
+VIA1    = (19, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
+NWELL   = (31, 0)
+PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+
+# ----------------------------------------------------------------------------
+#  Bitcell pitch
+# ----------------------------------------------------------------------------
+CELL_W  = 2.10
+CELL_H  = 2.73
+ROWS    = 16
+STRAP   = 1.02
+LEG_X   = 0.37
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Drawing:
+    """Flat list of shapes with an optional mirror and offset."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.x0 = 0.0
+        self.y0 = 0.0
+        self.flip_x = False
+        self.flip_y = False
+
+    def place(self, x0=0.0, y0=0.0, flip_x=False, flip_y=False):
+        self.x0, self.y0, self.flip_x, self.flip_y = x0, y0, flip_x, flip_y
+        return self
+
+    def point(self, x, y):
+        return (self.x0 - x if self.flip_x else self.x0 + x,
+                self.y0 - y if self.flip_y else self.y0 + y)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        ax, ay = self.point(x1, y1)
+        bx, by = self.point(x2, y2)
+        left, right = sorted((snap(ax), snap(bx)))
+        bottom, top = sorted((snap(ay), snap(by)))
+        if right - left <= 0 or top - bottom <= 0:
+            raise ValueError(f"empty rectangle on {layer}: {x1} {y1} {x2} {y2}")
+        self.cell.add(gdstk.rectangle((left, bottom), (right, top),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def contact(self, x, y):
+        self.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def via1(self, x, y):
+        self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def label(self, layer, text, x1, y1, x2, y2):
+        self.rect(PIN[layer], x1, y1, x2, y2)
+        cx, cy = self.point((x1 + x2) / 2, (y1 + y2) / 2)
+        pin = PIN[layer]
+        self.cell.add(gdstk.Label(text, (snap(cx), snap(cy)), layer=pin[0], texttype=pin[1]))
+
+
+# ----------------------------------------------------------------------------
+#  Bitcell
+# ----------------------------------------------------------------------------
+# The cell spans x 0..CELL_W and y 0..CELL_H, with the bitline contacts on
+# y = 0 and the supply rail and well tie on y = CELL_H. The shared contacts on
+# both edges are drawn by the stack, not here.
+
+def bitcell(d):
+    w = CELL_W
+    mid = w / 2
+
+    # access legs and bitline contact ends
+    for x in (LEG_X, w - LEG_X):
+        d.rect(ACTIV, x - 0.075, 0.0, x + 0.075, 0.84)
+        d.rect(ACTIV, x - 0.15, 0.0, x + 0.15, 0.15)
+
+    # pull-down strip
+    d.rect(ACTIV, LEG_X - 0.15, 0.84, w - LEG_X + 0.15, 1.04)
+    for x in (LEG_X, mid, w - LEG_X):
+        d.rect(ACTIV, x - 0.15, 0.84, x + 0.15, 1.14)
+        d.contact(x, 0.99)
+
+    # pull-up strip
+    d.rect(ACTIV, 0.145, 2.07, w - 0.145, 2.22)
+    for x in (0.295, mid, w - 0.295):
+        d.rect(ACTIV, x - 0.15, 2.07, x + 0.15, 2.37)
+        d.contact(x, 2.22)
+
+    # wells and implant
+    d.rect(NWELL, -0.165, 1.65, w + 0.165, CELL_H)
+    d.rect(PSD, -0.035, 1.65, w + 0.035, 2.55)
+
+    # wordline
+    d.rect(POLY, 0.0, 0.22, w, 0.48)
+
+    # inverter gates, crossing contacts on two levels
+    d.rect(POLY, 0.59, 0.66, 0.72, 1.23)
+    d.rect(POLY, 0.505, 1.23, 0.805, 1.53)
+    d.rect(POLY, 0.515, 1.53, 0.795, 2.40)
+    d.contact(0.655, 1.38)
+    d.rect(POLY, w - 0.72, 0.66, w - 0.59, 1.67)
+    d.rect(POLY, w - 0.805, 1.67, w - 0.505, 1.97)
+    d.rect(POLY, w - 0.795, 1.97, w - 0.515, 2.40)
+    d.contact(w - 0.655, 1.82)
+
+    # storage nodes
+    for side in (False, True):
+        inner, outer = (w - 0.50, w - 0.215) if side else (0.215, 0.50)
+        d.rect(METAL1, inner, 0.86, outer, 1.07)
+        inner, outer = (w - 0.375, w - 0.215) if side else (0.215, 0.375)
+        d.rect(METAL1, inner, 0.86, outer, 2.35)
+    d.rect(METAL1, 0.575, 1.25, w - 0.215, 1.51)
+    d.rect(METAL1, 0.215, 1.69, w - 0.575, 1.95)
+
+    # ground contact and via
+    d.rect(METAL1, 0.70, 0.86, mid + 0.13, 1.07)
+    d.via1(0.845, 0.965)
+
+    # supply contact up to the rail
+    d.rect(METAL1, mid - 0.13, 2.14, mid + 0.13, CELL_H)
+
+
+# ----------------------------------------------------------------------------
+#  Stack of 16 cells
+# ----------------------------------------------------------------------------
+
+def row_origin(row):
+    """Bottom edge (bitline side for even rows) of each row."""
+    pair = row // 2
+    base = pair * 2 * CELL_H + (STRAP if row >= ROWS // 2 else 0.0)
+    return base
+
+
+def stack(d, top):
+    w = CELL_W
+    for row in range(ROWS):
+        base = row_origin(row)
+        if row % 2 == 0:
+            d.place(0.0, base)
+        else:
+            d.place(0.0, base + 2 * CELL_H, flip_y=True)
+        bitcell(d)
+
+        # wordline contact and port at the left edge
+        d.rect(POLY, -0.55, 0.22, 0.0, 0.48)
+        d.rect(POLY, -0.55, 0.20, -0.25, 0.50)
+        d.contact(-0.40, 0.35)
+        d.label(METAL1, f"WL{row}", -0.53, 0.17, -0.27, 0.53)
+        d.rect(METAL1, -0.53, 0.17, -0.27, 0.53)
+    d.place()
+
+    # shared bitline contacts
+    bitline_edges = sorted({row_origin(r) if r % 2 == 0 else row_origin(r) + 2 * CELL_H
+                            for r in range(ROWS)})
+    for y in bitline_edges:
+        for x in (LEG_X, w - LEG_X):
+            d.rect(ACTIV, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            d.contact(x, y)
+            d.via1(x, y)
+            d.rect(METAL1, x - 0.175, y - 0.13, x + 0.175, y + 0.13)
+
+    # supply rails and well ties
+    for pair in range(ROWS // 2):
+        y = row_origin(2 * pair) + CELL_H
+        d.rect(ACTIV, 0.08, y - 0.15, w - 0.08, y + 0.15)
+        d.rect(METAL1, 0.0, y - 0.13, w, y + 0.13)
+        for x in (0.25, 0.75, 1.35, 1.85):
+            d.contact(x, y)
+        d.via1(1.30, y)
+
+    # substrate strap between rows 7 and 8, and above row 15
+    for y in (row_origin(ROWS // 2) - STRAP / 2, top - STRAP / 2):
+        d.rect(ACTIV, 0.0, y - 0.15, w, y + 0.15)
+        d.rect(PSD, -0.03, y - 0.18, w + 0.03, y + 0.18)
+        d.rect(METAL1, 0.0, y - 0.13, w, y + 0.13)
+        for x in (0.25, 0.75, 1.35, 1.85):
+            d.contact(x, y)
+        d.via1(0.845, y)
+
+    # vertical lines: bitlines, ground, supply
+    bottom = -0.13
+    d.rect(METAL2, LEG_X - 0.10, bottom, LEG_X + 0.10, top)
+    d.rect(METAL2, w - LEG_X - 0.10, bottom, w - LEG_X + 0.10, top)
+    d.rect(METAL2, 0.745, bottom, 0.945, top)
+    d.rect(METAL2, 1.20, bottom, 1.40, top)
+    d.label(METAL2, "VSS", 0.745, top - 0.6, 0.945, top - 0.2)
+    d.label(METAL2, "VDD", 1.20, top - 0.6, 1.40, top - 0.2)
+
+
+# ----------------------------------------------------------------------------
+#  Periphery devices
+# ----------------------------------------------------------------------------
+# A strip is one active row with vertical gates. Regions are contacted and
+# lifted to a Via1 pad above the active; gates are contacted on pads below
+# it. Every such pad is a terminal that the routing below joins to its net.
+
+class Terminal:
+    def __init__(self, net, x, y, up):
+        self.net, self.x, self.y, self.up = net, x, y, up
+
+
+def strip(d, x0, y0, items, pmos, flip=False, levels=None, skip=()):
+    """items alternate region nets and gates (net, width, length).
+
+    Regions are lifted to pads on one side (above, or below when flip is
+    set) and gates are contacted on the other, on band 0 beside the active
+    or band 1 further out. Returns the terminals and the active box.
+    """
+    levels = levels or {}
+    regions, gates = [], []
+    x = x0
+    for index, item in enumerate(items):
+        if index % 2 == 0:
+            centre = x + (0.15 if index == 0 else 0.22)
+            if isinstance(item, tuple):
+                item, centre = item[0], max(centre, item[1])
+            regions.append((item, centre))
+            x = centre + 0.08
+        else:
+            net, w, l = item
+            gates.append((net, w, l, x + 0.14))
+            x = x + 0.14 + l
+    height = max(0.36, max(g[1] for g in gates))
+
+    # local frame: the active starts at 0 and the gate side is negative
+    d.place(0.0, y0 + height if flip else y0, flip_y=flip)
+    terminals = []
+    for net, w, l, start in gates:
+        d.rect(ACTIV, start - 0.14, 0.0, start + l + 0.14, w)
+    for net, centre in regions:
+        d.rect(ACTIV, centre - 0.15, 0.0, centre + 0.15, height)
+    for (net, centre), nxt in zip(regions, regions[1:]):
+        low = min(g[1] for g in gates if centre < g[3] < nxt[1])
+        d.rect(ACTIV, centre, 0.0, nxt[1], low)
+
+    count = max(1, int((height - 0.33) / 0.34) + 1)
+    for net, centre in regions:
+        for k in range(count):
+            d.contact(centre, 0.18 + 0.34 * k)
+        d.rect(METAL1, centre - 0.08, 0.05, centre + 0.08, height + 0.28)
+        d.rect(METAL1, centre - 0.13, height + 0.10, centre + 0.13, height + 0.46)
+        if net not in skip:
+            terminals.append(Terminal(net, *d.point(centre, height + 0.28), True))
+
+    for net, w, l, start in gates:
+        centre = start + l / 2
+        band = levels.get(net, 0)
+        shift = 0.50 * band
+        half = max(0.15, l / 2)
+        d.rect(POLY, start, -0.37 - shift, start + l, w + 0.18)
+        d.rect(POLY, centre - half, -0.37 - shift, centre + half, -0.07 - shift)
+        d.contact(centre, -0.22 - shift)
+        d.rect(METAL1, centre - 0.13, -0.62 - shift, centre + 0.13, -0.14 - shift)
+        terminals.append(Terminal(net, *d.point(centre, -0.46 - shift), False))
+
+    if pmos:
+        d.rect(PSD, regions[0][1] - 0.45, -0.30, regions[-1][1] + 0.45, height + 0.30)
+    d.place()
+    return terminals, height
+
+
+def bar(d, terminals, net, y0, height, flip, band, extend=()):
+    """Poly bar joining the gate pads of one net on band 0 or 1."""
+    xs = [t.x for t in terminals if t.net == net and not t.up] + list(extend)
+    shift = 0.50 * band
+    d.place(0.0, y0 + height if flip else y0, flip_y=flip)
+    d.rect(POLY, min(xs) - 0.15, -0.37 - shift, max(xs) + 0.15, -0.07 - shift)
+    for x in extend:
+        d.contact(x, -0.22 - shift)
+        d.rect(METAL1, x - 0.13, -0.62 - shift, x + 0.13, -0.14 - shift)
+    d.place()
+
+
+def tie(d, x1, x2, y, net, pmos_well, vias):
+    """Well or substrate tie strip, 0.30 um high, centred on y."""
+    d.rect(ACTIV, x1, y - 0.15, x2, y + 0.15)
+    if not pmos_well:
+        d.rect(PSD, x1 - 0.03, y - 0.18, x2 + 0.03, y + 0.18)
+    d.rect(METAL1, x1, y - 0.13, x2, y + 0.13)
+    x = x1 + 0.15
+    while x + 0.15 <= x2 + 1e-9:
+        d.contact(x, y)
+        x += 0.5
+    return [Terminal(net, v, y, True) for v in vias]
+
+
+def square(d, layer, x, y):
+    d.rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def stub(d, x, y1, y2):
+    """Metal2 from a Via1 at y1 to a Via2 at y2, long enough for its area."""
+    low, high = sorted((y1, y2))
+    low, high = low - 0.145, high + 0.145
+    if high - low < 0.75:
+        high = low + 0.75 if y2 > y1 else high
+        low = high - 0.75 if y2 <= y1 else low
+    d.rect(METAL2, x - 0.10, low, x + 0.10, high)
+
+
+def track(d, x1, x2, y):
+    left, right = min(x1, x2) - 0.145, max(x1, x2) + 0.145
+    if right - left < 0.75:
+        right = left + 0.75
+    d.rect(METAL3, left, y - 0.10, right, y + 0.10)
+
+
+def route(d, terminals, net, tracks, riser=None):
+    """Join each terminal of net to its track; tracks maps a terminal x to a height.
+
+    With riser set, each track also reaches the net's Metal4 riser at that x,
+    and the riser spans all of the net's tracks.
+    """
+    heights = []
+    for t in terminals:
+        if t.net != net or (t.x, t.y) not in tracks:
+            continue
+        y = tracks[(t.x, t.y)]
+        square(d, VIA1, t.x, t.y)
+        stub(d, t.x, t.y, y)
+        square(d, VIA2, t.x, y)
+        heights.append((t.x, y))
+    rows = {}
+    for x, y in heights:
+        rows.setdefault(y, []).append(x)
+    for y, xs in rows.items():
+        if riser is not None:
+            xs = xs + [riser]
+            square(d, VIA3, riser, y)
+        track(d, min(xs), max(xs), y)
+    if riser is not None and len(rows) > 1:
+        d.rect(METAL4, riser - 0.10, min(rows) - 0.145, riser + 0.10, max(rows) + 0.145)
+    return rows
+
+
+def dummy_poly(d, x1, x2, y1, y2):
+    d.rect(POLY, x1, y1, x2, y2)
+
+
+def precharge_and_mux(d):
+    """Precharge, read and write mux below the stack; returns nets to pass on."""
+    terminals = []
+    y_pre, y_read, y_write = -2.60, -4.90, -7.70
+    pre_n = ("PRE_N", 0.30, 0.13)
+
+    # top: stack lines onto tracks and ties
+    terminals += tie(d, 0.10, 4.10, -0.51, "VSS", False, [3.00])
+    d.rect(METAL2, 0.745, -0.655, 0.945, 0.0)
+    d.via1(0.845, -0.51)
+    d.rect(METAL2, 1.63, -0.40, 2.00, -0.20)
+    d.rect(METAL2, 1.63, -0.20, 1.83, 0.0)
+    d.rect(METAL2, 1.20, -0.345, 1.40, 0.0)
+    square(d, VIA2, 1.30, -0.20)
+    square(d, VIA3, RISER["VDD"], -0.20)
+    d.rect(METAL3, 1.155, -0.30, RISER["VDD"] + 0.145, -0.10)
+    d.rect(METAL2, 0.27, -0.895, 0.47, 0.0)
+    square(d, VIA2, 0.37, -0.75)
+    d.rect(METAL3, 0.225, -0.85, 1.475, -0.65)
+    square(d, VIA2, 1.33, -0.75)
+
+    # precharge and equalizer
+    found, _ = strip(d, 0.61, y_pre, ["VDD", pre_n, "BL", ("PRE_N", 0.20, 0.13), "BLB", pre_n, "VDD"],
+                     pmos=True)
+    bar(d, found, "PRE_N", y_pre, 0.36, False, 0)
+    terminals += found
+    terminals += tie(d, 2.95, 4.10, y_pre + 0.18, "VDD", True, [3.50])
+    d.rect(NWELL, -0.45, -5.21, 4.35, -0.95)
+
+    # read mux, PMOS
+    found, _ = strip(d, 0.04, y_read, ["BLP", ("RSEL1_N", 1.0, 0.13), "SBL", ("RSEL0_N", 1.0, 0.13), "BL"],
+                     pmos=True, levels={"RSEL1_N": 1})
+    more, _ = strip(d, 1.75, y_read, ["BLB", ("RSEL0_N", 1.0, 0.13), "SBLB", ("RSEL1_N", 1.0, 0.13), "BLBP"],
+                    pmos=True, levels={"RSEL1_N": 1})
+    found += more
+    bar(d, found, "RSEL0_N", y_read, 1.0, False, 0)
+    bar(d, found, "RSEL1_N", y_read, 1.0, False, 1)
+    terminals += found
+
+    # write mux, NMOS
+    found, _ = strip(d, 0.04, y_write, ["BLP", ("WSEL1", 1.0, 0.13), "WD", ("WSEL0", 1.0, 0.13), "BL"],
+                     pmos=False, levels={"WSEL1": 1})
+    more, _ = strip(d, 1.75, y_write, ["BLB", ("WSEL0", 1.0, 0.13), "WDB", ("WSEL1", 1.0, 0.13), "BLBP"],
+                    pmos=False, levels={"WSEL1": 1})
+    found += more
+    bar(d, found, "WSEL0", y_write, 1.0, False, 0)
+    bar(d, found, "WSEL1", y_write, 1.0, False, 1)
+    terminals += found
+    terminals += tie(d, 3.45, 4.10, y_write + 0.18, "VSS", False, [3.78])
+    return terminals
+
+
+# ----------------------------------------------------------------------------
+#  Sense amplifier
+# ----------------------------------------------------------------------------
+# Metal4 risers, one a net, carry the amplifier's nets between rows; Metal3
+# tracks in each channel reach them from short Metal2 stubs.
+
+RISER = {"SO": 0.20, "drain": 0.61, "latch": 1.02, "SAE": 1.43, "VSS": 1.84,
+         "VDD": 2.25, "latchb": 2.66, "drainb": 3.07, "SOB": 3.48}
+
+
+def device(name):
+    w, l, fingers = SENSE[name]
+    return w / fingers, l, fingers
+
+
+def fingers(net, name, left, right):
+    """Alternating gate fingers of one device between region nets left and right."""
+    w, l, count = device(name)
+    items = []
+    for k in range(count):
+        items += [left if k % 2 == 0 else right, (net, w, l)]
+    items.append(right if count % 2 else left)
+    return items
+
+
+def link(d, x, y1, y2):
+    d.rect(METAL1, x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
+
+
+def pick(terminals, net, x):
+    return min((t for t in terminals if t.net == net), key=lambda t: abs(t.x - x))
+
+
+def sense_amp(d):
+    y_in, y_tail, y_cross_n = -11.75, -16.40, -21.13
+    y_cross_p, y_reset, y_bottom = -24.58, -27.39, -31.95
+    found = []
+
+    # input pair, common centroid with poly dummies; gates above
+    w, l, count = device("input")
+    if count != 2:
+        raise ValueError("the input pair is drawn as two fingers a side")
+    items = ["drain", ("SBL", w, l), "tail", ("SBLB", w, l), "drainb",
+             ("SBLB", w, l), "tail", ("SBL", w, l), "drain"]
+    pair, height = strip(d, 0.47, y_in, items, pmos=False, flip=True, levels={"SBL": 1})
+    bar(d, pair, "SBLB", y_in, height, True, 0)
+    bar(d, pair, "SBL", y_in, height, True, 1)
+    left = min(t.x for t in pair if t.up) - 0.15
+    right = max(t.x for t in pair if t.up) + 0.15
+    for x in (left - 0.37, right + 0.07):
+        d.rect(POLY, x, y_in - 0.18, x + l, y_in + height + 0.18)
+    found += pair
+    sbl_gate = pick(pair, "SBL", 0.99)
+    sblb_gate = pick(pair, "SBLB", 2.47)
+
+    # tail and output pull-downs
+    w_tail, l_tail, count_tail = device("tail")
+    w_out, l_out, _ = device("out_n")
+    items = ["SO", ("latch", w_out, l_out), "VSS"] + fingers("SAE", "tail", "VSS", "tail")[1:-1]
+    items += ["VSS", ("latchb", w_out, l_out), "SOB"]
+    tail, height_tail = strip(d, 0.81 - 0.57 * (count_tail - 2), y_tail, items, pmos=False)
+    bar(d, tail, "SAE", y_tail, height_tail, False, 0)
+    found += tail
+
+    # cross-coupled pull-downs
+    w, l, _ = device("cross_n")
+    cross_a, height_n = strip(d, 0.47, y_cross_n, ["drain", ("latchb", w, l), "latch"], pmos=False)
+    cross_b, _ = strip(d, 2.69, y_cross_n, ["latchb", ("latch", w, l), "drainb"], pmos=False)
+    found += cross_a + cross_b
+    link(d, 1.295, pick(tail, "latch", 1.2).y, pick(cross_a, "latch", 1.36).y)
+    link(d, 2.89, pick(tail, "latchb", 3.0).y, pick(cross_b, "latchb", 2.84).y)
+
+    # cross-coupled pull-ups
+    w, l, _ = device("cross_p")
+    items = ["latchb", ("latch", w, l), ("VDD", 2.16), ("latchb", w, l), ("latch", 3.21)]
+    cross_p, height_p = strip(d, 0.84, y_cross_p, items, pmos=True)
+    found += cross_p
+    link(d, 0.99, pick(cross_a, "latchb", 0.99).y, pick(cross_p, "latchb", 0.99).y)
+    link(d, 3.21, pick(cross_b, "latch", 3.21).y, pick(cross_p, "latch", 3.21).y)
+
+    # latch reset
+    w, l, _ = device("reset_l")
+    items = [("latch", 1.36), ("SAE", w, l), "VDD", ("SAE", w, l), ("latchb", 2.53)]
+    reset, height_r = strip(d, 1.21, y_reset, items, pmos=True)
+    bar(d, reset, "SAE", y_reset, height_r, False, 0)
+    found += reset
+    link(d, 1.36, pick(cross_p, "latch", 1.36).y, pick(reset, "latch", 1.36).y)
+    link(d, 2.53, pick(cross_p, "latchb", 2.53).y, pick(reset, "latchb", 2.53).y)
+
+    # drain reset and output pull-ups
+    w, l, _ = device("reset_d")
+    drain_reset, height_d = strip(d, 0.10, y_bottom, ["drain", ("SAE", w, l), "VDD", ("SAE", w, l), "drainb"],
+                                  pmos=True)
+    bar(d, drain_reset, "SAE", y_bottom, height_d, False, 0)
+    w, l, _ = device("out_p")
+    out_p, _ = strip(d, 1.90, y_bottom, ["SO", ("latch", w, l), "VDD", ("latchb", w, l), "SOB"], pmos=True)
+    found += drain_reset + out_p
+
+    # wells and ties
+    found += tie(d, 3.67, 4.10, y_bottom + 0.18, "VDD", True, [3.88])
+    found += tie(d, 0.10, 4.10, -34.60, "VSS", False, [2.40])
+    d.rect(NWELL, -0.45, y_bottom - 0.31, 4.35, -21.70)
+
+    # channel below the input pair
+    def at(group, net, x, y):
+        t = pick(group, net, x)
+        return (t.x, t.y), y
+    routes = {
+        "drainb": [at(pair, "drainb", 2.10, -12.45), at(cross_b, "drainb", 3.58, -19.09),
+                   at(drain_reset, "drainb", 1.39, -29.68)],
+        "drain": [at(pair, "drain", 0.62, -12.95), at(pair, "drain", 3.58, -12.95),
+                  at(cross_a, "drain", 0.62, -17.86), at(drain_reset, "drain", 0.25, -28.86)],
+        "tail": [at(pair, "tail", 1.36, -13.45), at(pair, "tail", 2.84, -13.45),
+                 at(tail, "tail", 2.10, -13.45)],
+        "SO": [at(tail, "SO", 0.96, -13.95), at(out_p, "SO", 2.05, -30.09)],
+        "VSS": [at(tail, "VSS", 1.53, -14.36), at(tail, "VSS", 2.67, -14.36),
+                at(found, "VSS", 2.40, -34.25)],
+        "SOB": [at(tail, "SOB", 3.24, -14.77), at(out_p, "SOB", 3.19, -30.50)],
+        "SAE": [at(tail, "SAE", 1.815, -17.36), at(reset, "SAE", 1.645, -28.36),
+                at(drain_reset, "SAE", 0.535, -32.91)],
+        "latch": [at(cross_a, "latch", 1.36, -18.27), at(cross_p, "latch", 3.21, -22.92),
+                  at(reset, "latch", 1.36, -25.55), at(out_p, "latch", 2.335, -33.32)],
+        "latchb": [at(cross_b, "latchb", 2.84, -18.68), at(cross_p, "latchb", 0.99, -22.10),
+                   at(reset, "latchb", 2.53, -26.37), at(out_p, "latchb", 2.905, -33.73)],
+        "VDD": [at(cross_p, "VDD", 2.16, -22.51), at(reset, "VDD", 1.93, -25.96),
+                at(drain_reset, "VDD", 0.82, -29.27), at(out_p, "VDD", 2.62, -29.27),
+                at(found, "VDD", 3.88, -29.27)],
+    }
+    for net, pairs in routes.items():
+        route(d, found, net, dict(pairs), RISER.get(net))
+    return found, sbl_gate, sblb_gate
+
+
+def riser(d, x, y_top, y_bottom, ends=()):
+    """Metal2 line with Via1 at the given heights."""
+    d.rect(METAL2, x - 0.10, y_bottom - 0.145, x + 0.10, y_top + 0.145)
+    for y in ends:
+        d.via1(x, y)
+
+
+def labels(d, terminals, names):
+    for t in terminals:
+        if t.net in names and t.net not in labels.done:
+            labels.done.add(t.net)
+            if t.up:
+                d.label(METAL1, t.net, t.x - 0.13, t.y - 0.18, t.x + 0.13, t.y + 0.18)
+            else:
+                d.label(METAL1, t.net, t.x - 0.13, t.y - 0.16, t.x + 0.13, t.y + 0.16)
+
+
+labels.done = set()
+
+
+def build(path):
+    library = gdstk.Library("grolen", unit=1e-6, precision=1e-9)
+    top = library.new_cell("column")
+    d = Drawing(top)
+    height = row_origin(ROWS - 1) + 2 * CELL_H + STRAP
+    stack(d, height)
+    terminals = precharge_and_mux(d)
+    for net in ("BL", "BLB", "BLP", "BLBP"):
+        found = [t for t in terminals if t.net == net and t.up]
+        top = {"BL": -0.75, "BLB": -0.30, "BLP": -2.30, "BLBP": -2.30}[net]
+        riser(d, found[0].x, top, min(t.y for t in found), [t.y for t in found])
+        if net in ("BLP", "BLBP"):
+            d.label(METAL2, net, found[0].x - 0.10, top - 0.10, found[0].x + 0.10, top + 0.10)
+    amplifier, sbl_gate, sblb_gate = sense_amp(d)
+    for net, gate in (("SBL", sbl_gate), ("SBLB", sblb_gate)):
+        source = [t for t in terminals if t.net == net and t.up][0]
+        riser(d, source.x, source.y, gate.y, [source.y])
+        left, right = sorted((source.x, gate.x))
+        d.rect(METAL2, left - 0.145, gate.y - 0.10, right + 0.145, gate.y + 0.10)
+        d.via1(gate.x, gate.y)
+    route(d, terminals, "VDD", {(t.x, t.y): -1.30 for t in terminals if t.net == "VDD"}, RISER["VDD"])
+    for t in terminals:
+        if t.net == "VSS" and t.x > 2.9:
+            route(d, [t], "VSS", {(t.x, t.y): -0.85 if t.y > -1 else -7.00}, RISER["VSS"])
+    d.rect(METAL4, RISER["VDD"] - 0.10, -29.415, RISER["VDD"] + 0.10, -0.055)
+    d.rect(METAL4, RISER["VSS"] - 0.10, -34.395, RISER["VSS"] + 0.10, -0.705)
+    labels(d, terminals + amplifier, {"PRE_N", "RSEL0_N", "RSEL1_N", "WSEL0", "WSEL1", "WD", "WDB",
+                                      "SAE", "SO", "SOB"})
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return library
+
+
+if __name__ == "__main__":
+    build(Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/column.gds"))
