@@ -155,6 +155,7 @@ def wide_space(layout, rules=WIDE_SPACE):
         half = layout.units(width / 2) + 1
         wide = metal.sized(-half).sized(half) & metal
         if wide.is_empty():
+            notes.append(f"{name}: no part wider than {width:g} um")
             continue
         pairs = metal.space_check(layout.units(space), False, db.Metrics.Projection, None,
                                   layout.units(run) + 1, None)
