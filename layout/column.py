@@ -451,8 +451,12 @@ def fingers(net, name, left, right):
     return items
 
 
-def link(d, x, y1, y2):
-    d.rect(METAL1, x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
+def link(d, first, second):
+    """Metal1 between two pads of one net that sit nearly above each other."""
+    if first.net != second.net or abs(first.x - second.x) > 0.12:
+        raise ValueError(f"no straight link from {first.net} at {first.x} to {second.net} at {second.x}")
+    x = (first.x + second.x) / 2
+    d.rect(METAL1, x - 0.08, min(first.y, second.y), x + 0.08, max(first.y, second.y))
 
 
 def pick(terminals, net, x):
@@ -460,8 +464,17 @@ def pick(terminals, net, x):
 
 
 def sense_amp(d):
-    y_in, y_tail, y_cross_n = -11.75, -16.40, -21.13
-    y_cross_p, y_reset, y_bottom = -24.58, -27.39, -31.95
+    def tall(*names):
+        return max([0.36] + [device(name)[0] for name in names])
+
+    # rows hang from the mux above at fixed channel heights, so a device
+    # width only moves the rows below it
+    y_in = -10.15 - tall("input")
+    y_tail = y_in - 3.65 - tall("tail", "out_n")
+    y_cross_n = y_tail - 3.23 - tall("cross_n")
+    y_cross_p = y_cross_n - 2.45 - tall("cross_p")
+    y_reset = y_cross_p - 2.45 - tall("reset_l")
+    y_bottom = y_reset - 3.72 - tall("reset_d", "out_p")
     found = []
 
     # input pair, common centroid with poly dummies; gates above
@@ -495,16 +508,16 @@ def sense_amp(d):
     cross_a, height_n = strip(d, 0.47, y_cross_n, ["drain", ("latchb", w, l), "latch"], pmos=False)
     cross_b, _ = strip(d, 2.69, y_cross_n, ["latchb", ("latch", w, l), "drainb"], pmos=False)
     found += cross_a + cross_b
-    link(d, 1.295, pick(tail, "latch", 1.2).y, pick(cross_a, "latch", 1.36).y)
-    link(d, 2.89, pick(tail, "latchb", 3.0).y, pick(cross_b, "latchb", 2.84).y)
+    link(d, pick(tail, "latch", 1.2), pick(cross_a, "latch", 1.36))
+    link(d, pick(tail, "latchb", 3.0), pick(cross_b, "latchb", 2.84))
 
     # cross-coupled pull-ups
     w, l, _ = device("cross_p")
     items = ["latchb", ("latch", w, l), ("VDD", 2.16), ("latchb", w, l), ("latch", 3.21)]
     cross_p, height_p = strip(d, 0.84, y_cross_p, items, pmos=True)
     found += cross_p
-    link(d, 0.99, pick(cross_a, "latchb", 0.99).y, pick(cross_p, "latchb", 0.99).y)
-    link(d, 3.21, pick(cross_b, "latch", 3.21).y, pick(cross_p, "latch", 3.21).y)
+    link(d, pick(cross_a, "latchb", 0.99), pick(cross_p, "latchb", 0.99))
+    link(d, pick(cross_b, "latch", 3.21), pick(cross_p, "latch", 3.21))
 
     # latch reset
     w, l, _ = device("reset_l")
@@ -512,8 +525,8 @@ def sense_amp(d):
     reset, height_r = strip(d, 1.21, y_reset, items, pmos=True)
     bar(d, reset, "SAE", y_reset, height_r, False, 0)
     found += reset
-    link(d, 1.36, pick(cross_p, "latch", 1.36).y, pick(reset, "latch", 1.36).y)
-    link(d, 2.53, pick(cross_p, "latchb", 2.53).y, pick(reset, "latchb", 2.53).y)
+    link(d, pick(cross_p, "latch", 1.36), pick(reset, "latch", 1.36))
+    link(d, pick(cross_p, "latchb", 2.53), pick(reset, "latchb", 2.53))
 
     # drain reset and output pull-ups
     w, l, _ = device("reset_d")
@@ -526,37 +539,38 @@ def sense_amp(d):
 
     # wells and ties
     found += tie(d, 3.67, 4.10, y_bottom + 0.18, "VDD", True, [3.88])
-    found += tie(d, 0.10, 4.10, -34.60, "VSS", False, [2.40])
-    d.rect(NWELL, -0.45, y_bottom - 0.31, 4.35, -21.70)
+    found += tie(d, 0.10, 4.10, y_bottom - 2.65, "VSS", False, [2.40])
+    d.rect(NWELL, -0.45, y_bottom - 0.31, 4.35, y_cross_n - 0.57)
 
     # channel below the input pair
     def at(group, net, x, y):
         t = pick(group, net, x)
         return (t.x, t.y), y
     routes = {
-        "drainb": [at(pair, "drainb", 2.10, -12.45), at(cross_b, "drainb", 3.58, -19.09),
-                   at(drain_reset, "drainb", 1.39, -29.68)],
-        "drain": [at(pair, "drain", 0.62, -12.95), at(pair, "drain", 3.58, -12.95),
-                  at(cross_a, "drain", 0.62, -17.86), at(drain_reset, "drain", 0.25, -28.86)],
-        "tail": [at(pair, "tail", 1.36, -13.45), at(pair, "tail", 2.84, -13.45),
-                 at(tail, "tail", 2.10, -13.45)],
-        "SO": [at(tail, "SO", 0.96, -13.95), at(out_p, "SO", 2.05, -30.09)],
-        "VSS": [at(tail, "VSS", 1.53, -14.36), at(tail, "VSS", 2.67, -14.36),
-                at(found, "VSS", 2.40, -34.25)],
-        "SOB": [at(tail, "SOB", 3.24, -14.77), at(out_p, "SOB", 3.19, -30.50)],
-        "SAE": [at(tail, "SAE", 1.815, -17.36), at(reset, "SAE", 1.645, -28.36),
-                at(drain_reset, "SAE", 0.535, -32.91)],
-        "latch": [at(cross_a, "latch", 1.36, -18.27), at(cross_p, "latch", 3.21, -22.92),
-                  at(reset, "latch", 1.36, -25.55), at(out_p, "latch", 2.335, -33.32)],
-        "latchb": [at(cross_b, "latchb", 2.84, -18.68), at(cross_p, "latchb", 0.99, -22.10),
-                   at(reset, "latchb", 2.53, -26.37), at(out_p, "latchb", 2.905, -33.73)],
-        "VDD": [at(cross_p, "VDD", 2.16, -22.51), at(reset, "VDD", 1.93, -25.96),
-                at(drain_reset, "VDD", 0.82, -29.27), at(out_p, "VDD", 2.62, -29.27),
-                at(found, "VDD", 3.88, -29.27)],
+        "drainb": [at(pair, "drainb", 2.10, y_in - 0.70), at(cross_b, "drainb", 3.58, y_tail - 2.69),
+                   at(drain_reset, "drainb", 1.39, y_reset - 2.29)],
+        "drain": [at(pair, "drain", 0.62, y_in - 1.20), at(pair, "drain", 3.58, y_in - 1.20),
+                  at(cross_a, "drain", 0.62, y_tail - 1.46), at(drain_reset, "drain", 0.25, y_reset - 1.47)],
+        "tail": [at(pair, "tail", 1.36, y_in - 1.70), at(pair, "tail", 2.84, y_in - 1.70),
+                 at(tail, "tail", 2.10, y_in - 1.70)],
+        "SO": [at(tail, "SO", 0.96, y_in - 2.20), at(out_p, "SO", 2.05, y_reset - 2.70)],
+        "VSS": [at(tail, "VSS", 1.53, y_in - 2.61), at(tail, "VSS", 2.67, y_in - 2.61),
+                at(found, "VSS", 2.40, y_bottom - 2.30)],
+        "SOB": [at(tail, "SOB", 3.24, y_in - 3.02), at(out_p, "SOB", 3.19, y_reset - 3.11)],
+        "SAE": [at(tail, "SAE", 1.815, y_tail - 0.96), at(reset, "SAE", 1.645, y_reset - 0.97),
+                at(drain_reset, "SAE", 0.535, y_bottom - 0.96)],
+        "latch": [at(cross_a, "latch", 1.36, y_tail - 1.87), at(cross_p, "latch", 3.21, y_cross_n - 1.79),
+                  at(reset, "latch", 1.36, y_cross_p - 0.97), at(out_p, "latch", 2.335, y_bottom - 1.37)],
+        "latchb": [at(cross_b, "latchb", 2.84, y_tail - 2.28), at(cross_p, "latchb", 0.99, y_cross_n - 0.97),
+                   at(reset, "latchb", 2.53, y_cross_p - 1.79), at(out_p, "latchb", 2.905, y_bottom - 1.78)],
+        "VDD": [at(cross_p, "VDD", 2.16, y_cross_n - 1.38), at(reset, "VDD", 1.93, y_cross_p - 1.38),
+                at(drain_reset, "VDD", 0.82, y_reset - 1.88), at(out_p, "VDD", 2.62, y_reset - 1.88),
+                at(found, "VDD", 3.88, y_reset - 1.88)],
     }
     for net, pairs in routes.items():
         route(d, found, net, dict(pairs), RISER.get(net))
-    return found, sbl_gate, sblb_gate
+    ends = {"VDD": y_reset - 1.88, "VSS": y_bottom - 2.30}
+    return found, sbl_gate, sblb_gate, ends
 
 
 def riser(d, x, y_top, y_bottom, ends=()):
@@ -592,7 +606,7 @@ def build(path):
         riser(d, found[0].x, top, min(t.y for t in found), [t.y for t in found])
         if net in ("BLP", "BLBP"):
             d.label(METAL2, net, found[0].x - 0.10, top - 0.10, found[0].x + 0.10, top + 0.10)
-    amplifier, sbl_gate, sblb_gate = sense_amp(d)
+    amplifier, sbl_gate, sblb_gate, ends = sense_amp(d)
     for net, gate in (("SBL", sbl_gate), ("SBLB", sblb_gate)):
         source = [t for t in terminals if t.net == net and t.up][0]
         riser(d, source.x, source.y, gate.y, [source.y])
@@ -603,8 +617,8 @@ def build(path):
     for t in terminals:
         if t.net == "VSS" and t.x > 2.9:
             route(d, [t], "VSS", {(t.x, t.y): -0.85 if t.y > -1 else -7.00}, RISER["VSS"])
-    d.rect(METAL4, RISER["VDD"] - 0.10, -29.415, RISER["VDD"] + 0.10, -0.055)
-    d.rect(METAL4, RISER["VSS"] - 0.10, -34.395, RISER["VSS"] + 0.10, -0.705)
+    d.rect(METAL4, RISER["VDD"] - 0.10, ends["VDD"] - 0.145, RISER["VDD"] + 0.10, -0.055)
+    d.rect(METAL4, RISER["VSS"] - 0.10, ends["VSS"] - 0.145, RISER["VSS"] + 0.10, -0.705)
     labels(d, terminals + amplifier, {"PRE_N", "RSEL0_N", "RSEL1_N", "WSEL0", "WSEL1", "WD", "WDB",
                                       "SAE", "SO", "SOB"})
     path.parent.mkdir(parents=True, exist_ok=True)
