@@ -308,10 +308,10 @@ def bar(d, terminals, net, y0, height, flip, band, extend=()):
     d.place()
 
 
-def tie(d, x1, x2, y, net, pmos_well, vias):
+def tie(d, x1, x2, y, net, in_nwell, vias):
     """Well or substrate tie strip, 0.30 um high, centred on y."""
     d.rect(ACTIV, x1, y - 0.15, x2, y + 0.15)
-    if not pmos_well:
+    if not in_nwell:
         d.rect(PSD, x1 - 0.03, y - 0.18, x2 + 0.03, y + 0.18)
     d.rect(METAL1, x1, y - 0.13, x2, y + 0.13)
     x = x1 + 0.15
@@ -368,10 +368,6 @@ def route(d, terminals, net, tracks, riser=None):
     if riser is not None and len(rows) > 1:
         d.rect(METAL4, riser - 0.10, min(rows) - 0.145, riser + 0.10, max(rows) + 0.145)
     return rows
-
-
-def dummy_poly(d, x1, x2, y1, y2):
-    d.rect(POLY, x1, y1, x2, y2)
 
 
 def precharge_and_mux(d):
@@ -496,6 +492,8 @@ def sense_amp(d):
 
     # tail and output pull-downs
     w_tail, l_tail, count_tail = device("tail")
+    if count_tail % 2:
+        raise ValueError("the tail is drawn with an even number of fingers, VSS on both ends")
     w_out, l_out, _ = device("out_n")
     items = ["SO", ("latch", w_out, l_out), "VSS"] + fingers("SAE", "tail", "VSS", "tail")[1:-1]
     items += ["VSS", ("latchb", w_out, l_out), "SOB"]
