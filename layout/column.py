@@ -579,16 +579,15 @@ def riser(d, x, y_top, y_bottom, ends=()):
 
 
 def labels(d, terminals, names):
+    """Labels the first pad of each named net."""
+    done = set()
     for t in terminals:
-        if t.net in names and t.net not in labels.done:
-            labels.done.add(t.net)
+        if t.net in names and t.net not in done:
+            done.add(t.net)
             if t.up:
                 d.label(METAL1, t.net, t.x - 0.13, t.y - 0.18, t.x + 0.13, t.y + 0.18)
             else:
                 d.label(METAL1, t.net, t.x - 0.13, t.y - 0.16, t.x + 0.13, t.y + 0.16)
-
-
-labels.done = set()
 
 
 def build(path):
