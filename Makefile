@@ -6,17 +6,17 @@ PYTHON  ?= python3
 CONFIG  := signoff/grolen.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all install netlists check-netlists tables test pytest signoff pending clean
+.PHONY: all install netlists check-netlists layout tables test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 #  Whole macro at typical
 # ----------------------------------------------------------------------------
-all: install netlists
-	$(SIM) function --corner tt
+all: install netlists layout
 	$(SIM) read --corner tt
+	signoff sim benches/blocks/macro.toml function16 --corner tt
 
 install:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ----------------------------------------------------------------------------
 #  Generated netlists and stimulus
@@ -33,13 +33,19 @@ check-netlists:
 	diff -u cells/array.spice build/generated/array.spice
 	diff -ru benches/stimulus build/generated/stimulus
 
+# ----------------------------------------------------------------------------
+#  Drawn critical column
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/column.py build/layout/column.gds
+
 tables:
 	$(PYTHON) -m grolen.tables
 
 # ----------------------------------------------------------------------------
 #  Tests and sign-off
 # ----------------------------------------------------------------------------
-test: install check-netlists pytest signoff pending
+test: install check-netlists layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

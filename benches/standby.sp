@@ -5,10 +5,12 @@ Grolen standby bench: clock stopped, EN low
 
 .include benches/common/harness.spice
 
-* The supplies ramp up in 2 ns and the transient starts from 0 V (uic),
-* because the operating point of the latches failed at 125 C.
-Vmacro vdd_macro 0 PWL(0 0 2n {vdd})
-Vbench vdd_bench 0 PWL(0 0 2n {vdd})
+* The transient starts from the operating point of the stored checkerboard
+* (stimulus file), and the current is taken from the transient, never from
+* the operating point.
+Vmacro vdd_macro 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+.include benches/stimulus/standby.spice
 
 * inputs held low through the bench buffers
 Vsrc_low src_low 0 0
@@ -30,9 +32,9 @@ Xdrv_d2     d2     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_d1     d1     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_d0     d0     src_low vdd_bench 0 sg13g2_buf_2
 
-* The first 30 ns let the self-reset and the cells settle; the average is
-* taken over the last 30 ns, never from an operating point.
-.tran 20p 60n uic
+* The first 30 ns let any switching current of the start settle; the
+* average is taken over the last 30 ns.
+.tran 1n 60n
 .meas tran supply_avg avg i(vmacro) from=30n to=60n
 .meas tran current_ua param='-supply_avg*1e6'
 .end

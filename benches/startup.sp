@@ -8,10 +8,10 @@ Grolen startup bench: supply ramps and forced control states
 * ----------------------------------------------------------------------------
 *  Case parameters
 * ----------------------------------------------------------------------------
-* A ramp case starts from 0 V with every node at 0 V. A forced case starts
-* at full supply with the control's start and stop latches set by .ic and
-* every other node at 0 V (uic, since the operating point of the latches
-* fails at 125 C).
+* A ramp case starts from 0 V with every node at 0 V (uic). A forced case
+* starts from the operating point at full supply, with the control's start
+* and stop latches, the cells, registers and output latches held by .ic
+* through it and released at the start of the transient.
 * The idle check is 20 ns after the supply passes 90% (t_ready). The first
 * write and read start at t_go, once the supply has settled.
 .param forced=0 clk_idle=0 start_ic=0 stop_ic=0
@@ -28,8 +28,9 @@ Grolen startup bench: supply ramps and forced control states
 Vmacro vdd_macro 0 PWL(0 {v_start} {t_ramp} {vdd})
 Vbench vdd_bench 0 PWL(0 {v_start} {t_ramp} {vdd})
 
-.ic v(xmacro.xcontrol.start)={start_ic*v_start} v(xmacro.xcontrol.start_b)={(1-start_ic)*v_start}
+.ic v(xmacro.xcontrol.start_set)={start_ic*v_start} v(xmacro.xcontrol.start_b)={(1-start_ic)*v_start}
 + v(xmacro.xcontrol.stop)={stop_ic*v_start} v(xmacro.xcontrol.stop_b)={(1-stop_ic)*v_start}
+.include benches/stimulus/startup.spice
 
 * ----------------------------------------------------------------------------
 *  Stimulus
@@ -61,13 +62,11 @@ Xdrv_d2     d2     src_one vdd_bench 0 sg13g2_buf_2
 Xdrv_d1     d1     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 
-* Gear at reltol 1e-3 takes half the iterations of the configuration's
-* 1e-4 on this 3,000-device run. Trapezoidal integration was faster still
-* but stalled on the register clock nodes at -40 C, and gear did too at ss
-* during the supply ramp until gmin was raised to 1e-10 S (0.1 nA a
-* junction at full supply).
-.option method=gear reltol=1e-3 gmin=1e-10
-.tran 0.5n {t_stop} uic
+* Gear stalled at ss during the 1 us supply ramp until gmin was raised to
+* 1e-10 S (0.1 nA a junction at full supply). The ramp is slow, so its
+* step may reach 2 ns.
+.option gmin=1e-10
+.tran 2n {t_stop} uic
 
 * ----------------------------------------------------------------------------
 *  Cases
@@ -92,6 +91,7 @@ set probes = ( v(vdd_macro) v(clk) v(q0) v(q1)
 + v(xmacro.xarray.blp4) v(xmacro.xarray.blbp4) v(xmacro.xarray.blp5) v(xmacro.xarray.blbp5)
 + v(xmacro.xarray.blp6) v(xmacro.xarray.blbp6) v(xmacro.xarray.blp7) v(xmacro.xarray.blbp7) )
 save $probes
+* the forced cases start from the operating point, so their tran has no uic
 
 * ramp clk low
 run
@@ -112,7 +112,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=0
 reset
-run
+tran 0.5n 50n
 wrdata startup_start_set.txt $probes
 
 * start and stop set
@@ -121,7 +121,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=1
 reset
-run
+tran 0.5n 50n
 wrdata startup_start_and_stop_set.txt $probes
 
 * stop set
@@ -130,7 +130,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=1
 reset
-run
+tran 0.5n 50n
 wrdata startup_stop_set.txt $probes
 
 * both clear
@@ -139,7 +139,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=0
 reset
-run
+tran 0.5n 50n
 wrdata startup_both_clear.txt $probes
 .endc
 .end

@@ -14,13 +14,13 @@ from pathlib import Path
 ROWS = 16
 BITS = 8
 
-# bitline segment: 2.2 um of Metal2, 0.2 um wide
-BITLINE_R = "1.2"
-BITLINE_C = "0.35f"
-
-# wordline segment: 3.0 um of Metal1, 0.16 um wide
-WORDLINE_R = "2.6"
-WORDLINE_C = "0.45f"
+# Segments at the drawn pitch of 2.10 x 2.73 um, with the wiring capacitance
+# extracted from the drawn column: 13.65 and 15.08 fF on its BL and BLB over
+# 16 cells, and 0.41 fF a cell on each wordline.
+BITLINE_R = "1.5"
+BITLINE_C = "0.90f"
+WORDLINE_R = "1.8"
+WORDLINE_C = "0.41f"
 
 # Replica pull-down cells, at the far end of the replica bitline like row 15.
 # k = 6 sets the replica share of the differential near 100 mV at tt, so the

@@ -158,17 +158,21 @@ def initial_state(memory, q_word=0, switch=None):
     lines = []
     for word in range(WORDS):
         row, odd = word >> 1, word & 1
-        column = "xpartner" if odd else "xcolumn"
         for bit in range(8):
             value = (memory[word] >> bit) & 1
-            cell = f"xmacro.xarray.{column}{bit}.xcell{row}"
+            # the drawn column is simulated extracted and flat, so its
+            # storage nodes are named xcellR_q there
+            if odd:
+                node = f"xmacro.xarray.xpartner{bit}.xcell{row}."
+            else:
+                node = f"xmacro.xarray.xcolumn{bit}.xcell{row}_"
             if switch and ((switch[1][word] >> bit) & 1) != value:
                 name = switch[0]
                 q = f"{{{name} > 0.5 ? {'0' if value else 'vdd'} : {'vdd' if value else '0'}}}"
                 qb = f"{{{name} > 0.5 ? {'vdd' if value else '0'} : {'0' if value else 'vdd'}}}"
             else:
                 q, qb = level(value), level(not value)
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v({node}q)={q} v({node}qb)={qb}")
     for name in REGISTERS:
         lines.append(f".ic v(xmacro.xreg_{name}.s1)={{vdd}} v(xmacro.xreg_{name}.s2)=0")
     for bit in range(8):
@@ -294,6 +298,9 @@ def main(folder="benches/stimulus"):
     (folder / "function16.spice").write_text(
         spice(short, "function16.spice  Eight writes and reads, for timing", stop_time(short),
               initial_state(start)))
+    forced = [line.replace("{vdd}", "{forced*vdd}") for line in initial_state(start)
+              if "xcontrol" not in line]
+    (folder / "startup.spice").write_text("\n".join(forced) + "\n")
     (folder / "standby.spice").write_text(
         "\n".join(initial_state({word: checkerboard(word) for word in range(WORDS)})) + "\n")
     read = read_program()

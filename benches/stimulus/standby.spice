@@ -1,11 +1,11 @@
-.ic v(xmacro.xarray.xcolumn0.xcell0.q)={vdd} v(xmacro.xarray.xcolumn0.xcell0.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell0.q)=0 v(xmacro.xarray.xcolumn1.xcell0.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell0.q)={vdd} v(xmacro.xarray.xcolumn2.xcell0.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell0.q)=0 v(xmacro.xarray.xcolumn3.xcell0.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell0.q)={vdd} v(xmacro.xarray.xcolumn4.xcell0.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell0.q)=0 v(xmacro.xarray.xcolumn5.xcell0.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell0.q)={vdd} v(xmacro.xarray.xcolumn6.xcell0.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell0.q)=0 v(xmacro.xarray.xcolumn7.xcell0.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell0_q)={vdd} v(xmacro.xarray.xcolumn0.xcell0_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell0_q)=0 v(xmacro.xarray.xcolumn1.xcell0_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell0_q)={vdd} v(xmacro.xarray.xcolumn2.xcell0_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell0_q)=0 v(xmacro.xarray.xcolumn3.xcell0_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell0_q)={vdd} v(xmacro.xarray.xcolumn4.xcell0_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell0_q)=0 v(xmacro.xarray.xcolumn5.xcell0_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell0_q)={vdd} v(xmacro.xarray.xcolumn6.xcell0_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell0_q)=0 v(xmacro.xarray.xcolumn7.xcell0_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell0.q)=0 v(xmacro.xarray.xpartner0.xcell0.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell0.q)={vdd} v(xmacro.xarray.xpartner1.xcell0.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell0.q)=0 v(xmacro.xarray.xpartner2.xcell0.qb)={vdd}
@@ -14,14 +14,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell0.q)={vdd} v(xmacro.xarray.xpartner5.xcell0.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell0.q)=0 v(xmacro.xarray.xpartner6.xcell0.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell0.q)={vdd} v(xmacro.xarray.xpartner7.xcell0.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell1.q)=0 v(xmacro.xarray.xcolumn0.xcell1.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell1.q)={vdd} v(xmacro.xarray.xcolumn1.xcell1.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell1.q)=0 v(xmacro.xarray.xcolumn2.xcell1.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell1.q)={vdd} v(xmacro.xarray.xcolumn3.xcell1.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell1.q)=0 v(xmacro.xarray.xcolumn4.xcell1.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell1.q)={vdd} v(xmacro.xarray.xcolumn5.xcell1.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell1.q)=0 v(xmacro.xarray.xcolumn6.xcell1.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell1.q)={vdd} v(xmacro.xarray.xcolumn7.xcell1.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell1_q)=0 v(xmacro.xarray.xcolumn0.xcell1_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell1_q)={vdd} v(xmacro.xarray.xcolumn1.xcell1_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell1_q)=0 v(xmacro.xarray.xcolumn2.xcell1_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell1_q)={vdd} v(xmacro.xarray.xcolumn3.xcell1_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell1_q)=0 v(xmacro.xarray.xcolumn4.xcell1_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell1_q)={vdd} v(xmacro.xarray.xcolumn5.xcell1_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell1_q)=0 v(xmacro.xarray.xcolumn6.xcell1_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell1_q)={vdd} v(xmacro.xarray.xcolumn7.xcell1_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell1.q)={vdd} v(xmacro.xarray.xpartner0.xcell1.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell1.q)=0 v(xmacro.xarray.xpartner1.xcell1.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell1.q)={vdd} v(xmacro.xarray.xpartner2.xcell1.qb)=0
@@ -30,14 +30,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell1.q)=0 v(xmacro.xarray.xpartner5.xcell1.qb)={vdd}
 .ic v(xmacro.xarray.xpartner6.xcell1.q)={vdd} v(xmacro.xarray.xpartner6.xcell1.qb)=0
 .ic v(xmacro.xarray.xpartner7.xcell1.q)=0 v(xmacro.xarray.xpartner7.xcell1.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn0.xcell2.q)={vdd} v(xmacro.xarray.xcolumn0.xcell2.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell2.q)=0 v(xmacro.xarray.xcolumn1.xcell2.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell2.q)={vdd} v(xmacro.xarray.xcolumn2.xcell2.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell2.q)=0 v(xmacro.xarray.xcolumn3.xcell2.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell2.q)={vdd} v(xmacro.xarray.xcolumn4.xcell2.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell2.q)=0 v(xmacro.xarray.xcolumn5.xcell2.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell2.q)={vdd} v(xmacro.xarray.xcolumn6.xcell2.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell2.q)=0 v(xmacro.xarray.xcolumn7.xcell2.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell2_q)={vdd} v(xmacro.xarray.xcolumn0.xcell2_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell2_q)=0 v(xmacro.xarray.xcolumn1.xcell2_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell2_q)={vdd} v(xmacro.xarray.xcolumn2.xcell2_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell2_q)=0 v(xmacro.xarray.xcolumn3.xcell2_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell2_q)={vdd} v(xmacro.xarray.xcolumn4.xcell2_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell2_q)=0 v(xmacro.xarray.xcolumn5.xcell2_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell2_q)={vdd} v(xmacro.xarray.xcolumn6.xcell2_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell2_q)=0 v(xmacro.xarray.xcolumn7.xcell2_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell2.q)=0 v(xmacro.xarray.xpartner0.xcell2.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell2.q)={vdd} v(xmacro.xarray.xpartner1.xcell2.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell2.q)=0 v(xmacro.xarray.xpartner2.xcell2.qb)={vdd}
@@ -46,14 +46,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell2.q)={vdd} v(xmacro.xarray.xpartner5.xcell2.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell2.q)=0 v(xmacro.xarray.xpartner6.xcell2.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell2.q)={vdd} v(xmacro.xarray.xpartner7.xcell2.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell3.q)=0 v(xmacro.xarray.xcolumn0.xcell3.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell3.q)={vdd} v(xmacro.xarray.xcolumn1.xcell3.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell3.q)=0 v(xmacro.xarray.xcolumn2.xcell3.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell3.q)={vdd} v(xmacro.xarray.xcolumn3.xcell3.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell3.q)=0 v(xmacro.xarray.xcolumn4.xcell3.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell3.q)={vdd} v(xmacro.xarray.xcolumn5.xcell3.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell3.q)=0 v(xmacro.xarray.xcolumn6.xcell3.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell3.q)={vdd} v(xmacro.xarray.xcolumn7.xcell3.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell3_q)=0 v(xmacro.xarray.xcolumn0.xcell3_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell3_q)={vdd} v(xmacro.xarray.xcolumn1.xcell3_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell3_q)=0 v(xmacro.xarray.xcolumn2.xcell3_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell3_q)={vdd} v(xmacro.xarray.xcolumn3.xcell3_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell3_q)=0 v(xmacro.xarray.xcolumn4.xcell3_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell3_q)={vdd} v(xmacro.xarray.xcolumn5.xcell3_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell3_q)=0 v(xmacro.xarray.xcolumn6.xcell3_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell3_q)={vdd} v(xmacro.xarray.xcolumn7.xcell3_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell3.q)={vdd} v(xmacro.xarray.xpartner0.xcell3.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell3.q)=0 v(xmacro.xarray.xpartner1.xcell3.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell3.q)={vdd} v(xmacro.xarray.xpartner2.xcell3.qb)=0
@@ -62,14 +62,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell3.q)=0 v(xmacro.xarray.xpartner5.xcell3.qb)={vdd}
 .ic v(xmacro.xarray.xpartner6.xcell3.q)={vdd} v(xmacro.xarray.xpartner6.xcell3.qb)=0
 .ic v(xmacro.xarray.xpartner7.xcell3.q)=0 v(xmacro.xarray.xpartner7.xcell3.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn0.xcell4.q)={vdd} v(xmacro.xarray.xcolumn0.xcell4.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell4.q)=0 v(xmacro.xarray.xcolumn1.xcell4.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell4.q)={vdd} v(xmacro.xarray.xcolumn2.xcell4.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell4.q)=0 v(xmacro.xarray.xcolumn3.xcell4.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell4.q)={vdd} v(xmacro.xarray.xcolumn4.xcell4.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell4.q)=0 v(xmacro.xarray.xcolumn5.xcell4.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell4.q)={vdd} v(xmacro.xarray.xcolumn6.xcell4.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell4.q)=0 v(xmacro.xarray.xcolumn7.xcell4.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell4_q)={vdd} v(xmacro.xarray.xcolumn0.xcell4_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell4_q)=0 v(xmacro.xarray.xcolumn1.xcell4_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell4_q)={vdd} v(xmacro.xarray.xcolumn2.xcell4_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell4_q)=0 v(xmacro.xarray.xcolumn3.xcell4_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell4_q)={vdd} v(xmacro.xarray.xcolumn4.xcell4_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell4_q)=0 v(xmacro.xarray.xcolumn5.xcell4_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell4_q)={vdd} v(xmacro.xarray.xcolumn6.xcell4_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell4_q)=0 v(xmacro.xarray.xcolumn7.xcell4_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell4.q)=0 v(xmacro.xarray.xpartner0.xcell4.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell4.q)={vdd} v(xmacro.xarray.xpartner1.xcell4.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell4.q)=0 v(xmacro.xarray.xpartner2.xcell4.qb)={vdd}
@@ -78,14 +78,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell4.q)={vdd} v(xmacro.xarray.xpartner5.xcell4.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell4.q)=0 v(xmacro.xarray.xpartner6.xcell4.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell4.q)={vdd} v(xmacro.xarray.xpartner7.xcell4.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell5.q)=0 v(xmacro.xarray.xcolumn0.xcell5.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell5.q)={vdd} v(xmacro.xarray.xcolumn1.xcell5.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell5.q)=0 v(xmacro.xarray.xcolumn2.xcell5.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell5.q)={vdd} v(xmacro.xarray.xcolumn3.xcell5.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell5.q)=0 v(xmacro.xarray.xcolumn4.xcell5.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell5.q)={vdd} v(xmacro.xarray.xcolumn5.xcell5.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell5.q)=0 v(xmacro.xarray.xcolumn6.xcell5.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell5.q)={vdd} v(xmacro.xarray.xcolumn7.xcell5.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell5_q)=0 v(xmacro.xarray.xcolumn0.xcell5_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell5_q)={vdd} v(xmacro.xarray.xcolumn1.xcell5_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell5_q)=0 v(xmacro.xarray.xcolumn2.xcell5_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell5_q)={vdd} v(xmacro.xarray.xcolumn3.xcell5_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell5_q)=0 v(xmacro.xarray.xcolumn4.xcell5_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell5_q)={vdd} v(xmacro.xarray.xcolumn5.xcell5_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell5_q)=0 v(xmacro.xarray.xcolumn6.xcell5_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell5_q)={vdd} v(xmacro.xarray.xcolumn7.xcell5_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell5.q)={vdd} v(xmacro.xarray.xpartner0.xcell5.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell5.q)=0 v(xmacro.xarray.xpartner1.xcell5.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell5.q)={vdd} v(xmacro.xarray.xpartner2.xcell5.qb)=0
@@ -94,14 +94,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell5.q)=0 v(xmacro.xarray.xpartner5.xcell5.qb)={vdd}
 .ic v(xmacro.xarray.xpartner6.xcell5.q)={vdd} v(xmacro.xarray.xpartner6.xcell5.qb)=0
 .ic v(xmacro.xarray.xpartner7.xcell5.q)=0 v(xmacro.xarray.xpartner7.xcell5.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn0.xcell6.q)={vdd} v(xmacro.xarray.xcolumn0.xcell6.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell6.q)=0 v(xmacro.xarray.xcolumn1.xcell6.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell6.q)={vdd} v(xmacro.xarray.xcolumn2.xcell6.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell6.q)=0 v(xmacro.xarray.xcolumn3.xcell6.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell6.q)={vdd} v(xmacro.xarray.xcolumn4.xcell6.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell6.q)=0 v(xmacro.xarray.xcolumn5.xcell6.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell6.q)={vdd} v(xmacro.xarray.xcolumn6.xcell6.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell6.q)=0 v(xmacro.xarray.xcolumn7.xcell6.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell6_q)={vdd} v(xmacro.xarray.xcolumn0.xcell6_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell6_q)=0 v(xmacro.xarray.xcolumn1.xcell6_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell6_q)={vdd} v(xmacro.xarray.xcolumn2.xcell6_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell6_q)=0 v(xmacro.xarray.xcolumn3.xcell6_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell6_q)={vdd} v(xmacro.xarray.xcolumn4.xcell6_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell6_q)=0 v(xmacro.xarray.xcolumn5.xcell6_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell6_q)={vdd} v(xmacro.xarray.xcolumn6.xcell6_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell6_q)=0 v(xmacro.xarray.xcolumn7.xcell6_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell6.q)=0 v(xmacro.xarray.xpartner0.xcell6.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell6.q)={vdd} v(xmacro.xarray.xpartner1.xcell6.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell6.q)=0 v(xmacro.xarray.xpartner2.xcell6.qb)={vdd}
@@ -110,14 +110,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell6.q)={vdd} v(xmacro.xarray.xpartner5.xcell6.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell6.q)=0 v(xmacro.xarray.xpartner6.xcell6.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell6.q)={vdd} v(xmacro.xarray.xpartner7.xcell6.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell7.q)=0 v(xmacro.xarray.xcolumn0.xcell7.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell7.q)={vdd} v(xmacro.xarray.xcolumn1.xcell7.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell7.q)=0 v(xmacro.xarray.xcolumn2.xcell7.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell7.q)={vdd} v(xmacro.xarray.xcolumn3.xcell7.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell7.q)=0 v(xmacro.xarray.xcolumn4.xcell7.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell7.q)={vdd} v(xmacro.xarray.xcolumn5.xcell7.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell7.q)=0 v(xmacro.xarray.xcolumn6.xcell7.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell7.q)={vdd} v(xmacro.xarray.xcolumn7.xcell7.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell7_q)=0 v(xmacro.xarray.xcolumn0.xcell7_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell7_q)={vdd} v(xmacro.xarray.xcolumn1.xcell7_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell7_q)=0 v(xmacro.xarray.xcolumn2.xcell7_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell7_q)={vdd} v(xmacro.xarray.xcolumn3.xcell7_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell7_q)=0 v(xmacro.xarray.xcolumn4.xcell7_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell7_q)={vdd} v(xmacro.xarray.xcolumn5.xcell7_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell7_q)=0 v(xmacro.xarray.xcolumn6.xcell7_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell7_q)={vdd} v(xmacro.xarray.xcolumn7.xcell7_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell7.q)={vdd} v(xmacro.xarray.xpartner0.xcell7.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell7.q)=0 v(xmacro.xarray.xpartner1.xcell7.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell7.q)={vdd} v(xmacro.xarray.xpartner2.xcell7.qb)=0
@@ -126,14 +126,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell7.q)=0 v(xmacro.xarray.xpartner5.xcell7.qb)={vdd}
 .ic v(xmacro.xarray.xpartner6.xcell7.q)={vdd} v(xmacro.xarray.xpartner6.xcell7.qb)=0
 .ic v(xmacro.xarray.xpartner7.xcell7.q)=0 v(xmacro.xarray.xpartner7.xcell7.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn0.xcell8.q)={vdd} v(xmacro.xarray.xcolumn0.xcell8.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell8.q)=0 v(xmacro.xarray.xcolumn1.xcell8.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell8.q)={vdd} v(xmacro.xarray.xcolumn2.xcell8.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell8.q)=0 v(xmacro.xarray.xcolumn3.xcell8.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell8.q)={vdd} v(xmacro.xarray.xcolumn4.xcell8.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell8.q)=0 v(xmacro.xarray.xcolumn5.xcell8.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell8.q)={vdd} v(xmacro.xarray.xcolumn6.xcell8.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell8.q)=0 v(xmacro.xarray.xcolumn7.xcell8.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell8_q)={vdd} v(xmacro.xarray.xcolumn0.xcell8_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell8_q)=0 v(xmacro.xarray.xcolumn1.xcell8_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell8_q)={vdd} v(xmacro.xarray.xcolumn2.xcell8_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell8_q)=0 v(xmacro.xarray.xcolumn3.xcell8_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell8_q)={vdd} v(xmacro.xarray.xcolumn4.xcell8_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell8_q)=0 v(xmacro.xarray.xcolumn5.xcell8_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell8_q)={vdd} v(xmacro.xarray.xcolumn6.xcell8_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell8_q)=0 v(xmacro.xarray.xcolumn7.xcell8_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell8.q)=0 v(xmacro.xarray.xpartner0.xcell8.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell8.q)={vdd} v(xmacro.xarray.xpartner1.xcell8.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell8.q)=0 v(xmacro.xarray.xpartner2.xcell8.qb)={vdd}
@@ -142,14 +142,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell8.q)={vdd} v(xmacro.xarray.xpartner5.xcell8.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell8.q)=0 v(xmacro.xarray.xpartner6.xcell8.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell8.q)={vdd} v(xmacro.xarray.xpartner7.xcell8.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell9.q)=0 v(xmacro.xarray.xcolumn0.xcell9.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell9.q)={vdd} v(xmacro.xarray.xcolumn1.xcell9.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell9.q)=0 v(xmacro.xarray.xcolumn2.xcell9.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell9.q)={vdd} v(xmacro.xarray.xcolumn3.xcell9.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell9.q)=0 v(xmacro.xarray.xcolumn4.xcell9.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell9.q)={vdd} v(xmacro.xarray.xcolumn5.xcell9.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell9.q)=0 v(xmacro.xarray.xcolumn6.xcell9.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell9.q)={vdd} v(xmacro.xarray.xcolumn7.xcell9.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell9_q)=0 v(xmacro.xarray.xcolumn0.xcell9_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell9_q)={vdd} v(xmacro.xarray.xcolumn1.xcell9_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell9_q)=0 v(xmacro.xarray.xcolumn2.xcell9_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell9_q)={vdd} v(xmacro.xarray.xcolumn3.xcell9_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell9_q)=0 v(xmacro.xarray.xcolumn4.xcell9_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell9_q)={vdd} v(xmacro.xarray.xcolumn5.xcell9_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell9_q)=0 v(xmacro.xarray.xcolumn6.xcell9_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell9_q)={vdd} v(xmacro.xarray.xcolumn7.xcell9_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell9.q)={vdd} v(xmacro.xarray.xpartner0.xcell9.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell9.q)=0 v(xmacro.xarray.xpartner1.xcell9.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell9.q)={vdd} v(xmacro.xarray.xpartner2.xcell9.qb)=0
@@ -158,14 +158,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell9.q)=0 v(xmacro.xarray.xpartner5.xcell9.qb)={vdd}
 .ic v(xmacro.xarray.xpartner6.xcell9.q)={vdd} v(xmacro.xarray.xpartner6.xcell9.qb)=0
 .ic v(xmacro.xarray.xpartner7.xcell9.q)=0 v(xmacro.xarray.xpartner7.xcell9.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn0.xcell10.q)={vdd} v(xmacro.xarray.xcolumn0.xcell10.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell10.q)=0 v(xmacro.xarray.xcolumn1.xcell10.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell10.q)={vdd} v(xmacro.xarray.xcolumn2.xcell10.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell10.q)=0 v(xmacro.xarray.xcolumn3.xcell10.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell10.q)={vdd} v(xmacro.xarray.xcolumn4.xcell10.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell10.q)=0 v(xmacro.xarray.xcolumn5.xcell10.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell10.q)={vdd} v(xmacro.xarray.xcolumn6.xcell10.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell10.q)=0 v(xmacro.xarray.xcolumn7.xcell10.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell10_q)={vdd} v(xmacro.xarray.xcolumn0.xcell10_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell10_q)=0 v(xmacro.xarray.xcolumn1.xcell10_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell10_q)={vdd} v(xmacro.xarray.xcolumn2.xcell10_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell10_q)=0 v(xmacro.xarray.xcolumn3.xcell10_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell10_q)={vdd} v(xmacro.xarray.xcolumn4.xcell10_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell10_q)=0 v(xmacro.xarray.xcolumn5.xcell10_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell10_q)={vdd} v(xmacro.xarray.xcolumn6.xcell10_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell10_q)=0 v(xmacro.xarray.xcolumn7.xcell10_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell10.q)=0 v(xmacro.xarray.xpartner0.xcell10.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell10.q)={vdd} v(xmacro.xarray.xpartner1.xcell10.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell10.q)=0 v(xmacro.xarray.xpartner2.xcell10.qb)={vdd}
@@ -174,14 +174,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell10.q)={vdd} v(xmacro.xarray.xpartner5.xcell10.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell10.q)=0 v(xmacro.xarray.xpartner6.xcell10.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell10.q)={vdd} v(xmacro.xarray.xpartner7.xcell10.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell11.q)=0 v(xmacro.xarray.xcolumn0.xcell11.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell11.q)={vdd} v(xmacro.xarray.xcolumn1.xcell11.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell11.q)=0 v(xmacro.xarray.xcolumn2.xcell11.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell11.q)={vdd} v(xmacro.xarray.xcolumn3.xcell11.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell11.q)=0 v(xmacro.xarray.xcolumn4.xcell11.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell11.q)={vdd} v(xmacro.xarray.xcolumn5.xcell11.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell11.q)=0 v(xmacro.xarray.xcolumn6.xcell11.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell11.q)={vdd} v(xmacro.xarray.xcolumn7.xcell11.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell11_q)=0 v(xmacro.xarray.xcolumn0.xcell11_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell11_q)={vdd} v(xmacro.xarray.xcolumn1.xcell11_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell11_q)=0 v(xmacro.xarray.xcolumn2.xcell11_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell11_q)={vdd} v(xmacro.xarray.xcolumn3.xcell11_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell11_q)=0 v(xmacro.xarray.xcolumn4.xcell11_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell11_q)={vdd} v(xmacro.xarray.xcolumn5.xcell11_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell11_q)=0 v(xmacro.xarray.xcolumn6.xcell11_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell11_q)={vdd} v(xmacro.xarray.xcolumn7.xcell11_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell11.q)={vdd} v(xmacro.xarray.xpartner0.xcell11.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell11.q)=0 v(xmacro.xarray.xpartner1.xcell11.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell11.q)={vdd} v(xmacro.xarray.xpartner2.xcell11.qb)=0
@@ -190,14 +190,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell11.q)=0 v(xmacro.xarray.xpartner5.xcell11.qb)={vdd}
 .ic v(xmacro.xarray.xpartner6.xcell11.q)={vdd} v(xmacro.xarray.xpartner6.xcell11.qb)=0
 .ic v(xmacro.xarray.xpartner7.xcell11.q)=0 v(xmacro.xarray.xpartner7.xcell11.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn0.xcell12.q)={vdd} v(xmacro.xarray.xcolumn0.xcell12.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell12.q)=0 v(xmacro.xarray.xcolumn1.xcell12.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell12.q)={vdd} v(xmacro.xarray.xcolumn2.xcell12.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell12.q)=0 v(xmacro.xarray.xcolumn3.xcell12.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell12.q)={vdd} v(xmacro.xarray.xcolumn4.xcell12.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell12.q)=0 v(xmacro.xarray.xcolumn5.xcell12.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell12.q)={vdd} v(xmacro.xarray.xcolumn6.xcell12.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell12.q)=0 v(xmacro.xarray.xcolumn7.xcell12.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell12_q)={vdd} v(xmacro.xarray.xcolumn0.xcell12_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell12_q)=0 v(xmacro.xarray.xcolumn1.xcell12_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell12_q)={vdd} v(xmacro.xarray.xcolumn2.xcell12_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell12_q)=0 v(xmacro.xarray.xcolumn3.xcell12_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell12_q)={vdd} v(xmacro.xarray.xcolumn4.xcell12_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell12_q)=0 v(xmacro.xarray.xcolumn5.xcell12_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell12_q)={vdd} v(xmacro.xarray.xcolumn6.xcell12_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell12_q)=0 v(xmacro.xarray.xcolumn7.xcell12_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell12.q)=0 v(xmacro.xarray.xpartner0.xcell12.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell12.q)={vdd} v(xmacro.xarray.xpartner1.xcell12.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell12.q)=0 v(xmacro.xarray.xpartner2.xcell12.qb)={vdd}
@@ -206,14 +206,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell12.q)={vdd} v(xmacro.xarray.xpartner5.xcell12.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell12.q)=0 v(xmacro.xarray.xpartner6.xcell12.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell12.q)={vdd} v(xmacro.xarray.xpartner7.xcell12.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell13.q)=0 v(xmacro.xarray.xcolumn0.xcell13.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell13.q)={vdd} v(xmacro.xarray.xcolumn1.xcell13.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell13.q)=0 v(xmacro.xarray.xcolumn2.xcell13.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell13.q)={vdd} v(xmacro.xarray.xcolumn3.xcell13.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell13.q)=0 v(xmacro.xarray.xcolumn4.xcell13.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell13.q)={vdd} v(xmacro.xarray.xcolumn5.xcell13.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell13.q)=0 v(xmacro.xarray.xcolumn6.xcell13.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell13.q)={vdd} v(xmacro.xarray.xcolumn7.xcell13.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell13_q)=0 v(xmacro.xarray.xcolumn0.xcell13_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell13_q)={vdd} v(xmacro.xarray.xcolumn1.xcell13_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell13_q)=0 v(xmacro.xarray.xcolumn2.xcell13_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell13_q)={vdd} v(xmacro.xarray.xcolumn3.xcell13_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell13_q)=0 v(xmacro.xarray.xcolumn4.xcell13_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell13_q)={vdd} v(xmacro.xarray.xcolumn5.xcell13_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell13_q)=0 v(xmacro.xarray.xcolumn6.xcell13_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell13_q)={vdd} v(xmacro.xarray.xcolumn7.xcell13_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell13.q)={vdd} v(xmacro.xarray.xpartner0.xcell13.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell13.q)=0 v(xmacro.xarray.xpartner1.xcell13.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell13.q)={vdd} v(xmacro.xarray.xpartner2.xcell13.qb)=0
@@ -222,14 +222,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell13.q)=0 v(xmacro.xarray.xpartner5.xcell13.qb)={vdd}
 .ic v(xmacro.xarray.xpartner6.xcell13.q)={vdd} v(xmacro.xarray.xpartner6.xcell13.qb)=0
 .ic v(xmacro.xarray.xpartner7.xcell13.q)=0 v(xmacro.xarray.xpartner7.xcell13.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn0.xcell14.q)={vdd} v(xmacro.xarray.xcolumn0.xcell14.qb)=0
-.ic v(xmacro.xarray.xcolumn1.xcell14.q)=0 v(xmacro.xarray.xcolumn1.xcell14.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn2.xcell14.q)={vdd} v(xmacro.xarray.xcolumn2.xcell14.qb)=0
-.ic v(xmacro.xarray.xcolumn3.xcell14.q)=0 v(xmacro.xarray.xcolumn3.xcell14.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn4.xcell14.q)={vdd} v(xmacro.xarray.xcolumn4.xcell14.qb)=0
-.ic v(xmacro.xarray.xcolumn5.xcell14.q)=0 v(xmacro.xarray.xcolumn5.xcell14.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn6.xcell14.q)={vdd} v(xmacro.xarray.xcolumn6.xcell14.qb)=0
-.ic v(xmacro.xarray.xcolumn7.xcell14.q)=0 v(xmacro.xarray.xcolumn7.xcell14.qb)={vdd}
+.ic v(xmacro.xarray.xcolumn0.xcell14_q)={vdd} v(xmacro.xarray.xcolumn0.xcell14_qb)=0
+.ic v(xmacro.xarray.xcolumn1.xcell14_q)=0 v(xmacro.xarray.xcolumn1.xcell14_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn2.xcell14_q)={vdd} v(xmacro.xarray.xcolumn2.xcell14_qb)=0
+.ic v(xmacro.xarray.xcolumn3.xcell14_q)=0 v(xmacro.xarray.xcolumn3.xcell14_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn4.xcell14_q)={vdd} v(xmacro.xarray.xcolumn4.xcell14_qb)=0
+.ic v(xmacro.xarray.xcolumn5.xcell14_q)=0 v(xmacro.xarray.xcolumn5.xcell14_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn6.xcell14_q)={vdd} v(xmacro.xarray.xcolumn6.xcell14_qb)=0
+.ic v(xmacro.xarray.xcolumn7.xcell14_q)=0 v(xmacro.xarray.xcolumn7.xcell14_qb)={vdd}
 .ic v(xmacro.xarray.xpartner0.xcell14.q)=0 v(xmacro.xarray.xpartner0.xcell14.qb)={vdd}
 .ic v(xmacro.xarray.xpartner1.xcell14.q)={vdd} v(xmacro.xarray.xpartner1.xcell14.qb)=0
 .ic v(xmacro.xarray.xpartner2.xcell14.q)=0 v(xmacro.xarray.xpartner2.xcell14.qb)={vdd}
@@ -238,14 +238,14 @@
 .ic v(xmacro.xarray.xpartner5.xcell14.q)={vdd} v(xmacro.xarray.xpartner5.xcell14.qb)=0
 .ic v(xmacro.xarray.xpartner6.xcell14.q)=0 v(xmacro.xarray.xpartner6.xcell14.qb)={vdd}
 .ic v(xmacro.xarray.xpartner7.xcell14.q)={vdd} v(xmacro.xarray.xpartner7.xcell14.qb)=0
-.ic v(xmacro.xarray.xcolumn0.xcell15.q)=0 v(xmacro.xarray.xcolumn0.xcell15.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn1.xcell15.q)={vdd} v(xmacro.xarray.xcolumn1.xcell15.qb)=0
-.ic v(xmacro.xarray.xcolumn2.xcell15.q)=0 v(xmacro.xarray.xcolumn2.xcell15.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn3.xcell15.q)={vdd} v(xmacro.xarray.xcolumn3.xcell15.qb)=0
-.ic v(xmacro.xarray.xcolumn4.xcell15.q)=0 v(xmacro.xarray.xcolumn4.xcell15.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn5.xcell15.q)={vdd} v(xmacro.xarray.xcolumn5.xcell15.qb)=0
-.ic v(xmacro.xarray.xcolumn6.xcell15.q)=0 v(xmacro.xarray.xcolumn6.xcell15.qb)={vdd}
-.ic v(xmacro.xarray.xcolumn7.xcell15.q)={vdd} v(xmacro.xarray.xcolumn7.xcell15.qb)=0
+.ic v(xmacro.xarray.xcolumn0.xcell15_q)=0 v(xmacro.xarray.xcolumn0.xcell15_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn1.xcell15_q)={vdd} v(xmacro.xarray.xcolumn1.xcell15_qb)=0
+.ic v(xmacro.xarray.xcolumn2.xcell15_q)=0 v(xmacro.xarray.xcolumn2.xcell15_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn3.xcell15_q)={vdd} v(xmacro.xarray.xcolumn3.xcell15_qb)=0
+.ic v(xmacro.xarray.xcolumn4.xcell15_q)=0 v(xmacro.xarray.xcolumn4.xcell15_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn5.xcell15_q)={vdd} v(xmacro.xarray.xcolumn5.xcell15_qb)=0
+.ic v(xmacro.xarray.xcolumn6.xcell15_q)=0 v(xmacro.xarray.xcolumn6.xcell15_qb)={vdd}
+.ic v(xmacro.xarray.xcolumn7.xcell15_q)={vdd} v(xmacro.xarray.xcolumn7.xcell15_qb)=0
 .ic v(xmacro.xarray.xpartner0.xcell15.q)={vdd} v(xmacro.xarray.xpartner0.xcell15.qb)=0
 .ic v(xmacro.xarray.xpartner1.xcell15.q)=0 v(xmacro.xarray.xpartner1.xcell15.qb)={vdd}
 .ic v(xmacro.xarray.xpartner2.xcell15.q)={vdd} v(xmacro.xarray.xpartner2.xcell15.qb)=0
