@@ -92,37 +92,77 @@ def snm_butterfly(sweep, out_a, out_b):
     """Read SNM in volts from the two half-cell transfer curves (largest square).
 
     out_a is the BL-side node with the BLB-side node forced to sweep, and
-    out_b the BLB-side node with the BL-side node forced to sweep. Each lobe
-    is measured along the 45 degree diagonal of its largest square, and the
-    smaller lobe is returned. A lobe that has closed gives zero or less.
+    out_b the BLB-side node with the BL-side node forced to sweep. In the
+    frame rotated by 45 degrees, each lobe lies between two neighbouring
+    crossings of the curves, and its largest square has a diagonal equal to
+    the largest gap between them. The smaller lobe is returned, and a pair
+    with fewer than three crossings (a monostable cell) gives zero.
     """
     sweep, out_a, out_b = (np.asarray(v, dtype=float) for v in (sweep, out_a, out_b))
-    if not (sweep.shape == out_a.shape == out_b.shape) or sweep.size < 10:
+    if not (sweep.shape == out_a.shape == out_b.shape) or sweep.ndim != 1 or sweep.size < 10:
         raise MeasureError("butterfly curves differ in length or hold under ten points")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(out_a)) and np.all(np.isfinite(out_b))):
+        raise MeasureError("butterfly curves hold a value that is not finite")
     if np.any(np.diff(sweep) <= 0):
         raise MeasureError("butterfly sweep is not strictly increasing")
 
     # both curves in the (BLB-side, BL-side) plane, rotated by 45 degrees
-    first_x, first_y = sweep, out_a
-    second_x, second_y = out_b, sweep
     root = math.sqrt(2.0)
-    first_u, first_v = (first_x - first_y) / root, (first_x + first_y) / root
-    second_u, second_v = (second_x - second_y) / root, (second_x + second_y) / root
+    first_u, first_v = (sweep - out_a) / root, (sweep + out_a) / root
+    second_u, second_v = (out_b - sweep) / root, (out_b + sweep) / root
+    second_u, second_v = second_u[::-1], second_v[::-1]
+    if np.any(np.diff(first_u) <= 0) or np.any(np.diff(second_u) <= 0):
+        raise MeasureError("a butterfly curve rises faster than its sweep")
 
-    first_order = np.argsort(first_u)
-    second_order = np.argsort(second_u)
-    low = max(first_u.min(), second_u.min())
-    high = min(first_u.max(), second_u.max())
+    # gap on the breakpoints of both curves, exact for piecewise-linear data
+    low = max(first_u[0], second_u[0])
+    high = min(first_u[-1], second_u[-1])
     if high <= low:
         raise MeasureError("butterfly curves do not overlap")
-    grid = np.linspace(low, high, 4001)
-    first_on_grid = np.interp(grid, first_u[first_order], first_v[first_order])
-    second_on_grid = np.interp(grid, second_u[second_order], second_v[second_order])
-    gap = first_on_grid - second_on_grid
+    grid = np.union1d(first_u, second_u)
+    grid = grid[(grid >= low) & (grid <= high)]
+    gap = np.interp(grid, first_u, first_v) - np.interp(grid, second_u, second_v)
 
-    upper_lobe = gap.max() / root
-    lower_lobe = (-gap).max() / root
-    return float(min(upper_lobe, lower_lobe))
+    # A gap within a microvolt of zero counts as a crossing. Ideal curves that
+    # meet at a rail corner touch only there, at the end of the overlap.
+    tolerance = 1e-6 * (sweep[-1] - sweep[0])
+    sign = np.where(gap > tolerance, 1, np.where(gap < -tolerance, -1, 0))
+    bounds = gap_crossings(sign)
+    if len(bounds) < 3:
+        return 0.0
+
+    lobes = {1: 0.0, -1: 0.0}
+    for (_, start), (end, _) in zip(bounds[:-1], bounds[1:]):
+        lobe = gap[start:end + 1]
+        side = int(sign[start])
+        lobes[side] = max(lobes[side], float(np.abs(lobe).max()) / root)
+    return min(lobes.values())
+
+
+def gap_crossings(sign):
+    """Crossings of a sampled gap, as (last index before, first index after).
+
+    sign holds -1, 0 or 1 for each sample. A flip between neighbours is a
+    crossing, and so is a run of zeros that changes the sign or reaches
+    either end. Zeros with the same sign on both sides are a touch and are
+    not counted.
+    """
+    count = len(sign)
+    found = []
+    index = 0
+    while index < count:
+        if sign[index] != 0:
+            if index + 1 < count and sign[index + 1] != 0 and sign[index + 1] != sign[index]:
+                found.append((index, index + 1))
+            index += 1
+            continue
+        end = index
+        while end < count and sign[end] == 0:
+            end += 1
+        if index == 0 or end == count or sign[index - 1] != sign[end]:
+            found.append((index - 1, end))
+        index = end
+    return found
 
 
 # ----------------------------------------------------------------------------

@@ -55,6 +55,54 @@ def test_snm_closed_lobe_gives_zero():
     assert snm_butterfly(SWEEP, normal, disturbed) <= 1e-3
 
 
+# Clipped lines of gain -2 through (0.6 V, 0.6 V) on a 50 mV sweep, so every
+# breakpoint is a sample. With levels low..high for the first curve and
+# low2..high2 for the second, the upper-left lobe holds a square of
+# min(high - 0.6, 0.6 - low2) / 2 and the lower-right one of
+# min(0.6 - low, high2 - 0.6) / 2.
+COARSE = np.linspace(0.0, VDD, 25)
+
+
+def clipped(low, high, sweep=COARSE):
+    return np.clip(1.8 - 2 * sweep, low, high)
+
+
+def mirrored(curve):
+    return VDD - curve[::-1]
+
+
+def test_snm_curves_short_of_the_rails():
+    # lobes of 0.1 V; the regions outside the outer crossings hold 0.4 V
+    curve = clipped(0.4, 0.8)
+    assert snm_butterfly(COARSE, curve, curve) == pytest.approx(0.1, abs=1e-6)
+    assert snm_butterfly(COARSE, mirrored(curve), mirrored(curve)) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_snm_monostable_pair_gives_zero():
+    # the first curve stays above 0.7 V, so only the upper-left crossing exists
+    first, second = clipped(0.7, 1.1), clipped(0.1, 1.1)
+    assert snm_butterfly(COARSE, first, second) == 0.0
+    assert snm_butterfly(COARSE, second, first) == 0.0
+    assert snm_butterfly(COARSE, mirrored(first), mirrored(second)) == 0.0
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("mirror", [False, True])
+def test_snm_skewed_pair_gives_the_smaller_lobe(swap, mirror):
+    # lobes of 0.15 and 0.10 V, outer regions of 0.3 and 0.4 V
+    first, second = clipped(0.4, 0.9), clipped(0.3, 0.8)
+    if swap:
+        first, second = second, first
+    if mirror:
+        first, second = mirrored(first), mirrored(second)
+    assert snm_butterfly(COARSE, first, second) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_snm_full_swing_on_a_coarse_sweep():
+    curve = clipped(0.0, VDD)
+    assert snm_butterfly(COARSE, curve, curve) == pytest.approx(0.3, abs=1e-6)
+
+
 def test_snm_rejects_garbled_input():
     with pytest.raises(MeasureError):
         snm_butterfly(SWEEP, SWEEP[:-1], SWEEP)
@@ -62,6 +110,11 @@ def test_snm_rejects_garbled_input():
         snm_butterfly(SWEEP[::-1], SWEEP, SWEEP)
     with pytest.raises(MeasureError):
         snm_butterfly(SWEEP[:5], SWEEP[:5], SWEEP[:5])
+    curve = step(SWEEP, 0.6)
+    with pytest.raises(MeasureError):
+        snm_butterfly(SWEEP, np.where(SWEEP > 0.3, np.nan, curve), curve)
+    with pytest.raises(MeasureError):
+        snm_butterfly(SWEEP, curve, 2 * SWEEP)          # rises faster than the sweep
 
 
 # ----------------------------------------------------------------------------
