@@ -48,35 +48,45 @@ def edge_time(index):
 #  Programs
 # ----------------------------------------------------------------------------
 
-GUARD_WORDS = (5, 10, 21, 30)
+GUARD_WORDS = (7, 10, 23, 30)
+
+
+def alternating_order(first):
+    """All words, ordered so that their checkerboard bytes alternate from 'first'.
+
+    The byte is 55 (hex) where A1 equals A0, so each group of four words
+    is taken as 0, 1, 3, 2 or as 1, 0, 2, 3.
+    """
+    group = (0, 1, 3, 2) if first == 0x55 else (1, 0, 2, 3)
+    return [base + offset for base in range(0, WORDS, 4) for offset in group]
 
 
 def function_program():
     """Checkerboard in, alternating read and inverse write, EN-low guard, read back.
 
-    The guard cycles hold EN low with WE high and the opposite data right
-    after an active write and an active read, so a control that lets an
-    access through on a stale EN shows up as a changed word or a changed Q.
+    Every read expects the complement of the read before it, so a Q bit that
+    fails to update is counted. The guard cases rewrite the inverse already
+    stored, then hold EN low with WE high and the checkerboard on D right
+    after that write and after a read of the word. A stale enable that lets
+    either cycle through changes Q at the guard read or the word at the final
+    read-back.
     """
     cycles = []
-    memory = {}
     for word in range(WORDS):
-        memory[word] = checkerboard(word)
-        cycles.append(Cycle(1, 1, word, memory[word], label="fill"))
+        cycles.append(Cycle(1, 1, word, checkerboard(word), label="fill"))
 
-    for word in range(WORDS):
+    for word in alternating_order(0xAA):
         cycles.append(Cycle(1, 0, word, 0, label="alternate"))
-        memory[word] = checkerboard(word) ^ 0xFF
-        cycles.append(Cycle(1, 1, word, memory[word], label="alternate"))
+        cycles.append(Cycle(1, 1, word, checkerboard(word) ^ 0xFF, label="alternate"))
 
     for word in GUARD_WORDS:
-        memory[word] = checkerboard(word)
-        cycles.append(Cycle(1, 1, word, memory[word], label="guard"))
-        cycles.append(Cycle(0, 1, word, memory[word] ^ 0xFF, label="guard"))
+        inverse = checkerboard(word) ^ 0xFF
+        cycles.append(Cycle(1, 1, word, inverse, label="guard"))
+        cycles.append(Cycle(0, 1, word, checkerboard(word), label="guard"))
         cycles.append(Cycle(1, 0, word, 0, label="guard"))
-        cycles.append(Cycle(0, 1, word, memory[word] ^ 0xFF, label="guard"))
+        cycles.append(Cycle(0, 1, word, checkerboard(word), label="guard"))
 
-    for word in range(WORDS):
+    for word in alternating_order(0x55):
         cycles.append(Cycle(1, 0, word, 0, label="readback"))
     return settle(cycles)
 
