@@ -176,6 +176,17 @@ def test_clock_to_q_swapped_edge_fails():
         clock_to_q(TIME, CLOCK, {"a": fall}, {"a": "rise"}, VDD, 0)
 
 
+def test_clock_to_q_wrong_way_first_fails():
+    # each output reaches its expected level in the end, after a swing the
+    # other way through VDD/2
+    dip = np.interp(TIME, [0.8e-9, 0.9e-9, 1.2e-9, 1.3e-9], [VDD, 0, 0, VDD])
+    bump = VDD - dip
+    with pytest.raises(MeasureError, match="wrong way"):
+        clock_to_q(TIME, CLOCK, {"a": dip}, {"a": "rise"}, VDD, 0)
+    with pytest.raises(MeasureError, match="wrong way"):
+        clock_to_q(TIME, CLOCK, {"a": bump}, {"a": "fall"}, VDD, 0)
+
+
 def test_clock_to_q_hold_and_missing_edge():
     still = np.full_like(TIME, VDD)
     assert clock_to_q(TIME, CLOCK, {"a": still}, {"a": "hold"}, VDD, 0) == {}

@@ -1,0 +1,241 @@
+# ============================================================================
+#  test_post.py  Tests of the bench post scripts
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from grolen import post, stimulus
+from grolen.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+
+import make_cases  # noqa: E402
+
+VDD = make_cases.VDD
+
+
+def figures(text):
+    """{name: [values]} from the 'name = value' lines of a post script."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def run_post(bench, capsys):
+    code = post.main([bench])
+    captured = capsys.readouterr()
+    return code, figures(captured.out), captured.err
+
+
+def place(case, run_dir, name="function16.txt"):
+    shutil.copy(CASES / case, run_dir / name)
+
+
+# ----------------------------------------------------------------------------
+#  Cases on file
+# ----------------------------------------------------------------------------
+
+def test_cases_match_their_generator():
+    for name, text in make_cases.cases().items():
+        assert (CASES / name).read_text() == text, f"{name}: rerun tests/cases/make_cases.py"
+
+
+def test_clean_run(run_dir, capsys):
+    place("function16_clean.txt", run_dir)
+    code, found, _ = run_post("function16", capsys)
+    assert code == 0
+    assert found["bit_errors"] == [0]
+
+    # -2 mA for half of every cycle from a 1.2 V supply
+    assert found["power_uw"] == pytest.approx([1200], rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["function16_wrong_bit.txt", "function16_mid_level.txt"])
+def test_one_bad_bit_counts_once(run_dir, capsys, case):
+    place(case, run_dir)
+    code, found, _ = run_post("function16", capsys)
+    assert code == 0
+    assert found["bit_errors"] == [1]
+
+
+def test_missing_clock_edge_fails(run_dir, capsys):
+    place("function16_missing_edge.txt", run_dir)
+    code, found, error = run_post("function16", capsys)
+    assert code == 1
+    assert "clock edges" in error
+    assert "bit_errors" not in found
+
+
+def truncated(text, fraction):
+    """The first part of a file, cut inside a row as a killed run leaves it."""
+    cut = int(len(text) * fraction)
+    if text[cut - 1] == "\n":
+        cut += 5
+    return text[:cut]
+
+
+@pytest.mark.parametrize("fraction", [0.5, 0.999])
+def test_truncated_file_fails(run_dir, capsys, fraction):
+    text = (CASES / "function16_clean.txt").read_text()
+    (run_dir / "function16.txt").write_text(truncated(text, fraction))
+    code, found, error = run_post("function16", capsys)
+    assert code == 1
+    assert error
+    assert "power_uw" not in found
+
+
+def test_run_cut_at_a_row_fails(run_dir, capsys):
+    rows = (CASES / "function16_clean.txt").read_text().splitlines(keepends=True)
+    (run_dir / "function16.txt").write_text("".join(rows[:len(rows) // 2]))
+    code, _, error = run_post("function16", capsys)
+    assert code == 1
+    assert "clock edges" in error
+
+
+def test_missing_file_and_supply_fail(run_dir, capsys, monkeypatch):
+    code, _, error = run_post("function16", capsys)
+    assert code == 1
+    assert "no such waveform file" in error
+
+    place("function16_clean.txt", run_dir)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    code, _, error = run_post("function16", capsys)
+    assert code == 1
+    assert "SIGNOFF_VDD" in error
+
+
+def test_unknown_bench_is_a_usage_error(capsys):
+    assert post.main(["nobench"]) == 2
+    assert post.main([]) == 2
+
+
+@pytest.mark.parametrize("case", ["function16_missing_edge.txt", "truncated"])
+def test_command_exits_non_zero(tmp_path, case):
+    if case == "truncated":
+        text = (CASES / "function16_clean.txt").read_text()
+        (tmp_path / "function16.txt").write_text(truncated(text, 0.5))
+    else:
+        shutil.copy(CASES / case, tmp_path / "function16.txt")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run([sys.executable, "-m", "grolen.post", "function16"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, check=False)
+    assert result.returncode == 1
+    assert "power_uw" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+#  Function bench power window
+# ----------------------------------------------------------------------------
+
+def test_function_power_covers_the_alternate_cycles(run_dir, capsys):
+    # -2 mA pulses in the alternate cycles and -6 mA elsewhere, so a window
+    # that strays outside them reads high
+    cycles = stimulus.function_program()
+    currents = [-2e-3 if cycle.label == "alternate" else -6e-3 for cycle in cycles]
+    (run_dir / "function.txt").write_text(make_cases.clocked_case(cycles, currents=currents))
+    code, found, _ = run_post("function", capsys)
+    assert code == 0
+    assert found["bit_errors"] == [0]
+    assert found["power_uw"] == pytest.approx([1200], rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+#  Q levels and clock placement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fraction, errors", [(0.0, 32), (0.29, 32), (0.31, 64), (0.5, 64),
+                                              (0.69, 64), (0.71, 32), (1.0, 32)])
+def test_q_levels_between_the_thresholds_are_errors(fraction, errors):
+    # eight checked reads of four ones and four zeros each, every Q held still
+    cycles = stimulus.short_program()
+    time = np.array([0.0, stimulus.stop_time(cycles)])
+    waves = {name: np.full(2, fraction * VDD) for name in post.Q_NAMES}
+    assert post.q_errors(time, waves, cycles, VDD) == errors
+
+
+def clock_wave(cycles, shift=0.0):
+    points = stimulus.waveforms(cycles, stimulus.stop_time(cycles))["CLK"]
+    time = np.array([moment for moment, _ in points]) + shift
+    return np.concatenate([[-1e-9], time]), np.concatenate([[0.0], [level * VDD for _, level in points]])
+
+
+def test_clock_in_place_passes():
+    cycles = stimulus.short_program()
+    post.check_clock(*clock_wave(cycles, 0.4e-9), cycles, VDD)
+
+
+def test_late_clock_fails():
+    cycles = stimulus.short_program()
+    with pytest.raises(MeasureError):
+        post.check_clock(*clock_wave(cycles, 0.6e-9), cycles, VDD)
+
+
+def test_extra_clock_edge_fails():
+    cycles = stimulus.short_program()
+    with pytest.raises(MeasureError):
+        post.check_clock(*clock_wave(cycles), cycles[:-1], VDD)
+
+
+# ----------------------------------------------------------------------------
+#  Power
+# ----------------------------------------------------------------------------
+
+def test_average_power_of_a_square_current():
+    # 3 mA for a quarter of each 10 ns period, with 1 ps edges, sampled at
+    # its corners and at uneven points between them
+    corners = [(period * 10e-9 + offset, level) for period in range(4)
+               for offset, level in ((0, 0), (1e-12, -3e-3), (2.5e-9, -3e-3), (2.501e-9, 0))]
+    corners.append((40e-9, 0.0))
+    extra = 40e-9 * np.linspace(0, 1, 31) ** 2
+    time = np.union1d([moment for moment, _ in corners], extra)
+    current = np.interp(time, *zip(*corners))
+    assert post.average_power(time, current, 0.0, 40e-9, VDD) == pytest.approx(0.9e-3, rel=1e-9)
+    assert post.average_power(time, -current, 0.0, 40e-9, VDD) == pytest.approx(-0.9e-3, rel=1e-9)
+
+
+def test_average_power_needs_samples():
+    time = np.linspace(0, 10e-9, 5)
+    with pytest.raises(MeasureError):
+        post.average_power(time, np.zeros_like(time), 0, 10e-9, VDD)
+
+
+# ----------------------------------------------------------------------------
+#  SNM bench
+# ----------------------------------------------------------------------------
+
+def test_snm_post_prints_millivolts(run_dir, capsys):
+    # clipped lines of gain -2 between 0.4 and 0.8 V: lobes of 0.1 V
+    sweep = np.linspace(0.0, VDD, 25)
+    curve = np.clip(1.8 - 2 * sweep, 0.4, 0.8)
+    rows = ["v-sweep v(out_a) v(out_b)"]
+    rows += [f"{x:.12e} {y:.12e} {y:.12e}" for x, y in zip(sweep, curve)]
+    (run_dir / "butterfly.txt").write_text("\n".join(rows) + "\n")
+    code, found, _ = run_post("snm", capsys)
+    assert code == 0
+    assert found["read_snm_mv"] == pytest.approx([100], abs=1e-3)
+
+
+def test_snm_post_missing_column_fails(run_dir, capsys):
+    (run_dir / "butterfly.txt").write_text("v-sweep v(out_a)\n0 1.2\n1.2 0\n")
+    code, found, _ = run_post("snm", capsys)
+    assert code == 1
+    assert not found
