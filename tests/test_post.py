@@ -239,3 +239,62 @@ def test_snm_post_missing_column_fails(run_dir, capsys):
     code, found, _ = run_post("snm", capsys)
     assert code == 1
     assert not found
+
+
+# ----------------------------------------------------------------------------
+#  Startup bench
+# ----------------------------------------------------------------------------
+
+STARTUP_FAULTS = {
+    "ramp_clk_high": {"v(xmacro.wl3)": 0.5 * VDD},
+    "start_set": {"v(xmacro.xarray.blbp5)": VDD - 0.2},
+    "stop_set": {"v(q1)": VDD, "v(q5)": 0.5 * VDD},
+}
+
+
+def write_startup(run_dir, faults):
+    for case, forced in post.STARTUP_CASES.items():
+        text = make_cases.startup_case(forced, faults.get(case))
+        (run_dir / f"startup_{case}.txt").write_text(text)
+
+
+def test_startup_clean(run_dir, capsys):
+    write_startup(run_dir, {})
+    code, found, _ = run_post("startup", capsys)
+    assert code == 0
+    assert found["errors"] == [0]
+
+
+def test_startup_counts_each_fault(run_dir, capsys):
+    # a wordline half on, a bitline 0.2 V below the supply, and two Q bits
+    # of A5 (hex) wrong, one of them at mid level
+    write_startup(run_dir, STARTUP_FAULTS)
+    code = post.main(["startup"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert figures(out)["errors"] == [4]
+    for case in post.STARTUP_CASES:
+        count = len(STARTUP_FAULTS.get(case, {}))
+        assert f"startup case {case}: {count} errors" in out
+
+
+def test_startup_bitline_follows_the_ramping_supply(run_dir, capsys):
+    # 0.92 us after the ramp starts the supply is at 1.104 V, so a bitline
+    # 0.05 V below that is precharged, and one 0.15 V below it is not
+    check = 0.9 * post.RAMP + 20e-9
+    level = VDD * check / post.RAMP
+    write_startup(run_dir, {})
+    for drop, errors in ((0.05, 0), (0.15, 1)):
+        faults = {"v(xmacro.xarray.xcolumn0.bl_0)": level - drop}
+        (run_dir / "startup_ramp_clk_low.txt").write_text(make_cases.startup_case(False, faults))
+        code, found, _ = run_post("startup", capsys)
+        assert code == 0
+        assert found["errors"] == [errors]
+
+
+def test_startup_missing_case_fails(run_dir, capsys):
+    write_startup(run_dir, {})
+    (run_dir / "startup_stop_set.txt").unlink()
+    code, found, _ = run_post("startup", capsys)
+    assert code == 1
+    assert "errors" not in found

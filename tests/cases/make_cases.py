@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from grolen import stimulus  # noqa: E402
+from grolen import post, stimulus  # noqa: E402
 
 VDD = 1.2
 BITS = 8
@@ -93,6 +93,38 @@ def clocked_case(cycles, faults=None, skip=(), currents=None):
         columns.append(np.interp(corners, times, values))
     rows = [" ".join(HEADER)]
     rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    return "\n".join(rows) + "\n"
+
+
+def startup_case(forced, faults=None):
+    """wrdata text of one startup run: supply, control nets, bitlines and Q.
+
+    The supply ramps over RAMP unless the case starts from forced latches.
+    faults maps a column name to a constant level that replaces its own.
+    """
+    faults = faults or {}
+    ramp = 1e-9 if forced else post.RAMP
+    start = 25e-9 if forced else post.RAMP + 5e-9
+    stop = start + 30e-9
+    written = start + 20e-9
+    times = np.union1d([0.0, ramp, written, written + Q_EDGE, stop],
+                       np.linspace(0.0, stop, 41))
+    supply = np.interp(times, [0.0, ramp], [0.0, VDD])
+    columns = {"v(vdd_macro)": supply}
+    for name in post.STRAY:
+        columns[name] = np.zeros_like(times)
+    for name in post.BITLINES:
+        columns[name] = supply
+    for bit in range(BITS):
+        level = VDD * ((post.STARTUP_WORD >> bit) & 1)
+        columns[f"v(q{bit})"] = np.interp(times, [written, written + Q_EDGE], [0.0, level])
+    for name, level in faults.items():
+        columns[name] = np.full_like(times, level)
+
+    header = ["time", *columns]
+    rows = [" ".join(header)]
+    rows += [" ".join(f"{value:.12e}" for value in row)
+             for row in zip(times, *columns.values())]
     return "\n".join(rows) + "\n"
 
 
