@@ -4,7 +4,8 @@
 """`python3 tests/cases/make_cases.py` rewrites the function16_*.txt files
 beside it, in the ngspice wrdata layout that the function16 deck writes.
 Every signal is piecewise linear and each of its corners is a row, so
-integrals and crossings taken from the files are exact."""
+integrals and crossings taken from the files are exact. The larger runs
+(function, startup) are built by the tests into their own folders."""
 
 import sys
 from pathlib import Path
@@ -119,6 +120,8 @@ def startup_case(forced, faults=None):
         level = VDD * ((post.STARTUP_WORD >> bit) & 1)
         columns[f"v(q{bit})"] = np.interp(times, [written, written + Q_EDGE], [0.0, level])
     for name, level in faults.items():
+        if name not in columns:
+            raise KeyError(f"no startup column {name}")
         columns[name] = np.full_like(times, level)
 
     header = ["time", *columns]
@@ -135,11 +138,11 @@ def read_index(cycles, word):
 
 def cases():
     cycles = stimulus.short_program()
-    third = read_index(cycles, 3)          # expects 55 (hex)
+    word3 = read_index(cycles, 3)          # expects 55 (hex)
     return {
         "function16_clean.txt": clocked_case(cycles),
-        "function16_wrong_bit.txt": clocked_case(cycles, {(third, 5): VDD}),
-        "function16_mid_level.txt": clocked_case(cycles, {(third, 2): 0.5 * VDD}),
+        "function16_wrong_bit.txt": clocked_case(cycles, {(word3, 5): VDD}),
+        "function16_mid_level.txt": clocked_case(cycles, {(word3, 2): 0.5 * VDD}),
         "function16_missing_edge.txt": clocked_case(cycles, skip=(5,)),
     }
 
