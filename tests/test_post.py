@@ -21,6 +21,7 @@ sys.path.insert(0, str(CASES))
 import make_cases  # noqa: E402
 
 VDD = make_cases.VDD
+BITS = 8
 
 
 def figures(text):
@@ -239,6 +240,107 @@ def test_snm_post_missing_column_fails(run_dir, capsys):
     code, found, _ = run_post("snm", capsys)
     assert code == 1
     assert not found
+
+
+# ----------------------------------------------------------------------------
+#  Read bench
+# ----------------------------------------------------------------------------
+# Row 15 holds AA (hex), so odd bits read 1 and their Q rises from the row 14
+# word, and even bits read 0 and their Q falls. Each list below has one worst
+# entry; the reversed order moves it to another bit.
+
+READ_BITS = {
+    "rise_ns": [1.10, 1.45, 1.20, 1.30],      # bits 1, 3, 5, 7
+    "fall_ns": [1.00, 1.05, 1.35, 1.15],      # bits 0, 2, 4, 6
+    "normal_mv": [240, 205, 230, 250, 260, 235, 225, 245],
+    "margin_pct": [60, 58, 61, 66, 59, 55, 62, 60],
+    "leak_mv": [12, 9, 17, 11, 10, 13, 8, 14],
+    "floor_v": [0.40, 0.35, 0.45, 0.31, 0.38, 0.42, 0.44, 0.39],
+    "overshoot_mv": [5, 0, 12, 3, 0, 7, 2, 0],
+}
+
+
+def write_read(run_dir, values, mux_glitch=False):
+    odd, even = range(1, BITS, 2), range(0, BITS, 2)
+    access = {**dict(zip(odd, values["rise_ns"])), **dict(zip(even, values["fall_ns"]))}
+    access = {bit: delay * 1e-9 for bit, delay in access.items()}
+    normal = {bit: value * 1e-3 for bit, value in enumerate(values["normal_mv"])}
+    margin = {bit: normal[bit] * values["margin_pct"][bit] / 100 for bit in range(BITS)}
+    uniform = {bit: normal[bit] + values["leak_mv"][bit] * 1e-3 for bit in range(BITS)}
+    floor = dict(enumerate(values["floor_v"]))
+    overshoot = {bit: value * 1e-3 for bit, value in enumerate(values["overshoot_mv"])}
+    (run_dir / "read.txt").write_text(
+        make_cases.read_case([normal, margin], access, floor, overshoot, mux_glitch=mux_glitch))
+    (run_dir / "read_uniform.txt").write_text(make_cases.read_case([uniform]))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_read_picks_the_worst_bit(run_dir, capsys, reverse):
+    values = {name: row[::-1] if reverse else row for name, row in READ_BITS.items()}
+    write_read(run_dir, values)
+    code, found, error = run_post("read", capsys)
+    assert code == 0, error
+    assert found["read_errors"] == [0]
+
+    # largest delay of each Q edge, rise first
+    assert found["access_ns"] == pytest.approx([1.45, 1.35], abs=1e-6)
+
+    # smallest differential, smallest and largest margin ratio, largest leak
+    assert found["bitline_mv"] == pytest.approx([205], abs=1e-6)
+    assert found["margin_bitline_mv"] == pytest.approx([118.9], abs=1e-6)      # bit 1 or 6
+    assert found["margin_pct"] == pytest.approx([55, 66], abs=1e-6)
+    assert found["leak_mv"] == pytest.approx([17], abs=1e-6)
+
+    # lowest and highest bitline level in the normal read
+    assert found["low_bitline_v"] == pytest.approx([0.31], abs=1e-9)
+    assert found["overshoot_mv"] == pytest.approx([12], abs=1e-6)
+
+
+def test_read_timing_figures(run_dir, capsys):
+    write_read(run_dir, READ_BITS)
+    code, found, error = run_post("read", capsys)
+    assert code == 0, error
+    normal, margin = make_cases.READ_TIMING
+    for moments, suffix in ((normal, ""), (margin, "_margin")):
+        assert found[f"replica{suffix}_ns"] == pytest.approx(
+            [(moments["done"] - moments["replica"]) * 1e9], abs=1e-6)
+        assert found[f"fixed{suffix}_ns"] == pytest.approx(
+            [(moments["enable"] - moments["done"]) * 1e9], abs=1e-6)
+        assert found[f"wl_to_sae{suffix}_ns"] == pytest.approx(
+            [(moments["enable"] - moments["wordline"]) * 1e9], abs=1e-6)
+        assert found[f"wordline_lead{suffix}_ns"] == pytest.approx(
+            [(moments["wordline"] - moments["replica"]) * 1e9], abs=1e-6)
+    assert found["wordline_close_ns"] == pytest.approx([make_cases.WORDLINE_CLOSE * 1e9], abs=1e-6)
+    assert found["mux_close_ps"] == pytest.approx([make_cases.MUX_CLOSE * 1e12], abs=1e-3)
+
+
+def test_read_mux_closing_before_sae_fails(run_dir, capsys):
+    write_read(run_dir, READ_BITS, mux_glitch=True)
+    code, _, error = run_post("read", capsys)
+    assert code == 1
+    assert "before SAE" in error
+
+
+def test_read_without_the_uniform_run_fails(run_dir, capsys):
+    write_read(run_dir, READ_BITS)
+    (run_dir / "read_uniform.txt").unlink()
+    code, found, _ = run_post("read", capsys)
+    assert code == 1
+    assert "leak_mv" not in found
+
+
+@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
+def test_worst_value_in_both_orders(values):
+    assert post.worst_value(values, "min") == 1.0
+    assert post.worst_value(values, "max") == 3.0
+    assert post.worst_value(reversed(values), "max") == 3.0
+
+
+def test_worst_value_rejects_nothing_and_unknown_picks():
+    with pytest.raises(MeasureError):
+        post.worst_value([], "min")
+    with pytest.raises(MeasureError):
+        post.worst_value([1.0], "mean")
 
 
 # ----------------------------------------------------------------------------

@@ -4,8 +4,9 @@
 """`python3 tests/cases/make_cases.py` rewrites the function16_*.txt files
 beside it, in the ngspice wrdata layout that the function16 deck writes.
 Every signal is piecewise linear and each of its corners is a row, so
-integrals and crossings taken from the files are exact. The larger runs
-(function, startup) are built by the tests into their own folders."""
+integrals and crossings taken from the files are exact. The runs of the
+function, read and startup benches are built by the tests into their own
+folders instead."""
 
 import sys
 from pathlib import Path
@@ -128,6 +129,94 @@ def startup_case(forced, faults=None):
     rows = [" ".join(header)]
     rows += [" ".join(f"{value:.12e}" for value in row)
              for row in zip(times, *columns.values())]
+    return "\n".join(rows) + "\n"
+
+
+def pulse(rise, fall):
+    """Corners of a VDD pulse whose edges cross VDD/2 at 'rise' and 'fall'."""
+    return [(rise - Q_EDGE / 2, 0.0), (rise + Q_EDGE / 2, VDD),
+            (fall - Q_EDGE / 2, VDD), (fall + Q_EDGE / 2, 0.0)]
+
+
+# 50% crossings after the clock edge of each row 15 read (normal, margin)
+READ_TIMING = ({"replica": 0.50e-9, "wordline": 0.60e-9, "done": 1.20e-9, "enable": 1.50e-9},
+               {"replica": 0.50e-9, "wordline": 0.60e-9, "done": 1.10e-9, "enable": 1.25e-9})
+WORDLINE_CLOSE = 0.15e-9    # after SAE
+MUX_CLOSE = 0.08e-9         # after SAE, selected column (rsel0_n)
+PRECHARGE = 5e-9            # after the clock edge
+
+
+def read_case(differential, access=None, floor=None, overshoot=None, timing=READ_TIMING,
+              mux_glitch=False):
+    """wrdata text of the row 15 reads of the read bench, one for each entry of differential.
+
+    differential holds, for each read, {bit: bitline differential at SAE}.
+    access maps a bit to its clock-to-Q delay in the first read, floor to
+    the level its falling bitline reaches before precharge, and overshoot
+    to how far its high bitline rises above VDD at precharge. With
+    mux_glitch, rsel0_n pulses high before SAE in the first read.
+    """
+    cycles = stimulus.read_program()[:len(differential)]
+    stop = stimulus.stop_time(cycles)
+    floor = floor or {}
+    overshoot = overshoot or {}
+    rise = {name: [] for name in ("wordline", "replica", "done", "enable", "select")}
+    signals = {"v(clk)": clock_points(cycles, stop)}
+
+    # control, one pulse of each per read
+    for number, moments in enumerate(timing[:len(cycles)]):
+        edge = stimulus.edge_time(number) + stimulus.EDGE / 2
+        enable = edge + moments["enable"]
+        rise["wordline"] += pulse(edge + moments["wordline"], enable + WORDLINE_CLOSE)
+        rise["replica"] += pulse(edge + moments["replica"], enable + WORDLINE_CLOSE)
+        rise["done"] += pulse(edge + moments["done"], edge + 4e-9)
+        rise["enable"] += pulse(enable, edge + 4e-9)
+        if mux_glitch and number == 0:
+            rise["select"] += pulse(edge + 1.0e-9, edge + 1.1e-9)
+        rise["select"] += pulse(enable + MUX_CLOSE, edge + 4e-9)
+    for name, probe in (("wordline", "v(xmacro.xarray.wl15_16)"), ("replica", "v(xmacro.xarray.rwl_far)"),
+                        ("done", "v(xmacro.rdone)"), ("enable", "v(xmacro.sae)"),
+                        ("select", "v(xmacro.rsel0_n)")):
+        signals[probe] = [(0.0, 0.0)] + rise[name]
+    signals["v(xmacro.rsel1_n)"] = [(0.0, 0.0)]
+
+    # Q moves from the row 14 word to the row 15 word in the first read
+    for bit in range(BITS):
+        was = VDD * ((stimulus.READ_START_Q >> bit) & 1)
+        now = VDD * ((cycles[0].expect >> bit) & 1)
+        points = [(0.0, was)]
+        if was != now:
+            moment = stimulus.edge_time(0) + stimulus.EDGE / 2 + (access or {}).get(bit, 2e-9)
+            points += [(moment - Q_EDGE / 2, was), (moment + Q_EDGE / 2, now)]
+        signals[f"v(q{bit})"] = points
+
+    # bitlines: linear from wordline rise to SAE, then on to the floor
+    for bit in range(BITS):
+        high, low = [(0.0, VDD)], [(0.0, VDD)]
+        for number, moments in enumerate(timing[:len(cycles)]):
+            edge = stimulus.edge_time(number) + stimulus.EDGE / 2
+            opened, enable = edge + moments["wordline"], edge + moments["enable"]
+            bottom = floor.get(bit, 0.4) if number == 0 else 0.4
+            above = overshoot.get(bit, 0.0) if number == 0 else 0.0
+            high += [(opened, VDD), (edge + PRECHARGE, VDD), (edge + PRECHARGE + 0.2e-9, VDD + above),
+                     (edge + PRECHARGE + 0.4e-9, VDD)]
+            low += [(opened, VDD), (enable, VDD - differential[number][bit]),
+                    (enable + 0.5e-9, bottom), (edge + PRECHARGE, bottom),
+                    (edge + PRECHARGE + 0.4e-9, VDD)]
+        bl, blb = stimulus.bitline_names(bit)
+        one = (cycles[0].expect >> bit) & 1
+        signals[bl], signals[blb] = (high, low) if one else (low, high)
+
+    for points in signals.values():
+        points.append((stop, points[-1][1]))
+    missing = set(stimulus.READ_PROBES) - set(signals)
+    if missing:
+        raise KeyError(f"no signal for {sorted(missing)}")
+    corners = sorted({time for points in signals.values() for time, _ in points})
+    header = ["time", *signals]
+    rows = [" ".join(header)]
+    columns = [np.interp(corners, *zip(*signals[name])) for name in header[1:]]
+    rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(corners, *columns)]
     return "\n".join(rows) + "\n"
 
 
