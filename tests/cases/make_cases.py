@@ -1,0 +1,246 @@
+# ============================================================================
+#  make_cases.py  Writes the synthetic waveform cases of the post tests
+# ============================================================================
+"""`python3 tests/cases/make_cases.py` rewrites the function16_*.txt files
+beside it, in the ngspice wrdata layout that the function16 deck writes.
+Every signal is piecewise linear and each of its corners is a row, so
+integrals and crossings taken from the files are exact. The runs of the
+function, read and startup benches are built by the tests into their own
+folders instead."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from grolen import post, stimulus  # noqa: E402
+
+VDD = 1.2
+BITS = 8
+ACCESS = 3e-9             # Q moves this long after the read's clock edge
+Q_EDGE = 100e-12
+PULSE = 5e-9              # supply current flows for this long from each edge
+PULSE_EDGE = 10e-12
+PULSE_CURRENT = -2e-3     # into the macro, as ngspice signs a supply
+HEADER = ["time", "v(clk)", *[f"v(q{bit})" for bit in reversed(range(BITS))], "i(vmacro)"]
+
+
+# ----------------------------------------------------------------------------
+#  Signals
+# ----------------------------------------------------------------------------
+
+def clock_points(cycles, stop, skip=()):
+    """Clock corners from the stimulus writer, with the pulses of 'skip' left out."""
+    points = stimulus.waveforms(cycles, stop)["CLK"]
+    kept = []
+    for time, level in points:
+        start = [stimulus.edge_time(index) for index in skip]
+        if any(edge <= time <= edge + stimulus.HIGH + stimulus.EDGE for edge in start):
+            continue
+        kept.append((time, level * VDD))
+    return kept
+
+
+def q_points(cycles, bit, faults):
+    """Q bit after each read, ACCESS after its edge; faults maps (cycle, bit) to a level."""
+    level = 0.0
+    points = [(0.0, level)]
+    for index, cycle in enumerate(cycles):
+        if not (cycle.enable and not cycle.write):
+            continue
+        new = VDD * ((cycle.expect >> bit) & 1)
+        new = faults.get((index, bit), new)
+        if new != level:
+            moment = stimulus.edge_time(index) + ACCESS
+            points += [(moment, level), (moment + Q_EDGE, new)]
+            level = new
+    return points
+
+
+def current_points(cycles, currents=None):
+    """A square pulse of PULSE_CURRENT, or of currents[index], from each clock edge."""
+    points = [(0.0, 0.0)]
+    for index in range(len(cycles)):
+        start = stimulus.edge_time(index)
+        amount = PULSE_CURRENT if currents is None else currents[index]
+        points += [(start, 0.0), (start + PULSE_EDGE, amount),
+                   (start + PULSE, amount), (start + PULSE + PULSE_EDGE, 0.0)]
+
+    # a corner on the edge after the last cycle, where the power window ends
+    points.append((stimulus.edge_time(len(cycles)), 0.0))
+    return points
+
+
+# ----------------------------------------------------------------------------
+#  Files
+# ----------------------------------------------------------------------------
+
+def clocked_case(cycles, faults=None, skip=(), currents=None):
+    """wrdata text of a whole-macro run of 'cycles'."""
+    faults = faults or {}
+    stop = stimulus.stop_time(cycles)
+    signals = {"v(clk)": clock_points(cycles, stop, skip),
+               "i(vmacro)": current_points(cycles, currents)}
+    for bit in range(BITS):
+        signals[f"v(q{bit})"] = q_points(cycles, bit, faults)
+    for points in signals.values():
+        points.append((stop, points[-1][1]))
+
+    corners = sorted({time for points in signals.values() for time, _ in points})
+    columns = [np.array(corners)]
+    for name in HEADER[1:]:
+        times, values = zip(*signals[name])
+        columns.append(np.interp(corners, times, values))
+    rows = [" ".join(HEADER)]
+    rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    return "\n".join(rows) + "\n"
+
+
+def startup_case(forced, faults=None):
+    """wrdata text of one startup run: supply, control nets, bitlines and Q.
+
+    The supply ramps over RAMP unless the case starts from forced latches.
+    faults maps a column name to a constant level that replaces its own.
+    """
+    faults = faults or {}
+    ramp = 1e-9 if forced else post.RAMP
+    start = 25e-9 if forced else post.RAMP + 5e-9
+    stop = start + 30e-9
+    written = start + 20e-9
+    times = np.union1d([0.0, ramp, written, written + Q_EDGE, stop],
+                       np.linspace(0.0, stop, 41))
+    supply = np.interp(times, [0.0, ramp], [0.0, VDD])
+    columns = {"v(vdd_macro)": supply}
+    for name in post.STRAY:
+        columns[name] = np.zeros_like(times)
+    for name in post.BITLINES:
+        columns[name] = supply
+    for bit in range(BITS):
+        level = VDD * ((post.STARTUP_WORD >> bit) & 1)
+        columns[f"v(q{bit})"] = np.interp(times, [written, written + Q_EDGE], [0.0, level])
+    for name, level in faults.items():
+        if name not in columns:
+            raise KeyError(f"no startup column {name}")
+        columns[name] = np.full_like(times, level)
+
+    header = ["time", *columns]
+    rows = [" ".join(header)]
+    rows += [" ".join(f"{value:.12e}" for value in row)
+             for row in zip(times, *columns.values())]
+    return "\n".join(rows) + "\n"
+
+
+def pulse(rise, fall):
+    """Corners of a VDD pulse whose edges cross VDD/2 at 'rise' and 'fall'."""
+    return [(rise - Q_EDGE / 2, 0.0), (rise + Q_EDGE / 2, VDD),
+            (fall - Q_EDGE / 2, VDD), (fall + Q_EDGE / 2, 0.0)]
+
+
+# 50% crossings after the clock edge of each row 15 read (normal, margin)
+READ_TIMING = ({"replica": 0.50e-9, "wordline": 0.60e-9, "done": 1.20e-9, "enable": 1.50e-9},
+               {"replica": 0.50e-9, "wordline": 0.60e-9, "done": 1.10e-9, "enable": 1.25e-9})
+WORDLINE_CLOSE = 0.15e-9    # after SAE
+MUX_CLOSE = 0.08e-9         # after SAE, selected column (rsel0_n)
+PRECHARGE = 5e-9            # after the clock edge
+
+
+def read_case(differential, access=None, floor=None, overshoot=None, timing=READ_TIMING,
+              mux_glitch=False):
+    """wrdata text of the row 15 reads of the read bench, one for each entry of differential.
+
+    differential holds, for each read, {bit: bitline differential at SAE}.
+    access maps a bit to its clock-to-Q delay in the first read, floor to
+    the level its falling bitline reaches before precharge, and overshoot
+    to how far its high bitline rises above VDD at precharge. With
+    mux_glitch, rsel0_n pulses high before SAE in the first read.
+    """
+    cycles = stimulus.read_program()[:len(differential)]
+    stop = stimulus.stop_time(cycles)
+    floor = floor or {}
+    overshoot = overshoot or {}
+    rise = {name: [] for name in ("wordline", "replica", "done", "enable", "select")}
+    signals = {"v(clk)": clock_points(cycles, stop)}
+
+    # control, one pulse of each per read
+    for number, moments in enumerate(timing[:len(cycles)]):
+        edge = stimulus.edge_time(number) + stimulus.EDGE / 2
+        enable = edge + moments["enable"]
+        rise["wordline"] += pulse(edge + moments["wordline"], enable + WORDLINE_CLOSE)
+        rise["replica"] += pulse(edge + moments["replica"], enable + WORDLINE_CLOSE)
+        rise["done"] += pulse(edge + moments["done"], edge + 4e-9)
+        rise["enable"] += pulse(enable, edge + 4e-9)
+        if mux_glitch and number == 0:
+            rise["select"] += pulse(edge + 1.0e-9, edge + 1.1e-9)
+        rise["select"] += pulse(enable + MUX_CLOSE, edge + 4e-9)
+    for name, probe in (("wordline", "v(xmacro.xarray.wl15_16)"), ("replica", "v(xmacro.xarray.rwl_far)"),
+                        ("done", "v(xmacro.rdone)"), ("enable", "v(xmacro.sae)"),
+                        ("select", "v(xmacro.rsel0_n)")):
+        signals[probe] = [(0.0, 0.0)] + rise[name]
+    signals["v(xmacro.rsel1_n)"] = [(0.0, 0.0)]
+
+    # Q moves from the row 14 word to the row 15 word in the first read
+    for bit in range(BITS):
+        was = VDD * ((stimulus.READ_START_Q >> bit) & 1)
+        now = VDD * ((cycles[0].expect >> bit) & 1)
+        points = [(0.0, was)]
+        if was != now:
+            moment = stimulus.edge_time(0) + stimulus.EDGE / 2 + (access or {}).get(bit, 2e-9)
+            points += [(moment - Q_EDGE / 2, was), (moment + Q_EDGE / 2, now)]
+        signals[f"v(q{bit})"] = points
+
+    # bitlines: linear from wordline rise to SAE, then on to the floor
+    for bit in range(BITS):
+        high, low = [(0.0, VDD)], [(0.0, VDD)]
+        for number, moments in enumerate(timing[:len(cycles)]):
+            edge = stimulus.edge_time(number) + stimulus.EDGE / 2
+            opened, enable = edge + moments["wordline"], edge + moments["enable"]
+            bottom = floor.get(bit, 0.4) if number == 0 else 0.4
+            above = overshoot.get(bit, 0.0) if number == 0 else 0.0
+            high += [(opened, VDD), (edge + PRECHARGE, VDD), (edge + PRECHARGE + 0.2e-9, VDD + above),
+                     (edge + PRECHARGE + 0.4e-9, VDD)]
+            low += [(opened, VDD), (enable, VDD - differential[number][bit]),
+                    (enable + 0.5e-9, bottom), (edge + PRECHARGE, bottom),
+                    (edge + PRECHARGE + 0.4e-9, VDD)]
+        bl, blb = stimulus.bitline_names(bit)
+        one = (cycles[0].expect >> bit) & 1
+        signals[bl], signals[blb] = (high, low) if one else (low, high)
+
+    for points in signals.values():
+        points.append((stop, points[-1][1]))
+    missing = set(stimulus.READ_PROBES) - set(signals)
+    if missing:
+        raise KeyError(f"no signal for {sorted(missing)}")
+    corners = sorted({time for points in signals.values() for time, _ in points})
+    header = ["time", *signals]
+    rows = [" ".join(header)]
+    columns = [np.interp(corners, *zip(*signals[name])) for name in header[1:]]
+    rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(corners, *columns)]
+    return "\n".join(rows) + "\n"
+
+
+def read_index(cycles, word):
+    return next(index for index, cycle in enumerate(cycles)
+                if cycle.enable and not cycle.write and cycle.address == word)
+
+
+def cases():
+    cycles = stimulus.short_program()
+    word3 = read_index(cycles, 3)          # expects 55 (hex)
+    return {
+        "function16_clean.txt": clocked_case(cycles),
+        "function16_wrong_bit.txt": clocked_case(cycles, {(word3, 5): VDD}),
+        "function16_mid_level.txt": clocked_case(cycles, {(word3, 2): 0.5 * VDD}),
+        "function16_missing_edge.txt": clocked_case(cycles, skip=(5,)),
+    }
+
+
+def main():
+    folder = Path(__file__).resolve().parent
+    for name, text in cases().items():
+        (folder / name).write_text(text)
+
+
+if __name__ == "__main__":
+    main()
