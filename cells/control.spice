@@ -57,8 +57,8 @@ XMstart_p      start      start_x    VDD        VDD sg13_lv_pmos w=4.00u l=0.13u
 * delay segment, bypassed by MARGIN
 * Sized on the pull time of the real bitline (first movement to SAE), so
 * that margin mode keeps about 60% of the differential at tt (read bench).
-XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ light load on RDONE
-XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ light load on RDONE
+XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.35u   $ light load on RDONE, L sets the segment
+XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.35u   $ light load on RDONE, L sets the segment
 XMsd2_n        rdone_late segment_1  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives the sense gate and the trip inverter
 XMsd2_p        rdone_late segment_1  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the sense gate and the trip inverter
 

@@ -23,9 +23,9 @@ WORDLINE_R = "1.8"
 WORDLINE_C = "0.41f"
 
 # Replica pull-down cells, at the far end of the replica bitline like row 15.
-# k = 6 sets the replica share of the differential near 100 mV at tt, so the
-# detector fires while the real bitline has moved about a quarter of it.
-REPLICA_PULLS = 6
+# k = 10 lets the detector fire while the real bitline has moved a third
+# of its differential at tt (read bench, replica_ns against fixed_ns).
+REPLICA_PULLS = 10
 
 BITCELL = Path(__file__).resolve().parent.parent / "cells" / "bitcell.spice"
 
@@ -80,15 +80,21 @@ def column():
     return "\n".join(lines)
 
 
-def partner():
-    lines = [f".subckt partner {wordline_ports()} PRE_N bl_0 blb_0 VDD VSS"]
+def stack():
+    """16 cells on their bitline wire, ends brought out for the partner and the benches."""
+    lines = [f".subckt stack {wordline_ports()} bl_0 blb_0 bl_{ROWS} blb_{ROWS} VDD VSS"]
     lines += section("Bitline wire, one segment a cell pitch")
     lines += bitline("bl") + bitline("blb")
     lines += section("Cells")
     lines += cells()
-    lines += section("Precharge")
-    lines += ["Xprecharge bl_0 blb_0 PRE_N VDD precharge",
-              "", ".ends partner", ""]
+    return lines + ["", ".ends stack", ""]
+
+
+def partner():
+    lines = [f".subckt partner {wordline_ports()} PRE_N bl_0 blb_0 VDD VSS",
+             f"Xstack {wordline_ports()} bl_0 blb_0 bl_far blb_far VDD VSS stack",
+             "Xprecharge bl_0 blb_0 PRE_N VDD precharge",
+             "", ".ends partner", ""]
     return lines
 
 
@@ -167,6 +173,7 @@ def array():
     """
     bits = range(BITS)
     lines = banner("array.spice", "16 x 16 array with replica column")
+    lines += stack()
     lines += partner()
     lines += replica_row()
     lines += replica_column()

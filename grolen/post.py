@@ -185,11 +185,15 @@ def read():
     mux = first_crossing(time, waves[select], vdd / 2, "rise", opened)
     show("mux_close_ps", (mux - moments["enable"]) * 1e12)
 
-    # lowest bitline level and highest bitline level of the normal read
-    window = (time >= opened) & (time <= stimulus.edge_time(normal + 1))
-    levels = np.array([waves[name][window] for bit in range(BITS) for name in stimulus.bitline_names(bit)])
-    show("low_bitline_v", levels.min())
-    show("overshoot_mv", (levels.max() - vdd) * 1e3)
+    # lowest bitline level of the normal read, and how far the precharged
+    # bitlines rise above VDD before the wordline opens and after SAE
+    names = [name for bit in range(BITS) for name in stimulus.bitline_names(bit)]
+    cycle = (time >= opened) & (time <= stimulus.edge_time(normal + 1))
+    before = (time >= opened) & (time <= moments["wordline"])
+    after = (time >= moments["enable"]) & (time <= stimulus.edge_time(normal + 1))
+    show("low_bitline_v", min(waves[name][cycle].min() for name in names))
+    show("overshoot_mv", (max(waves[name][before].max() for name in names) - vdd) * 1e3)
+    show("restore_overshoot_mv", (max(waves[name][after].max() for name in names) - vdd) * 1e3)
 
 
 def worst_value(values, pick):

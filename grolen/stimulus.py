@@ -173,7 +173,7 @@ def initial_state(memory, q_word=0, switch=None):
             # the drawn column is simulated extracted and flat, so its
             # storage nodes are named xcellR_q there
             if odd:
-                node = f"xmacro.xarray.xpartner{bit}.xcell{row}."
+                node = f"xmacro.xarray.xpartner{bit}.xstack.xcell{row}."
             else:
                 node = f"xmacro.xarray.xcolumn{bit}.xcell{row}_"
             if switch and ((switch[1][word] >> bit) & 1) != value:

@@ -257,6 +257,7 @@ READ_BITS = {
     "leak_mv": [12, 9, 17, 11, 10, 13, 8, 14],
     "floor_v": [0.40, 0.35, 0.45, 0.31, 0.38, 0.42, 0.44, 0.39],
     "overshoot_mv": [5, 0, 12, 3, 0, 7, 2, 0],
+    "restore_overshoot_mv": [0, 9, 1, 0, 21, 4, 0, 6],
 }
 
 
@@ -269,8 +270,10 @@ def write_read(run_dir, values, mux_glitch=False):
     uniform = {bit: normal[bit] + values["leak_mv"][bit] * 1e-3 for bit in range(BITS)}
     floor = dict(enumerate(values["floor_v"]))
     overshoot = {bit: value * 1e-3 for bit, value in enumerate(values["overshoot_mv"])}
+    restore = {bit: value * 1e-3 for bit, value in enumerate(values["restore_overshoot_mv"])}
     (run_dir / "read.txt").write_text(
-        make_cases.read_case([normal, margin], access, floor, overshoot, mux_glitch=mux_glitch))
+        make_cases.read_case([normal, margin], access, floor, overshoot, mux_glitch=mux_glitch,
+                             restore_overshoot=restore))
     (run_dir / "read_uniform.txt").write_text(make_cases.read_case([uniform]))
 
 
@@ -294,6 +297,7 @@ def test_read_picks_the_worst_bit(run_dir, capsys, reverse):
     # lowest and highest bitline level in the normal read
     assert found["low_bitline_v"] == pytest.approx([0.31], abs=1e-9)
     assert found["overshoot_mv"] == pytest.approx([12], abs=1e-6)
+    assert found["restore_overshoot_mv"] == pytest.approx([21], abs=1e-6)
 
 
 def test_read_timing_figures(run_dir, capsys):

@@ -4,7 +4,6 @@ Grolen column mux read and write pass resistance
 * ============================================================================
 
 .option num_threads=1
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 VDD  vdd  0 {vdd}
 VDDX vddx 0 {vdd}

@@ -7,7 +7,6 @@ Grolen precharge restore and bitline capacitance
 * 10 uA source to measure the bitline capacitance with its mux and precharge.
 
 .option num_threads=1
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/blocks/array_column.sp
 
 VDD  vdd  0 {vdd}

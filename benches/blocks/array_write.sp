@@ -7,7 +7,6 @@ Grolen write path and precharge restore
 * half-selected column. Each cycle ends by restoring the precharge.
 
 .option num_threads=1
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/blocks/array_column.sp
 
 * ----------------------------------------------------------------------------

@@ -1,7 +1,6 @@
 * periphery_decoder: address registers, row decoder and wordline drivers
 
 .include benches/blocks/periphery_loads.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------
 *  Supplies
@@ -38,23 +37,23 @@ XA4 hid clk a4 a4_n reg 0 input_register
 * ----------------------------------------------------------------------------
 *  Decoder and drivers
 * ----------------------------------------------------------------------------
-Xdut a1 a1_n a2 a2_n a3 a3_n a4 a4_n wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 dec 0 row_decoder
-Xwd0  wlb0  wl0  wld 0 wordline_driver
-Xwd1  wlb1  wl1  wld 0 wordline_driver
-Xwd2  wlb2  wl2  wld 0 wordline_driver
-Xwd3  wlb3  wl3  wld 0 wordline_driver
-Xwd4  wlb4  wl4  wld 0 wordline_driver
-Xwd5  wlb5  wl5  wld 0 wordline_driver
-Xwd6  wlb6  wl6  wld 0 wordline_driver
-Xwd7  wlb7  wl7  wld 0 wordline_driver
-Xwd8  wlb8  wl8  wld 0 wordline_driver
-Xwd9  wlb9  wl9  wld 0 wordline_driver
-Xwd10 wlb10 wl10 wld 0 wordline_driver
-Xwd11 wlb11 wl11 wld 0 wordline_driver
-Xwd12 wlb12 wl12 wld 0 wordline_driver
-Xwd13 wlb13 wl13 wld 0 wordline_driver
-Xwd14 wlb14 wl14 wld 0 wordline_driver
-Xwd15 wlb15 wl15 wld 0 wordline_driver
+Xdut a1 a1_n a2 a2_n a3 a3_n a4 a4_n wlen rwlb wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 dec 0 row_decoder
+Xwd0  wlb0 wld  wl0  wld 0 wordline_driver
+Xwd1  wlb1 wld  wl1  wld 0 wordline_driver
+Xwd2  wlb2 wld  wl2  wld 0 wordline_driver
+Xwd3  wlb3 wld  wl3  wld 0 wordline_driver
+Xwd4  wlb4 wld  wl4  wld 0 wordline_driver
+Xwd5  wlb5 wld  wl5  wld 0 wordline_driver
+Xwd6  wlb6 wld  wl6  wld 0 wordline_driver
+Xwd7  wlb7 wld  wl7  wld 0 wordline_driver
+Xwd8  wlb8 wld  wl8  wld 0 wordline_driver
+Xwd9  wlb9 wld  wl9  wld 0 wordline_driver
+Xwd10 wlb10 wld wl10 wld 0 wordline_driver
+Xwd11 wlb11 wld wl11 wld 0 wordline_driver
+Xwd12 wlb12 wld wl12 wld 0 wordline_driver
+Xwd13 wlb13 wld wl13 wld 0 wordline_driver
+Xwd14 wlb14 wld wl14 wld 0 wordline_driver
+Xwd15 wlb15 wld wl15 wld 0 wordline_driver
 
 * Rows 14 and 15 switch and carry the full wordline. The others stay off.
 Xwl14 wl14 far14 vbl 0 wordline_load

@@ -1,6 +1,5 @@
 * periphery_latch: output latch from sense-amplifier pulses into its Q load
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------
 *  Supplies

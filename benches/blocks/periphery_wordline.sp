@@ -1,7 +1,6 @@
 * periphery_wordline: wordline driver into a 16-cell wordline
 
 .include benches/blocks/periphery_loads.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------
 *  Supplies
@@ -20,7 +19,7 @@ Xdrv wlb in vddx vddx 0 sg13g2_nand2_1
 * ----------------------------------------------------------------------------
 *  Driver and wordline
 * ----------------------------------------------------------------------------
-Xdut wlb wl vdd 0 wordline_driver
+Xdut wlb vdd wl vdd 0 wordline_driver
 Xwl  wl  far vbl 0 wordline_load
 
 .tran 2p 8n

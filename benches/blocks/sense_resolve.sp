@@ -3,7 +3,6 @@ Grolen sense amplifier resolve time
 *  sense_resolve.sp  sense amplifier resolve time, 100 mV in
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param swing = 0.1
 

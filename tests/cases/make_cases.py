@@ -147,13 +147,14 @@ PRECHARGE = 5e-9            # after the clock edge
 
 
 def read_case(differential, access=None, floor=None, overshoot=None, timing=READ_TIMING,
-              mux_glitch=False):
+              mux_glitch=False, restore_overshoot=None):
     """wrdata text of the row 15 reads of the read bench, one for each entry of differential.
 
     differential holds, for each read, {bit: bitline differential at SAE}.
     access maps a bit to its clock-to-Q delay in the first read, floor to
-    the level its falling bitline reaches before precharge, and overshoot
-    to how far its high bitline rises above VDD at precharge. With
+    the level its falling bitline reaches before precharge, overshoot to how
+    far its high bitline rises above VDD before the wordline opens, and
+    restore_overshoot to how far it rises as precharge resumes. With
     mux_glitch, rsel0_n pulses high before SAE in the first read.
     """
     cycles = stimulus.read_program()[:len(differential)]
@@ -198,7 +199,9 @@ def read_case(differential, access=None, floor=None, overshoot=None, timing=READ
             opened, enable = edge + moments["wordline"], edge + moments["enable"]
             bottom = floor.get(bit, 0.4) if number == 0 else 0.4
             above = overshoot.get(bit, 0.0) if number == 0 else 0.0
-            high += [(opened, VDD), (edge + PRECHARGE, VDD), (edge + PRECHARGE + 0.2e-9, VDD + above),
+            restore = (restore_overshoot or {}).get(bit, 0.0) if number == 0 else 0.0
+            high += [(edge + 0.2e-9, VDD), (edge + 0.3e-9, VDD + above), (opened, VDD),
+                     (edge + PRECHARGE, VDD), (edge + PRECHARGE + 0.2e-9, VDD + restore),
                      (edge + PRECHARGE + 0.4e-9, VDD)]
             low += [(opened, VDD), (enable, VDD - differential[number][bit]),
                     (enable + 0.5e-9, bottom), (edge + PRECHARGE, bottom),
