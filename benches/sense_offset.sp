@@ -5,10 +5,7 @@ Grolen sense amplifier input offset
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Differential in mV, SBL side minus SBLB side. The offset is the
-* differential at which the decision changes.
-.param vdiff = 0
-.param vcm   = {vdd - 0.07}
+.param vcm = {vdd - 0.07}
 
 * ----------------------------------------------------------------------------
 *  Supplies
@@ -22,9 +19,11 @@ VDDX     vddx     0  {vdd}
 * ----------------------------------------------------------------------------
 
 * Both lines start precharged and step to their levels at the far end of the
-* column, where the cell of row 15 would pull them.
-VBL      bl_src   0  PWL(0 {vdd} 50p {vdd} 150p {vcm + vdiff*0.5m})
-VBLB     blb_src  0  PWL(0 {vdd} 50p {vdd} 150p {vcm - vdiff*0.5m})
+* column, where the cell of row 15 would pull them. The search moves the two
+* levels apart with alter, so the circuit is parsed once and keeps its
+* mismatch draw through every step.
+VBL      bl_src   0  PWL(0 {vdd} 50p {vdd} 150p {vcm})
+VBLB     blb_src  0  PWL(0 {vdd} 50p {vdd} 150p {vcm})
 RBL      bl_src   bl_16   2k
 RBLB     blb_src  blb_16  2k
 
@@ -134,7 +133,9 @@ XCsob    sob      0  cparasitic c=5f
 *  Strobe drivers
 * ----------------------------------------------------------------------------
 
-* RSEL0_N rises with SAE, so the mux isolates the SA as in a read.
+* RSEL0_N rises with SAE, so the mux isolates the SA as in a read. The lighter
+* RSEL0_N load puts its 50% point 24 to 48 ps ahead of SAE (ff, ss), so the mux is off
+* before the tail pulls the input pair down.
 VSTROBE  strobe   0  PWL(0 0 400p 0 500p {vdd})
 Xsae     sae      strobe vddx 0 sg13g2_buf_4
 Xrsel    rsel0_n  strobe vddx 0 sg13g2_buf_2
@@ -142,63 +143,117 @@ XCsae    sae      0  cparasitic c=20f
 
 .save v(so) v(sob)
 
+* Every cell and the output latch get a state. With mismatch, the operating
+* point can otherwise leave a cell at its metastable point, and its flip later
+* in the transient stalled the time step at ss. Rows alternate 0 and 1
+* so the leakage of the column is balanced.
+.nodeset v(xlatch.y)=0 v(xlatch.x)={vdd}
+.nodeset v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0
+.nodeset v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)={vdd} v(xcell3.qb)=0
+.nodeset v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)={vdd} v(xcell5.qb)=0
+.nodeset v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)={vdd} v(xcell7.qb)=0
+.nodeset v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)={vdd} v(xcell9.qb)=0
+.nodeset v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)={vdd} v(xcell11.qb)=0
+.nodeset v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)={vdd} v(xcell13.qb)=0
+.nodeset v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)={vdd} v(xcell15.qb)=0
+
 * ----------------------------------------------------------------------------
 *  Binary search
 * ----------------------------------------------------------------------------
 
-* The run keeps one mismatch draw through every step. Seven halvings of
-* +-64 mV leave a 1 mV interval. An end of the range that was never crossed
-* is checked once more, and a missing bracket prints no result.
-* The decision is read 1 ns after SAE, because at ss an input of a few mV
-* takes most of that to resolve.
+* The differential is in mV, SBL side minus SBLB side, and the offset is the
+* differential at which the decision changes. Probes 1 to 7 halve +-64 mV to a
+* 1 mV interval. Probes 8 and 9 check an end of the range that was never
+* crossed, and a missing bracket prints no result.
+*
+* The decision is read 2.4 ns after SAE, when a latch a fraction of a mV from
+* its offset has resolved at ss and -40 C. A step whose outputs are less than
+* 0.8 VDD apart by then is run again to 6 ns, and one still unresolved there
+* voids the result, so no decision is read from a latch in transition.
+*
+* reltol 3e-4 and a 0.1 ns step limit keep a run near 2 s of CPU. Against
+* reltol 1e-4 no offset of 16 samples at ss and ff moved by more than one
+* 1 mV step.
 .control
 set num_threads=1
+option reltol=3e-4
+
+let level  = @vbl[pwl]
+let supply = level[1]
+let common = level[5]
+let full   = 0.8 * supply
+
 set lo = -64
 set hi = 64
-
-repeat 7
-  let middle = ($lo + $hi) / 2
-  set mid = $&middle
-  alterparam vdiff = $mid
-  reset
-  tran 25p 1.5n
-  let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
-  echo "step at $mid mV, SO minus SOB $&decision V"
-  if decision gt 0
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-  destroy all
-end
-
 set bracket = 1
-if $lo = -64
-  alterparam vdiff = -64
-  reset
-  tran 25p 1.5n
-  let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
-  if decision gt 0
-    set bracket = 0
-    echo "SBL wins at -64 mV, offset out of range"
+set resolved = 1
+
+foreach probe 1 2 3 4 5 6 7 8 9
+  if $probe = 8
+    if $lo = -64
+      set vdiff = -64
+    else
+      continue
+    end
+  else
+    if $probe = 9
+      if $hi = 64
+        set vdiff = 64
+      else
+        continue
+      end
+    else
+      let middle = ($lo + $hi) / 2
+      set vdiff = $&middle
+    end
   end
-  destroy all
-end
-if $hi = 64
-  alterparam vdiff = 64
-  reset
-  tran 25p 1.5n
+
+  let level_bl  = common + $vdiff * 0.5e-3
+  let level_blb = common - $vdiff * 0.5e-3
+  alter @vbl[pwl]  = [ 0 $&supply 50p $&supply 150p $&level_bl ]
+  alter @vblb[pwl] = [ 0 $&supply 50p $&supply 150p $&level_blb ]
+  tran 0.1n 3n 0 0.1n
   let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
-  if decision lt 0
-    set bracket = 0
-    echo "SBLB wins at +64 mV, offset out of range"
+  if abs(decision) lt full
+    echo "unresolved at $vdiff mV after 3 ns, run to 6 ns"
+    destroy all
+    tran 0.1n 6n 0 0.1n
+    let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
+  end
+  if abs(decision) lt full
+    set resolved = 0
+    echo "unresolved at $vdiff mV after 6 ns"
+  end
+  echo "step at $vdiff mV, SO minus SOB $&decision V"
+
+  if $probe = 8
+    if decision gt 0
+      set bracket = 0
+      echo "SBL wins at -64 mV, offset out of range"
+    end
+  else
+    if $probe = 9
+      if decision lt 0
+        set bracket = 0
+        echo "SBLB wins at +64 mV, offset out of range"
+      end
+    else
+      if decision gt 0
+        set hi = $vdiff
+      else
+        set lo = $vdiff
+      end
+    end
   end
   destroy all
 end
 
+rusage traniter tranpoints totaltime
 if $bracket = 1
-  let offset = ($lo + $hi) / 2
-  echo "offset_mv = $&offset"
+  if $resolved = 1
+    let offset = ($lo + $hi) / 2
+    echo "offset_mv = $&offset"
+  end
 end
 .endc
 

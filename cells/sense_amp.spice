@@ -9,25 +9,25 @@
 * ----------------------------------------------------------------------------
 
 * tail
-XMtail   tail   SAE    VSS    VSS sg13_lv_nmos w=2.0u l=0.13u ng=2   $ 0.8 mA peak at tt (400 uA/um at full drive), 0.4 ns resolve at ss
+XMtail   tail   SAE    VSS    VSS sg13_lv_nmos w=4.0u l=0.13u ng=4   $ 35 ps faster at ss -40 C than 2.0 um, SAE load 9.8 fF at tt
 
 * input pair
-XMin     drain  SBL    tail   VSS sg13_lv_nmos w=3.2u l=0.3u  ng=2   $ 0.96 um2, Pelgrom 3.9 mV um gives 4.0 mV a device
-XMinb    drainb SBLB   tail   VSS sg13_lv_nmos w=3.2u l=0.3u  ng=2   $ as XMin, 5.7 mV pair sigma before the latch share
+XMin     drain  SBL    tail   VSS sg13_lv_nmos w=4.8u l=0.3u  ng=4   $ 1.44 um2, 3.3 mV a device, the largest share of the offset at ff
+XMinb    drainb SBLB   tail   VSS sg13_lv_nmos w=4.8u l=0.3u  ng=4   $ as XMin
 
 * cross-coupled pair
-XMn      latch  latchb drain  VSS sg13_lv_nmos w=1.5u l=0.3u         $ 0.45 um2, share divided by the pair gain
-XMnb     latchb latch  drainb VSS sg13_lv_nmos w=1.5u l=0.3u         $ as XMn
-XMp      latch  latchb VDD    VDD sg13_lv_pmos w=1.0u l=0.3u         $ 0.3 um2, PMOS 2.2 mV um gives 4 mV before gain
+XMn      latch  latchb drain  VSS sg13_lv_nmos w=4.0u l=0.3u  ng=2   $ 1.2 um2, 3.6 mV a device before the pair gain
+XMnb     latchb latch  drainb VSS sg13_lv_nmos w=4.0u l=0.3u  ng=2   $ as XMn
+XMp      latch  latchb VDD    VDD sg13_lv_pmos w=1.0u l=0.3u         $ 0.3 um2, 2.0 um added 60 ps at ss -40 C for no gain in sigma
 XMpb     latchb latch  VDD    VDD sg13_lv_pmos w=1.0u l=0.3u         $ as XMp
 
 * ----------------------------------------------------------------------------
 *  Reset
 * ----------------------------------------------------------------------------
 
-XMrl     latch  SAE    VDD    VDD sg13_lv_pmos w=0.5u l=0.13u        $ restores 6 fF of latch node in 0.1 ns
+XMrl     latch  SAE    VDD    VDD sg13_lv_pmos w=0.5u l=0.13u        $ latch node back to VDD - 50 mV 0.38 ns after SAE falls at ss -40 C
 XMrlb    latchb SAE    VDD    VDD sg13_lv_pmos w=0.5u l=0.13u        $ as XMrl
-XMrd     drain  SAE    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u        $ clears the pair drains, so no decision is remembered
+XMrd     drain  SAE    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u        $ clears the pair drains in 0.4 ns, so no decision is remembered
 XMrdb    drainb SAE    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u        $ as XMrd
 
 * ----------------------------------------------------------------------------
