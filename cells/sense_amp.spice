@@ -12,8 +12,8 @@
 XMtail   tail   SAE    VSS    VSS sg13_lv_nmos w=4.0u l=0.13u ng=4   $ 35 ps faster at ss -40 C than 2.0 um, SAE load 9.8 fF at tt
 
 * input pair
-XMin     drain  SBL    tail   VSS sg13_lv_nmos w=4.8u l=0.3u  ng=4   $ 1.44 um2, 3.3 mV a device, the largest share of the offset at ff
-XMinb    drainb SBLB   tail   VSS sg13_lv_nmos w=4.8u l=0.3u  ng=4   $ as XMin
+XMin     drain  SBL    tail   VSS sg13_lv_nmos w=4.8u l=0.3u  ng=2   $ 1.44 um2, 3.3 mV a device, the largest share of the offset at ff
+XMinb    drainb SBLB   tail   VSS sg13_lv_nmos w=4.8u l=0.3u  ng=2   $ as XMin, drawn as two fingers common-centroid with XMin
 
 * cross-coupled pair
 XMn      latch  latchb drain  VSS sg13_lv_nmos w=4.0u l=0.3u  ng=2   $ 1.2 um2, 3.6 mV a device before the pair gain

@@ -11,9 +11,9 @@ import gdstk
 #  Sense-amplifier devices: width and length in um, fingers
 # ----------------------------------------------------------------------------
 SENSE = {
-    "tail":    (2.0, 0.13, 2),
-    "input":   (3.2, 0.30, 2),
-    "cross_n": (1.5, 0.30, 1),
+    "tail":    (4.0, 0.13, 4),
+    "input":   (4.8, 0.30, 2),
+    "cross_n": (4.0, 0.30, 2),
     "cross_p": (1.0, 0.30, 1),
     "reset_l": (0.5, 0.13, 1),
     "reset_d": (0.3, 0.13, 1),
