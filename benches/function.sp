@@ -11,10 +11,6 @@ Vmacro vdd_macro 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 .include benches/stimulus/function.spice
 
-* The bit-error count needs no timing finer than a gate delay, so the
-* tolerance is three times the harness's 1e-3. That takes 28% fewer
-* iterations on the 16-cycle run with the same bits and power within 1%.
-.option reltol=3e-3
 .tran 0.5n {t_stop}
 
 .control

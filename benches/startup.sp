@@ -64,9 +64,9 @@ Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 
 * Gear stalled at ss during the 1 us supply ramp until gmin was raised to
 * 1e-10 S (0.1 nA a junction at full supply). The ramp is slow, so its
-* step may reach 2 ns.
+* step may reach 5 ns.
 .option gmin=1e-10
-.tran 2n {t_stop} uic
+.tran 5n {t_stop} uic
 
 * ----------------------------------------------------------------------------
 *  Cases
@@ -95,6 +95,7 @@ save $probes
 
 * ramp clk low
 run
+rusage traniter tranpoints
 wrdata startup_ramp_clk_low.txt $probes
 
 * ramp clk high
@@ -104,6 +105,7 @@ alterparam start_ic=0
 alterparam stop_ic=0
 reset
 run
+rusage traniter tranpoints
 wrdata startup_ramp_clk_high.txt $probes
 
 * start set
@@ -113,6 +115,7 @@ alterparam start_ic=1
 alterparam stop_ic=0
 reset
 tran 0.5n 50n
+rusage traniter tranpoints
 wrdata startup_start_set.txt $probes
 
 * start and stop set
@@ -122,6 +125,7 @@ alterparam start_ic=1
 alterparam stop_ic=1
 reset
 tran 0.5n 50n
+rusage traniter tranpoints
 wrdata startup_start_and_stop_set.txt $probes
 
 * stop set
@@ -131,6 +135,7 @@ alterparam start_ic=0
 alterparam stop_ic=1
 reset
 tran 0.5n 50n
+rusage traniter tranpoints
 wrdata startup_stop_set.txt $probes
 
 * both clear
@@ -140,6 +145,7 @@ alterparam start_ic=0
 alterparam stop_ic=0
 reset
 tran 0.5n 50n
+rusage traniter tranpoints
 wrdata startup_both_clear.txt $probes
 .endc
 .end

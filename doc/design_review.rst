@@ -69,8 +69,158 @@ reason for none, and the test or run that covers it.
        0.2 ns after the edge, so an EN-low cycle right after an active one
        writes its data, and every row still passes.
      - high
-     - The control samples EN at the clock edge with its own flip-flop, so
-       an EN-low edge starts nothing.
+     - EN is not registered. It enters the start latch's set gate together
+       with CLK, for a set pulse that ends when the latch holds itself
+       (start_b low), so an EN-low edge starts nothing and EN need be held
+       only for the latch's set time, at most 0.2 ns (control bench).
      - function rows: EN-low cycles with WE high and opposite data follow
        active writes and reads of four words, and any change of Q or of a
-       stored word is a bit error
+       stored word is a bit error. control bench: an EN-low cycle after a
+       write must move no control line (control_sequence), and the en_hold
+       and start_pulse rows
+
+2. Review of the first cut
+--------------------------
+
+The first cut was reviewed from its netlists, its waveforms, its
+measurement code and the CI run on a clean clone. The table gives each
+fault found, its severity, the fix and the test or run that covers it.
+Figures after the fix are schematic with the drawn column extracted
+(capacitance only), from the runs named in section 3 of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 33 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The replica's pull-down cells copied an earlier bitcell and gave 4.4
+       to 5 times the cell current, its wordline skipped the predecoder,
+       had no resistance and two thirds of the gate load, and led the real
+       wordline by 0.12 ns. RDONE rose 5 to 30 ps after the wordline, and
+       200 to 430 ps of logic set the sense time.
+     - high
+     - The replica cells are generated from ``cells/bitcell.spice`` into
+       ``cells/replica_cell.spice`` (the bitcell with QB as a port), and CI
+       regenerates and compares them. Ten pull-down cells sit at the far
+       end of a replica bitline with the wire, precharge, mux and sense
+       amplifier of a real one. The replica wordline leaves WLEN through a
+       copy of the predecoder and row NAND2, a wordline driver and a wire
+       of 16 pitches loaded by the access gates of 16 cells. The fixed part
+       after the detector is still longer than the planned 100 ps, so the
+       own differential_band row (150 to 350 mV) stays open, with its
+       three attempts in the design notes.
+     - read bench: replica_ns, fixed_ns and wordline_lead_ns, timed from
+       the far end of the replica wordline; differential_band row (open)
+   * - D2
+     - margin_mode was 50.1% against its 50% floor, and moved by 4 points
+       between integration methods because the read window had no step
+       limit.
+     - high
+     - The bypassed segment is sized on the pull time of the real bitline
+       (long-L first stage), and a PWL source with corners every 20 ps caps
+       the step near 5 ps through each sense window.
+     - margin_mode row at tt; own margin_band row at every corner and both
+       temperatures
+   * - D3
+     - The start latch's set pulse outlasted the latch by 6 to 20 ps, and by
+       -0.3 ps at ff. EN was not registered, so the datasheet's EN hold was
+       the whole pulse.
+     - high
+     - The set pulse ends on the latch's acknowledgement (start_b), inside a
+       window of five stages that is at least twice the set time. The latch
+       pair is kept light and a two-stage buffer carries start. S1 is
+       corrected.
+     - control bench: start_pulse (window over set time, at least 2) and
+       en_hold (at most 0.2 ns) at every corner and both temperatures
+   * - D4
+     - The whole-macro decks ramped an ideal supply in 0.1 ns from 0 V with
+       uic, and about 300 bistable nodes resolved at once. Function at fs
+       and startup at tt and sf stopped with "timestep too small".
+     - high
+     - Read, function and standby start from an operating point at full
+       supply, with .ic on every cell, register, output latch and control
+       latch (``grolen/stimulus.py``), and the forced startup cases do too.
+       Replica and load cells have a fixed state by their ties. Decks set a
+       maximum step.
+     - function and startup rows at every corner
+   * - D5
+     - ``snm_butterfly`` took each lobe over the whole overlap of the
+       curves. A monostable pair gave 144 mV instead of 0.
+     - high
+     - Each lobe is bounded by the crossings of the rotated curves, and
+       fewer than three crossings give 0.
+     - tests/test_measure.py: curves short of the rails, monostable pair,
+       skewed pair in both orders, coarse grid
+   * - D6
+     - ``grolen/post.py`` had no tests.
+     - high
+     - Tests on small wrdata cases written by ``tests/cases/make_cases.py``.
+     - tests/test_post.py: one wrong bit, mid-level Q, truncated file,
+       missing clock edge, known power, every worst pick in both orders,
+       clock-to-Q wrong-way check
+   * - D7
+     - The EN-low guard rewrote the checkerboard into four words before the
+       read-back, and 34 of 68 reads expected the byte of the read before.
+     - medium
+     - Guard writes keep the inverse, and the read order alternates 55 and
+       AA, so every read differs from the one before in every bit.
+     - tests/test_stimulus.py; function rows
+   * - D8
+     - ``leak_mv`` was not leakage, and both bitlines floated about 150 mV
+       above VDD before the wordline.
+     - medium
+     - leak_mv is the row 15 read with every cell of the column holding the
+       same value, less the worst-pattern read. The select glitch of D9 was
+       one cause of the overshoot and is gone. What is left before the
+       wordline is common to both lines (precharge release and the
+       unselected read select), and after SAE the bitlines are kicked by the
+       amplifier's reset while the precharge is on, so neither reaches a
+       read.
+     - read bench: leak_mv, overshoot_mv, restore_overshoot_mv
+   * - D9
+     - The selected read select rose at the start of every access and fell
+       at go, and the sense_control bench measured that glitch and two stale
+       checks.
+     - medium
+     - go_hold keeps both selects low until go, and the selected one then
+       stays low until sense_b falls with SAE. The bench is now
+       ``benches/control.sp`` with a row.
+     - control_sequence row at every corner; read bench mux_close_ps
+   * - D10
+     - The offset was set by the cross-coupled NMOS, and 11.3 mV at ff had a
+       95% upper bound near 14.5 mV.
+     - medium
+     - Latch NMOS 4.0/0.3 um, input pair 4.8/0.3 um, tail 4.0 um; the mux
+       closes with SAE.
+     - sense_offset row at every corner
+   * - D11
+     - The wordline stayed open 0.45 ns after SAE, so the low bitline fell
+       to 0.1 V in every read.
+     - medium
+     - KILL_B, one stage after SAE, enters the middle stage of every
+       wordline driver, and WLEN falls with it.
+     - read bench: wordline_close_ns, low_bitline_v; control_sequence
+   * - D12
+     - CI took 289 CPU minutes, about 145 minutes on two cores.
+     - high on 2 cores
+     - The read bench preloads its pattern by .ic and reads row 15 twice,
+       every bench starts from an operating point with KLU, the offset
+       search alters its sources instead of parsing the kit again, and
+       ``make`` runs the read bench and a 16-cycle write and read at tt.
+     - README: CPU minutes a bench from the CI run
+   * - D13
+     - Thirteen decks included the standard cells by a fixed path, the
+       documents contradicted the circuit, and the bitline ladder, the read
+       probes and the solver block were typed several times.
+     - low
+     - The cells come from the configurations' spice include. The ladder is
+       the generated ``stack`` subcircuit, the read probes are one list in
+       ``grolen/stimulus.py`` that writes the deck's control block, and the
+       solver settings are in ``benches/common/harness.spice``. Corners are
+       named by process, supply and temperature.
+     - CI (``make check-netlists``) and the documents
