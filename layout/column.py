@@ -448,30 +448,75 @@ def fingers(net, name, left, right):
 
 
 def link(d, first, second):
-    """Metal1 between two pads of one net that sit nearly above each other."""
-    if first.net != second.net or abs(first.x - second.x) > 0.12:
-        raise ValueError(f"no straight link from {first.net} at {first.x} to {second.net} at {second.x}")
-    x = (first.x + second.x) / 2
-    d.rect(METAL1, x - 0.08, min(first.y, second.y), x + 0.08, max(first.y, second.y))
+    """Metal1 between two pads of one net, with a dog-leg halfway when they are offset."""
+    if first.net != second.net:
+        raise ValueError(f"no link from {first.net} at {first.x} to {second.net} at {second.x}")
+    low, high = sorted((first.y, second.y))
+    if abs(first.x - second.x) <= 0.12:
+        x = (first.x + second.x) / 2
+        d.rect(METAL1, x - 0.08, low, x + 0.08, high)
+        return
+    if high - low < 1.0:
+        raise ValueError(f"no room for a dog-leg on {first.net} between {low} and {high}")
+    middle = (low + high) / 2
+    left, right = sorted((first.x, second.x))
+    for t in (first, second):
+        d.rect(METAL1, t.x - 0.08, min(t.y, middle - 0.08), t.x + 0.08, max(t.y, middle + 0.08))
+    d.rect(METAL1, left - 0.08, middle - 0.08, right + 0.08, middle + 0.08)
 
 
 def pick(terminals, net, x):
     return min((t for t in terminals if t.net == net), key=lambda t: abs(t.x - x))
 
 
+def span(items):
+    """Active width of a strip whose regions sit at their closest spacing."""
+    return 0.30 + sum(0.44 + item[2] for item in items[1::2])
+
+
+# ----------------------------------------------------------------------------
+#  Sense-amplifier rows and channels, heights in um
+# ----------------------------------------------------------------------------
+# A channel takes the name of the row above it and runs from that row's active
+# down to the active of the row below. Its tracks are measured from the same edge.
+
+CENTRE  = CELL_W
+LEFT    = 0.10
+RIGHT   = 2 * CELL_W - 0.10
+
+CHANNEL = {"input": 3.24, "tail": 2.65, "cross_n": 2.45, "cross_p": 2.45, "reset": 3.72}
+
+TRACKS = {
+    "input":   {"drainb": 0.70, "drain": 1.20, "tail": 1.70, "SO": 2.20, "SOB": 2.20, "VSS": 2.61},
+    "tail":    {"SAE": 0.96, "drain": 1.46, "drainb": 1.46, "latch": 1.96, "latchb": 1.96},
+    "cross_n": {"latchb": 0.97, "VDD": 1.38, "latch": 1.79},
+    "cross_p": {"latch": 0.97, "VDD": 1.38, "latchb": 1.79},
+    "reset":   {"SAE": 0.97, "drain": 1.47, "VDD": 1.88, "drainb": 2.29, "SO": 2.70, "SOB": 3.11},
+    "bottom":  {"SAE": 0.96, "latch": 1.37, "latchb": 1.78, "VSS": 2.30},
+}
+
+
 def sense_amp(d):
     def tall(*names):
         return max([0.36] + [device(name)[0] for name in names])
 
-    # rows hang from the mux above at fixed channel heights, so a device
-    # width only moves the rows below it
+    # rows hang from the mux above, so a device width only moves the rows below it
     y_in = -10.15 - tall("input")
-    y_tail = y_in - 3.65 - tall("tail", "out_n")
-    y_cross_n = y_tail - 3.23 - tall("cross_n")
-    y_cross_p = y_cross_n - 2.45 - tall("cross_p")
-    y_reset = y_cross_p - 2.45 - tall("reset_l")
-    y_bottom = y_reset - 3.72 - tall("reset_d", "out_p")
+    y_tail = y_in - CHANNEL["input"] - tall("tail", "out_n")
+    y_cross_n = y_tail - CHANNEL["tail"] - tall("cross_n")
+    y_cross_p = y_cross_n - CHANNEL["cross_n"] - tall("cross_p")
+    y_reset = y_cross_p - CHANNEL["cross_p"] - tall("reset_l")
+    y_bottom = y_reset - CHANNEL["reset"] - tall("reset_d", "out_p")
     found = []
+    routes = {}
+
+    def channel(row, group, top, up=True, linked=()):
+        """Every region pad, or one gate pad a net, of the group onto its track."""
+        chosen = [t for t in group if t.up == up and t.net in TRACKS[row] and t.net not in linked]
+        if not up:
+            chosen = [pick(chosen, net, RISER[net]) for net in sorted({t.net for t in chosen})]
+        for t in chosen:
+            routes.setdefault(t.net, []).append(((t.x, t.y), top - TRACKS[row][t.net]))
 
     # input pair, common centroid with poly dummies; gates above
     w, l, count = device("input")
@@ -489,33 +534,45 @@ def sense_amp(d):
     found += pair
     sbl_gate = pick(pair, "SBL", 0.99)
     sblb_gate = pick(pair, "SBLB", 2.47)
+    channel("input", pair, y_in)
 
-    # tail and output pull-downs
+    # tail and output pull-downs, centred, VSS shared between them
     w_tail, l_tail, count_tail = device("tail")
     if count_tail % 2:
         raise ValueError("the tail is drawn with an even number of fingers, VSS on both ends")
     w_out, l_out, _ = device("out_n")
     items = ["SO", ("latch", w_out, l_out), "VSS"] + fingers("SAE", "tail", "VSS", "tail")[1:-1]
     items += ["VSS", ("latchb", w_out, l_out), "SOB"]
-    tail, height_tail = strip(d, 0.81 - 0.57 * (count_tail - 2), y_tail, items, pmos=False)
+    tail, height_tail = strip(d, CENTRE - span(items) / 2, y_tail, items, pmos=False)
     bar(d, tail, "SAE", y_tail, height_tail, False, 0)
     found += tail
+    channel("input", tail, y_in, linked=("tail",))
+    for t in tail:
+        if t.up and t.net == "tail":
+            link(d, pick(pair, "tail", t.x), t)
+    channel("tail", tail, y_tail, up=False, linked=("latch", "latchb"))
 
-    # cross-coupled pull-downs
-    w, l, _ = device("cross_n")
-    cross_a, height_n = strip(d, 0.47, y_cross_n, ["drain", ("latchb", w, l), "latch"], pmos=False)
-    cross_b, _ = strip(d, 2.69, y_cross_n, ["latchb", ("latch", w, l), "drainb"], pmos=False)
+    # cross-coupled pull-downs, one strip a side at the edges
+    items = fingers("latchb", "cross_n", "drain", "latch")
+    cross_a, height_n = strip(d, LEFT, y_cross_n, items, pmos=False)
+    items = fingers("latch", "cross_n", "drainb", "latchb")[::-1]
+    cross_b, _ = strip(d, RIGHT - span(items), y_cross_n, items, pmos=False)
+    bar(d, cross_a, "latchb", y_cross_n, height_n, False, 0)
+    bar(d, cross_b, "latch", y_cross_n, height_n, False, 0)
     found += cross_a + cross_b
-    link(d, pick(tail, "latch", 1.2), pick(cross_a, "latch", 1.36))
-    link(d, pick(tail, "latchb", 3.0), pick(cross_b, "latchb", 2.84))
+    channel("tail", cross_a + cross_b, y_tail)
+    link(d, pick(tail, "latch", 0.0), pick(cross_a, "latch", 0.0))
+    link(d, pick(tail, "latchb", RIGHT), pick(cross_b, "latchb", RIGHT))
 
     # cross-coupled pull-ups
     w, l, _ = device("cross_p")
     items = ["latchb", ("latch", w, l), ("VDD", 2.16), ("latchb", w, l), ("latch", 3.21)]
     cross_p, height_p = strip(d, 0.84, y_cross_p, items, pmos=True)
     found += cross_p
-    link(d, pick(cross_a, "latchb", 0.99), pick(cross_p, "latchb", 0.99))
-    link(d, pick(cross_b, "latch", 3.21), pick(cross_p, "latch", 3.21))
+    channel("cross_n", cross_p, y_cross_n)
+    for net, group in (("latchb", cross_a), ("latch", cross_b)):
+        region = pick([t for t in cross_p if t.up], net, CENTRE)
+        link(d, pick(group, net, region.x), region)
 
     # latch reset
     w, l, _ = device("reset_l")
@@ -525,6 +582,7 @@ def sense_amp(d):
     found += reset
     link(d, pick(cross_p, "latch", 1.36), pick(reset, "latch", 1.36))
     link(d, pick(cross_p, "latchb", 2.53), pick(reset, "latchb", 2.53))
+    channel("cross_p", reset, y_cross_p)
 
     # drain reset and output pull-ups
     w, l, _ = device("reset_d")
@@ -536,38 +594,20 @@ def sense_amp(d):
     found += drain_reset + out_p
 
     # wells and ties
-    found += tie(d, 3.67, 4.10, y_bottom + 0.18, "VDD", True, [3.88])
-    found += tie(d, 0.10, 4.10, y_bottom - 2.65, "VSS", False, [2.40])
+    well_tie = tie(d, 3.67, 4.10, y_bottom + 0.18, "VDD", True, [3.88])
+    substrate_tie = tie(d, 0.10, 4.10, y_bottom - 2.65, "VSS", False, [2.40])
+    found += well_tie + substrate_tie
     d.rect(NWELL, -0.45, y_bottom - 0.31, 4.35, y_cross_n - 0.57)
 
-    # channel below the input pair
-    def at(group, net, x, y):
-        t = pick(group, net, x)
-        return (t.x, t.y), y
-    routes = {
-        "drainb": [at(pair, "drainb", 2.10, y_in - 0.70), at(cross_b, "drainb", 3.58, y_tail - 2.69),
-                   at(drain_reset, "drainb", 1.39, y_reset - 2.29)],
-        "drain": [at(pair, "drain", 0.62, y_in - 1.20), at(pair, "drain", 3.58, y_in - 1.20),
-                  at(cross_a, "drain", 0.62, y_tail - 1.46), at(drain_reset, "drain", 0.25, y_reset - 1.47)],
-        "tail": [at(pair, "tail", 1.36, y_in - 1.70), at(pair, "tail", 2.84, y_in - 1.70),
-                 at(tail, "tail", 2.10, y_in - 1.70)],
-        "SO": [at(tail, "SO", 0.96, y_in - 2.20), at(out_p, "SO", 2.05, y_reset - 2.70)],
-        "VSS": [at(tail, "VSS", 1.53, y_in - 2.61), at(tail, "VSS", 2.67, y_in - 2.61),
-                at(found, "VSS", 2.40, y_bottom - 2.30)],
-        "SOB": [at(tail, "SOB", 3.24, y_in - 3.02), at(out_p, "SOB", 3.19, y_reset - 3.11)],
-        "SAE": [at(tail, "SAE", 1.815, y_tail - 0.96), at(reset, "SAE", 1.645, y_reset - 0.97),
-                at(drain_reset, "SAE", 0.535, y_bottom - 0.96)],
-        "latch": [at(cross_a, "latch", 1.36, y_tail - 1.87), at(cross_p, "latch", 3.21, y_cross_n - 1.79),
-                  at(reset, "latch", 1.36, y_cross_p - 0.97), at(out_p, "latch", 2.335, y_bottom - 1.37)],
-        "latchb": [at(cross_b, "latchb", 2.84, y_tail - 2.28), at(cross_p, "latchb", 0.99, y_cross_n - 0.97),
-                   at(reset, "latchb", 2.53, y_cross_p - 1.79), at(out_p, "latchb", 2.905, y_bottom - 1.78)],
-        "VDD": [at(cross_p, "VDD", 2.16, y_cross_n - 1.38), at(reset, "VDD", 1.93, y_cross_p - 1.38),
-                at(drain_reset, "VDD", 0.82, y_reset - 1.88), at(out_p, "VDD", 2.62, y_reset - 1.88),
-                at(found, "VDD", 3.88, y_reset - 1.88)],
-    }
+    # channels below the reset rows
+    channel("reset", reset, y_reset, up=False)
+    channel("reset", drain_reset + out_p + well_tie, y_reset)
+    channel("bottom", drain_reset + out_p, y_bottom, up=False)
+    channel("bottom", substrate_tie, y_bottom)
+
     for net, pairs in routes.items():
         route(d, found, net, dict(pairs), RISER.get(net))
-    ends = {"VDD": y_reset - 1.88, "VSS": y_bottom - 2.30}
+    ends = {"VDD": y_reset - TRACKS["reset"]["VDD"], "VSS": y_bottom - TRACKS["bottom"]["VSS"]}
     return found, sbl_gate, sblb_gate, ends
 
 
