@@ -384,8 +384,8 @@ def precharge_and_mux(d):
     d.rect(METAL2, 1.63, -0.20, 1.83, 0.0)
     d.rect(METAL2, 1.20, -0.345, 1.40, 0.0)
     square(d, VIA2, 1.30, -0.20)
-    square(d, VIA3, RISER["VDD"], -0.20)
-    d.rect(METAL3, 1.155, -0.30, RISER["VDD"] + 0.145, -0.10)
+    square(d, VIA3, MUX_RISER["VDD"], -0.20)
+    d.rect(METAL3, 1.155, -0.30, MUX_RISER["VDD"] + 0.145, -0.10)
     d.rect(METAL2, 0.27, -0.895, 0.47, 0.0)
     square(d, VIA2, 0.37, -0.75)
     d.rect(METAL3, 0.225, -0.85, 1.475, -0.65)
@@ -428,8 +428,13 @@ def precharge_and_mux(d):
 # Metal4 risers, one a net, carry the amplifier's nets between rows; Metal3
 # tracks in each channel reach them from short Metal2 stubs.
 
-RISER = {"SO": 0.20, "drain": 0.61, "latch": 1.02, "SAE": 1.43, "VSS": 1.84,
+RISER = {"SO": 0.20, "drain": 0.61, "latch": 1.02, "VSS": 1.43, "SAE": 1.84,
          "VDD": 2.25, "latchb": 2.66, "drainb": 3.07, "SOB": 3.48}
+
+# VSS comes down from the mux on 1.84 and steps onto its own riser above the
+# input pair. SAE then runs between the two supplies, and the risers of each
+# differential pair have mirrored neighbours, to avoid a systematic offset.
+MUX_RISER = {"VSS": 1.84, "VDD": 2.25}
 
 
 def device(name):
@@ -607,7 +612,8 @@ def sense_amp(d):
 
     for net, pairs in routes.items():
         route(d, found, net, dict(pairs), RISER.get(net))
-    ends = {"VDD": y_reset - TRACKS["reset"]["VDD"], "VSS": y_bottom - TRACKS["bottom"]["VSS"]}
+    ends = {"VDD": y_reset - TRACKS["reset"]["VDD"], "VSS": y_bottom - TRACKS["bottom"]["VSS"],
+            "step": y_in + height}
     return found, sbl_gate, sblb_gate, ends
 
 
@@ -650,12 +656,17 @@ def build(path):
         left, right = sorted((source.x, gate.x))
         d.rect(METAL2, left - 0.145, gate.y - 0.10, right + 0.145, gate.y + 0.10)
         d.via1(gate.x, gate.y)
-    route(d, terminals, "VDD", {(t.x, t.y): -1.30 for t in terminals if t.net == "VDD"}, RISER["VDD"])
+    route(d, terminals, "VDD", {(t.x, t.y): -1.30 for t in terminals if t.net == "VDD"}, MUX_RISER["VDD"])
     for t in terminals:
         if t.net == "VSS" and t.x > 2.9:
-            route(d, [t], "VSS", {(t.x, t.y): -0.85 if t.y > -1 else -7.00}, RISER["VSS"])
-    d.rect(METAL4, RISER["VDD"] - 0.10, ends["VDD"] - 0.145, RISER["VDD"] + 0.10, -0.055)
-    d.rect(METAL4, RISER["VSS"] - 0.10, ends["VSS"] - 0.145, RISER["VSS"] + 0.10, -0.705)
+            route(d, [t], "VSS", {(t.x, t.y): -0.85 if t.y > -1 else -7.00}, MUX_RISER["VSS"])
+
+    # supply risers, with the VSS step above the input pair
+    for net, top in (("VDD", -0.055), ("VSS", -0.705)):
+        upper, lower = MUX_RISER[net], RISER[net]
+        d.rect(METAL4, upper - 0.10, ends["step"] - 0.10, upper + 0.10, top)
+        d.rect(METAL4, min(upper, lower) - 0.10, ends["step"] - 0.10, max(upper, lower) + 0.10, ends["step"] + 0.10)
+        d.rect(METAL4, lower - 0.10, ends[net] - 0.145, lower + 0.10, ends["step"] + 0.10)
     labels(d, terminals + amplifier, {"PRE_N", "RSEL0_N", "RSEL1_N", "WSEL0", "WSEL1", "WD", "WDB",
                                       "SAE", "SO", "SOB"})
     path.parent.mkdir(parents=True, exist_ok=True)
