@@ -1,14 +1,34 @@
 # ============================================================================
-#  test_column_layout.py  Ports of the drawn column
+#  test_column_layout.py  Ports and device sizes of the drawn column
 # ============================================================================
 
 import importlib.util
+import re
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 METAL_PINS = {(8, 2), (10, 2), (30, 2)}
+
+# drawn device and its instances in sense_amp.spice
+SENSE_DEVICES = {
+    "tail":    ["XMtail"],
+    "input":   ["XMin", "XMinb"],
+    "cross_n": ["XMn", "XMnb"],
+    "cross_p": ["XMp", "XMpb"],
+    "reset_l": ["XMrl", "XMrlb"],
+    "reset_d": ["XMrd", "XMrdb"],
+    "out_n":   ["XMso_n", "XMsob_n"],
+    "out_p":   ["XMso_p", "XMsob_p"],
+}
+
+
+def load_column():
+    spec = importlib.util.spec_from_file_location("column_layout", ROOT / "layout" / "column.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def schematic_ports():
@@ -17,12 +37,27 @@ def schematic_ports():
     return line.split()[2:]
 
 
+def cell_sizes():
+    sizes = {}
+    for line in (ROOT / "cells" / "sense_amp.spice").read_text().splitlines():
+        found = re.match(r"(XM\w+)\s.*\sw=([\d.]+)u\s+l=([\d.]+)u(?:\s+ng=(\d+))?", line)
+        if found:
+            sizes[found[1]] = (float(found[2]), float(found[3]), int(found[4] or 1))
+    return sizes
+
+
+def test_sense_table_matches_the_cell():
+    table = load_column().SENSE
+    sizes = cell_sizes()
+    assert sorted(table) == sorted(SENSE_DEVICES)
+    for name, instances in SENSE_DEVICES.items():
+        for instance in instances:
+            assert sizes[instance] == table[name], instance
+
+
 def test_every_port_is_labelled_once_on_metal(tmp_path):
-    spec = importlib.util.spec_from_file_location("column_layout", ROOT / "layout" / "column.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
     path = tmp_path / "column.gds"
-    module.build(path)
+    load_column().build(path)
 
     layout = db.Layout()
     layout.read(str(path))
