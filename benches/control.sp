@@ -46,6 +46,14 @@ Xrow     rwl rwl_far vdd 0 replica_row
 Xcolumn  rwl_far pre_n rbl vdd 0 replica_column
 Xreplica rbl rdone vdd 0 replica
 
+* A real column read on the same far-end wordline, with the load a read
+* puts on its bitline, for the replica's strength against one cell. Row 15
+* holds 0 on BL and the other cells hold 1.
+Xstack   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl_far bl_0 blb_0 bl_16 blb_16 vdd 0 stack
+Xrpre    bl_0 blb_0 pre_n vdd precharge
+Xrmux    bl_0 blb_0 vdd vdd 0 vdd 0 0 sbl sblb vdd vdd vdd 0 column_mux
+Xrsense  sbl sblb 0 so sob vdd 0 sense_amp
+
 * estimated loads of the array nets: cells, drivers and wire
 XCpre    pre_n    0  cparasitic c=60f
 XCsae    sae      0  cparasitic c=40f
@@ -57,9 +65,18 @@ XCws1    wsel1    0  cparasitic c=30f
 
 .ic v(xcontrol.start_set)=0 v(xcontrol.start_b)={vdd} v(xcontrol.stop)=0 v(xcontrol.stop_b)={vdd}
 .ic v(xwe_reg.s1)={vdd} v(xwe_reg.s2)=0 v(xa0_reg.s1)={vdd} v(xa0_reg.s2)=0
+.ic v(xstack.xcell15.q)=0 v(xstack.xcell15.qb)={vdd}
+.ic v(xstack.xcell0.q)={vdd} v(xstack.xcell0.qb)=0 v(xstack.xcell1.q)={vdd} v(xstack.xcell1.qb)=0
+.ic v(xstack.xcell2.q)={vdd} v(xstack.xcell2.qb)=0 v(xstack.xcell3.q)={vdd} v(xstack.xcell3.qb)=0
+.ic v(xstack.xcell4.q)={vdd} v(xstack.xcell4.qb)=0 v(xstack.xcell5.q)={vdd} v(xstack.xcell5.qb)=0
+.ic v(xstack.xcell6.q)={vdd} v(xstack.xcell6.qb)=0 v(xstack.xcell7.q)={vdd} v(xstack.xcell7.qb)=0
+.ic v(xstack.xcell8.q)={vdd} v(xstack.xcell8.qb)=0 v(xstack.xcell9.q)={vdd} v(xstack.xcell9.qb)=0
+.ic v(xstack.xcell10.q)={vdd} v(xstack.xcell10.qb)=0 v(xstack.xcell11.q)={vdd} v(xstack.xcell11.qb)=0
+.ic v(xstack.xcell12.q)={vdd} v(xstack.xcell12.qb)=0 v(xstack.xcell13.q)={vdd} v(xstack.xcell13.qb)=0
+.ic v(xstack.xcell14.q)={vdd} v(xstack.xcell14.qb)=0
 
 .save v(clk) v(en) v(xcontrol.set_b) v(xcontrol.start_b) v(xcontrol.clk_late_b) v(pre_n) v(wlen)
-+ v(rwl_far) v(rbl) v(kill_b) v(xcontrol.sense_b) v(xcontrol.rdone_late) v(rdone) v(sae) v(wen) v(rsel0_n) v(rsel1_n) v(wsel0) v(wsel1) v(vdd)
++ v(rwl_far) v(rbl) v(bl_0) v(xcontrol.sense_b) v(rdone) v(sae) v(wen) v(rsel0_n) v(rsel1_n) v(wsel0) v(wsel1) v(vdd)
 
 * ----------------------------------------------------------------------------
 *  Measurements
@@ -69,9 +86,6 @@ set num_threads=1
 option klu
 tran 10p 52n
 rusage traniter tranpoints
-set wr_singlescale
-set wr_vecnames
-wrdata control.txt v(clk) v(rwl_far) v(rbl) v(rdone) v(xcontrol.rdone_late) v(xcontrol.sense_b) v(sae) v(kill_b) v(rsel0_n) v(rsel1_n) v(wlen) v(xcontrol.set_b) v(xcontrol.start_b) v(xcontrol.clk_late_b)
 let half = v(vdd)[0] / 2
 
 * start pulse of the first read
@@ -80,6 +94,13 @@ let half = v(vdd)[0] / 2
 meas tran en_hold     trig v(clk)  val=$&half rise=1 targ v(xcontrol.start_b) val=$&half fall=1
 meas tran set_time    trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.start_b) val=$&half fall=1
 meas tran window      trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.clk_late_b) val=$&half fall=1
+
+* replica against one cell: time for each bitline to fall from 0.2 to
+* 0.5 V below VDD in the first read, once both wordlines are high
+let upper = v(vdd)[0] - 0.2
+let lower = v(vdd)[0] - 0.5
+meas tran rbl_fall    trig v(rbl)  val=$&upper fall=1 targ v(rbl)  val=$&lower fall=1
+meas tran bl_fall     trig v(bl_0) val=$&upper fall=1 targ v(bl_0) val=$&lower fall=1
 
 * read, even column
 meas tran clk_wlen    trig v(clk)  val=$&half rise=1 targ v(wlen)  val=$&half rise=1
@@ -121,6 +142,7 @@ meas tran held_pre    find v(pre_n) at=51n
 meas tran held_wlen   max v(wlen)  from=46n to=51.4n
 
 let en_hold_ns       = en_hold * 1e9
+let replica_ratio    = bl_fall / rbl_fall
 let pulse_ratio      = window / set_time
 let clk_to_wlen_ps   = clk_wlen * 1e12
 let rwl_to_rdone_ps  = rwl_rdone * 1e12
@@ -142,6 +164,7 @@ let wrong = wrong + (rsel1_early gt bottom) + (rsel0_odd lt top)
 let wrong = wrong + (held_pre gt bottom) + (held_wlen gt bottom)
 echo "en_hold_ns = $&en_hold_ns"
 echo "pulse_ratio = $&pulse_ratio"
+echo "replica_ratio = $&replica_ratio"
 echo "clk_to_wlen_ps = $&clk_to_wlen_ps"
 echo "rwl_to_rdone_ps = $&rwl_to_rdone_ps"
 echo "rdone_to_sae_ps = $&rdone_to_sae_ps"
