@@ -14,6 +14,8 @@ Vbench vdd_bench 0 {vdd}
 * hold the value of row 15 instead, for the leakage figure.
 .param uniform=0
 .include benches/stimulus/read.spice
+* KLU is the faster matrix solver on this macro.
+.option klu
 .tran 0.2n {t_stop}
 
 .end

@@ -64,7 +64,8 @@ Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 
 * Gear stalled at ss during the 1 us supply ramp until gmin was raised to
 * 1e-10 S (0.1 nA a junction at full supply). The ramp is slow, so its
-* step may reach 5 ns.
+* step may reach 5 ns. With the KLU solver the ramp stalled again at ss
+* (0.51 us, clock pin), so this deck keeps the default sparse solver.
 .option gmin=1e-10
 .tran 5n {t_stop} uic
 

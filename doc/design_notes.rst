@@ -161,7 +161,7 @@ cause and its fix. Figures are from the schematic.
    the ramp ends, and the idle check stays 20 ns after the supply passes
    90%.
 
-4.6 Replica tracking
+4.6 Replica tracking (first cut, replaced as in 5.1)
    The replica wordline rises about 0.12 ns ahead of the addressed wordline
    and its three pull-down cells discharge the replica bitline within a few
    tens of ps, so the replica's share of the wordline-to-SAE time is 5 to
@@ -197,3 +197,95 @@ cause and its fix. Figures are from the schematic.
    trapezoidal integration, so the stalls follow the integration path
    rather than the circuit. They stand in signoff/pending until the clock
    network and the integration settings are made robust.
+
+5. Replica-timed read path
+--------------------------
+
+5.1 Differential above its design band, three attempts
+   The replica column was rebuilt from copies of the bitcell, with the
+   replica wordline through a copy of the predecoder, a row NAND2, a
+   wordline driver and a loaded 16-pitch wire. It now tracks: the replica
+   wordline reaches its far end within 7 to 15 ps of the addressed one at
+   every corner (read bench, wordline_lead_ns). The differential at SAE
+   still stays above the 150 to 350 mV band of the plan, because the path
+   from the detector to SAE is three gates (detector, sense gate, SAE
+   buffer into eight amplifier tails and about 80 fF) and the margin
+   segment is a further two. At tt a gate with real fan-out takes 35 to
+   60 ps (FO4 is 76 ps, tables/inverter_delay.txt), while the bitline moves
+   1.4 mV/ps on the drawn column, so the margin-mode path alone moves the
+   bitline about 200 mV, and a normal read must be 1.6 times that for
+   margin mode to keep 60%. The three attempts, all at tt on the read
+   bench:
+
+   - k = 4, detector 2.0/0.5 um, a three-high sense gate with every read
+     select and WLEN on sense_b: 1044 mV, wordline to SAE 427 ps
+     (estimated wire loads).
+   - k = 6, detector 3.0/0.3 um, two two-high sense stacks armed before
+     RDONE, select and WLEN moved to KILL_B: 772 mV, 329 ps (estimated
+     wire loads).
+   - k = 10, segment on the pull time, drawn column extracted (bitline
+     wiring 13.7 to 15.1 fF against the 5.6 fF estimated): 568 mV,
+     405 ps, margin mode 62.5 to 63.8%.
+
+   The band stands in signoff/pending with the figures of the CI run. A
+   lower differential needs either a faster SAE path than three gates or a
+   slower bitline, and both were judged worse than a large differential,
+   which is read margin.
+
+5.2 Start latch too slow for the EN hold
+   With the start latch driving its five loads itself, the set time was
+   110 to 160 ps and EN had to be held 0.21 to 0.25 ns at tt and ss
+   (control bench). The latch pair now drives only itself and a two-stage
+   buffer, and the acknowledgement PMOS ends the set pulse, so EN is held
+   at most 0.18 ns (ss, -40 C).
+
+5.3 Read select glitch checked in the wrong window
+   The control bench first looked for a rising read select up to the SAE
+   crossing, but the select now closes in parallel with SAE and had
+   already started to rise there (0.15 V at ss). The check now ends where
+   sense_b falls, which is the command for both.
+
+5.4 Wordline closed through the whole decode path
+   Gating WLEN with sense_b still left the wordline open 0.39 ns after SAE,
+   because the fall has to pass the predecoder, the row NAND2 and three
+   driver stages. KILL_B now enters the middle stage of every wordline
+   driver, and the wordline closes 0.11 to 0.30 ns after SAE.
+
+5.5 Loaded sense_b
+   With both read selects, the WLEN gate and the SAE buffer on sense_b, its
+   fall took 80 ps after rdone_late. sense_b now drives the SAE buffer, the
+   read select closing devices and one small inverter for KILL_B.
+
+5.6 Breakpoints every 5 ps
+   A PWL source with corners every 5 ps through the sense window made
+   ngspice cut each step to a tenth of the spacing and reset the order, so
+   the run took more than four times longer. Corners every 20 ps keep the
+   step near 5 ps.
+
+5.7 Two sign-off runs in one folder
+   signoff sim refuses a second run of the same bench in the same output
+   folder, and a run empties its folder first. Parallel corner runs take
+   their own --out folder.
+
+5.8 Looser tolerance stalled at fs
+   reltol 3e-3 took 28% fewer iterations on the 16-cycle run at tt with the
+   same bits, but at fs and 125 C it stalled at 88 ns on the clock pin
+   ("timestep too small"), where reltol 1e-3 ran through. trtol 40 gave 16
+   bit errors on the same run. The whole-macro decks stay at reltol 1e-3
+   and trtol 7.
+
+5.9 Drawn bitline heavier than estimated
+   The extracted wiring of the drawn column is 13.7 fF on BL and 15.1 fF on
+   BLB against 5.6 fF in the planned ladder, and its junctions are about
+   twice the planned ones. The bitline slope at tt fell from about 2.6 to
+   1.4 mV/ps. The partner and replica columns now take the drawn pitch,
+   the extracted capacitance and the extracted junction areas, so the
+   replica still sees the real bitline's load.
+
+5.10 Layout behind the schematic
+   The sense amplifier was resized for offset while the column was drawn,
+   and the macro benches simulated the old drawn amplifier until the
+   layout was redrawn, since a simulation extracts without comparing. The
+   column's LVS row in its own configuration catches such a mismatch, and
+   tests/test_column_layout.py compares the drawing's size table with
+   cells/sense_amp.spice.

@@ -40,6 +40,5 @@ Xload0 q0 vdd_bench 0 q_load
 *  Solver
 * ----------------------------------------------------------------------------
 * Gear at reltol 1e-3 takes half the iterations of the configuration's 1e-4
-* on this 3,000-device macro, with the same figures. KLU is the faster
-* matrix solver here.
-.option method=gear reltol=1e-3 klu
+* on this 3,700-device macro, with the same figures.
+.option method=gear reltol=1e-3
