@@ -10,7 +10,8 @@ devices, organized as 32 words of 8 bits in 16 rows and 16 columns, with a
 one supply of 1.08 to 1.32 V, from -40 to 125 C, at 100 MHz. Inputs are taken
 by edge-triggered registers at the rising edge of CLK, and the internal
 cycle is self-timed by a replica column, so it does not depend on the clock's
-high time.
+high time. The critical column is drawn, and every whole-macro figure below
+is simulated with it extracted.
 
 2. Pins
 -------
@@ -35,11 +36,13 @@ Q7..Q0    output     read data, held until the next read
 
 3.1 Read
    The rising CLK edge with EN high sets the control's start latch, which
-   releases the precharge. The addressed wordline and the replica wordline
-   rise together. When the replica bitline falls through its detector, and
-   after a delay segment that MARGIN bypasses, SAE fires the latch-type sense
-   amplifiers, the wordline closes and the precharge returns. The output
-   latch takes the sense amplifier's result, so Q changes only after a read.
+   releases the precharge. WLEN then opens the addressed wordline and, through
+   a copy of the predecoder and row gate, the replica wordline, which crosses
+   the 16 columns with the gate load of a row. Ten copies of the bitcell pull
+   the replica bitline down, and when it crosses its detector, after a delay
+   segment that MARGIN bypasses, SAE fires the latch-type sense amplifiers.
+   One stage later KILL_B closes the wordlines, the read mux closes with SAE,
+   and the output latch takes the result, so Q changes only after a read.
 
 3.2 Write
    A write holds the wordline for the replica time plus a fixed extension,
@@ -47,79 +50,137 @@ Q7..Q0    output     read data, held until the next read
    the NMOS pass gates of the mux. No sense enable is fired.
 
 3.3 EN low
-   An edge with EN low starts nothing: the start latch samples EN at the
-   edge, so the precharge, the wordlines and the write drivers stay idle and
-   Q holds.
+   An edge with EN low starts nothing. EN enters the start latch's set gate
+   with CLK, and the set pulse ends as soon as the latch holds itself, so EN
+   must be held only until then.
 
-4. Electrical characteristics
+3.4 Margin mode
+   MARGIN is a static test pin. It bypasses the delay segment between the
+   replica detector and the SAE gate, which is sized on the pull time of the
+   real bitline, so the differential at SAE falls to about 64% of normal.
+
+3.5 Power-up
+   The control has no reset pin. From any power-up state it returns to idle
+   (precharge on, wordlines, SAE and write drivers off) with no clock edge.
+
+The operation table below gives the access for each level of EN and WE at
+the rising CLK edge.
+
+====  ====  ======  ================================================
+EN    WE    MARGIN  Access
+====  ====  ======  ================================================
+0     x     x       none, Q holds
+1     1     x       write D to word A
+1     0     0       read word A to Q
+1     0     1       read word A to Q with the shortened sense window
+====  ====  ======  ================================================
+
+4. Timing
+---------
+
+Inputs are taken by master-slave registers at the rising CLK edge. The
+figures below are from the control and read benches of the whole run named
+in section 8, worst over the five corners and both temperatures.
+
+==============================  ==========  ==============================
+Parameter                       Value       Corner
+==============================  ==========  ==============================
+EN hold after CLK               0.18 ns     ss, 1.08 V, -40 C
+Clock to Q, worst bit and edge  2.85 ns     ss, 1.08 V, -40 C
+Clock to Q, worst bit and edge  1.75 ns     tt, 1.20 V, 27 C
+Clock high and low phase        1 ns min    every corner (function bench)
+==============================  ==========  ==============================
+
+5. Electrical characteristics
 -----------------------------
 
-The figures below are from schematic simulations with junction areas and
-estimated wire loads. Whole-macro figures come from the CI run of ``signoff
-run signoff/grolen.toml``, and block figures from the unit benches in
-``benches/blocks/`` run through ``signoff sim`` at the corner named.
+The table gives the read path at each corner (process, supply,
+temperature), from the read bench of the whole run named in section 8,
+schematic with the drawn column extracted.
 
-=================================  ===========================  ===========  ==============================
-Parameter                          Value                        Corner       Run
-=================================  ===========================  ===========  ==============================
-Clock to Q, worst bit and edge     1.31 ns                      tt, 27 C     read bench
-Clock to Q, worst bit and edge     2.13 ns                      ss, 125 C    read bench
-Bitline differential at SAE        674 mV                       tt, 27 C     read bench
-Bitline differential at SAE        494 mV                       sf, 125 C    read bench
-Margin-mode share of differential  50.1%                        tt, 27 C     read bench
-Wordline to SAE, normal / margin   0.29 / 0.16 ns               tt, 27 C     read bench
-Sense-amplifier offset sigma       8.9 mV                       tt           sense_offset bench, 40 samples
-Sense-amplifier offset sigma       11.3 mV                      ff           sense_offset bench, 40 samples
-Read SNM, mean minus 3 sigma       184 mV                       tt           snm bench, 40 samples
-Read SNM, mean minus 3 sigma       116 mV                       fs           snm bench, 40 samples
-Supply power, alternating access   228 uW                       tt, 100 MHz  function bench
-Standby current                    7.0 uA                       ff, 1.32 V   standby bench
-Standby current                    0.08 uA                      tt           standby bench
-Cell read current                  39 uA                        tt           array_cell_current
-Cell read current                  22 uA                        ss, -40 C    array_cell_current
-Bitline capacitance, 16 cells      13.8 fF                      tt           array_precharge
-Write, bitline below 0.1 VDD       0.23 ns                      sf, -40 C    array_write
-Cell flip after WEN                0.30 ns                      sf, -40 C    array_write
-Precharge restore to VDD - 50 mV   0.40 ns                      ss, -40 C    array_precharge
-SA resolve, 100 mV input           0.41 ns                      ss, -40 C    sense_resolve
-Internal cycle back to precharge   1.91 ns read, 2.96 ns write  ss           sense_control
-EN hold after CLK                  0.25 ns                      ss           sense_control
-=================================  ===========================  ===========  ==============================
+===========================  ======  =========  ==========  ========  ==========  ===========
+Corner                       Access  Diff. SAE  Margin      Replica   Fixed part  Leakage
+===========================  ======  =========  ==========  ========  ==========  ===========
+tt, 1.20 V, 27 C             1.75 ns 561 mV     64.1%       117 ps    291 ps      0 mV
+tt, 1.20 V, -40 C            1.71 ns 572 mV     64.9%       111 ps    272 ps      0.2 mV
+tt, 1.20 V, 125 C            1.83 ns 525 mV     62.8%       126 ps    321 ps      1.2 mV
+ss, 1.08 V, -40 C            2.85 ns 500 mV     65.1%       192 ps    429 ps      1.1 mV
+ss, 1.08 V, 125 C            2.79 ns 457 mV     66.1%       205 ps    453 ps      0.2 mV
+ff, 1.32 V, 125 C            1.30 ns 550 mV     62.0%       86 ps     240 ps      7.2 mV
+ff, 1.32 V, -40 C            1.15 ns 624 mV     64.2%       72 ps     196 ps      0.3 mV
+sf, 1.08 V, -40 C            2.24 ns 455 mV     65.1%       148 ps    339 ps      0.1 mV
+sf, 1.08 V, 125 C            2.23 ns 425 mV     62.4%       157 ps    379 ps      0.5 mV
+fs, 1.08 V, 125 C            2.24 ns 545 mV     64.7%       148 ps    389 ps      4.2 mV
+fs, 1.08 V, -40 C            2.21 ns 610 mV     66.7%       134 ps    341 ps      0 mV
+===========================  ======  =========  ==========  ========  ==========  ===========
 
-The sense amplifier resolves in 0.41 ns at ss against a stage budget of
-0.2 ns. The access time still meets its limit with 2.8 ns to spare. EN is
-sampled by a set pulse three inverters long, so it must be held 0.25 ns
-after the rising clock edge at ss, longer than the 0.2 ns of the input
-registers.
+Replica is the time from the far end of the replica wordline to RDONE, and
+the fixed part from RDONE to SAE in normal mode. The replica wordline
+reaches its far end 7 to 14 ps after the addressed one at every corner. The
+wordline closes 0.10 to 0.24 ns after SAE, and the low bitline stops at
+0.17 V or above. Before the wordline opens, both bitlines of a column rise
+35 to 50 mV above VDD together, from the precharge release and the
+unselected read select, and after SAE the amplifier's reset kicks them 63 to
+99 mV above VDD while the precharge is on, so neither moves a differential.
 
-5. Read margin
---------------
+The other characteristics are given below, from the same run unless noted.
 
-A read is decided by the differential that the addressed cell builds on its
-bitline pair before SAE, against the sense amplifier's offset. The worst
-data pattern holds the opposite value in the other 15 cells of the column,
-so their leakage pulls down the bitline that should stay high.
+=================================  =========================  ======================  =====================================
+Parameter                          Value                      Corner                  Run
+=================================  =========================  ======================  =====================================
+Sense-amplifier offset sigma       6.0 mV                     tt                      sense_offset, 40 samples, schematic
+Sense-amplifier offset sigma       8.2 mV                     ff, 1.32 V, 125 C       sense_offset, 40 samples, schematic
+Read SNM, mean minus 3 sigma       184 mV                     tt                      snm, 40 samples, schematic cell
+Read SNM, mean minus 3 sigma       116 mV                     fs, 1.08 V, 125 C       snm, 40 samples, schematic cell
+Standby current                    7.7 uA                     ff, 1.32 V, 125 C       standby bench
+Standby current                    0.03 uA                    tt                      standby bench
+Supply power, 16-cycle run         286 uW                     tt, 100 MHz             function16, signoff sim, outside CI
+SA input noise, estimate           1.3 to 1.9 mV rms          tt, ss, ff              sense_noise, signoff sim, outside CI
+SA resolve, 100 mV input           0.46 ns                    ss, 1.08 V, -40 C       sense_resolve, signoff sim, outside CI
+=================================  =========================  ======================  =====================================
 
-The budget at tt, 1.2 V and 27 C is given below (read and sense_offset
-benches, schematic).
+The sense amplifier resolves in 0.46 ns at ss against a stage budget of
+0.2 ns, because the mux isolates its inputs as SAE rises and the falling tail
+pulls the input gates down. The access time still meets its limit with
+2.1 ns to spare. Supply power over the 64 alternating cycles of the function
+bench is not measured yet (section 7).
 
-===========================================  ======
-Term                                         Value
-===========================================  ======
-Differential at SAE, 15 opposite cells       674 mV
-Droop of the other bitline, wordline to SAE  -3 mV
-Sense-amplifier offset, 6 sigma              53 mV
-Margin left                                  621 mV
-===========================================  ======
-
-The droop is already inside the measured differential, and at tt it is a
-small rise from wordline coupling rather than a fall. No noise figure is
-given yet, because the .noise estimate has not been run.
-
-6. Sources of the figures
+6. Read margin and layout
 -------------------------
 
-Every figure in this datasheet comes from a schematic simulation of the
-whole macro or of a block, with junction areas and estimated wire loads, at
-the corner named beside it. None comes from the read-margin model or from an
-extracted layout yet, because neither is built.
+6.1 Read margin
+   The budget is in section 3 of the README. At the corner with the smallest
+   differential (sf, 1.08 V, 125 C) 425 mV stand against 33 mV of 6 sigma of
+   offset at that corner. The read-margin model, its failure probability and
+   yield are not built yet.
+
+6.2 Critical column
+   The column is drawn at a cell pitch of 2.10 by 2.73 um, with the cells
+   mirrored in pairs and the sense amplifier's input pair common-centroid
+   with dummies. It measures 4.90 by 80.91 um (396.5 um2, signoff's
+   column.area_um2), and passes the kit's DRC and LVS (signoff/column.toml).
+   Its extracted bitline wiring is 13.7 fF (BL) and 15.1 fF (BLB). An
+   estimate of the macro, from eight drawn columns of two cell widths
+   (4.2 um), the replica column, the decoder and drivers (about 15 um) and
+   20 um of control, registers and latches, is about 51 by 101 um, or
+   5,200 um2. This is an estimate, not a drawn figure.
+
+7. Not yet met
+--------------
+
+The items below stand in signoff/pending, which CI prints: the function
+and startup rows until a whole run shows them met after the time-step
+fixes, supply power with them, the differential design band of 150 to
+350 mV, the CPU budget of CI, the read-margin model with its agreement row,
+the importance-sampled failure check, the self-test controller with its
+bench and flow, and their two planted faults. The crossing runs of
+benches/blocks/crossings.toml are in section 9.
+
+8. Sources of the figures
+-------------------------
+
+Unless a line says otherwise, every figure comes from the whole run of
+``signoff run signoff/grolen.toml`` on this checkout described in the
+README, schematic with the drawn column extracted (capacitance only). The
+snm and sense_offset figures come from the schematic cell and amplifier.
+No figure comes from a model, since the model is not built.

@@ -86,7 +86,7 @@ The first cut was reviewed from its netlists, its waveforms, its
 measurement code and the CI run on a clean clone. The table gives each
 fault found, its severity, the fix and the test or run that covers it.
 Figures after the fix are schematic with the drawn column extracted
-(capacitance only), from the runs named in section 3 of the README.
+(capacitance only), from the whole run named in section 2 of the README.
 
 .. list-table::
    :header-rows: 1

@@ -3,9 +3,12 @@
 Grolen is a 256-bit single-port 6T SRAM macro on IHP SG13G2, organized as
 32 words of 8 bits, for the line buffer of an automotive image sensor. It runs
 from one supply between 1.08 and 1.32 V, from -40 to 125 C, at 100 MHz. Every
-device is sg13_lv. A read is self-timed: a replica column fires latch-type
-sense amplifiers, and a MARGIN pin shortens the sense window for the
-production screen. The read margin is budgeted against sense-amplifier offset
+device is sg13_lv. A read is self-timed: a replica column of bitcell copies,
+on a replica wordline that passes the same decode stage, wire and gate load
+as a real one, fires latch-type sense amplifiers, and a MARGIN pin shortens
+the sense window for the production screen. The critical column (16 cells,
+precharge, mux and sense amplifier) is drawn in `layout/column.py` and every
+macro bench simulates it extracted. The read margin is budgeted against sense-amplifier offset
 and against the leakage of the 15 unselected cells of a bitline, all holding
 the opposite data.
 
@@ -37,88 +40,118 @@ The diagram shows the signal flow for one bit.
 
 ## 2. Results
 
-The table gives each row of the specification with its limit and its worst
-figure over the corners that the row covers. Every figure comes from a
-schematic simulation (junction areas and estimated wire loads, no extracted
-layout yet) in the CI run of `signoff run signoff/grolen.toml` on a clean
-clone, except where a row says otherwise. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
-125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C), and the read rows are run
-at -40 and 125 C at each of them.
+The table gives each row of the specification, and the project's own rows,
+with the worst figure over the corners that the row covers. Figures come
+from the whole run of `signoff run signoff/grolen.toml` on this checkout
+(14:00 on the day of the last change, 226 CPU minutes, 42 minutes on 8
+cores), schematic with the drawn column extracted (capacitance only); the
+partner and replica columns use the drawn pitch and the extracted
+capacitance. Corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, passives
+wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V, -40 C) and fs (1.08 V,
+125 C). Rows with both temperatures are run at -40 and 125 C at each corner
+as well.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| access_time | at most 5 ns | 2.13 ns | ss, 125 C | schematic, read bench |
-| bitline_differential | at least 120 mV | 494 mV | sf, 125 C | schematic, read bench |
-| sense_offset (sigma of 40) | at most 15 mV | 11.3 mV | ff | schematic, sense_offset bench |
-| read_snm (mean minus 3 sigma of 40) | at least 50 mV | 116 mV | fs | schematic, snm bench |
-| margin_mode | 50 to 70% | 50.1% | tt | schematic, read bench |
-| function_typical | 0 bit errors | 0 | tt | schematic, function bench |
-| function | 0 bit errors | 0 at tt, ss, ff and sf; no value at fs (pending) | every corner | schematic, function bench |
-| supply_power | at most 500 uW | 228 uW | tt | schematic, function bench |
-| standby_current | at most 25 uA | 7.0 uA | ff | schematic, standby bench |
-| startup | 0 errors | 0 at ss, ff and fs; no value at tt and sf (pending) | every corner | schematic, startup bench |
+| access_time | at most 5 ns | 2.85 ns | ss process, 1.08 V, -40 C | read bench |
+| bitline_differential | at least 120 mV | 425 mV | sf process, 1.08 V, 125 C | read bench |
+| sense_offset (sigma of 40) | at most 15 mV | 8.17 mV | ff, 1.32 V, 125 C | sense_offset bench, schematic amplifier |
+| read_snm (mean minus 3 sigma of 40) | at least 50 mV | 115.7 mV | fs, 1.08 V, 125 C | snm bench, schematic cell |
+| margin_mode | 50 to 70% | 64.1 to 64.4% | tt, 1.20 V, 27 C | read bench |
+| function_typical, function | 0 bit errors | pending, see below | every corner | function bench |
+| supply_power | at most 500 uW | pending, see below (286 uW on the 16-cycle run at tt) | tt | function bench |
+| standby_current | at most 25 uA | 7.74 uA | ff, 1.32 V, 125 C | standby bench |
+| startup | 0 errors | pending, see below | every corner | startup bench |
 | model_agreement | at most 15% | not built | | pending |
 | sampled_failure (stretch) | ratio 0.5 to 2 | not built | | pending |
 | bist_bench, bist_faults, bist_reset | 0 | not built | | pending |
 | flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
+| differential_band (own) | 150 to 350 mV | 425 to 624 mV, missed | every corner | read bench, pending |
+| margin_band (own) | 50 to 70% | 62.0 to 67.0% | every corner | read bench |
+| start_pulse (own) | window at least twice the set time | 2.91 | fs, 1.08 V, -40 C | control bench |
+| en_hold (own) | at most 0.2 ns | 0.177 ns | ss, 1.08 V, -40 C | control bench |
+| control_sequence (own) | 0 wrong levels | 0 | every corner | control bench |
+| replica_strength (own) | 5 to 9 | 6.76 to 8.41 | every corner | control bench |
+| column_differential (column.toml) | at least 150 mV | 245 mV | ss | column bench, extracted column |
 
-"No value" means that ngspice stopped with "timestep too small" at that
-corner, so the row stands in `signoff/pending` with its best figure. The
-critical column is not drawn yet, so no row is judged on an extracted
-layout. The model, the self-test controller, the drawn column and the
-planted faults are listed in `signoff/pending`, which CI prints.
+In that run the function bench stopped with "timestep too small" at tt
+(399 ns) and fs (308 ns) on a register clock node at the end of a write,
+and the startup bench at ss, sf and fs during the supply ramp. The function
+bench now caps its step at 0.1 ns and the startup bench uses the sparse
+solver, which ran through the same points in shorter runs; both rows stay in
+`signoff/pending` until a whole run shows them met. The design band of
+150 to 350 mV is not reached after three recorded attempts (design notes
+5.1).
+
+The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
+(SIGNOFF PASS), with an area of 396.5 um2 (4.90 by 80.91 um), and its
+planted via fault is caught by LVS. The planted replica-size fault is
+caught by the replica_strength row.
 
 ## 3. Read-margin budget
 
-The read margin at typical (tt, 1.2 V, 27 C) is budgeted term by term below,
-from schematic runs of the read bench (worst bitline pattern, row 15 of the
-even columns with the 15 other cells holding the opposite data) and of the
-sense_offset bench (40 mismatch samples).
+The budget below is for the worst-pattern read of row 15 (15 cells holding
+the opposite data), from the run above unless a line says otherwise.
 
-| Term | Figure | Run that made it |
-|---|---|---|
-| Differential at SAE, 15 cells holding the opposite data | 674 mV | read bench, tt, schematic |
-| Droop of the other bitline from wordline rise to SAE (leakage of the 15 opposite cells and wordline coupling) | -3 mV (a small rise), already inside the differential above | read bench, tt, schematic |
-| Sense-amplifier offset, 6 sigma (sigma 8.9 mV over 40 samples) | 53 mV | sense_offset bench, tt, schematic |
-| Margin left above 6 sigma of offset | 621 mV | difference of the first and third lines |
+| Term | tt, 1.20 V, 27 C | ff, 1.32 V, 125 C | Run |
+|---|---|---|---|
+| Differential at SAE | 561 mV | 550 mV | read bench |
+| Leakage of the 15 opposite cells (uniform read less worst read) | 0 mV | 7.2 mV | read bench |
+| Sense-amplifier offset, 6 sigma | 36 mV (sigma 6.0 mV) | 49 mV (sigma 8.2 mV) | sense_offset bench, 40 samples |
+| Input-referred noise, estimate from .noise | 1.3 mV rms | 1.4 mV rms | sense_noise bench, signoff sim, outside CI |
+| Margin left above 6 sigma of offset | 525 mV | 501 mV | difference of the lines above |
 
-At the corner with the smallest differential (sf, 1.08 V, 125 C) the
-differential is 494 mV and 6 sigma of offset is 47 mV. The droop term is
-small against the rest at every corner because a 16-cell bitline leaks
-little over the 0.3 ns sense window. Noise has no figure yet, since the
-.noise estimate is not run.
+The leakage is already inside the measured differential. The noise figure
+is an estimate at a DC bias near the start of integration, because ngspice
+has no periodic noise analysis. The model that turns these terms into a
+failure probability and yield is not built yet.
 
 ## 4. Design documents
 
 | Document | Contents |
 |---|---|
-| `doc/datasheet.rst` | pins, operation and characteristics |
-| `doc/design_review.rst` | failing cases found in the plan, their fixes and the runs that cover them |
+| `doc/datasheet.rst` | pins, operation, characteristics, margin budget, layout |
+| `doc/design_review.rst` | failing cases found in the plan and in the first cut, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met while building, with cause and fix |
+| `doc/column_layout.png` | the drawn column (`layout/plot.py`) |
 | `tables/` | gm/ID, current density, ft and inverter delay tables (generated by `grolen/tables.py`) |
 
 ## 5. Set-up
 
-The project needs the machine's ngspice 45, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command
-`signoff`. `signoff` is the project's sign-off tool. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+The project needs the machine's ngspice 45, KLayout and Magic, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (from
+PyPI, `requirements.txt`), and the sign-off command `signoff`. `signoff` is
+the project's sign-off tool. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs what is missing, regenerates the netlists and stimulus, and runs the function and read benches of the whole macro at the typical corner through `signoff sim`, printing their results |
-| `make test` | installs what is missing, checks the generated netlists against the committed ones, runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 15 CPU minutes) |
+| `make test` | installs what is missing, checks the generated netlists against the committed ones, draws the column, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-The CI run on a clean clone that made the figures above took about 52
-minutes on 8 cores, 46 of them in the sign-off's spec check, where the five
-function runs (about 45 minutes each with gear integration) set the pace.
-On a 2-core machine the same work, about 280 CPU minutes, would take
-about 140 minutes, over the 120 minutes that CI allows, so the function
-bench's run time is the first thing to bring down.
+The CPU minutes a bench in the whole run named in section 2, taken from the
+run folders, are given below. The function bench's time is for the two runs
+that stopped early plus three whole runs, so a whole-run set is about 35
+minutes a run.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| function | 5 | 124 |
+| startup | 5 | 47 |
+| read | 11 | 31 |
+| control (and the replica fault's reruns) | 10 + 10 | 9 + 1.5 |
+| sense_offset | 200 | 6 |
+| standby | 5 | 3 |
+| snm | 200 | 1 |
+| column configuration, DRC, LVS, extraction, fault | | 0.4 |
+
+That is more than the 200 CPU minutes of the plan, so a 2-core machine would
+take longer than the 120 minutes that CI allows. The item stands in
+`signoff/pending` as cpu_budget.
 
 Other targets: `make tables` sweeps the gm/ID and inverter delay tables in
-`tables/`, and `make netlists` rewrites the generated column, array and
-stimulus files.
+`tables/`, `make netlists` rewrites the generated column, array, replica
+cell and stimulus files, and `make layout` draws the column.
