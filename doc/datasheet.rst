@@ -184,3 +184,32 @@ Unless a line says otherwise, every figure comes from the whole run of
 README, schematic with the drawn column extracted (capacitance only). The
 snm and sense_offset figures come from the schematic cell and amplifier.
 No figure comes from a model, since the model is not built.
+
+9. Crossing runs
+----------------
+
+Before the corners were counted as closed, the shortest bench of each block
+was run once outside CI at the crossings that the ranges allow
+(``benches/blocks/crossings.toml``, ``signoff sim`` with nominal devices,
+schematic with the drawn column extracted). The table gives each crossing
+and its result.
+
+====================================  ========  ===========  =======  ==========  =====================  ========
+Crossing                              Access    Diff. SAE    Margin   Leakage     Control                Read SNM
+====================================  ========  ===========  =======  ==========  =====================  ========
+ss, 1.08 V, 125 C, passives wcs       2.79 ns   457 mV       66.1%    0.2 mV      met, EN hold 0.17 ns   204 mV
+ff, 1.08 V, 125 C, passives bcs       1.79 ns   478 mV       62.7%    9.3 mV      met                    142 mV
+ff, 1.32 V, -40 C, passives bcs       1.15 ns   624 mV       64.2%    0.3 mV      met                    217 mV
+sf, 1.08 V, 125 C                     2.23 ns   425 mV       62.4%    0.5 mV      met                    198 mV
+fs, 1.08 V, -40 C                     2.21 ns   610 mV       66.7%    0 mV        met                    190 mV
+tt, 1.20 V, 27 C, passives wcs        1.76 ns   567 mV       64.4%    0 mV        met                    219 mV
+tt, 1.20 V, 27 C, passives bcs        1.74 ns   556 mV       63.7%    0 mV        met                    219 mV
+====================================  ========  ===========  =======  ==========  =====================  ========
+
+Every block met its rows at every crossing: the read bench (access time,
+differential, margin band, no read error), the control bench (sequence,
+EN hold at most 0.17 ns, set window at least 2.9 times the set time), the
+nominal read SNM and the offset search, which bracketed the nominal
+amplifier within 1 mV at each crossing. Mismatch was not run at the
+crossings. The highest leakage, 9.3 mV, is at ff, 1.08 V and 125 C, under
+the 10 mV of the budget.
