@@ -289,3 +289,19 @@ cause and its fix. Figures are from the schematic.
    column's LVS row in its own configuration catches such a mismatch, and
    tests/test_column_layout.py compares the drawing's size table with
    cells/sense_amp.spice.
+
+5.11 Time step stalls on the clock pin, still open
+   The function and startup benches stop with "timestep too small" on the
+   clock pin or on a register's local clock (xreg_a4.ckb), in the function
+   bench after the wordline of a write has closed (2.9 to 3.8 ns into the
+   cycle, with the step grown to about 0.1 ns) and in the startup bench in
+   the middle of the supply ramp (0.50 to 0.57 us). On a 120 ns run at fs
+   the stall did not move with gmin (1e-9 to 1e-14 S), itl4 = 100 or
+   rshunt, nor between KLU and the sparse solver at tt, and it went away with
+   the step capped at 0.1 ns; in the CI run that cap still stalled at ss
+   (325 ns). The ramp case with the clock low at ss ran through on the
+   sparse solver, and the case with the clock high still stalled. Every
+   stall is on the clock net that drives the registers' transmission gates
+   directly. The next step is a local clock buffer in each register, or the
+   clock pin's wire with its real resistance, and a look at the Newton
+   residuals at the failing point. Both rows stand in signoff/pending.
