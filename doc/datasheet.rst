@@ -134,7 +134,7 @@ Read SNM, mean minus 3 sigma       184 mV                     tt                
 Read SNM, mean minus 3 sigma       116 mV                     fs, 1.08 V, 125 C       snm, 40 samples, schematic cell
 Standby current                    7.7 uA                     ff, 1.32 V, 125 C       standby bench
 Standby current                    0.03 uA                    tt                      standby bench
-Supply power, 16-cycle run         286 uW                     tt, 100 MHz             function16, signoff sim, outside CI
+Supply power, alternating access   312 uW                     tt, 100 MHz             function bench, clean-clone CI run
 SA input noise, estimate           1.3 to 1.9 mV rms          tt, ss, ff              sense_noise, signoff sim, outside CI
 SA resolve, 100 mV input           0.46 ns                    ss, 1.08 V, -40 C       sense_resolve, signoff sim, outside CI
 =================================  =========================  ======================  =====================================
@@ -142,8 +142,7 @@ SA resolve, 100 mV input           0.46 ns                    ss, 1.08 V, -40 C 
 The sense amplifier resolves in 0.46 ns at ss against a stage budget of
 0.2 ns, because the mux isolates its inputs as SAE rises and the falling tail
 pulls the input gates down. The access time still meets its limit with
-2.1 ns to spare. Supply power over the 64 alternating cycles of the function
-bench is not measured yet (section 7).
+2.1 ns to spare.
 
 6. Read margin and layout
 -------------------------
@@ -169,8 +168,8 @@ bench is not measured yet (section 7).
 --------------
 
 The items below stand in signoff/pending, which CI prints: the function
-and startup rows until a whole run shows them met after the time-step
-fixes, supply power with them, the differential design band of 150 to
+row at ss and the startup row at ss, sf and fs, where ngspice stops on the
+clock net (design notes 5.11), the differential design band of 150 to
 350 mV, the CPU budget of CI, the read-margin model with its agreement row,
 the importance-sampled failure check, the self-test controller with its
 bench and flow, and their two planted faults. The crossing runs of

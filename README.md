@@ -58,10 +58,11 @@ as well.
 | sense_offset (sigma of 40) | at most 15 mV | 8.17 mV | ff, 1.32 V, 125 C | sense_offset bench, schematic amplifier |
 | read_snm (mean minus 3 sigma of 40) | at least 50 mV | 115.7 mV | fs, 1.08 V, 125 C | snm bench, schematic cell |
 | margin_mode | 50 to 70% | 64.1 to 64.4% | tt, 1.20 V, 27 C | read bench |
-| function_typical, function | 0 bit errors | pending, see below | every corner | function bench |
-| supply_power | at most 500 uW | pending, see below (286 uW on the 16-cycle run at tt) | tt | function bench |
+| function_typical | 0 bit errors | 0 | tt, 1.20 V, 27 C | function bench, clean-clone CI run |
+| function | 0 bit errors | 0 at tt, sf and fs; no value at ss (pending) | every corner | function bench, clean-clone CI run |
+| supply_power | at most 500 uW | 312 uW | tt, 1.20 V, 27 C | function bench, clean-clone CI run |
 | standby_current | at most 25 uA | 7.74 uA | ff, 1.32 V, 125 C | standby bench |
-| startup | 0 errors | pending, see below | every corner | startup bench |
+| startup | 0 errors | 0 at tt and ff; no value at ss, sf and fs (pending) | every corner | startup bench, clean-clone CI run |
 | model_agreement | at most 15% | not built | | pending |
 | sampled_failure (stretch) | ratio 0.5 to 2 | not built | | pending |
 | bist_bench, bist_faults, bist_reset | 0 | not built | | pending |
@@ -74,13 +75,13 @@ as well.
 | replica_strength (own) | 5 to 9 | 6.76 to 8.41 | every corner | control bench |
 | column_differential (column.toml) | at least 150 mV | 245 mV | ss | column bench, extracted column |
 
-In that run the function bench stopped with "timestep too small" at tt
-(399 ns) and fs (308 ns) on a register clock node at the end of a write,
-and the startup bench at ss, sf and fs during the supply ramp. The function
-bench now caps its step at 0.1 ns and the startup bench uses the sparse
-solver, which ran through the same points in shorter runs; both rows stay in
-`signoff/pending` until a whole run shows them met. The design band of
-150 to 350 mV is not reached after three recorded attempts (design notes
+The function and startup rows come from the clean-clone CI run of the last
+change, in which the function bench ran with its step capped at 0.1 ns and
+the startup bench on the sparse solver. ngspice still stopped with
+"timestep too small" on the clock pin or a register's clock node in the
+function bench at ss (325 ns) and in the startup bench at ss, sf and fs, so
+those rows stand in `signoff/pending` (design notes 5.11). The design band
+of 150 to 350 mV is not reached after three recorded attempts (design notes
 5.1).
 
 The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
