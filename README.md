@@ -133,20 +133,23 @@ Two commands do all the set-up on a fresh machine:
 | `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 15 CPU minutes) |
 | `make test` | installs what is missing, checks the generated netlists against the committed ones, draws the column, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-The CPU minutes a bench in the whole run named in section 2, taken from the
-run folders, are given below. The function bench's time is for the two runs
-that stopped early plus three whole runs, so a whole-run set is about 35
-minutes a run.
+The table below gives, for the clean-clone CI run of the last change (about
+50 minutes on 8 cores, exit 0, SIGNOFF PASS for the column and SIGNOFF OPEN
+for the macro), the sum of the run times of each bench's runs, taken from
+its run folders. Other simulations shared the machine during that run, so
+these are upper bounds on CPU time. The whole run of section 2, timed with
+`time`, took 226 CPU minutes of user time.
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes (sum of run times) |
 |---|---|---|
-| function | 5 | 124 |
-| startup | 5 | 47 |
-| read | 11 | 31 |
-| control (and the replica fault's reruns) | 10 + 10 | 9 + 1.5 |
-| sense_offset | 200 | 6 |
-| standby | 5 | 3 |
-| snm | 200 | 1 |
+| function | 5 (one stopped at 325 ns) | 155 |
+| startup | 5 (three stopped early) | 96 |
+| read | 11 | 49 |
+| sense_offset | 200 | 16 |
+| control | 10 | 10 |
+| standby | 5 | 7 |
+| snm | 200 | 3 |
+| replica fault (control at every corner) | 10 | 2.4 |
 | column configuration, DRC, LVS, extraction, fault | | 0.4 |
 
 That is more than the 200 CPU minutes of the plan, so a 2-core machine would
