@@ -370,6 +370,18 @@ def route(d, terminals, net, tracks, riser=None):
     return rows
 
 
+def mux_pair(d, y, select0, select1, middle, middle_b, pmos):
+    """Two pass-gate strips of the 2:1 mux, BL side and BLB side, with their select bars."""
+    found, _ = strip(d, 0.04, y, ["BLP", (select1, 1.0, 0.13), middle, (select0, 1.0, 0.13), "BL"],
+                     pmos=pmos, levels={select1: 1})
+    more, _ = strip(d, 1.75, y, ["BLB", (select0, 1.0, 0.13), middle_b, (select1, 1.0, 0.13), "BLBP"],
+                    pmos=pmos, levels={select1: 1})
+    found += more
+    bar(d, found, select0, y, 1.0, False, 0)
+    bar(d, found, select1, y, 1.0, False, 1)
+    return found
+
+
 def precharge_and_mux(d):
     """Precharge, read and write mux below the stack; returns nets to pass on."""
     terminals = []
@@ -400,24 +412,10 @@ def precharge_and_mux(d):
     d.rect(NWELL, -0.45, -5.21, 4.35, -0.95)
 
     # read mux, PMOS
-    found, _ = strip(d, 0.04, y_read, ["BLP", ("RSEL1_N", 1.0, 0.13), "SBL", ("RSEL0_N", 1.0, 0.13), "BL"],
-                     pmos=True, levels={"RSEL1_N": 1})
-    more, _ = strip(d, 1.75, y_read, ["BLB", ("RSEL0_N", 1.0, 0.13), "SBLB", ("RSEL1_N", 1.0, 0.13), "BLBP"],
-                    pmos=True, levels={"RSEL1_N": 1})
-    found += more
-    bar(d, found, "RSEL0_N", y_read, 1.0, False, 0)
-    bar(d, found, "RSEL1_N", y_read, 1.0, False, 1)
-    terminals += found
+    terminals += mux_pair(d, y_read, "RSEL0_N", "RSEL1_N", "SBL", "SBLB", pmos=True)
 
     # write mux, NMOS
-    found, _ = strip(d, 0.04, y_write, ["BLP", ("WSEL1", 1.0, 0.13), "WD", ("WSEL0", 1.0, 0.13), "BL"],
-                     pmos=False, levels={"WSEL1": 1})
-    more, _ = strip(d, 1.75, y_write, ["BLB", ("WSEL0", 1.0, 0.13), "WDB", ("WSEL1", 1.0, 0.13), "BLBP"],
-                    pmos=False, levels={"WSEL1": 1})
-    found += more
-    bar(d, found, "WSEL0", y_write, 1.0, False, 0)
-    bar(d, found, "WSEL1", y_write, 1.0, False, 1)
-    terminals += found
+    terminals += mux_pair(d, y_write, "WSEL0", "WSEL1", "WD", "WDB", pmos=False)
     terminals += tie(d, 3.45, 4.10, y_write + 0.18, "VSS", False, [3.78])
     return terminals
 
