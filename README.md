@@ -59,7 +59,7 @@ as well.
 | read_snm (mean minus 3 sigma of 40) | at least 50 mV | 115.7 mV | fs, 1.08 V, 125 C | snm bench, schematic cell |
 | margin_mode | 50 to 70% | 64.1 to 64.4% | tt, 1.20 V, 27 C | read bench |
 | function_typical | 0 bit errors | 0 | tt, 1.20 V, 27 C | function bench, clean-clone CI run |
-| function | 0 bit errors | 0 at tt, sf and fs; no value at ss (pending) | every corner | function bench, clean-clone CI run |
+| function | 0 bit errors | 0 at tt, ff, sf and fs; no value at ss (pending) | every corner | function bench, clean-clone CI run |
 | supply_power | at most 500 uW | 312 uW | tt, 1.20 V, 27 C | function bench, clean-clone CI run |
 | standby_current | at most 25 uA | 7.74 uA | ff, 1.32 V, 125 C | standby bench |
 | startup | 0 errors | 0 at tt and ff; no value at ss, sf and fs (pending) | every corner | startup bench, clean-clone CI run |
