@@ -9,9 +9,11 @@ Grolen startup bench: supply ramps and forced control states
 *  Case parameters
 * ----------------------------------------------------------------------------
 * A ramp case starts from 0 V with every node at 0 V (uic). A forced case
-* starts from the operating point at full supply, with the control's start
-* and stop latches, the cells, registers and output latches held by .ic
-* through it and released at the start of the transient.
+* starts at full supply with the control's start and stop latches, the
+* cells, registers and output latches at their .ic levels and every other
+* node at 0 V (uic), as after a supply step: with the start latch held set
+* the self-timed loop has no stable operating point, and gmin and source
+* stepping failed there at ss and sf.
 * The idle check is 20 ns after the supply passes 90% (t_ready). The first
 * write and read start at t_go, once the supply has settled.
 .param forced=0 clk_idle=0 start_ic=0 stop_ic=0
@@ -63,16 +65,20 @@ Xdrv_d1     d1     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 
 * Gear stalled at ss during the 1 us supply ramp until gmin was raised to
-* 1e-10 S (0.1 nA a junction at full supply). The ramp is slow, so its
-* step may reach 5 ns. With the KLU solver the ramp stalled again at ss
-* (0.51 us, clock pin), so this deck keeps the default sparse solver.
+* 1e-10 S (0.1 nA a junction at full supply). With the KLU solver the ramp
+* stalled again at ss (0.51 us, clock pin), so this deck keeps the default
+* sparse solver. The maximum step is 0.5 ns in the ramp cases and 50 ps in
+* the forced cases: with 5 ns and 0.5 ns the steps crossed whole transitions
+* of the control, after which no step converged (doc/design_notes.rst
+* 5.11).
 .option gmin=1e-10
-.tran 5n {t_stop} uic
+.tran 5n {t_stop} 0 0.5n uic
 
 * ----------------------------------------------------------------------------
 *  Cases
 * ----------------------------------------------------------------------------
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(vdd_macro) v(clk) v(q0) v(q1)
@@ -92,7 +98,7 @@ set probes = ( v(vdd_macro) v(clk) v(q0) v(q1)
 + v(xmacro.xarray.blp4) v(xmacro.xarray.blbp4) v(xmacro.xarray.blp5) v(xmacro.xarray.blbp5)
 + v(xmacro.xarray.blp6) v(xmacro.xarray.blbp6) v(xmacro.xarray.blp7) v(xmacro.xarray.blbp7) )
 save $probes
-* the forced cases start from the operating point, so their tran has no uic
+* the forced cases start from their .ic levels as well (uic)
 
 * ramp clk low
 run
@@ -115,7 +121,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=0
 reset
-tran 0.5n 50n
+tran 0.5n 50n 0 50p uic
 rusage traniter tranpoints
 wrdata startup_start_set.txt $probes
 
@@ -125,7 +131,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=1
 reset
-tran 0.5n 50n
+tran 0.5n 50n 0 50p uic
 rusage traniter tranpoints
 wrdata startup_start_and_stop_set.txt $probes
 
@@ -135,7 +141,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=1
 reset
-tran 0.5n 50n
+tran 0.5n 50n 0 50p uic
 rusage traniter tranpoints
 wrdata startup_stop_set.txt $probes
 
@@ -145,7 +151,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=0
 reset
-tran 0.5n 50n
+tran 0.5n 50n 0 50p uic
 rusage traniter tranpoints
 wrdata startup_both_clear.txt $probes
 .endc

@@ -290,18 +290,53 @@ cause and its fix. Figures are from the schematic.
    tests/test_column_layout.py compares the drawing's size table with
    cells/sense_amp.spice.
 
-5.11 Time step stalls on the clock pin, still open
-   The function and startup benches stop with "timestep too small" on the
-   clock pin or on a register's local clock (xreg_a4.ckb), in the function
-   bench after the wordline of a write has closed (2.9 to 3.8 ns into the
-   cycle, with the step grown to about 0.1 ns) and in the startup bench in
-   the middle of the supply ramp (0.50 to 0.57 us). On a 120 ns run at fs
-   the stall did not move with gmin (1e-9 to 1e-14 S), itl4 = 100 or
-   rshunt, nor between KLU and the sparse solver at tt, and it went away with
-   the step capped at 0.1 ns; in the CI run that cap still stalled at ss
-   (325 ns). The ramp case with the clock low at ss ran through on the
-   sparse solver, and the case with the clock high still stalled. Every
-   stall is on the clock net that drives the registers' transmission gates
-   directly. The next step is a local clock buffer in each register, or the
-   clock pin's wire with its real resistance, and a look at the Newton
-   residuals at the failing point. Both rows stand in signoff/pending.
+5.11 Time step stalls on the clock pin
+   The function and startup benches stopped with "timestep too small",
+   naming the clock pin or a node of the first input register
+   (xreg_a4.ckb, xreg_a4.m1). Those are the first nodes of the netlist, and
+   ngspice names the first node that fails its convergence test, so the name
+   does not locate the failure. Waveforms of every node up to three stalls
+   (whole-macro runs saved with "save all": tt at 138 ns with reltol 5e-3
+   and vntol 5e-5, sf at 19 ns and ss at 31 ns with the step limits of the
+   attempts below) show the same sequence: an accepted step at the maximum
+   step size (0.1 ns, or 0.22 to 0.25 ns where the limit was 1 ns) across a
+   fast transition in the control (stop, clear_b and start_set at tt;
+   RDONE, trip and clear_b at ss and sf), after which no step size
+   converged. The default charge tolerance (chgtol 1e-14 C) is larger than
+   the charge of a logic node of a few fF, so truncation error never limits
+   the step in the logic; only the maximum step does. The stall at ss in the
+   function bench (325.377 ns) is the same with one thread and with
+   several, so it is repeatable. Attempts, each on 16-cycle runs at tt and
+   ss (or the 340 ns run that reaches the ss stall) and then on the full
+   bench where noted:
+
+   - Maximum step 0.1 ns (the earlier fix). Function runs through at tt,
+     ff, sf and fs and stalls at ss (325 ns). The startup ramp with a 5 ns
+     step stalled at ss, sf and fs.
+   - chgtol 1e-15 C with the step limit at 1 ns. With gear, 35% more CPU
+     than the 0.1 ns limit, and 3e-15 C still stalled at ss (31 ns); with
+     trapezoidal integration 5% less CPU on 16 cycles, but the full bench
+     stalled at tt (967 ns), ff (758 ns), ss (240 ns) and sf (19 ns). gmin
+     1e-10 S, rshunt 1e12 Ohm, abstol 1e-10 A and holding the output-load
+     flip-flops in reset did not remove the stall at 138 ns.
+   - Maximum step 50 ps. The 138 ns, 31 ns and 19 ns cases and the ss case
+     at 325 ns ran through, at 1.2 to 1.4 times the iterations. For the
+     function bench that is about 27 CPU minutes a run, 135 for its five
+     runs, which does not fit the 200 CPU minutes of the whole CI run.
+
+   The startup bench takes the 50 ps limit in its four forced cases and
+   0.5 ns during the two supply ramps, and its ramps then ran through at
+   every corner. Its forced case with the start latch held set then failed
+   at the operating point at ss and sf (gmin and source stepping failed:
+   with the start latch held, the self-timed loop has no stable point, and
+   at sf the search ran for over 20 minutes); 0.1 nS from every node to
+   ground (rshunt) let ss converge but not sf. The forced cases now start
+   at full supply from their .ic levels with every other node at 0 V (uic),
+   as after a supply step, and need no operating point.
+   The function bench keeps the 0.1 ns limit, within the CPU budget, and
+   its ss stall stands in signoff/pending with these records.
+
+   The macro decks also ran without "set num_threads=1": the compiled
+   device models then spread their evaluation over every core, and a
+   16-cycle run took 281 s of CPU against 194 s on one thread, with the same
+   iterations and figures. Every deck now runs on one thread.

@@ -144,9 +144,13 @@ Figures after the fix are schematic with the drawn column extracted
      - high
      - Read, function and standby start from an operating point at full
        supply, with .ic on every cell, register, output latch and control
-       latch (``grolen/stimulus.py``), and the forced startup cases do too.
-       Replica and load cells have a fixed state by their ties. Decks set a
-       maximum step.
+       latch (``grolen/stimulus.py``); the forced startup cases start at
+       full supply from the same .ic levels (uic). Replica and load cells
+       have a fixed state by their ties. Decks set a maximum step: 0.1 ns in
+       the function bench, 0.5 ns in the startup ramps and 50 ps in the
+       forced startup cases. The function bench still stops at ss (325 ns);
+       a 50 ps step removes that stall but does not fit the CPU budget
+       (``doc/design_notes.rst`` 5.11), so it stays in ``signoff/pending``.
      - function and startup rows at every corner
    * - D5
      - ``snm_butterfly`` took each lobe over the whole overlap of the
@@ -210,8 +214,10 @@ Figures after the fix are schematic with the drawn column extracted
      - high on 2 cores
      - The read bench preloads its pattern by .ic and reads row 15 twice,
        every bench starts from an operating point with KLU, the offset
-       search alters its sources instead of parsing the kit again, and
-       ``make`` runs the read bench and a 16-cycle write and read at tt.
+       search alters its sources instead of parsing the kit again, every
+       deck runs the device models on one thread (the macro decks had
+       spread them over every core, at 45% more CPU time), and ``make`` runs
+       the read bench and a 16-cycle write and read at tt.
      - README: CPU minutes a bench from the CI run
    * - D13
      - Thirteen decks included the standard cells by a fixed path, the
