@@ -42,9 +42,8 @@ The diagram shows the signal flow for one bit.
 
 The table gives each row of the specification, and the project's own rows,
 with the worst figure over the corners that the row covers. Figures come
-from the whole run of `signoff run signoff/grolen.toml` on this checkout
-(14:00 on the day of the last change, 226 CPU minutes, 42 minutes on 8
-cores), schematic with the drawn column extracted (capacitance only); the
+from the clean-clone CI run of this checkout (`.ci/run`, 249 CPU minutes,
+40 minutes on 8 cores), schematic with the drawn column extracted (capacitance only); the
 partner and replica columns use the drawn pitch and the extracted
 capacitance. Corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, passives
 wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V, -40 C) and fs (1.08 V,
@@ -62,7 +61,7 @@ as well.
 | function | 0 bit errors | 0 at tt, ff, sf and fs; no value at ss (pending) | every corner | function bench, clean-clone CI run |
 | supply_power | at most 500 uW | 312 uW | tt, 1.20 V, 27 C | function bench, clean-clone CI run |
 | standby_current | at most 25 uA | 7.74 uA | ff, 1.32 V, 125 C | standby bench |
-| startup | 0 errors | 0 at tt and ff; no value at ss, sf and fs (pending) | every corner | startup bench, clean-clone CI run |
+| startup | 0 errors | 0 at every corner | every corner | startup bench, clean-clone CI run |
 | model_agreement | at most 15% | not built | | pending |
 | sampled_failure (stretch) | ratio 0.5 to 2 | not built | | pending |
 | bist_bench, bist_faults, bist_reset | 0 | not built | | pending |
@@ -75,14 +74,15 @@ as well.
 | replica_strength (own) | 5 to 9 | 6.76 to 8.41 | every corner | control bench |
 | column_differential (column.toml) | at least 150 mV | 245 mV | ss | column bench, extracted column |
 
-The function and startup rows come from the clean-clone CI run of the last
-change, in which the function bench ran with its step capped at 0.1 ns and
-the startup bench on the sparse solver. ngspice still stopped with
-"timestep too small" on the clock pin or a register's clock node in the
-function bench at ss (325 ns) and in the startup bench at ss, sf and fs, so
-those rows stand in `signoff/pending` (design notes 5.11). The design band
-of 150 to 350 mV is not reached after three recorded attempts (design notes
-5.1).
+The function bench runs with its step capped at 0.1 ns and stops with
+"timestep too small" at ss (325 ns), after an accepted 0.1 ns step across a
+transition of the control; a 50 ps cap runs through that point but costs
+about 30% more CPU, which the budget below does not hold, so the row at ss
+stands in `signoff/pending` (design notes 5.11). The startup bench, with a
+0.5 ns cap in its supply ramps, a 50 ps cap in its forced cases and the
+forced cases started from their .ic levels, runs through at every corner.
+The design band of 150 to 350 mV is not reached after three recorded
+attempts (design notes 5.1).
 
 The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
 (SIGNOFF PASS), with an area of 396.5 um2 (4.90 by 80.91 um), and its
@@ -130,31 +130,35 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 15 CPU minutes) |
+| `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 13 CPU minutes) |
 | `make test` | installs what is missing, checks the generated netlists against the committed ones, draws the column, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-The table below gives, for the clean-clone CI run of the last change (about
-50 minutes on 8 cores, exit 0, SIGNOFF PASS for the column and SIGNOFF OPEN
+The table below gives, for the clean-clone CI run of this checkout (40
+minutes on 8 cores, exit 0, SIGNOFF PASS for the column and SIGNOFF OPEN
 for the macro), the sum of the run times of each bench's runs, taken from
-its run folders. Other simulations shared the machine during that run, so
-these are upper bounds on CPU time. The whole run of section 2, timed with
-`time`, took 226 CPU minutes of user time.
+the times of the files in its run folders. Every ngspice run uses one
+thread, and eight ran at once on the eight cores, so these are close to CPU
+time. The whole of `.ci/run`, timed with `time`, took 248 CPU minutes of
+user time and 1 of system time.
 
 | Bench | Runs | Minutes (sum of run times) |
 |---|---|---|
-| function | 5 (one stopped at 325 ns) | 155 |
-| startup | 5 (three stopped early) | 96 |
-| read | 11 | 49 |
-| sense_offset | 200 | 16 |
-| control | 10 | 10 |
-| standby | 5 | 7 |
+| function | 5 (ss stopped at 325 ns) | 132 |
+| startup | 5 | 64 |
+| read | 11 | 38 |
+| sense_offset | 200 | 10 |
+| control | 10 | 9 |
+| standby | 5 | 6 |
 | snm | 200 | 3 |
-| replica fault (control at every corner) | 10 | 2.4 |
+| replica fault (control at every corner) | 10 | 2 |
 | column configuration, DRC, LVS, extraction, fault | | 0.4 |
 
-That is more than the 200 CPU minutes of the plan, so a 2-core machine would
-take longer than the 120 minutes that CI allows. The item stands in
-`signoff/pending` as cpu_budget.
+That is more than the 200 CPU minutes of the plan, so a 2-core machine
+would take about 125 minutes, more than the 120 that CI allows. The
+function bench alone takes 26 minutes a run against its target of 20, and
+the startup bench 13 against 4, since its step caps (design notes 5.11)
+made all five corners run to the end. The item stands in `signoff/pending`
+as cpu_budget.
 
 Other targets: `make tables` sweeps the gm/ID and inverter delay tables in
 `tables/`, `make netlists` rewrites the generated column, array, replica
