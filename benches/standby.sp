@@ -34,10 +34,8 @@ Xdrv_d0     d0     src_low vdd_bench 0 sg13g2_buf_2
 
 * The first 30 ns let any switching current of the start settle; the
 * average is taken over the last 30 ns.
-* KLU is the faster matrix solver on this macro. One thread a run: the
-* compiled device models otherwise spread their evaluation over every core
-* and take about 30% more CPU time in all.
-.option klu num_threads=1
+* KLU is the faster matrix solver on this macro.
+.option klu
 .tran 1n 60n
 .meas tran supply_avg avg i(vmacro) from=30n to=60n
 .meas tran current_ua param='-supply_avg*1e6'

@@ -78,7 +78,6 @@ Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 *  Cases
 * ----------------------------------------------------------------------------
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(vdd_macro) v(clk) v(q0) v(q1)

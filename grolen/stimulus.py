@@ -285,7 +285,7 @@ READ_PROBES = ["v(clk)", *Q_NAMES, "v(xmacro.xarray.wl15_16)", "v(xmacro.xarray.
 def read_control(stop_uniform):
     """Normal run, then the row 15 read again with no cell leaking against it."""
     rows = [" ".join(READ_PROBES[start:start + 4]) for start in range(0, len(READ_PROBES), 4)]
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    return [".control", "set wr_singlescale", "set wr_vecnames",
             "set probes = ( " + rows[0]] + [f"+ {row}" for row in rows[1:]] + ["+ )",
             "save $probes", "run", "rusage traniter tranpoints", "wrdata read.txt $probes",
             "alterparam uniform=1", "reset", f"tran 0.2n {stop_uniform * 1e9:.3f}n",

@@ -24,7 +24,6 @@ Vbench vdd_bench 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
-set num_threads=1
 save v(clk) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vmacro)
 run
 rusage traniter tranpoints
