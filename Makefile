@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/grolen.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all install netlists check-netlists layout tables test pytest signoff pending clean
+.PHONY: all install netlists check-netlists layout tables nodeset test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 #  Whole macro at typical
@@ -41,6 +41,9 @@ layout:
 
 tables:
 	$(PYTHON) -m grolen.tables
+
+nodeset: layout
+	$(PYTHON) -m grolen.nodeset
 
 # ----------------------------------------------------------------------------
 #  Tests and sign-off

@@ -65,14 +65,12 @@ Xdrv_d1     d1     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 
 * Gear stalled at ss during the 1 us supply ramp until gmin was raised to
-* 1e-10 S (0.1 nA a junction at full supply). With the KLU solver the ramp
-* stalled again at ss (0.51 us, clock pin), so this deck keeps the default
-* sparse solver. The maximum step is 0.5 ns in the ramp cases and 50 ps in
-* the forced cases: with 5 ns and 0.5 ns the steps crossed whole transitions
-* of the control, after which no step converged (doc/design_notes.rst
-* 5.11).
-.option gmin=1e-10
-.tran 5n {t_stop} 0 0.5n uic
+* 1e-10 S (0.1 nA a junction at full supply). The maximum step is 1 ns in
+* the ramp cases and 0.1 ns in the forced cases, with the KLU solver: with
+* the sparse solver the ramps stalled at ss and sf with 1 ns, and with KLU
+* they stalled at ss and sf with 5 ns (doc/design_notes.rst 5.11).
+.option gmin=1e-10 klu
+.tran 5n {t_stop} 0 1n uic
 
 * ----------------------------------------------------------------------------
 *  Cases
@@ -120,7 +118,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=0
 reset
-tran 0.5n 50n 0 50p uic
+tran 0.5n 50n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_start_set.txt $probes
 
@@ -130,7 +128,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=1
 reset
-tran 0.5n 50n 0 50p uic
+tran 0.5n 50n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_start_and_stop_set.txt $probes
 
@@ -140,7 +138,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=1
 reset
-tran 0.5n 50n 0 50p uic
+tran 0.5n 50n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_stop_set.txt $probes
 
@@ -150,7 +148,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=0
 reset
-tran 0.5n 50n 0 50p uic
+tran 0.5n 50n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_both_clear.txt $probes
 .endc

@@ -324,15 +324,25 @@ cause and its fix. Figures are from the schematic.
      function bench that is about 27 CPU minutes a run, 135 for its five
      runs, which does not fit the 200 CPU minutes of the whole CI run.
 
-   The startup bench takes the 50 ps limit in its four forced cases and
-   0.5 ns during the two supply ramps, and its ramps then ran through at
+   The startup bench first took the 50 ps limit in its four forced cases
+   and 0.5 ns during the two supply ramps, and its ramps then ran through at
    every corner. Its forced case with the start latch held set then failed
    at the operating point at ss and sf (gmin and source stepping failed:
    with the start latch held, the self-timed loop has no stable point, and
    at sf the search ran for over 20 minutes); 0.1 nS from every node to
    ground (rshunt) let ss converge but not sf. The forced cases now start
    at full supply from their .ic levels with every other node at 0 V (uic),
-   as after a supply step, and need no operating point.
+   as after a supply step, and need no operating point. That bench took
+   about 13 CPU minutes a corner, 64 in the CI run, against a target of 4.
+   Copies of its deck were then run at the corners where ramps had stalled
+   before: with the sparse solver, a 1 ns ramp limit stalled at ss (707 ns)
+   and sf (567 ns); chgtol 1e-15 C with a 5 ns limit stalled at ss and
+   made the forced cases dearer (3,500 iterations against 3,300); a 5 ns
+   limit with KLU stalled at ss and sf. KLU with a 1 ns ramp limit and a
+   0.1 ns forced-case limit ran through at all five corners, with 0 errors
+   from the post script, in about 6.5 minutes a corner alone (ramps about
+   4,300 iterations each, forced cases 2,500). The bench uses that.
+
    The function bench keeps the 0.1 ns limit, within the CPU budget, and
    its ss stall stands in signoff/pending with these records.
 
@@ -340,3 +350,19 @@ cause and its fix. Figures are from the schematic.
    device models then spread their evaluation over every core, and a
    16-cycle run took 281 s of CPU against 194 s on one thread, with the same
    iterations and figures. Every deck now runs on one thread.
+
+5.12 Operating point slowed by the held cells
+   Every whole-macro bench except startup holds its 560 cell nodes by .ic
+   through the operating point. From all nodes at 0 V that point needed
+   dynamic gmin stepping, about 230 Newton iterations at 110 ms each
+   against 18 ms for a transient iteration, since ngspice revisits every
+   .ic node on each iteration: 23 s of each read run's 80 s, and twice a
+   run. Giving the same cells by .nodeset instead converged fast but left
+   most cells at their metastable point once gmin stepping released the
+   node set, so .ic stays. benches/common/nodeset.spice, written by
+   grolen/nodeset.py from the idle operating point at tt with the
+   extracted column, gives every other node a starting level in units of
+   VDD; the operating point then converges in about 11 iterations with no
+   gmin stepping. The read bench at tt gave the same iterations and
+   figures as in the CI run. The node set is a starting guess only, so a
+   stale file costs time, never a result; `make nodeset` writes it again.
