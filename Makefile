@@ -16,7 +16,7 @@ all: install netlists layout
 	signoff sim benches/blocks/macro.toml function16 --corner tt
 
 install:
-	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, gdstk, cocotb" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ----------------------------------------------------------------------------
 #  Generated netlists and stimulus
