@@ -74,6 +74,21 @@ def average_power(time, current, start, end, vdd):
     return -charge / (time[window][-1] - time[window][0]) * vdd
 
 
+def cycle_energy(time, current, indices, vdd):
+    """Mean supply energy of the cycles at indices, each from its clock edge to the next."""
+    energies = []
+    for index in indices:
+        start, end = stimulus.edge_time(index), stimulus.edge_time(index + 1)
+        inside = (time > start) & (time < end)
+        if inside.sum() < 2 or time[0] > start or time[-1] < end:
+            raise MeasureError(f"too few points in the energy window of cycle {index}")
+        moments = np.concatenate([[start], time[inside], [end]])
+        energies.append(-np.trapezoid(np.interp(moments, time, current), moments) * vdd)
+    if not energies:
+        raise MeasureError("no cycles for the energy")
+    return float(np.mean(energies))
+
+
 # ----------------------------------------------------------------------------
 #  Benches
 # ----------------------------------------------------------------------------
@@ -95,6 +110,10 @@ def function():
     start = stimulus.edge_time(alternate[0])
     end = stimulus.edge_time(alternate[-1] + 1)
     show("power_uw", average_power(time, current, start, end, vdd) * 1e6)
+    reads = [index for index in alternate if not cycles[index].write]
+    writes = [index for index in alternate if cycles[index].write]
+    show("read_energy_pj", cycle_energy(time, current, reads, vdd) * 1e12)
+    show("write_energy_pj", cycle_energy(time, current, writes, vdd) * 1e12)
 
 
 def function16():

@@ -159,6 +159,21 @@ def test_function_power_covers_the_alternate_cycles(run_dir, capsys):
     assert found["power_uw"] == pytest.approx([1200], rel=1e-6)
 
 
+@pytest.mark.parametrize("read_ma, write_ma", [(-2e-3, -4e-3), (-4e-3, -2e-3)])
+def test_read_and_write_energy_are_told_apart(run_dir, capsys, read_ma, write_ma):
+    # pulses of PULSE seconds in each alternate cycle, of a different height
+    # for reads and for writes, and 9 mA elsewhere, which no window may reach
+    cycles = stimulus.function_program()
+    currents = [(write_ma if cycle.write else read_ma) if cycle.label == "alternate" else -9e-3
+                for cycle in cycles]
+    (run_dir / "function.txt").write_text(make_cases.clocked_case(cycles, currents=currents))
+    code, found, _ = run_post("function", capsys)
+    assert code == 0
+    pulse = make_cases.PULSE
+    assert found["read_energy_pj"] == pytest.approx([-read_ma * VDD * pulse * 1e12], rel=1e-6)
+    assert found["write_energy_pj"] == pytest.approx([-write_ma * VDD * pulse * 1e12], rel=1e-6)
+
+
 # ----------------------------------------------------------------------------
 #  Q levels and clock placement
 # ----------------------------------------------------------------------------
