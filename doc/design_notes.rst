@@ -343,8 +343,19 @@ cause and its fix. Figures are from the schematic.
    from the post script, in about 6.5 minutes a corner alone (ramps about
    4,300 iterations each, forced cases 2,500). The bench uses that.
 
-   The function bench keeps the 0.1 ns limit, within the CPU budget, and
-   its ss stall stands in signoff/pending with these records.
+   Further copies of the function deck at ss, run to 400 ns: a 0.2 ns
+   limit stalled at 78 ns; the sparse solver in place of KLU stalled at the
+   same 325.377 ns; backward Euler (maxord=1) ran through, but took 54,723
+   iterations for 400 ns with 30% of its steps rejected, 2.4 times the
+   iterations of the 0.1 ns gear run, far beyond the CPU budget. On the
+   16-cycle run at tt, abstol 1e-10 and 1e-9 A and vntol 1e-5 V left the
+   iterations within 1% (9,634 against 9,593 to 9,721), so the tolerances
+   do not set the cost; the maximum step does. The stall at ss is 0.38 ns
+   after the clock edge of cycle 32, the first read after the 32 writes of
+   the fill.
+
+   The function bench keeps the 0.1 ns limit, and its ss stall stands in
+   signoff/pending with these records.
 
    The macro decks also ran without "set num_threads=1": the compiled
    device models then spread their evaluation over every core, and a
