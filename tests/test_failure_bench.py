@@ -1,0 +1,158 @@
+# ============================================================================
+#  test_failure_bench.py  failure_check bench against a stand-in simulator
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from grolen import failure, failure_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# Margin of the stand-in read in volts: MARGIN - knob + sum of GAINS x shift
+MARGIN = 4e-3
+GAINS = {"xcell15.xma1": 0.05, "xcell15.xmd1": 0.0, "xsense.xmin": -1.0,
+         "xsense.xmn": -1.3, "xsense.xmnb": 1.3, "xsense.xmp": 0.25, "xsense.xmpb": -0.25}
+
+STAND_IN = f"""#!{sys.executable}
+import os, re, sys
+from pathlib import Path
+
+deck = Path(sys.argv[-1]).read_text()
+samples = len(re.findall(r"^X\\d+ pre_src", deck, re.M))
+gains = {GAINS!r}
+margins = [{MARGIN!r}] * samples
+for sample, path, volts in re.findall(r"^alter @n\\.x(\\d+)\\.(\\S+)\\.nsg13_lv_\\w+\\[delvto\\] = (\\S+)",
+                                      deck, re.M):
+    gain = -1.0 if path == "xsense.xminb" else gains[path]
+    margins[int(sample)] += gain * float(volts)
+
+mode = os.environ["STAND_IN_MODE"]
+if "alter" not in deck:
+    failing = int(os.environ["STAND_IN_FAILS"])
+    margins = [-1.0] * failing + [1.0] * (samples - failing)
+if mode == "silent":
+    sys.exit(0)
+print("gap 6.5e-11")
+for sample, margin in enumerate(margins):
+    value = "1.2.0" if mode == "garbled" and sample == 3 else (1.19999 if margin < 0 else -1.19999)
+    print(f"decision {{sample}} {{value}}")
+"""
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    stand_in = binary / "ngspice"
+    stand_in.write_text(STAND_IN)
+    stand_in.chmod(0o755)
+
+    kit = tmp_path / "kit" / Path(failure_bench.KIT_MISMATCH).parent
+    kit.mkdir(parents=True)
+    (kit / Path(failure_bench.KIT_MISMATCH).name).write_text(
+        ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n"
+        ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.option seed=1 reltol=1e-4\n")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "failure_netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("STAND_IN_MODE", "clean")
+    monkeypatch.setenv("STAND_IN_FAILS", "6")
+    return run_dir
+
+
+def run_bench(capsys):
+    code = failure_bench.main()
+    captured = capsys.readouterr()
+    return code, figures(captured.out), captured.err
+
+
+def sigmas():
+    values = []
+    for device in failure.DEVICES:
+        text = (ROOT / "cells" / f"{device.cell}.spice").read_text()
+        coefficient = 3.9e-3 if device.kind == "nmos" else 2.2e-3
+        values.append(failure.delvto_sigma(coefficient, failure.device_area_um2(text, device.instance)))
+    return np.array(values)
+
+
+def test_bench_recovers_the_linear_margin(bench, capsys):
+    code, found, error = run_bench(capsys)
+    assert code == 0, error
+
+    lost = np.array([1.0 if device.path == failure.KNOB else -GAINS[device.path]
+                     for device in failure.DEVICES]) * sigmas()
+    spread = float(np.linalg.norm(lost))
+    assert found["margin_mv"] == pytest.approx(MARGIN * 1e3, abs=0.05)
+    assert found["sigma_mv"] == pytest.approx(spread * 1e3, rel=0.01)
+    beta = MARGIN / spread
+    assert found["pf_importance"] == pytest.approx(0.5 * math.erfc(beta / math.sqrt(2)), rel=0.05)
+
+    # 6 of every 25 stand-in samples fail
+    assert found["failures"] == 48
+    assert found["pf_sampled"] == pytest.approx(0.24)
+    assert found["pf_ratio"] == pytest.approx(found["pf_importance"] / 0.24, rel=1e-5)
+    assert found["window_ps"] == pytest.approx(65.0)
+
+
+def test_zero_failures_are_printed_and_fail(bench, capsys, monkeypatch):
+    monkeypatch.setenv("STAND_IN_FAILS", "0")
+    code, found, error = run_bench(capsys)
+    assert code == 1
+    assert found["failures"] == 0
+    assert "pf_ratio" not in found
+    assert "no read of 200 failed" in error
+
+
+def test_all_failures_are_printed_and_fail(bench, capsys, monkeypatch):
+    monkeypatch.setenv("STAND_IN_FAILS", "25")
+    code, found, error = run_bench(capsys)
+    assert code == 1
+    assert found["failures"] == 200
+    assert "pf_ratio" not in found
+
+
+@pytest.mark.parametrize("mode, message", [("garbled", "garbled"), ("silent", "0 decisions")])
+def test_bad_simulator_output_fails(bench, capsys, monkeypatch, mode, message):
+    monkeypatch.setenv("STAND_IN_MODE", mode)
+    code, found, error = run_bench(capsys)
+    assert code == 1
+    assert message in error
+    assert "pf_ratio" not in found
+
+
+def test_missing_netlist_fails(bench, capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    code, found, error = run_bench(capsys)
+    assert code == 1
+    assert not found
+
+
+def test_missing_simulator_fails(bench, capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
+    code, found, error = run_bench(capsys)
+    assert code == 1
+    assert "pf_ratio" not in found
