@@ -4,9 +4,8 @@ Grolen design review
 1. Result
 ---------
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second reading of the plan added one more
-case. The table below gives each failing case, its severity, the fix or the
+Before design work the plan was read against the specification alone, and
+a second reading of the plan added one more case. The table below gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -147,8 +146,9 @@ Figures after the fix are schematic with the drawn column extracted
        latch (``grolen/stimulus.py``); the forced startup cases start at
        full supply from the same .ic levels (uic). Replica and load cells
        have a fixed state by their ties. Decks set a maximum step: 0.1 ns in
-       the function bench, 0.5 ns in the startup ramps and 50 ps in the
-       forced startup cases. The function bench still stops at ss (325 ns);
+       the function bench, 1 ns in the startup ramps and 0.1 ns in the
+       forced startup cases, which run on KLU. The function bench still
+       stops at ss (325 ns);
        a 50 ps step removes that stall but does not fit the CPU budget
        (``doc/design_notes.rst`` 5.11), so it stays in ``signoff/pending``.
      - function and startup rows at every corner
@@ -217,7 +217,13 @@ Figures after the fix are schematic with the drawn column extracted
        search alters its sources instead of parsing the kit again, every
        deck runs the device models on one thread (the macro decks had
        spread them over every core, at 45% more CPU time), and ``make`` runs
-       the read bench and a 16-cycle write and read at tt.
+       the read bench and a 16-cycle write and read at tt. The startup bench
+       runs on KLU with 1 ns and 0.1 ns step limits, about half its earlier
+       time, and a node set of the idle macro (``grolen/nodeset.py``) cuts
+       the held-cell operating point from about 230 iterations to 11. The
+       function bench, at about 25 CPU minutes a run set by its 0.1 ns step
+       limit, keeps CI above 200 CPU minutes (``doc/design_notes.rst`` 5.11,
+       5.12), so the item stays in ``signoff/pending``.
      - README: CPU minutes a bench from the CI run
    * - D13
      - Thirteen decks included the standard cells by a fixed path, the

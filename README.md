@@ -8,9 +8,11 @@ on a replica wordline that passes the same decode stage, wire and gate load
 as a real one, fires latch-type sense amplifiers, and a MARGIN pin shortens
 the sense window for the production screen. The critical column (16 cells,
 precharge, mux and sense amplifier) is drawn in `layout/column.py` and every
-macro bench simulates it extracted. The read margin is budgeted against sense-amplifier offset
-and against the leakage of the 15 unselected cells of a bitline, all holding
-the opposite data.
+macro bench simulates it extracted. A March C- self-test controller in
+SystemVerilog (`bist/grolen_bist.sv`) drives the macro's inputs and checks
+its outputs, and a Python read-margin model (`grolen/model.py`) turns the
+simulated margin terms at each corner into a per-bit failure probability
+and the yield Y = exp(-N Pf), N = 256.
 
 ## 1. Block diagram
 
@@ -36,6 +38,17 @@ The diagram shows the signal flow for one bit.
                          +------v-------+
                          | output latch +--> Q[b]
                          +--------------+
+```
+
+The self-test controller sits in front of the macro's inputs.
+
+```
+   en, we, address, data --->+-------------------------+  EN, WE, A, D
+                             | grolen_bist: March C-,  +--------------> macro
+   bist_start -------------->| 4 backgrounds, input    |
+                             | mux, compare            |<-------------- Q
+   bist_done, bist_fail, <---+-------------------------+
+   first failing address and background
 ```
 
 ## 2. Results
