@@ -4,6 +4,7 @@ Grolen read bench: worst bitline pattern, normal and margin mode
 * ============================================================================
 
 .include benches/common/harness.spice
+.include benches/common/nodeset.spice
 
 Vmacro vdd_macro 0 {vdd}
 Vbench vdd_bench 0 {vdd}

@@ -4,6 +4,7 @@ Grolen standby bench: clock stopped, EN low
 * ============================================================================
 
 .include benches/common/harness.spice
+.include benches/common/nodeset.spice
 
 * The transient starts from the operating point of the stored checkerboard
 * (stimulus file), and the current is taken from the transient, never from

@@ -69,6 +69,9 @@ Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 * the ramp cases and 0.1 ns in the forced cases, with the KLU solver: with
 * the sparse solver the ramps stalled at ss and sf with 1 ns, and with KLU
 * they stalled at ss and sf with 5 ns (doc/design_notes.rst 5.11).
+* The idle node set of the other macro benches is left out: it changes the
+* first steps even with uic, and the ss ramp with CLK low then stalled at
+* 814 ns.
 .option gmin=1e-10 klu
 .tran 5n {t_stop} 0 1n uic
 

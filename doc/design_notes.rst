@@ -377,3 +377,9 @@ cause and its fix. Figures are from the schematic.
    gmin stepping. The read bench at tt gave the same iterations and
    figures as in the CI run. The node set is a starting guess only, so a
    stale file costs time, never a result; `make nodeset` writes it again.
+   It was first included in the shared harness, and so in the startup
+   bench too, where every case starts with uic; there it still changed the
+   first steps, and in the two-core CI run the ss ramp with CLK low stalled
+   at 814 ns ("timestep too small"). Only the benches that start from an
+   operating point (read, function, standby) include it now, and the
+   startup deck is again the one that ran through at all five corners.

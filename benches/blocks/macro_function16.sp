@@ -4,6 +4,7 @@ Grolen 16-cycle timing run
 * ============================================================================
 
 .include benches/common/harness.spice
+.include benches/common/nodeset.spice
 
 * The transient starts from the operating point of the initial state in
 * the stimulus file.

@@ -5,7 +5,6 @@
 .include cells/column.spice
 .include cells/array.spice
 .include cells/grolen.spice
-.include benches/common/nodeset.spice
 
 * ----------------------------------------------------------------------------
 *  Macro

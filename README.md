@@ -55,87 +55,109 @@ The self-test controller sits in front of the macro's inputs.
 
 The table gives each row of the specification, and the project's own rows,
 with the worst figure over the corners that the row covers. Figures come
-from the clean-clone CI run of this checkout (`.ci/run`, 249 CPU minutes,
-40 minutes on 8 cores), schematic with the drawn column extracted (capacitance only); the
-partner and replica columns use the drawn pitch and the extracted
-capacitance. Corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, passives
-wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V, -40 C) and fs (1.08 V,
-125 C). Rows with both temperatures are run at -40 and 125 C at each corner
-as well.
+from the clean-clone CI run of this checkout named in section 5,
+schematic with the drawn column extracted (capacitance only); the partner and replica columns use the drawn
+pitch and the extracted capacitance. Corners are tt (1.20 V, 27 C), ss
+(1.08 V, -40 C, passives wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V,
+-40 C) and fs (1.08 V, 125 C). Rows with both temperatures are run at -40
+and 125 C at each corner as well. The model rows come from the read-margin
+model with its parameters simulated at each corner, and the self-test rows
+from logic simulation and the OpenROAD flow.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| access_time | at most 5 ns | 2.85 ns | ss process, 1.08 V, -40 C | read bench |
-| bitline_differential | at least 120 mV | 425 mV | sf process, 1.08 V, 125 C | read bench |
+| access_time | at most 5 ns | 2.85 ns | ss, 1.08 V, -40 C | read bench |
+| bitline_differential | at least 120 mV | 425 mV | sf, 1.08 V, 125 C | read bench |
 | sense_offset (sigma of 40) | at most 15 mV | 8.17 mV | ff, 1.32 V, 125 C | sense_offset bench, schematic amplifier |
 | read_snm (mean minus 3 sigma of 40) | at least 50 mV | 115.7 mV | fs, 1.08 V, 125 C | snm bench, schematic cell |
 | margin_mode | 50 to 70% | 64.1 to 64.4% | tt, 1.20 V, 27 C | read bench |
-| function_typical | 0 bit errors | 0 | tt, 1.20 V, 27 C | function bench, clean-clone CI run |
-| function | 0 bit errors | 0 at tt, ff, sf and fs; no value at ss (pending) | every corner | function bench, clean-clone CI run |
-| supply_power | at most 500 uW | 312 uW | tt, 1.20 V, 27 C | function bench, clean-clone CI run |
+| function_typical | 0 bit errors | 0 | tt, 1.20 V, 27 C | function bench |
+| function | 0 bit errors | 0 at tt, ff, sf and fs; no value at ss (pending) | every corner | function bench |
+| supply_power | at most 500 uW | 312 uW | tt, 1.20 V, 27 C | function bench |
 | standby_current | at most 25 uA | 7.74 uA | ff, 1.32 V, 125 C | standby bench |
-| startup | 0 errors | 0 at every corner | every corner | startup bench, clean-clone CI run |
-| model_agreement | at most 15% | not built | | pending |
-| sampled_failure (stretch) | ratio 0.5 to 2 | not built | | pending |
-| bist_bench, bist_faults, bist_reset | 0 | not built | | pending |
-| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
+| startup | 0 errors | 0 at every corner | every corner | startup bench |
+| model_agreement | at most 15% | 2.50% | ss, 1.08 V, -40 C | model bench: model against the extracted column |
+| sampled_failure (stretch) | ratio 0.5 to 2 | 0.93 (Pf 0.227 importance-sampled, 0.245 from 49 of 200 reads) | tt, 1.20 V, 27 C | failure_check bench, schematic column |
+| bist_bench | 0 failed checks | 0 | logic, no corner | bist bench, cocotb in Icarus around the macro model |
+| bist_faults | 0 faults missed | 0 of 104 | logic, no corner | bist bench |
+| bist_reset | 0 unknown outputs | 0 | logic, no corner | bist bench |
+| flow_routing | 0 violations | 0 | routed controller | flow bench, OpenROAD-flow-scripts |
+| flow_setup | slack at least 0 | 3.29 ns | slow, 1.08 V, 125 C, 5% derate | flow bench |
+| flow_hold | slack at least 0 | 0.18 ns | fast, 1.32 V, -40 C, 5% derate | flow bench |
 | differential_band (own) | 150 to 350 mV | 425 to 624 mV, missed | every corner | read bench, pending |
 | margin_band (own) | 50 to 70% | 62.0 to 67.0% | every corner | read bench |
 | start_pulse (own) | window at least twice the set time | 2.91 | fs, 1.08 V, -40 C | control bench |
 | en_hold (own) | at most 0.2 ns | 0.177 ns | ss, 1.08 V, -40 C | control bench |
 | control_sequence (own) | 0 wrong levels | 0 | every corner | control bench |
 | replica_strength (own) | 5 to 9 | 6.76 to 8.41 | every corner | control bench |
+| model_offset (own) | at most 10 mV | 6.90 mV | ff, 1.32 V, 125 C | model bench: Pelgrom coefficients and simulated sensitivities |
 | column_differential (column.toml) | at least 150 mV | 245 mV | ss | column bench, extracted column |
 
 The function bench runs with its step capped at 0.1 ns and stops with
-"timestep too small" at ss (325 ns), after an accepted 0.1 ns step across a
-transition of the control; a 50 ps cap runs through that point but costs
-about 30% more CPU, which the budget below does not hold, so the row at ss
-stands in `signoff/pending` (design notes 5.11). The startup bench, with a
-0.5 ns cap in its supply ramps, a 50 ps cap in its forced cases and the
-forced cases started from their .ic levels, runs through at every corner.
-The design band of 150 to 350 mV is not reached after three recorded
-attempts (design notes 5.1).
+"timestep too small" at ss (325 ns), 0.38 ns after the clock edge of the
+first read after the fill, following an accepted 0.1 ns step across a
+transition of the control. A 50 ps cap and backward Euler both run through
+that point, at 1.3 and 2.4 times the iterations, which the CPU budget
+below does not hold, so the row at ss stands in `signoff/pending` (design
+notes 5.11). The design band of 150 to 350 mV is not reached after three
+recorded attempts (design notes 5.1).
 
 The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
-(SIGNOFF PASS), with an area of 396.5 um2 (4.90 by 80.91 um), and its
-planted via fault is caught by LVS. The planted replica-size fault is
-caught by the replica_strength row.
+(SIGNOFF PASS), with an area of 396.5 um2 (4.90 by 80.91 um). Each of the
+four planted faults is caught: the bitline via left out of the column
+layout by LVS, the replica cells drifting from the bitcell's sizes by
+replica_strength, the sense amplifier's cross-coupled pair back at minimum
+size by the model's model_offset row, and the self-test controller taking
+its failing address from the sequencer instead of the read by bist_faults.
 
 ## 3. Read-margin budget
 
 The budget below is for the worst-pattern read of row 15 (15 cells holding
-the opposite data), from the run above unless a line says otherwise.
+the opposite data), from the model bench of the run above, at the corner
+with the smallest margin and at typical. The datasheet gives every corner.
 
-| Term | tt, 1.20 V, 27 C | ff, 1.32 V, 125 C | Run |
+| Term | tt, 1.20 V, 27 C | sf, 1.08 V, -40 C | Source |
 |---|---|---|---|
-| Differential at SAE | 561 mV | 550 mV | read bench |
-| Leakage of the 15 opposite cells (uniform read less worst read) | 0 mV | 7.2 mV | read bench |
-| Sense-amplifier offset, 6 sigma | 36 mV (sigma 6.0 mV) | 49 mV (sigma 8.2 mV) | sense_offset bench, 40 samples |
-| Input-referred noise, estimate from .noise | 1.3 mV rms | 1.4 mV rms | sense_noise bench, signoff sim, outside CI |
-| Margin left above 6 sigma of offset | 525 mV | 501 mV | difference of the lines above |
+| Window, wordline to SAE | 375 ps | 453 ps | model bench, reduced replica path |
+| Bitline differential, model (extracted column) | 509 mV (513 mV) | 420 mV (422 mV) | model bench |
+| Differential at the SA inputs, model (column) | 436 mV (419 mV) | 366 mV (348 mV) | model bench |
+| Leakage of the 15 opposite cells | 0.003 mV | 0.000 mV | model bench (1.7 mV at ff, 125 C) |
+| Sense-amplifier offset, sigma | 5.9 mV | 5.3 mV | model bench; 6.0 mV at tt in the 40-sample sense_offset bench |
+| Read-current spread at the SA inputs, sigma | 11.7 mV | 13.6 mV | model bench |
+| Input-referred noise, estimate from .noise | 1.5 mV rms | 1.3 mV rms | model bench |
+| Margin at the SA inputs | 33.1 sigma | 24.9 sigma | model bench |
+| Per-bit failure probability (log10), yield | -239, 1.000 | -136, 1.000 | model bench, Y = exp(-256 Pf) |
 
-The leakage is already inside the measured differential. The noise figure
-is an estimate at a DC bias near the start of integration, because ngspice
-has no periodic noise analysis. The model that turns these terms into a
-failure probability and yield is not built yet.
+The noise is an estimate at the DC sensing bias, because ngspice has no
+periodic noise analysis. A margin of more than 20 sigma means that random
+read failures are not a concern; the yield rounds to 1 at every corner. In
+a sense window short enough that reads fail often (SAE 66 ps after the
+wordline), the model's importance-sampled Pf and 200 fixed-seed mismatch
+runs of the schematic column agree within the stretch row's factor of 2.
 
 ## 4. Design documents
 
 | Document | Contents |
 |---|---|
-| `doc/datasheet.rst` | pins, operation, characteristics, margin budget, layout |
+| `doc/datasheet.rst` | pins, operation, timing, characteristics at each corner, read-margin model, self-test controller, layout |
 | `doc/design_review.rst` | failing cases found in the plan and in the first cut, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met while building, with cause and fix |
 | `doc/column_layout.png` | the drawn column (`layout/plot.py`) |
+| `doc/read_corners.png`, `doc/butterfly.png`, `doc/offset_histogram.png` | datasheet plots from the CI run (`doc/plots.py`) |
+| `bist/` | self-test controller, its cocotb bench and its OpenROAD flow script |
 | `tables/` | gm/ID, current density, ft and inverter delay tables (generated by `grolen/tables.py`) |
 
 ## 5. Set-up
 
-The project needs the machine's ngspice 45, KLayout and Magic, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (from
-PyPI, `requirements.txt`), and the sign-off command `signoff`. `signoff` is
-the project's sign-off tool. Its last line is the verdict, and only
+The project needs, from the machine: ngspice 45, the IHP SG13G2 kit under
+`$PDK_ROOT`, KLayout, Magic and Netgen (which `signoff` runs for DRC, LVS
+and extraction), Icarus Verilog 13, Yosys, OpenROAD with
+OpenROAD-flow-scripts and its ihp-sg13g2 platform under `$FLOW_HOME`, and
+the sign-off command `signoff`; from PyPI (`requirements.txt`): NumPy,
+pytest, gdstk, cocotb 2.1.0 and Matplotlib. `.ci/run` installs what apt or
+pip can give and stops with a message where a machine tool is missing. The
+flow's `make lvs` fails as installed and is not used. `signoff` is the
+project's sign-off tool. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -143,36 +165,51 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 13 CPU minutes) |
+| `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 8 CPU minutes) |
 | `make test` | installs what is missing, checks the generated netlists against the committed ones, draws the column, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-The table below gives, for the clean-clone CI run of this checkout (40
-minutes on 8 cores, exit 0, SIGNOFF PASS for the column and SIGNOFF OPEN
-for the macro), the sum of the run times of each bench's runs, taken from
-the times of the files in its run folders. Every ngspice run uses one
-thread, and eight ran at once on the eight cores, so these are close to CPU
-time. The whole of `.ci/run`, timed with `time`, took 248 CPU minutes of
-user time and 1 of system time.
+CI was run twice on clean clones at the end of this work. The first run,
+on commit 0400954 and held to two cores (`taskset -c 0,1`) as on the
+smallest machine that CI must serve, took 214 CPU minutes (212 user, 1
+system) and 114 minutes of wall time. It ended SIGNOFF FAIL for the macro,
+because the startup bench's ss ramp with CLK low stalled at 814 ns: the
+idle node set of the other macro benches had been included in the startup
+deck as well (design notes 5.12). The node set now stays out of that deck,
+which then ran through at all five corners with `signoff sim`, and every
+other bench is unchanged. The second run, on eight cores, was made on the commit with that change.
+
+The table below gives, for the two-core run, the sum of the run times of
+each bench's runs, taken from the times of the files in its run folders.
+Two runs went at once, each on a core of its own, so these sums are close
+to CPU time.
 
 | Bench | Runs | Minutes (sum of run times) |
 |---|---|---|
-| function | 5 (ss stopped at 325 ns) | 132 |
-| startup | 5 | 64 |
-| read | 11 | 38 |
-| sense_offset | 200 | 10 |
-| control | 10 | 9 |
-| standby | 5 | 6 |
-| snm | 200 | 3 |
-| replica fault (control at every corner) | 10 | 2 |
-| column configuration, DRC, LVS, extraction, fault | | 0.4 |
+| function | 5 (ss stopped at 325 ns) | 110.9 |
+| startup | 5 (ss stopped at 814 ns) | 38.6 |
+| read | 11 | 18.4 |
+| control | 10 | 11.6 |
+| failure_check | 1 (200 samples) | 9.6 |
+| sense_offset | 200 | 5.5 |
+| flow | 1 | 3.4 |
+| model | 5 | 1.9 |
+| snm | 200 | 1.6 |
+| standby | 5 | 1.2 |
+| bist | 1 | 0.1 |
+| planted faults (replica, model and controller rows rerun) | 16 | about 9, the total less the benches |
+| pip, netlist check, layout, pytest, column configuration | | about 1.5 |
 
-That is more than the 200 CPU minutes of the plan, so a 2-core machine
-would take about 125 minutes, more than the 120 that CI allows. The
-function bench alone takes 26 minutes a run against its target of 20, and
-the startup bench 13 against 4, since its step caps (design notes 5.11)
-made all five corners run to the end. The item stands in `signoff/pending`
-as cpu_budget.
+That is 214 CPU minutes against the 200 of the plan, so `cpu_budget`
+stays in `signoff/pending`. The two-core run still finished inside the
+120 minutes that CI allows, with 6 to spare. The function bench alone takes
+111 minutes: about 25.6 a run, set by its 0.1 ns step limit over 1.45 us
+(84,832 iterations at tt, 18 ms each, almost all of it in the device
+models), against a target of 20. Tolerances, bypass and the solver did not
+change its iterations (design notes 5.11).
 
 Other targets: `make tables` sweeps the gm/ID and inverter delay tables in
 `tables/`, `make netlists` rewrites the generated column, array, replica
-cell and stimulus files, and `make layout` draws the column.
+cell and stimulus files, `make nodeset` writes the idle node set of the
+whole-macro benches again, and `make layout` draws the column. The
+datasheet's plots are made by `python3 doc/plots.py
+build/signoff/grolen/spec` after a `make test`.
