@@ -55,7 +55,7 @@ The self-test controller sits in front of the macro's inputs.
 
 The table gives each row of the specification, and the project's own rows,
 with the worst figure over the corners that the row covers. Figures come
-from the clean-clone CI run of this checkout named in section 5,
+from the second clean-clone CI run named in section 5 (commit 76a3864),
 schematic with the drawn column extracted (capacitance only); the partner and replica columns use the drawn
 pitch and the extracted capacitance. Corners are tt (1.20 V, 27 C), ss
 (1.08 V, -40 C, passives wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V,
@@ -168,15 +168,20 @@ Two commands do all the set-up on a fresh machine:
 | `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 8 CPU minutes) |
 | `make test` | installs what is missing, checks the generated netlists against the committed ones, draws the column, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-CI was run twice on clean clones at the end of this work. The first run,
-on commit 0400954 and held to two cores (`taskset -c 0,1`) as on the
-smallest machine that CI must serve, took 214 CPU minutes (212 user, 1
-system) and 114 minutes of wall time. It ended SIGNOFF FAIL for the macro,
-because the startup bench's ss ramp with CLK low stalled at 814 ns: the
-idle node set of the other macro benches had been included in the startup
-deck as well (design notes 5.12). The node set now stays out of that deck,
-which then ran through at all five corners with `signoff sim`, and every
-other bench is unchanged. The second run, on eight cores, was made on the commit with that change.
+CI was run twice on clean clones at the end of this work. The first run, on
+commit 0400954 and held to two cores (`taskset -c 0,1`) as on the smallest
+machine that CI must serve, took 214 CPU minutes (212 user, 1 system) and
+114 minutes of wall time. It ended SIGNOFF FAIL for the macro, because the
+startup bench's ss ramp with CLK low stalled at 814 ns: the idle node set of
+the other macro benches had been included in the startup deck as well
+(design notes 5.12). The node set now stays out of that deck, which then ran
+through at all five corners with `signoff sim`, and every other bench is
+unchanged. The second run, on commit 76a3864 on eight cores, exited 0 after
+38 minutes of wall time and 213 CPU minutes (212 user, 1 system): 264 tests
+passed, SIGNOFF PASS for the column, and SIGNOFF OPEN for the macro with
+only the rows of `signoff/pending` open. Startup gave 0 errors at every
+corner, and every other figure was the same as in the first run. The figures
+in sections 2 and 3 come from this run.
 
 The table below gives, for the two-core run, the sum of the run times of
 each bench's runs, taken from the times of the files in its run folders.
