@@ -37,26 +37,39 @@ Xa0_reg  a0  clk a0_r a0_rn vdd 0 input_register
 * ----------------------------------------------------------------------------
 *  Control, replica path and loads
 * ----------------------------------------------------------------------------
-Xcontrol clk en we_r a0_r a0_rn margin_pin rdone pre_n wlen sae kill_b wen rsel0_n rsel1_n wsel0 wsel1 vdd 0 control
+Xcontrol clk en we_r a0_r a0_rn rdone so sob pre_n wlen arm_b kill_b wen rsel0_n rsel1_n wsel0 wsel1 vdd 0 control
 Xdecoder vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlb
-+ wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd 0 row_decoder
++ wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 margin_pin rwlb2 vdd 0 row_decoder
 Xdriver  rwlb kill_b rwl vdd 0 wordline_driver
+Xdriver2 rwlb2 kill_b rwl2 vdd 0 wordline_driver
 XCkill   kill_b 0 cparasitic c=60f
 Xrow     rwl rwl_far vdd 0 replica_row
-Xcolumn  rwl_far pre_n rbl vdd 0 replica_column
-Xreplica rbl rdone vdd 0 replica
+Xcolumn  rwl_far rwl2 pre_n rbl vdd 0 replica_column
+Xreplica rbl arm_b sae rdone vdd 0 replica
 
-* A real column read on the same far-end wordline, with the load a read
-* puts on its bitline, for the replica's strength against one cell. Row 15
-* holds 0 on BL and the other cells hold 1.
+* One cell on the same far-end wordline, with the replica's own load (its
+* sense gate and trip detector, armed with it), for the replica's strength
+* against one cell. Row 15 holds 0 on BL and the other cells hold 1.
+Xref     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl_far bls_0 blbs_0 bls_16 blbs_16 vdd 0 stack
+Xrefpre  bls_0 blbs_0 pre_n vdd precharge
+Xrefgate bls_0 arm_b sae_ref rdone_ref vdd 0 replica
+XCsaeref sae_ref 0 cparasitic c=60f
+
+* A real read on the same far-end wordline: an even column whose row 15
+* holds 0 on BL and an odd one whose row 15 holds 1, through the mux and
+* sense amplifier, whose outputs close the read mux.
 Xstack   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl_far bl_0 blb_0 bl_16 blb_16 vdd 0 stack
 Xrpre    bl_0 blb_0 pre_n vdd precharge
-Xrmux    bl_0 blb_0 vdd vdd 0 vdd 0 0 sbl sblb vdd vdd vdd 0 column_mux
-Xrsense  sbl sblb 0 so sob vdd 0 sense_amp
+Xodd     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl_far blo_0 blbo_0 blo_16 blbo_16 vdd 0 stack
+Xopre    blo_0 blbo_0 pre_n vdd precharge
+Xrmux    bl_0 blb_0 blo_0 blbo_0 rsel0_n rsel1_n 0 0 sbl sblb vdd vdd vdd 0 column_mux
+Xrsense  sbl sblb sae so sob vdd 0 sense_amp
+XCso     so  0 cparasitic c=5f
+XCsob    sob 0 cparasitic c=5f
 
 * estimated loads of the array nets: cells, drivers and wire
 XCpre    pre_n    0  cparasitic c=60f
-XCsae    sae      0  cparasitic c=40f
+XCsae    sae      0  cparasitic c=60f
 XCwen    wen      0  cparasitic c=30f
 XCrs0    rsel0_n  0  cparasitic c=30f
 XCrs1    rsel1_n  0  cparasitic c=30f
@@ -74,9 +87,12 @@ XCws1    wsel1    0  cparasitic c=30f
 .ic v(xstack.xcell10.q)={vdd} v(xstack.xcell10.qb)=0 v(xstack.xcell11.q)={vdd} v(xstack.xcell11.qb)=0
 .ic v(xstack.xcell12.q)={vdd} v(xstack.xcell12.qb)=0 v(xstack.xcell13.q)={vdd} v(xstack.xcell13.qb)=0
 .ic v(xstack.xcell14.q)={vdd} v(xstack.xcell14.qb)=0
+.ic v(xref.xcell15.q)=0 v(xref.xcell15.qb)={vdd}
+.ic v(xodd.xcell15.q)={vdd} v(xodd.xcell15.qb)=0
 
 .save v(clk) v(en) v(xcontrol.set_b) v(xcontrol.start_b) v(xcontrol.clk_late_b) v(pre_n) v(wlen)
-+ v(rwl_far) v(rbl) v(bl_0) v(xcontrol.sense_b) v(rdone) v(sae) v(wen) v(rsel0_n) v(rsel1_n) v(wsel0) v(wsel1) v(vdd)
++ v(rwl_far) v(rbl) v(bls_0) v(bl_0) v(rdone) v(sae) v(so) v(sob) v(wen) v(rsel0_n) v(rsel1_n)
++ v(wsel0) v(wsel1) v(a0_r) v(vdd)
 
 * ----------------------------------------------------------------------------
 *  Measurements
@@ -87,6 +103,8 @@ option klu
 tran 10p 52n
 rusage traniter tranpoints
 let half = v(vdd)[0] / 2
+let tenth = v(vdd)[0] / 10
+let outputs = v(so) + v(sob)
 
 * start pulse of the first read
 * EN may fall once the start latch holds itself (start_b low), which also
@@ -95,24 +113,30 @@ meas tran en_hold     trig v(clk)  val=$&half rise=1 targ v(xcontrol.start_b) va
 meas tran set_time    trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.start_b) val=$&half fall=1
 meas tran window      trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.clk_late_b) val=$&half fall=1
 
-* replica against one cell: time for each bitline to fall from 0.2 to
-* 0.5 V below VDD in the first read, once both wordlines are high
+* replica against one cell with the same load: time for each bitline to
+* fall from 0.2 to 0.5 V below VDD in the first read
 let upper = v(vdd)[0] - 0.2
 let lower = v(vdd)[0] - 0.5
-meas tran rbl_fall    trig v(rbl)  val=$&upper fall=1 targ v(rbl)  val=$&lower fall=1
-meas tran bl_fall     trig v(bl_0) val=$&upper fall=1 targ v(bl_0) val=$&lower fall=1
+meas tran rbl_fall    trig v(rbl)   val=$&upper fall=1 targ v(rbl)   val=$&lower fall=1
+meas tran bl_fall     trig v(bls_0) val=$&upper fall=1 targ v(bls_0) val=$&lower fall=1
+
+* wordline enable against the address register, second cycle (A0 rises)
+meas tran clk_q       trig v(clk)  val=$&half rise=2 targ v(a0_r)  val=$&half rise=1
+meas tran clk_wlen2   trig v(clk)  val=$&half rise=2 targ v(wlen)  val=$&half rise=2
 
 * read, even column
 meas tran clk_wlen    trig v(clk)  val=$&half rise=1 targ v(wlen)  val=$&half rise=1
+meas tran wlen_pre    trig v(wlen) val=$&half rise=1 targ v(pre_n) val=$&half rise=1
 meas tran rwl_rdone   trig v(rwl_far) val=$&half rise=1 targ v(rdone) val=$&half rise=1
 meas tran rdone_sae   trig v(rdone) val=$&half rise=1 targ v(sae)  val=$&half rise=1
 meas tran sae_rise    when v(sae)=$&half rise=1
-meas tran rsel_sae    trig v(sae)  val=$&half rise=1 targ v(rsel0_n) val=$&half rise=1
+meas tran separated   when outputs=$&tenth rise=1
+meas tran mux_close   when v(rsel0_n)=$&half rise=1 from=$&sae_rise
+meas tran pre_back    when v(pre_n)=$&half fall=1 from=$&sae_rise
 meas tran wl_close    trig v(sae)  val=$&half rise=1 targ v(rwl_far) val=$&half fall=1
 meas tran read_cycle  trig v(clk)  val=$&half rise=1 targ v(pre_n) val=$&half fall=1
-meas tran sense_fall  when v(xcontrol.sense_b)=$&half fall=1
-meas tran rsel0_early max v(rsel0_n) from=2n to=$&sense_fall
-meas tran rsel1_read  max v(rsel1_n) from=2n to=$&sense_fall
+meas tran rsel0_early max v(rsel0_n) from=2n to=$&separated
+meas tran rsel1_read  max v(rsel1_n) from=2n to=$&separated
 
 * write, odd column
 meas tran wlen_write  trig v(wlen) val=$&half rise=2 targ v(wlen) val=$&half fall=2
@@ -132,8 +156,9 @@ meas tran idle_rsel   max v(rsel0_n) from=22n to=32n
 
 * read, odd column
 meas tran sae_odd     when v(sae)=$&half rise=2
-meas tran sense_odd   when v(xcontrol.sense_b)=$&half fall=2
-meas tran rsel1_early max v(rsel1_n) from=32n to=$&sense_odd
+meas tran sep_odd     when outputs=$&tenth rise=2
+meas tran mux_odd     when v(rsel1_n)=$&half rise=1 from=$&sae_odd
+meas tran rsel1_early max v(rsel1_n) from=32n to=$&sep_odd
 meas tran rsel0_odd   max v(rsel0_n) from=32n to=$&sae_odd
 
 * clock held high
@@ -145,9 +170,13 @@ let en_hold_ns       = en_hold * 1e9
 let replica_ratio    = bl_fall / rbl_fall
 let pulse_ratio      = window / set_time
 let clk_to_wlen_ps   = clk_wlen * 1e12
+let wlen_after_q_ps  = (clk_wlen2 - clk_q) * 1e12
+let wlen_to_pre_ps   = wlen_pre * 1e12
 let rwl_to_rdone_ps  = rwl_rdone * 1e12
 let rdone_to_sae_ps  = rdone_sae * 1e12
-let mux_after_sae_ps = rsel_sae * 1e12
+let mux_after_sep_ps = (mux_close - separated) * 1e12
+let mux_odd_sep_ps   = (mux_odd - sep_odd) * 1e12
+let pre_after_mux_ps = (pre_back - mux_close) * 1e12
 let wl_close_ps      = wl_close * 1e12
 let read_cycle_ns    = read_cycle * 1e9
 let write_cycle_ns   = write_cycle * 1e9
@@ -156,19 +185,22 @@ let held_cycle_ns    = held_cycle * 1e9
 * sequence checks, one count each
 let top = 0.9 * v(vdd)[0]
 let bottom = 0.1 * v(vdd)[0]
-let wrong = (rsel0_early gt bottom) + (rsel1_read lt top) + (mux_after_sae_ps lt -50) + (mux_after_sae_ps gt 100)
+let wrong = (rsel0_early gt bottom) + (rsel1_read lt top) + (mux_after_sep_ps lt 0) + (pre_after_mux_ps lt 0)
 let wrong = wrong + (wl_close_ps gt 350) + (sae_write gt bottom) + (wsel0_write gt bottom) + (wsel1_write lt top)
 let wrong = wrong + (rsel0_write lt top) + (rsel1_write lt top)
 let wrong = wrong + (idle_pre gt bottom) + (idle_wlen gt bottom) + (idle_sae gt bottom) + (idle_wen gt bottom) + (idle_rsel gt bottom)
-let wrong = wrong + (rsel1_early gt bottom) + (rsel0_odd lt top)
+let wrong = wrong + (rsel1_early gt bottom) + (rsel0_odd lt top) + (mux_odd_sep_ps lt 0)
 let wrong = wrong + (held_pre gt bottom) + (held_wlen gt bottom)
 echo "en_hold_ns = $&en_hold_ns"
 echo "pulse_ratio = $&pulse_ratio"
 echo "replica_ratio = $&replica_ratio"
 echo "clk_to_wlen_ps = $&clk_to_wlen_ps"
+echo "wlen_after_q_ps = $&wlen_after_q_ps"
+echo "wlen_to_pre_ps = $&wlen_to_pre_ps"
 echo "rwl_to_rdone_ps = $&rwl_to_rdone_ps"
 echo "rdone_to_sae_ps = $&rdone_to_sae_ps"
-echo "mux_after_sae_ps = $&mux_after_sae_ps"
+echo "mux_after_sep_ps = $&mux_after_sep_ps"
+echo "pre_after_mux_ps = $&pre_after_mux_ps"
 echo "wl_close_ps = $&wl_close_ps"
 echo "read_cycle_ns = $&read_cycle_ns"
 echo "write_cycle_ns = $&write_cycle_ns"

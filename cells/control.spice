@@ -2,7 +2,7 @@
 *  control.spice  self-timed access control
 * ============================================================================
 
-.subckt control CLK EN WE_R A0_R A0_RN MARGIN RDONE PRE_N WLEN SAE KILL_B WEN RSEL0_N RSEL1_N WSEL0 WSEL1 VDD VSS
+.subckt control CLK EN WE_R A0_R A0_RN RDONE SO_REF SOB_REF PRE_N WLEN ARM_B KILL_B WEN RSEL0_N RSEL1_N WSEL0 WSEL1 VDD VSS
 
 * ----------------------------------------------------------------------------
 *  Clock pulse and start latch
@@ -54,17 +54,9 @@ XMstart_p      start      start_x    VDD        VDD sg13_lv_pmos w=4.00u l=0.13u
 *  Sense timing
 * ----------------------------------------------------------------------------
 
-* delay segment, bypassed by MARGIN
-* Sized on the pull time of the real bitline (first movement to SAE), so
-* that margin mode keeps about 60% of the differential at tt (read bench).
-XMsd1_n        segment_1  RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.35u   $ light load on RDONE, L sets the segment
-XMsd1_p        segment_1  RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.35u   $ light load on RDONE, L sets the segment
-XMsd2_n        rdone_late segment_1  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ drives the sense gate and the trip inverter
-XMsd2_p        rdone_late segment_1  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ drives the sense gate and the trip inverter
-
-* trip, stop and write extension timing after the segment in both modes
-XMtripb_n      trip_b     rdone_late VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ unit logic inverter
-XMtripb_p      trip_b     rdone_late VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ unit logic inverter
+* trip, from the replica's detector
+XMtripb_n      trip_b     RDONE      VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ unit logic inverter, light load on RDONE
+XMtripb_p      trip_b     RDONE      VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ unit logic inverter, light load on RDONE
 XMtripi_n      trip       trip_b     VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ stop and write extension only
 XMtripi_p      trip       trip_b     VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stop and write extension only
 
@@ -83,15 +75,29 @@ XMwx5_p        extend_5   extend_4   VDD        VDD sg13_lv_pmos w=0.60u l=0.50u
 XMwx6_n        trip_late  extend_5   VSS        VSS sg13_lv_nmos w=0.30u l=0.50u   $ long L, write extension stage
 XMwx6_p        trip_late  extend_5   VDD        VDD sg13_lv_pmos w=0.60u l=0.50u   $ long L, write extension stage
 
-* stop request, after trip for reads and after the extension for writes
+* sense amplifiers resolved
+* SO_REF and SOB_REF are bit 0's amplifier outputs, both low until its latch
+* has separated them by a gate threshold.
+XMresn_a       resolved_b SO_REF     VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ closes the read mux, 12 fF
+XMresn_b       resolved_b SOB_REF    VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ closes the read mux, 12 fF
+XMresp_a       resolved_b SO_REF     resp_x     VDD sg13_lv_pmos w=1.00u l=0.13u   $ reset edge, not timed
+XMresp_b       resp_x     SOB_REF    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ reset edge, not timed
+XMresi_n       resolved   resolved_b VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ unit logic inverter
+XMresi_p       resolved   resolved_b VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ unit logic inverter
+
+* stop request
+* A read stops once the amplifiers have resolved, so precharge never returns
+* through a read mux that is still open. A write stops after the extension.
 XMreadi_n      read       WE_R       VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter, FO4 76 ps at tt
 XMreadi_p      read       WE_R       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter, FO4 76 ps at tt
-XMselg_na      stop_set_b trip       selg_x     VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMselg_nb      selg_x     read       VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMselg_nc      selg_x     trip_late  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMselg_pa      stop_set_b trip       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMselg_pb      stop_set_b read       selg_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMselg_pc      selg_y     trip_late  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, sized to a unit inverter
+XMselg_na      stop_set_b trip       selg_w     VSS sg13_lv_nmos w=1.00u l=0.13u   $ write stack of 2, sized to a unit inverter
+XMselg_nb      selg_w     trip_late  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ write stack of 2
+XMselg_nc      stop_set_b read       selg_r     VSS sg13_lv_nmos w=1.00u l=0.13u   $ read stack of 2, sized to a unit inverter
+XMselg_nd      selg_r     resolved   VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ read stack of 2
+XMselg_pa      selg_y     trip       VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ series-parallel pull-up, not timed
+XMselg_pb      selg_y     trip_late  VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ series-parallel pull-up, not timed
+XMselg_pc      stop_set_b read       selg_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ series-parallel pull-up, not timed
+XMselg_pd      stop_set_b resolved   selg_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ series-parallel pull-up, not timed
 XMseli_n       stop_set   stop_set_b VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMseli_p       stop_set   stop_set_b VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 
@@ -106,8 +112,8 @@ XMstopi_n      stop       stop_b     VSS        VSS sg13_lv_nmos w=0.50u l=0.13u
 XMstopi_p      stop       stop_b     VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 
 * clear once the replica bitline is restored
-XMrdi_n        rdone_b    rdone_late VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter, off RDONE to keep it light
-XMrdi_p        rdone_b    rdone_late VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
+XMrdi_n        rdone_b    RDONE      VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
+XMrdi_p        rdone_b    RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMclearn_n0    clearn_0   rdone_b    VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMclearn_n1    clear_b    stop       clearn_0   VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMclearn_p0    clear_b    stop       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
@@ -117,73 +123,65 @@ XMclearn_p1    clear_b    rdone_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 *  Access window
 * ----------------------------------------------------------------------------
 
-* delayed start
-* WLEN and the column selects wait for two slow stages after start, until the
-* address registers and predecode have settled, to avoid a glitch on the
-* previous row.
-XMsl1_n        late_1     start      VSS        VSS sg13_lv_nmos w=0.50u l=0.26u   $ long L, covers register and predecode
-XMsl1_p        late_1     start      VDD        VDD sg13_lv_pmos w=1.00u l=0.26u   $ long L, covers register and predecode
-XMsl2_n        start_late late_1     VSS        VSS sg13_lv_nmos w=0.50u l=0.26u   $ long L, covers register and predecode
-XMsl2_p        start_late late_1     VDD        VDD sg13_lv_pmos w=1.00u l=0.26u   $ long L, covers register and predecode
-XMgon_n0       gon_0      stop_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, drives WLEN and go
-XMgon_n1       go_b       start_late gon_0      VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, drives WLEN and go
-XMgon_p0       go_b       start_late VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, drives WLEN and go
-XMgon_p1       go_b       stop_b     VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, drives WLEN and go
+* wordline enable
+* WLEN leaves the start latch through one NAND2 and the output inverter, so
+* it follows CLK by about the address register's clock-to-Q, once the
+* address is stable at the predecoders. In a read the wordline closes with
+* the kill, a write keeps it open until the stop.
+XMwok_na       wl_ok      stop       VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ NOR2, ends WLEN, not timed
+XMwok_nb       wl_ok      kill_x     VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ NOR2, ends WLEN with the kill
+XMwok_pa       wl_ok      stop       wok_x      VDD sg13_lv_pmos w=1.00u l=0.13u   $ static before the access
+XMwok_pb       wok_x      kill_x     VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ static before the access
+XMwlenn_n0     wlenn_0    wl_ok      VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, unit pull-down of 1 um
+XMwlenn_n1     wlen_b     start_set  wlenn_0    VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, start_set at the output side
+XMwlenn_p0     wlen_b     start_set  VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ WLEN fall at the clear, not timed
+XMwlenn_p1     wlen_b     wl_ok      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ WLEN fall at the kill or stop
+XMwleno_n      WLEN       wlen_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ 6 predecoder NAND3 inputs and the precharge gate, 16 fF
+XMwleno_p      WLEN       wlen_b     VDD        VDD sg13_lv_pmos w=4.00u l=0.13u   $ 6 predecoder NAND3 inputs and the precharge gate, 16 fF
+
+* access, for the write enable and column selects
+XMgon_n0       gon_0      stop_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, drives go
+XMgon_n1       go_b       start      gon_0      VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, drives go
+XMgon_p0       go_b       start      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, drives go
+XMgon_p1       go_b       stop_b     VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ stack of 2, drives go
 XMgoi_n        go         go_b       VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ fans out to five gates
 XMgoi_p        go         go_b       VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ fans out to five gates
+XMgoh_n        go_hold    go         VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ holds both read selects open until go
+XMgoh_p        go_hold    go         VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ holds both read selects open until go
 
-* precharge, released straight from start
-XMactn_n0      actn_0     stop_b     VSS        VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 2, taper 4 toward PRE_N
-XMactn_n1      active_b   start      actn_0     VSS sg13_lv_nmos w=2.40u l=0.13u   $ stack of 2, taper 4 toward PRE_N
-XMactn_p0      active_b   start      VDD        VDD sg13_lv_pmos w=2.40u l=0.13u   $ stack of 2, taper 4 toward PRE_N
-XMactn_p1      active_b   stop_b     VDD        VDD sg13_lv_pmos w=2.40u l=0.13u   $ stack of 2, taper 4 toward PRE_N
+* precharge
+* Released by WLEN, so the bitlines float only from the wordline enable on,
+* and held off by start until the stop, after WLEN has fallen in a read.
+XMactn_w       active_b   WLEN       VSS        VSS sg13_lv_nmos w=1.20u l=0.13u   $ AOI21, light load on WLEN
+XMactn_n1      active_b   start      actn_0     VSS sg13_lv_nmos w=2.40u l=0.13u   $ AOI21 stack of 2
+XMactn_n0      actn_0     stop_b     VSS        VSS sg13_lv_nmos w=2.40u l=0.13u   $ AOI21 stack of 2
+XMactn_pw      actp_0     WLEN       VDD        VDD sg13_lv_pmos w=2.40u l=0.13u   $ restores precharge at the stop, not timed
+XMactn_p1      active_b   start      actp_0     VDD sg13_lv_pmos w=2.40u l=0.13u   $ restores precharge at the stop, not timed
+XMactn_p0      active_b   stop_b     actp_0     VDD sg13_lv_pmos w=2.40u l=0.13u   $ restores precharge at the stop, not timed
 XMpreo_n       PRE_N      active_b   VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ 17 precharge cells and wire, 60 fF
 XMpreo_p       PRE_N      active_b   VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ 17 precharge cells and wire, 60 fF
 
-* wordline enable
-* In a read the wordline closes with SAE, so the low bitline stops short of
-* ground. A write keeps it open through the extension.
-XMgoh_n        go_hold    go         VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ holds both read selects open until go
-XMgoh_p        go_hold    go         VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ holds both read selects open until go
-XMwlenn_n0     wlenn_0    KILL_B     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, unit pull-down of 1 um
-XMwlenn_n1     wlen_b     go         wlenn_0    VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, unit pull-down of 1 um
-XMwlenn_p0     wlen_b     go         VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ WLEN fall on go
-XMwlenn_p1     wlen_b     KILL_B     VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ WLEN fall with SAE
-XMwleno_n      WLEN       wlen_b     VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ 5 predecoder NAND3 inputs, 12 fF
-XMwleno_p      WLEN       wlen_b     VDD        VDD sg13_lv_pmos w=4.00u l=0.13u   $ 5 predecoder NAND3 inputs, 12 fF
+* sense arm
+* ARM_B is low through a read access, and the replica's sense gate fires
+* SAE from the replica bitline alone.
+XMsaebn_n0     saebn_0    read       VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, the sense gate header, 25 fF
+XMsaebn_n1     ARM_B      start      saebn_0    VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, the sense gate header, 25 fF
+XMsaebn_p0     ARM_B      start      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ disarms after the clear, not timed
+XMsaebn_p1     ARM_B      read       VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ disarms after the clear, not timed
+XMsaei_n       sae_enable ARM_B      VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
+XMsaei_p       sae_enable ARM_B      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 
-* sense enable
-* SAE follows RDONE through one gate and the SAE inverter in margin mode,
-* and rdone_late, after the segment, in normal mode. Each mode has its own
-* two-high stack, armed before RDONE by the read enable and MARGIN.
-XMsaebn_n0     saebn_0    read       VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMsaebn_n1     sae_block  start      saebn_0    VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMsaebn_p0     sae_block  start      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMsaebn_p1     sae_block  read       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
-XMsaei_n       sae_enable sae_block  VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
-XMsaei_p       sae_enable sae_block  VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
-XMarmn_n0      armn_0     MARGIN     VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, static before RDONE
-XMarmn_n1      arm_b      sae_enable armn_0     VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, static before RDONE
-XMarmn_p0      arm_b      sae_enable VDD        VDD sg13_lv_pmos w=0.50u l=0.13u   $ static before RDONE
-XMarmn_p1      arm_b      MARGIN     VDD        VDD sg13_lv_pmos w=0.50u l=0.13u   $ static before RDONE
-XMarmi_n       arm_margin arm_b      VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
-XMarmi_p       arm_margin arm_b      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
-XMsense_na     sense_b    RDONE      sense_x    VSS sg13_lv_nmos w=4.00u l=0.13u   $ margin stack of 2, FO 2.5 into the SAE inverter
-XMsense_nb     sense_x    arm_margin VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ margin stack of 2
-XMsense_nc     sense_b    rdone_late sense_y    VSS sg13_lv_nmos w=4.00u l=0.13u   $ normal stack of 2, FO 2.5 into the SAE inverter
-XMsense_nd     sense_y    sae_enable VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ normal stack of 2
-XMsense_pa     sense_b    RDONE      sense_z    VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
-XMsense_pb     sense_b    arm_margin sense_z    VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
-XMsense_pc     sense_z    rdone_late VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
-XMsense_pd     sense_z    sae_enable VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ falling SAE only, not timed
-
-* KILL_B closes the wordlines and ends WLEN one stage after SAE.
+* wordline kill
+* KILL_B closes the wordlines and ends WLEN three stages after the trip in a
+* read, about two after SAE.
+XMsense_na     sense_b    RDONE      sense_x    VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 2, FO 3 into kill_x
+XMsense_nb     sense_x    sae_enable VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 2
+XMsense_pa     sense_b    RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ kill release, not timed
+XMsense_pb     sense_b    sae_enable VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ kill release, not timed
 XMkillx_n      kill_x     sense_b    VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ FO 3.5 into the KILL_B inverter
 XMkillx_p      kill_x     sense_b    VDD        VDD sg13_lv_pmos w=3.00u l=0.13u   $ FO 3.5 into the KILL_B inverter
-XMkill_n       KILL_B     kill_x     VSS        VSS sg13_lv_nmos w=10.0u l=0.13u   $ 17 wordline drivers, WLEN gate and wire, 65 fF
+XMkill_n       KILL_B     kill_x     VSS        VSS sg13_lv_nmos w=10.0u l=0.13u   $ 17 wordline drivers and wire, 65 fF
 XMkill_p       KILL_B     kill_x     VDD        VDD sg13_lv_pmos w=6.00u l=0.13u   $ rise after the read is not timed
-XMsaeo_n       SAE        sense_b    VSS        VSS sg13_lv_nmos w=3.00u l=0.13u   $ 8 SA tails and wire, 40 fF
-XMsaeo_p       SAE        sense_b    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ 8 SA tails and wire, 40 fF
 
 * ----------------------------------------------------------------------------
 *  Column select and write enable
@@ -216,7 +214,9 @@ XMws1o_p       WSEL1      wsel1_b    VDD        VDD sg13_lv_pmos w=2.00u l=0.13u
 * read
 * A read select is low while idle, so the sense inputs are precharged with
 * the bitlines, and go_hold keeps it low until go. From go on, the selected
-* one stays low until sense_b falls with SAE, and the other rises. Left
+* one stays low until the amplifiers have resolved (resolved_b falls), and
+* the other rises. The mux therefore closes only once the latch regenerates,
+* so the falling tail cannot pull both isolated inputs down first. Left
 * floating after a read, the low input pulled the next read's high bitline
 * down by about 190 mV when the mux opened.
 XMrs0n_n0      rs0n_0     A0_RN      VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
@@ -226,10 +226,10 @@ XMrs0n_p1      rsel0_b    A0_RN      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 XMrs0i_n       rsel0      rsel0_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMrs0i_p       rsel0      rsel0_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs0o_n0      RSEL0_N    rsel0      rs0o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs0o_n1      rs0o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
+XMrs0o_n1      rs0o_x     resolved_b VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs0o_n2      RSEL0_N    go_hold    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
 XMrs0o_p0      RSEL0_N    rsel0      rs0o_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs0o_p1      RSEL0_N    sense_b    rs0o_y     VDD sg13_lv_pmos w=3.00u l=0.13u   $ closing edge, in parallel with SAE
+XMrs0o_p1      RSEL0_N    resolved_b rs0o_y     VDD sg13_lv_pmos w=3.00u l=0.13u   $ closing edge once the latch has resolved
 XMrs0o_p2      rs0o_y     go_hold    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
 XMrs1n_n0      rs1n_0     A0_R       VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
 XMrs1n_n1      rsel1_b    read       rs1n_0     VSS sg13_lv_nmos w=1.00u l=0.13u   $ stack of 2, sized to a unit inverter
@@ -238,10 +238,10 @@ XMrs1n_p1      rsel1_b    A0_R       VDD        VDD sg13_lv_pmos w=1.00u l=0.13u
 XMrs1i_n       rsel1      rsel1_b    VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
 XMrs1i_p       rsel1      rsel1_b    VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 XMrs1o_n0      RSEL1_N    rsel1      rs1o_x     VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
-XMrs1o_n1      rs1o_x     sense_b    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
+XMrs1o_n1      rs1o_x     resolved_b VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, 16 read pass gates and wire, 30 fF
 XMrs1o_n2      RSEL1_N    go_hold    VSS        VSS sg13_lv_nmos w=2.00u l=0.13u   $ opens the mux while idle, 16 read pass gates and wire
 XMrs1o_p0      RSEL1_N    rsel1      rs1o_y     VDD sg13_lv_pmos w=2.00u l=0.13u   $ 16 read pass gates and wire, 30 fF
-XMrs1o_p1      RSEL1_N    sense_b    rs1o_y     VDD sg13_lv_pmos w=3.00u l=0.13u   $ closing edge, in parallel with SAE
+XMrs1o_p1      RSEL1_N    resolved_b rs1o_y     VDD sg13_lv_pmos w=3.00u l=0.13u   $ closing edge once the latch has resolved
 XMrs1o_p2      rs1o_y     go_hold    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ series with the closing edge, 1.6 times its width
 
 .ends control

@@ -26,12 +26,12 @@ Xreg_d0  D0  CLK d0_r  d0_n  VDD VSS input_register
 * ----------------------------------------------------------------------------
 *  Control and decoder
 * ----------------------------------------------------------------------------
-Xcontrol CLK EN we_r a0_r a0_n MARGIN rdone pre_n wlen
-+ sae kill_b wen rsel0_n rsel1_n wsel0 wsel1 VDD VSS control
+Xcontrol CLK EN we_r a0_r a0_n rdone so0 sob0 pre_n wlen
++ arm_b kill_b wen rsel0_n rsel1_n wsel0 wsel1 VDD VSS control
 
 Xdecoder a1_r a1_n a2_r a2_n a3_r a3_n a4_r a4_n wlen rwlb
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13
-+ wlb14 wlb15 VDD VSS row_decoder
++ wlb14 wlb15 MARGIN rwlb2 VDD VSS row_decoder
 
 * ----------------------------------------------------------------------------
 *  Wordline drivers
@@ -53,6 +53,7 @@ Xwl13    wlb13 kill_b wl13 VDD VSS wordline_driver
 Xwl14    wlb14 kill_b wl14 VDD VSS wordline_driver
 Xwl15    wlb15 kill_b wl15 VDD VSS wordline_driver
 Xwl_rep  rwlb kill_b rwl VDD VSS wordline_driver
+Xwl_rep2 rwlb2 kill_b rwl2 VDD VSS wordline_driver
 
 * ----------------------------------------------------------------------------
 *  Write drivers
@@ -70,9 +71,9 @@ Xwrite0  d0_r wen wd0 wdb0 VDD VSS write_driver
 *  Array
 * ----------------------------------------------------------------------------
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwl pre_n rsel0_n rsel1_n wsel0 wsel1
++ rwl rwl2 pre_n rsel0_n rsel1_n wsel0 wsel1
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wdb0 wdb1 wdb2 wdb3 wdb4 wdb5 wdb6 wdb7
-+ sae so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
++ arm_b sae so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
 + rdone VDD VSS array
 
 * ----------------------------------------------------------------------------
@@ -97,6 +98,7 @@ Xlatch0  so0 sob0 Q0 VDD VSS output_latch
 * 125 C, and it moves no edge by more than 1 ps.
 XCclk     CLK       VSS       cparasitic c=6f
 XCsae     sae       VSS       cparasitic c=7.2f
+XCarm     arm_b     VSS       cparasitic c=3.6f
 XCkill    kill_b    VSS       cparasitic c=5f
 XCwen     wen       VSS       cparasitic c=7.2f
 XCrsel0   rsel0_n   VSS       cparasitic c=7.2f

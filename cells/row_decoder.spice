@@ -2,7 +2,7 @@
 *  row_decoder.spice  4-to-16 row decoder, active-low outputs
 * ============================================================================
 
-.subckt row_decoder A1 A1_N A2 A2_N A3 A3_N A4 A4_N WLEN RWLB WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDD VSS
+.subckt row_decoder A1 A1_N A2 A2_N A3 A3_N A4 A4_N WLEN RWLB WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 MARGIN RWLB2 VDD VSS
 
 * ----------------------------------------------------------------------------
 *  Predecoder A1 A2, gated by WLEN
@@ -182,8 +182,8 @@ XMR15P2  WLB15  PB3  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 * ----------------------------------------------------------------------------
 * A copy of the PA0 predecoder, its line and a row NAND2, with the address
 * inputs tied on, so the replica wordline leaves WLEN through the same two
-* stages as a real one. Three gate pairs stand for the other row NAND2s that
-* a PA line drives.
+* stages as a real one. The margin row NAND2 and two gate pairs stand for
+* the other row NAND2s that a PA line drives.
 XMRAN1  NAR   WLEN  SAR1  VSS  sg13_lv_nmos  w=0.9u   l=0.13u  $ as PA0
 XMRAN2  SAR1  VDD   SAR2  VSS  sg13_lv_nmos  w=0.9u   l=0.13u
 XMRAN3  SAR2  VDD   VSS   VSS  sg13_lv_nmos  w=0.9u   l=0.13u
@@ -199,11 +199,17 @@ XMRRN2  SRR   VDD   VSS   VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 XMRRP1  RWLB  PAR   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMRRP2  RWLB  VDD   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 
+* margin replica row
+* MARGIN opens the second replica wordline with the first, through the same
+* NAND2 as a row, so the margin cells join the pull-down from the start.
+XMRMN1  RWLB2 PAR   SRM   VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ as row 0
+XMRMN2  SRM   MARGIN VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.13u
+XMRMP1  RWLB2 PAR   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
+XMRMP2  RWLB2 MARGIN VDD  VDD  sg13_lv_pmos  w=0.45u  l=0.13u
+
 XMRL1N  VSS   PAR   VSS   VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ gate load of a row NAND2
 XMRL1P  VDD   PAR   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMRL2N  VSS   PAR   VSS   VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 XMRL2P  VDD   PAR   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
-XMRL3N  VSS   PAR   VSS   VSS  sg13_lv_nmos  w=0.6u   l=0.13u
-XMRL3P  VDD   PAR   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 
 .ends row_decoder

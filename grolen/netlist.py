@@ -22,10 +22,12 @@ BITLINE_C = "0.90f"
 WORDLINE_R = "1.8"
 WORDLINE_C = "0.41f"
 
-# Replica pull-down cells, at the far end of the replica bitline like row 15.
-# k = 10 lets the detector fire while the real bitline has moved a third
-# of its differential at tt (read bench, replica_ns against fixed_ns).
-REPLICA_PULLS = 10
+# Replica pull-down cells. k = 7 cells at the far end of the replica bitline,
+# like row 15, time a normal read; MARGIN adds the other 9 on a second
+# replica wordline (k' = 16), which shortens the window to about 60% of
+# normal (read bench, replica share and margin_pct).
+REPLICA_PULLS = 7
+MARGIN_PULLS = 9
 
 BITCELL = Path(__file__).resolve().parent.parent / "cells" / "bitcell.spice"
 
@@ -123,27 +125,34 @@ def replica_cell(source=BITCELL):
 
 
 def replica_column():
-    """Replica bitline loaded like a real one, with k pull-down cells.
+    """Replica bitline with k pull-down cells on RWL and k' - k more on RWL2.
 
     A pull-down cell has QB tied to VDD, so its BL-side node is low from
-    power-up. An idle cell has QB tied to VSS and holds 1 on the replica
-    bitline side, as the idle cells on the discharging real bitline do in the
-    worst pattern. The mux and a sense amplifier in reset give the bitline the
-    load that a real one carries while it is read.
+    power-up. An idle cell, if any, has QB tied to VSS and holds 1 on the
+    replica bitline side, as the idle cells on the discharging real bitline
+    do in the worst pattern. Every storage node is tied or driven from a tied
+    node, so no replica cell can power up wrong. The sense gate and trip
+    detector on rbl_0 stand in for the mux and amplifier of a real bitline.
     """
-    lines = [".subckt replica_column RWL PRE_N rbl_0 VDD VSS"]
+    lines = [".subckt replica_column RWL RWL2 PRE_N rbl_0 VDD VSS"]
     lines += section("Bitline wire, one segment a cell pitch")
     lines += bitline("rbl") + bitline("rblb")
+    lines += section("Margin wordline wire along the column")
+    for row in range(MARGIN_PULLS):
+        start = "RWL2" if row == 0 else f"rwl2_{row}"
+        lines.append(f"XRm{row:<3} {start:<8} rwl2_{row + 1:<4} Rparasitic r={WORDLINE_R}")
+        lines.append(f"XCm{row:<3} rwl2_{row + 1:<4} VSS       cparasitic c={WORDLINE_C}")
     lines += section("Cells")
     for row in range(ROWS):
-        if row < ROWS - REPLICA_PULLS:
-            lines.append(f"Xcell{row:<3} rbl_{row + 1:<3} rblb_{row + 1:<3} VSS VSS VDD VSS replica_cell")
+        if row >= ROWS - REPLICA_PULLS:
+            wordline, qb = "RWL", "VDD"
+        elif row < MARGIN_PULLS:
+            wordline, qb = f"rwl2_{row + 1}", "VDD"
         else:
-            lines.append(f"Xcell{row:<3} rbl_{row + 1:<3} rblb_{row + 1:<3} RWL VDD VDD VSS replica_cell")
-    lines += section("Precharge and read load")
+            wordline, qb = "VSS", "VSS"
+        lines.append(f"Xcell{row:<3} rbl_{row + 1:<3} rblb_{row + 1:<3} {wordline:<8} {qb} VDD VSS replica_cell")
+    lines += section("Precharge")
     lines += ["Xprecharge rbl_0 rblb_0 PRE_N VDD precharge",
-              "Xmux       rbl_0 rblb_0 VDD VDD VSS VDD VSS VSS sbl sblb VDD VDD VDD VSS column_mux",
-              "Xsense     sbl sblb VSS so sob VDD VSS sense_amp",
               "", ".ends replica_column", ""]
     return lines
 
@@ -177,9 +186,9 @@ def array():
     lines += partner()
     lines += replica_row()
     lines += replica_column()
-    ports = [wordline_ports(), "RWL PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1",
+    ports = [wordline_ports(), "RWL RWL2 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1",
              " ".join(f"WD{bit}" for bit in bits), " ".join(f"WDB{bit}" for bit in bits),
-             "SAE", " ".join(f"SO{bit}" for bit in bits), " ".join(f"SOB{bit}" for bit in bits),
+             "ARM_B SAE", " ".join(f"SO{bit}" for bit in bits), " ".join(f"SOB{bit}" for bit in bits),
              "RDONE VDD VSS"]
     lines += [f".subckt array {ports[0]}"] + [f"+ {text}" for text in ports[1:]]
 
@@ -201,10 +210,10 @@ def array():
                   f"Xpartner{bit} {odd}",
                   f"+ PRE_N blp{bit} blbp{bit} VDD VSS partner"]
 
-    lines += section("Replica column and detector")
+    lines += section("Replica column, sense gate and trip detector")
     lines += ["Xreplica_row RWL rwl_far VDD VSS replica_row",
-              "Xreplica_column rwl_far PRE_N rbl VDD VSS replica_column",
-              "Xreplica rbl RDONE VDD VSS replica", "", ".ends array", ""]
+              "Xreplica_column rwl_far RWL2 PRE_N rbl VDD VSS replica_column",
+              "Xreplica rbl ARM_B SAE RDONE VDD VSS replica", "", ".ends array", ""]
     return "\n".join(lines)
 
 
