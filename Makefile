@@ -31,6 +31,8 @@ check-netlists:
 	$(PYTHON) -m grolen.stimulus build/generated/stimulus
 	diff -u cells/column.spice build/generated/column.spice
 	diff -u cells/array.spice build/generated/array.spice
+	diff -u cells/array_slice.spice build/generated/array_slice.spice
+	diff -u cells/grolen_slice.spice build/generated/grolen_slice.spice
 	diff -ru benches/stimulus build/generated/stimulus
 
 # ----------------------------------------------------------------------------

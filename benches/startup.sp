@@ -3,7 +3,31 @@ Grolen startup bench: supply ramps and forced control states
 *  startup.sp  Power-up to idle, then a first write and read
 * ============================================================================
 
-.include benches/common/harness.spice
+* ----------------------------------------------------------------------------
+*  Macro slice
+* ----------------------------------------------------------------------------
+* What starts up is the self-timed part: control, replica, decoder and the
+* wordline drivers, with the registers that feed them. The slice keeps all
+* of it and one bit (the drawn column of bit 0, its partner, write driver
+* and output latch), which shows the first write and read. Each wordline
+* still carries its whole wire and the access gates of 16 cells. The
+* control lines keep their wire capacitance but drive the gates of one bit
+* instead of eight. Both netlists are cut from the full macro by
+* grolen/netlist.py.
+.include cells/column.spice
+.include cells/array.spice
+.include cells/array_slice.spice
+.include cells/grolen_slice.spice
+.include benches/common/q_load.spice
+
+* The macro has its own supply, so the bench buffers and the Q load ramp
+* on vdd_bench.
+Xmacro vdd_macro 0 clk en we margin a4 a3 a2 a1 a0 d0 q0 grolen_slice
+Xload0 q0 vdd_bench 0 q_load
+
+* The solver settings of benches/common/harness.spice, on one thread.
+.option method=gear reltol=1e-3
+.option num_threads=1
 
 * ----------------------------------------------------------------------------
 *  Case parameters
@@ -15,13 +39,13 @@ Grolen startup bench: supply ramps and forced control states
 * the self-timed loop has no stable operating point, and gmin and source
 * stepping failed there at ss and sf.
 * The idle check is 20 ns after the supply passes 90% (t_ready). The first
-* write and read start at t_go, once the supply has settled.
+* writes and reads start at t_go, once the supply has settled.
 .param forced=0 clk_idle=0 start_ic=0 stop_ic=0
 .param v_start='forced*vdd'
 .param t_ramp='forced > 0.5 ? 1e-9 : 1e-6'
 .param t_ready='forced > 0.5 ? 0 : 0.9*t_ramp'
 .param t_go='forced > 0.5 ? 25e-9 : t_ramp + 5e-9'
-.param t_stop='t_go + 25e-9'
+.param t_stop='t_go + 45e-9'
 
 * ----------------------------------------------------------------------------
 *  Supplies
@@ -37,12 +61,19 @@ Vbench vdd_bench 0 PWL(0 {v_start} {t_ramp} {vdd})
 * ----------------------------------------------------------------------------
 *  Stimulus
 * ----------------------------------------------------------------------------
-* Write A5 (hex) to word 22 at t_go + 5 ns, read it back at t_go + 15 ns.
+* Bit 0 of word 20 is written 1, read, written 0 and read, with clock
+* edges at t_go + 5, 15, 25 and 35 ns. Q and the cell can power up either
+* way, so only the second read forces Q to move whatever its first level.
+* In the forced cases the cell starts at 0.
 Vsrc_clk src_clk 0 PWL(0 {clk_idle*vdd} {t_go} {clk_idle*vdd}
 + {t_go+0.1e-9} 0 {t_go+5e-9} 0 {t_go+5.1e-9} {vdd} {t_go+6.5e-9} {vdd} {t_go+6.6e-9} 0
-+ {t_go+15e-9} 0 {t_go+15.1e-9} {vdd} {t_go+16.5e-9} {vdd} {t_go+16.6e-9} 0)
++ {t_go+15e-9} 0 {t_go+15.1e-9} {vdd} {t_go+16.5e-9} {vdd} {t_go+16.6e-9} 0
++ {t_go+25e-9} 0 {t_go+25.1e-9} {vdd} {t_go+26.5e-9} {vdd} {t_go+26.6e-9} 0
++ {t_go+35e-9} 0 {t_go+35.1e-9} {vdd} {t_go+36.5e-9} {vdd} {t_go+36.6e-9} 0)
 Vsrc_en  src_en  0 PWL(0 0 {t_go} 0 {t_go+0.1e-9} {vdd})
-Vsrc_we  src_we  0 PWL(0 0 {t_go} 0 {t_go+0.1e-9} {vdd} {t_go+6.8e-9} {vdd} {t_go+6.9e-9} 0)
+Vsrc_we  src_we  0 PWL(0 0 {t_go} 0 {t_go+0.1e-9} {vdd} {t_go+6.8e-9} {vdd} {t_go+6.9e-9} 0
++ {t_go+16.8e-9} 0 {t_go+16.9e-9} {vdd} {t_go+26.8e-9} {vdd} {t_go+26.9e-9} 0)
+Vsrc_d0  src_d0  0 PWL(0 0 {t_go} 0 {t_go+0.1e-9} {vdd} {t_go+6.8e-9} {vdd} {t_go+6.9e-9} 0)
 Vsrc_one src_one 0 PWL(0 0 {t_go} 0 {t_go+0.1e-9} {vdd})
 Vsrc_low src_low 0 0
 
@@ -53,16 +84,9 @@ Xdrv_margin margin src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_a4     a4     src_one vdd_bench 0 sg13g2_buf_2
 Xdrv_a3     a3     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_a2     a2     src_one vdd_bench 0 sg13g2_buf_2
-Xdrv_a1     a1     src_one vdd_bench 0 sg13g2_buf_2
+Xdrv_a1     a1     src_low vdd_bench 0 sg13g2_buf_2
 Xdrv_a0     a0     src_low vdd_bench 0 sg13g2_buf_2
-Xdrv_d7     d7     src_one vdd_bench 0 sg13g2_buf_2
-Xdrv_d6     d6     src_low vdd_bench 0 sg13g2_buf_2
-Xdrv_d5     d5     src_one vdd_bench 0 sg13g2_buf_2
-Xdrv_d4     d4     src_low vdd_bench 0 sg13g2_buf_2
-Xdrv_d3     d3     src_low vdd_bench 0 sg13g2_buf_2
-Xdrv_d2     d2     src_one vdd_bench 0 sg13g2_buf_2
-Xdrv_d1     d1     src_low vdd_bench 0 sg13g2_buf_2
-Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
+Xdrv_d0     d0     src_d0  vdd_bench 0 sg13g2_buf_2
 
 * Gear stalled at ss during the 1 us supply ramp until gmin was raised to
 * 1e-10 S (0.1 nA a junction at full supply). The maximum step is 1 ns in
@@ -81,22 +105,15 @@ Xdrv_d0     d0     src_one vdd_bench 0 sg13g2_buf_2
 .control
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(vdd_macro) v(clk) v(q0) v(q1)
-+ v(q2) v(q3) v(q4) v(q5)
-+ v(q6) v(q7) v(xmacro.wl0) v(xmacro.wl1)
-+ v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5)
-+ v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9)
-+ v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13)
-+ v(xmacro.wl14) v(xmacro.wl15) v(xmacro.rwl) v(xmacro.sae)
-+ v(xmacro.wen) v(xmacro.pre_n) v(xmacro.wsel0) v(xmacro.wsel1)
-+ v(xmacro.xarray.xcolumn0.bl_0) v(xmacro.xarray.xcolumn0.blb_0) v(xmacro.xarray.xcolumn1.bl_0) v(xmacro.xarray.xcolumn1.blb_0)
-+ v(xmacro.xarray.xcolumn2.bl_0) v(xmacro.xarray.xcolumn2.blb_0) v(xmacro.xarray.xcolumn3.bl_0) v(xmacro.xarray.xcolumn3.blb_0)
-+ v(xmacro.xarray.xcolumn4.bl_0) v(xmacro.xarray.xcolumn4.blb_0) v(xmacro.xarray.xcolumn5.bl_0) v(xmacro.xarray.xcolumn5.blb_0)
-+ v(xmacro.xarray.xcolumn6.bl_0) v(xmacro.xarray.xcolumn6.blb_0) v(xmacro.xarray.xcolumn7.bl_0) v(xmacro.xarray.xcolumn7.blb_0)
-+ v(xmacro.xarray.blp0) v(xmacro.xarray.blbp0) v(xmacro.xarray.blp1) v(xmacro.xarray.blbp1)
-+ v(xmacro.xarray.blp2) v(xmacro.xarray.blbp2) v(xmacro.xarray.blp3) v(xmacro.xarray.blbp3)
-+ v(xmacro.xarray.blp4) v(xmacro.xarray.blbp4) v(xmacro.xarray.blp5) v(xmacro.xarray.blbp5)
-+ v(xmacro.xarray.blp6) v(xmacro.xarray.blbp6) v(xmacro.xarray.blp7) v(xmacro.xarray.blbp7) )
+set probes = ( v(vdd_macro) v(clk) v(q0)
++ v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3)
++ v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
++ v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
++ v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
++ v(xmacro.rwl) v(xmacro.sae) v(xmacro.wen) v(xmacro.pre_n)
++ v(xmacro.wsel0) v(xmacro.wsel1)
++ v(xmacro.xarray.xcolumn0.bl_0) v(xmacro.xarray.xcolumn0.blb_0)
++ v(xmacro.xarray.blp0) v(xmacro.xarray.blbp0) )
 save $probes
 * the forced cases start from their .ic levels as well (uic)
 
@@ -121,7 +138,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=0
 reset
-tran 0.5n 50n 0 0.1n uic
+tran 0.5n 70n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_start_set.txt $probes
 
@@ -131,7 +148,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=1
 reset
-tran 0.5n 50n 0 0.1n uic
+tran 0.5n 70n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_start_and_stop_set.txt $probes
 
@@ -141,7 +158,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=1
 reset
-tran 0.5n 50n 0 0.1n uic
+tran 0.5n 70n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_stop_set.txt $probes
 
@@ -151,7 +168,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=0
 reset
-tran 0.5n 50n 0 0.1n uic
+tran 0.5n 70n 0 0.1n uic
 rusage traniter tranpoints
 wrdata startup_both_clear.txt $probes
 .endc

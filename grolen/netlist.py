@@ -1,14 +1,18 @@
 # ============================================================================
 #  netlist.py  Writes the column and array netlists
 # ============================================================================
-"""Types out cells/column.spice, cells/array.spice and cells/replica_cell.spice.
+"""Types out cells/column.spice, cells/array.spice and cells/replica_cell.spice,
+and the one-bit slice of the macro in cells/array_slice.spice and
+cells/grolen_slice.spice.
 
 Run as `python3 -m grolen.netlist [folder]`. The files are regular, so they
 are generated rather than typed by hand; `make check-netlists` regenerates
 them and compares with the committed copies.
 """
 
+import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 ROWS = 16
@@ -29,7 +33,9 @@ WORDLINE_C = "0.41f"
 REPLICA_PULLS = 7
 MARGIN_PULLS = 9
 
-BITCELL = Path(__file__).resolve().parent.parent / "cells" / "bitcell.spice"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+BITCELL = CELLS / "bitcell.spice"
+TOP = CELLS / "grolen.spice"
 
 RULE = "* " + "=" * 76
 THIN = "* " + "-" * 76
@@ -217,11 +223,229 @@ def array():
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------------
+#  One-bit slice
+# ----------------------------------------------------------------------------
+# The slice is cut from the generated array and from cells/grolen.spice, so
+# it follows every edit of either. Nets that come in a family of exactly
+# BITS members (D0 to D7, wd0 to wd7, blp0 to blp7) belong to one bit each,
+# and every instance on such a net of bits 1 to 7 is left out.
+
+BIT_NAME = re.compile(r"([A-Za-z_]*?)(\d+)([A-Za-z_]*)")
+
+# Bias of the access devices in a wordline load, as in the replica row: the
+# BL side sees VDD on both terminals and the BLB side VSS on both, so one
+# device stays off and one forms its channel, as in an unselected cell of a
+# precharged column, and neither conducts.
+LOAD_NETS = {"BL": "VDD", "Q": "VDD", "BLB": "VSS", "QB": "VSS", "WL": "WL", "VDD": "VDD", "VSS": "VSS"}
+SCALED = ("w", "ad", "as", "pd", "ps")
+
+
+def statements(text):
+    """Lines grouped as a statement and its '+' continuations; comments and blanks alone."""
+    groups = []
+    for line in text.splitlines():
+        if line.startswith("+") and groups and groups[-1][0][:1] not in ("*", ""):
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def words(line):
+    return line.split("$")[0].lstrip("+").split()
+
+
+def plain(tokens):
+    return [token for token in tokens if "=" not in token]
+
+
+def instance(group):
+    """(name, nets, subcircuit) of an X statement."""
+    tokens = plain([token for line in group for token in words(line)])
+    return tokens[0], tokens[1:-1], tokens[-1]
+
+
+def subcircuit_ports(text):
+    ports = {}
+    for group in statements(text):
+        tokens = plain([token for line in group for token in words(line)])
+        if tokens and tokens[0].lower() == ".subckt":
+            ports[tokens[1]] = tokens[2:]
+    return ports
+
+
+def bit_families(names):
+    """(prefix, suffix) of every net family with exactly the indices 0 to BITS - 1."""
+    found = defaultdict(set)
+    for name in names:
+        match = BIT_NAME.fullmatch(name)
+        if match:
+            found[(match[1].lower(), match[3].lower())].add(int(match[2]))
+    return {family for family, indices in found.items() if indices == set(range(BITS))}
+
+
+def other_bit(name, families):
+    match = BIT_NAME.fullmatch(name)
+    return bool(match) and (match[1].lower(), match[3].lower()) in families and int(match[2]) != 0
+
+
+def cut_bits(group, families):
+    """The statement with the nets of bits 1 to 7 taken out, line by line."""
+    lines = []
+    for line in group:
+        tokens = line.split()
+        kept = [token for token in tokens if not other_bit(token, families)]
+        if kept != ["+"]:
+            lines.append(" ".join(kept) if kept != tokens else line)
+    return lines
+
+
+def sections(groups):
+    """(title, statements) of a subcircuit body split at its ruled titles; blank lines dropped."""
+    parts = [("", [])]
+    index = 0
+    while index < len(groups):
+        group = groups[index]
+        if (group[0].startswith("* ---") and index + 2 < len(groups)
+                and groups[index + 2][0].startswith("* ---")):
+            parts.append((groups[index + 1][0][3:], []))
+            index += 3
+            continue
+        if group[0].strip():
+            parts[-1][1].append(group)
+        index += 1
+    return parts
+
+
+def subcircuit(text, name):
+    """(.subckt statement, body statements) of subcircuit 'name'."""
+    groups = statements(text)
+    start = next(index for index, group in enumerate(groups)
+                 if words(group[0])[:2] == [".subckt", name])
+    end = next(index for index, group in enumerate(groups)
+               if index > start and words(group[0])[:1] == [".ends"])
+    return groups[start], groups[start + 1:end]
+
+
+def scaled(token, count):
+    """A size parameter such as w=0.15u multiplied by count, with its unit kept."""
+    name, _, value = token.partition("=")
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([a-z]*)", value)
+    if not match:
+        raise SystemExit(f"cannot scale {token}")
+    return f"{name}={float(match[1]) * count:.6g}{match[2]}"
+
+
+def wordline_load(count, source=BITCELL):
+    """The access devices of count bitcells, as one device a side with count fingers.
+
+    A finger is a whole access device, so the gate, overlap and channel
+    charge are those of count cells, at the cost of one device evaluation.
+    """
+    lines = [".subckt wordline_load WL VDD VSS"]
+    _, body = subcircuit(Path(source).read_text(), "bitcell")
+    for group in body:
+        tokens = [token for line in group for token in words(line)]
+        if tokens[:1] and tokens[0][:1] in ("X", "x") and tokens[2] == "WL":
+            nets = [LOAD_NETS.get(net) for net in tokens[1:5]]
+            if None in nets:
+                raise SystemExit(f"{source}: {tokens[0]} has a net with no load bias")
+            if any(token.split("=")[0] in ("ng", "m") for token in tokens[6:]):
+                raise SystemExit(f"{source}: {tokens[0]} already has fingers or a multiplier")
+            sizes = [scaled(token, count) if token.split("=")[0] in SCALED else token
+                     for token in tokens[6:]]
+            lines.append(" ".join([tokens[0], *nets, tokens[5], *sizes, f"ng={count}"]))
+    if sum(line[:1] in ("X", "x") for line in lines) != 2:
+        raise SystemExit(f"{source}: a 6T cell has two devices on WL")
+    return lines + ["", ".ends wordline_load", ""]
+
+
+def array_slice():
+    """The array with bit 0 alone; the cells of bits 1 to 7 leave their wordline gate load.
+
+    The wordline wire keeps all 16 pitches, and the access devices of the
+    14 cells left out of each wordline sit at its far end. The wire's RC is
+    under 1 ps, so where the gates sit along it moves no edge.
+    """
+    text = array()
+    ports = subcircuit_ports(column() + text)
+    wordlines = wordline_ports().split()
+    header, body = subcircuit(text, "array")
+    families = bit_families([token for group in [header, *body] for line in group
+                             for token in words(line)])
+
+    kept, taps, gap = [], defaultdict(list), None
+    for title, groups in sections(body):
+        remaining = []
+        for group in groups:
+            if group[0][:1] in ("X", "x"):
+                _, nets, name = instance(group)
+                if any(other_bit(net, families) for net in nets):
+                    for port, net in zip(ports.get(name, []), nets):
+                        if port in wordlines:
+                            taps[port].append(net)
+                    continue
+            remaining.append(group)
+        if remaining:
+            kept.append((title, remaining))
+        elif groups and gap is None:
+            gap = len(kept)
+    counts = {len(nets) for nets in taps.values()}
+    if len(taps) != len(wordlines) or len(counts) != 1:
+        raise SystemExit("the cells left out differ between wordlines")
+    count = counts.pop()
+    loads = [f"Xload{row:<3} {taps[port][-1]:<8} VDD VSS wordline_load"
+             for row, port in enumerate(wordlines)]
+    kept.insert(gap, (f"Access gates of the {count} cells of bits 1 to 7", [[line] for line in loads]))
+
+    lines = banner("array_slice.spice", "Array of one bit, for the startup bench")
+    lines += wordline_load(count)
+    renamed = [header[0].replace(" array ", " array_slice ", 1), *header[1:]]
+    lines += cut_bits(renamed, families)
+    for title, groups in kept:
+        if title:
+            lines += section(title)
+        lines += [line for group in groups for line in group]
+    return "\n".join(lines + ["", ".ends array_slice", ""])
+
+
+def grolen_slice(source=TOP):
+    """The macro top with bit 0 alone and the array swapped for its slice."""
+    groups = statements(Path(source).read_text())
+    families = bit_families([token for group in groups if group[0][:1] in ("X", "x", ".")
+                             for line in group for token in words(line)])
+    start = next(index for index, group in enumerate(groups) if words(group[0])[:1] == [".subckt"])
+
+    lines = banner("grolen_slice.spice", "Macro of one bit, for the startup bench")
+    lines[3] = "* Generated by grolen/netlist.py from cells/grolen.spice; edit the top."
+    arrays = 0
+    for group in groups[start:]:
+        tokens = words(group[0])
+        if tokens[:2] == [".subckt", "grolen"]:
+            group = [group[0].replace(" grolen ", " grolen_slice ", 1), *group[1:]]
+        elif tokens[:2] == [".ends", "grolen"]:
+            group = [".ends grolen_slice"]
+        elif tokens[:1] and tokens[0][:1] in ("X", "x"):
+            _, nets, name = instance(group)
+            if name == "array":
+                group = [*group[:-1], group[-1].rstrip()[:-len(name)] + "array_slice"]
+                arrays += 1
+            elif any(other_bit(net, families) for net in nets):
+                continue
+        lines += cut_bits(group, families)
+    if arrays != 1:
+        raise SystemExit(f"{source}: {arrays} array instances, the slice needs one")
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 def main(folder="cells"):
     folder = Path(folder)
     (folder / "column.spice").write_text(column())
     (folder / "array.spice").write_text(array())
     (folder / "replica_cell.spice").write_text(replica_cell())
+    (folder / "array_slice.spice").write_text(array_slice())
+    (folder / "grolen_slice.spice").write_text(grolen_slice())
 
 
 if __name__ == "__main__":

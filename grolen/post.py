@@ -229,22 +229,25 @@ def worst_value(values, pick):
 
 STARTUP_CASES = {"ramp_clk_low": False, "ramp_clk_high": False, "start_set": True,
                  "start_and_stop_set": True, "stop_set": True, "both_clear": True}
-STARTUP_WORD = 0xA5
+# Q0 after each read of the bench, which writes bit 0 of one word to 1,
+# reads it, writes it to 0 and reads it again: (time after t_go, level)
+STARTUP_READS = ((24.5e-9, 1), (44.5e-9, 0))
+STARTUP_Q = Q_NAMES[0]
 RAMP = 1e-6
 STRAY = ["v(xmacro.wl{})".format(row) for row in range(16)] + \
     ["v(xmacro.rwl)", "v(xmacro.sae)", "v(xmacro.wen)", "v(xmacro.wsel0)", "v(xmacro.wsel1)",
      "v(xmacro.pre_n)"]
-BITLINES = [f"v(xmacro.xarray.xcolumn{bit}.{line}_0)" for bit in range(BITS) for line in ("bl", "blb")] + \
-    [f"v(xmacro.xarray.{line}{bit})" for bit in range(BITS) for line in ("blp", "blbp")]
+BITLINES = ["v(xmacro.xarray.xcolumn0.bl_0)", "v(xmacro.xarray.xcolumn0.blb_0)",
+            "v(xmacro.xarray.blp0)", "v(xmacro.xarray.blbp0)"]
 
 
 def startup():
-    """Idle 20 ns after the supply passes 90%, then a first write and read of A5 (hex)."""
+    """Idle 20 ns after the supply passes 90%, then two writes and reads of bit 0."""
     vdd = supply()
     total = 0
     for case, forced in STARTUP_CASES.items():
         waves = read_wrdata(folder() / f"startup_{case}.txt",
-                            ["v(vdd_macro)", *Q_NAMES, *STRAY, *BITLINES])
+                            ["v(vdd_macro)", STARTUP_Q, *STRAY, *BITLINES])
         time = waves["scale"]
         ready = 0.0 if forced else 0.9 * RAMP
         check = ready + 20e-9
@@ -255,10 +258,8 @@ def startup():
         errors = sum(value_at(time, waves[name], check) > 0.1 * vdd for name in STRAY)
         errors += sum(value_at(time, waves[name], check) < now - 0.1 for name in BITLINES)
         start = 25e-9 if forced else RAMP + 5e-9
-        moment = start + 24.5e-9
-        for bit in range(BITS):
-            level = value_at(time, waves[Q_NAMES[bit]], moment)
-            want = (STARTUP_WORD >> bit) & 1
+        for moment, want in STARTUP_READS:
+            level = value_at(time, waves[STARTUP_Q], start + moment)
             errors += bool(want and level < 0.7 * vdd or not want and level > 0.3 * vdd)
         print(f"startup case {case}: {errors} errors")
         total += errors

@@ -48,9 +48,6 @@ def edge_time(index):
 #  Programs
 # ----------------------------------------------------------------------------
 
-GUARD_WORDS = (7, 10, 23, 30)
-
-
 def alternating_order(first):
     """All words, ordered so that their checkerboard bytes alternate from 'first'.
 
@@ -62,14 +59,15 @@ def alternating_order(first):
 
 
 def function_program():
-    """Checkerboard in, alternating read and inverse write, EN-low guard, read back.
+    """Checkerboard in, alternating read and inverse write, read back, two EN-low guards.
 
     Every read expects the complement of the read before it, so a Q bit that
-    fails to update is counted. The guard cases rewrite the inverse already
-    stored, then hold EN low with WE high and the checkerboard on D right
-    after that write and after a read of the word. A stale enable that lets
-    either cycle through changes Q at the guard read or the word at the final
-    read-back.
+    fails to update is counted. Two cycles hold EN low with WE high and the
+    checkerboard on D, where the word holds its inverse: one right after the
+    last inverse write, at the address just written, and one right after the
+    first read-back, at the address read next. A stale enable that lets
+    either through is caught by a read-back, and the 64 alternating cycles
+    stay together for the power window.
     """
     cycles = []
     for word in range(WORDS):
@@ -79,14 +77,12 @@ def function_program():
         cycles.append(Cycle(1, 0, word, 0, label="alternate"))
         cycles.append(Cycle(1, 1, word, checkerboard(word) ^ 0xFF, label="alternate"))
 
-    for word in GUARD_WORDS:
-        inverse = checkerboard(word) ^ 0xFF
-        cycles.append(Cycle(1, 1, word, inverse, label="guard"))
-        cycles.append(Cycle(0, 1, word, checkerboard(word), label="guard"))
-        cycles.append(Cycle(1, 0, word, 0, label="guard"))
-        cycles.append(Cycle(0, 1, word, checkerboard(word), label="guard"))
-
-    for word in alternating_order(0x55):
+    last = cycles[-1].address
+    first, second, *rest = alternating_order(0x55)
+    cycles.append(Cycle(0, 1, last, checkerboard(last), label="guard"))
+    cycles.append(Cycle(1, 0, first, 0, label="readback"))
+    cycles.append(Cycle(0, 1, second, checkerboard(second), label="guard"))
+    for word in (second, *rest):
         cycles.append(Cycle(1, 0, word, 0, label="readback"))
     return settle(cycles)
 
@@ -158,17 +154,18 @@ def level(value):
     return "{vdd}" if value else "0"
 
 
-def initial_state(memory, q_word=0, switch=None):
+def initial_state(memory, q_word=0, switch=None, bits=range(8)):
     """.ic lines: the cells hold memory, Q holds q_word, registers hold 0, control idle.
 
     With switch, a parameter name, each even-column cell whose value differs
     between memory and switch[1] takes a brace expression that picks the
-    second pattern when the parameter is 1 (alterparam and reset).
+    second pattern when the parameter is 1 (alterparam and reset). Only the
+    cells, data registers and latches of 'bits' are set.
     """
     lines = []
     for word in range(WORDS):
         row, odd = word >> 1, word & 1
-        for bit in range(8):
+        for bit in bits:
             value = (memory[word] >> bit) & 1
             # the drawn column is simulated extracted and flat, so its
             # storage nodes are named xcellR_q there
@@ -184,8 +181,10 @@ def initial_state(memory, q_word=0, switch=None):
                 q, qb = level(value), level(not value)
             lines.append(f".ic v({node}q)={q} v({node}qb)={qb}")
     for name in REGISTERS:
+        if name[0] == "d" and int(name[1:]) not in bits:
+            continue
         lines.append(f".ic v(xmacro.xreg_{name}.s1)={{vdd}} v(xmacro.xreg_{name}.s2)=0")
-    for bit in range(8):
+    for bit in bits:
         value = (q_word >> bit) & 1
         lines.append(f".ic v(xmacro.xlatch{bit}.y)={level(not value)} v(xmacro.xlatch{bit}.x)={level(value)}")
     lines.append(".ic v(xmacro.xcontrol.start_set)=0 v(xmacro.xcontrol.start_b)={vdd}")
@@ -308,7 +307,7 @@ def main(folder="benches/stimulus"):
     (folder / "function16.spice").write_text(
         spice(short, "function16.spice  Eight writes and reads, for timing", stop_time(short),
               initial_state(start)))
-    forced = [line.replace("{vdd}", "{forced*vdd}") for line in initial_state(start)
+    forced = [line.replace("{vdd}", "{forced*vdd}") for line in initial_state(start, bits=(0,))
               if "xcontrol" not in line]
     (folder / "startup.spice").write_text("\n".join(forced) + "\n")
     (folder / "standby.spice").write_text(

@@ -368,9 +368,13 @@ def test_worst_value_rejects_nothing_and_unknown_picks():
 
 STARTUP_FAULTS = {
     "ramp_clk_high": {"v(xmacro.wl3)": 0.5 * VDD},
-    "start_set": {"v(xmacro.xarray.blbp5)": VDD - 0.2},
-    "stop_set": {"v(q1)": VDD, "v(q5)": 0.5 * VDD},
+    "start_set": {"v(xmacro.xarray.blbp0)": VDD - 0.2},
+    "start_and_stop_set": {"v(q0)": VDD},
+    "stop_set": {"v(q0)": 0.0},
+    "both_clear": {"v(q0)": 0.5 * VDD, "v(xmacro.sae)": VDD},
 }
+STARTUP_COUNTS = {"ramp_clk_low": 0, "ramp_clk_high": 1, "start_set": 1,
+                  "start_and_stop_set": 1, "stop_set": 1, "both_clear": 3}
 
 
 def write_startup(run_dir, faults):
@@ -387,15 +391,15 @@ def test_startup_clean(run_dir, capsys):
 
 
 def test_startup_counts_each_fault(run_dir, capsys):
-    # a wordline half on, a bitline 0.2 V below the supply, and two Q bits
-    # of A5 (hex) wrong, one of them at mid level
+    # a wordline half on, a bitline 0.2 V below the supply, Q0 stuck at 1
+    # (wrong at the second read), Q0 stuck at 0 (wrong at the first), and
+    # Q0 at mid level (wrong at both) with SAE stuck on
     write_startup(run_dir, STARTUP_FAULTS)
     code = post.main(["startup"])
     out = capsys.readouterr().out
     assert code == 0
-    assert figures(out)["errors"] == [4]
-    for case in post.STARTUP_CASES:
-        count = len(STARTUP_FAULTS.get(case, {}))
+    assert figures(out)["errors"] == [sum(STARTUP_COUNTS.values())]
+    for case, count in STARTUP_COUNTS.items():
         assert f"startup case {case}: {count} errors" in out
 
 
@@ -411,6 +415,15 @@ def test_startup_bitline_follows_the_ramping_supply(run_dir, capsys):
         code, found, _ = run_post("startup", capsys)
         assert code == 0
         assert found["errors"] == [errors]
+
+
+def test_startup_without_q0_fails(run_dir, capsys):
+    write_startup(run_dir, {})
+    path = run_dir / "startup_start_set.txt"
+    path.write_text(path.read_text().replace("v(q0)", "v(q1)", 1))
+    code, found, _ = run_post("startup", capsys)
+    assert code == 1
+    assert "errors" not in found
 
 
 def test_startup_missing_case_fails(run_dir, capsys):

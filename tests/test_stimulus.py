@@ -26,8 +26,9 @@ def test_checkerboard_bytes():
 
 
 def test_program_length():
-    # 32 writes, 32 read and write pairs, 32 reads and four guard cases of four
-    assert len(PROGRAM) == 128 + 16
+    # 32 writes, 32 read and write pairs, 32 reads and two EN-low cycles
+    assert len(PROGRAM) == 128 + 2
+    assert sum(cycle.enable for cycle in PROGRAM) == 128
 
 
 def test_fill_writes_the_checkerboard():
@@ -44,7 +45,7 @@ def test_every_read_expects_the_stored_word():
             assert stored is not None
             assert cycle.expect == stored
             checked += 1
-    assert checked == 68
+    assert checked == 64
 
 
 def test_alternate_reads_expect_the_checkerboard():
@@ -61,10 +62,18 @@ def test_final_read_of_every_word_expects_its_inverse():
     for word, value in last.items():
         assert value == checkerboard(word) ^ 0xFF, f"word {word}"
 
-    # the read-back closes the program
-    tail = PROGRAM[-WORDS:]
-    assert all(cycle.enable and not cycle.write for cycle in tail)
+    # the read-back closes the program, with one guard after its first read
+    tail = [cycle for cycle in PROGRAM[-WORDS - 1:] if cycle.enable]
+    assert all(cycle.label == "readback" and not cycle.write for cycle in tail)
     assert sorted(cycle.address for cycle in tail) == list(range(WORDS))
+
+
+def test_alternate_cycles_are_contiguous():
+    # the power window runs from the first alternate cycle to the last
+    alternate = [index for index, cycle in enumerate(PROGRAM) if cycle.label == "alternate"]
+    assert len(alternate) == 2 * WORDS
+    assert alternate == list(range(alternate[0], alternate[0] + 2 * WORDS))
+    assert alternate[0] == WORDS
 
 
 def test_consecutive_reads_differ_in_every_bit():
@@ -75,16 +84,26 @@ def test_consecutive_reads_differ_in_every_bit():
 
 def test_guard_cycles_carry_the_opposite_data():
     guards = [(cycle, stored) for cycle, stored in replay(PROGRAM) if not cycle.enable]
-    assert len(guards) == 8
+    assert len(guards) == 2
     for cycle, stored in guards:
         assert cycle.write == 1
         assert cycle.data == stored ^ 0xFF
 
 
-def test_guard_writes_keep_the_inverse():
-    writes = [cycle for cycle in PROGRAM if cycle.label == "guard" and cycle.enable and cycle.write]
-    assert len(writes) == 4
-    assert all(cycle.data == checkerboard(cycle.address) ^ 0xFF for cycle in writes)
+def test_guards_follow_a_write_and_a_read():
+    before = [PROGRAM[index - 1] for index, cycle in enumerate(PROGRAM) if not cycle.enable]
+    assert sorted(cycle.write for cycle in before) == [0, 1]
+    assert all(cycle.enable for cycle in before)
+
+
+def test_each_guard_word_is_read_after_it():
+    # a guard that writes would leave its word wrong at that read
+    for index, cycle in enumerate(PROGRAM):
+        if not cycle.enable:
+            later = [other for other in PROGRAM[index + 1:] if other.address == cycle.address]
+            assert later, f"guard at cycle {index}"
+            assert later[0].enable and not later[0].write
+            assert later[0].expect == cycle.data ^ 0xFF
 
 
 def test_q_holds_the_last_read_between_reads():

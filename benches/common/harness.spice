@@ -18,14 +18,7 @@ Xmacro vdd_macro 0 clk en we margin a4 a3 a2 a1 a0
 * ----------------------------------------------------------------------------
 *  Output loads
 * ----------------------------------------------------------------------------
-* 10 fF of wire and one flip-flop D input on each Q; the flip-flop clock is
-* tied low and its reset held off by tie cells.
-.subckt q_load Q VDD VSS
-XCwire Q VSS cparasitic c=10f
-Xtielo clk_off VDD VSS sg13g2_tielo
-Xtiehi reset_off VDD VSS sg13g2_tiehi
-Xflop  qff clk_off Q reset_off VDD VSS sg13g2_dfrbpq_1
-.ends q_load
+.include benches/common/q_load.spice
 
 Xload7 q7 vdd_bench 0 q_load
 Xload6 q6 vdd_bench 0 q_load

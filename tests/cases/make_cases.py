@@ -99,27 +99,29 @@ def clocked_case(cycles, faults=None, skip=(), currents=None):
 
 
 def startup_case(forced, faults=None):
-    """wrdata text of one startup run: supply, control nets, bitlines and Q.
+    """wrdata text of one startup run: supply, control nets, bitlines and Q0.
 
     The supply ramps over RAMP unless the case starts from forced latches.
+    Q0 takes each level of post.STARTUP_READS 4.5 ns before it is sampled.
     faults maps a column name to a constant level that replaces its own.
     """
     faults = faults or {}
     ramp = 1e-9 if forced else post.RAMP
     start = 25e-9 if forced else post.RAMP + 5e-9
-    stop = start + 30e-9
-    written = start + 20e-9
-    times = np.union1d([0.0, ramp, written, written + Q_EDGE, stop],
-                       np.linspace(0.0, stop, 41))
+    stop = start + 50e-9
+    moments = [start + moment - 4.5e-9 for moment, _ in post.STARTUP_READS]
+    corners = [time + offset for time in moments for offset in (0.0, Q_EDGE)]
+    times = np.union1d([0.0, ramp, stop, *corners], np.linspace(0.0, stop, 41))
     supply = np.interp(times, [0.0, ramp], [0.0, VDD])
     columns = {"v(vdd_macro)": supply}
     for name in post.STRAY:
         columns[name] = np.zeros_like(times)
     for name in post.BITLINES:
         columns[name] = supply
-    for bit in range(BITS):
-        level = VDD * ((post.STARTUP_WORD >> bit) & 1)
-        columns[f"v(q{bit})"] = np.interp(times, [written, written + Q_EDGE], [0.0, level])
+    levels = [0.0] + [VDD * want for _, want in post.STARTUP_READS]
+    q_times = [0.0] + corners
+    q_levels = [0.0] + [level for index in range(1, len(levels)) for level in levels[index - 1:index + 1]]
+    columns[post.STARTUP_Q] = np.interp(times, q_times, q_levels)
     for name, level in faults.items():
         if name not in columns:
             raise KeyError(f"no startup column {name}")
