@@ -12,14 +12,12 @@ Vmacro vdd_macro 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 .include benches/stimulus/function.spice
 
-* Steps above 0.1 ns in the quiet half of a cycle stalled Newton at the
-* end of a write ("timestep too small" on a register clock node, fs and
-* tt), so the step is capped there. The bit count needs no timing finer
-* than a gate delay, so the tolerance is three times the harness's. The
-* 16-cycle run then takes 23% fewer iterations with the same bits and its
-* power within 1%. KLU is the faster matrix solver here.
-.option reltol=3e-3 klu
-.tran 0.1n {t_stop}
+* The step is limited to 50 ps at every corner. With 0.1 ns an accepted
+* step crossed a fast control transition and no later step converged
+* ("timestep too small" at ss, 0.38 ns after the first read edge). KLU is
+* the faster matrix solver here.
+.option klu
+.tran 0.1n {t_stop} 0 50p
 
 .control
 set wr_singlescale
@@ -27,7 +25,7 @@ set wr_vecnames
 option numdgt=6
 save v(clk) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vmacro)
 run
-rusage traniter tranpoints
+rusage traniter tranpoints accept rejected trantime
 wrdata function.txt v(clk) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vmacro)
 .endc
 .end

@@ -25,9 +25,7 @@ Grolen startup bench: supply ramps and forced control states
 Xmacro vdd_macro 0 clk en we margin a4 a3 a2 a1 a0 d0 q0 grolen_slice
 Xload0 q0 vdd_bench 0 q_load
 
-* The solver settings of benches/common/harness.spice, on one thread.
-.option method=gear reltol=1e-3
-.option num_threads=1
+.include benches/common/solver.spice
 
 * ----------------------------------------------------------------------------
 *  Case parameters
@@ -45,7 +43,7 @@ Xload0 q0 vdd_bench 0 q_load
 .param t_ramp='forced > 0.5 ? 1e-9 : 1e-6'
 .param t_ready='forced > 0.5 ? 0 : 0.9*t_ramp'
 .param t_go='forced > 0.5 ? 25e-9 : t_ramp + 5e-9'
-.param t_stop='t_go + 45e-9'
+.param t_stop='t_go + (forced > 0.5 ? 25e-9 : 45e-9)'
 
 * ----------------------------------------------------------------------------
 *  Supplies
@@ -62,9 +60,10 @@ Vbench vdd_bench 0 PWL(0 {v_start} {t_ramp} {vdd})
 *  Stimulus
 * ----------------------------------------------------------------------------
 * Bit 0 of word 20 is written 1, read, written 0 and read, with clock
-* edges at t_go + 5, 15, 25 and 35 ns. Q and the cell can power up either
-* way, so only the second read forces Q to move whatever its first level.
-* In the forced cases the cell starts at 0.
+* edges at t_go + 5, 15, 25 and 35 ns. After a ramp, Q and the cell can
+* power up either way, so only the second read forces Q to move whatever
+* its first level. A forced case starts with the cell and Q at 0 and stops
+* after the first read, which must move Q.
 Vsrc_clk src_clk 0 PWL(0 {clk_idle*vdd} {t_go} {clk_idle*vdd}
 + {t_go+0.1e-9} 0 {t_go+5e-9} 0 {t_go+5.1e-9} {vdd} {t_go+6.5e-9} {vdd} {t_go+6.6e-9} 0
 + {t_go+15e-9} 0 {t_go+15.1e-9} {vdd} {t_go+16.5e-9} {vdd} {t_go+16.6e-9} 0
@@ -119,7 +118,7 @@ save $probes
 
 * ramp clk low
 run
-rusage traniter tranpoints
+rusage traniter tranpoints accept rejected
 wrdata startup_ramp_clk_low.txt $probes
 
 * ramp clk high
@@ -129,7 +128,7 @@ alterparam start_ic=0
 alterparam stop_ic=0
 reset
 run
-rusage traniter tranpoints
+rusage traniter tranpoints accept rejected
 wrdata startup_ramp_clk_high.txt $probes
 
 * start set
@@ -138,8 +137,8 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=0
 reset
-tran 0.5n 70n 0 0.1n uic
-rusage traniter tranpoints
+tran 5n 50n 0 1n uic
+rusage traniter tranpoints accept rejected
 wrdata startup_start_set.txt $probes
 
 * start and stop set
@@ -148,8 +147,8 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=1
 reset
-tran 0.5n 70n 0 0.1n uic
-rusage traniter tranpoints
+tran 5n 50n 0 1n uic
+rusage traniter tranpoints accept rejected
 wrdata startup_start_and_stop_set.txt $probes
 
 * stop set
@@ -158,8 +157,8 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=1
 reset
-tran 0.5n 70n 0 0.1n uic
-rusage traniter tranpoints
+tran 5n 50n 0 1n uic
+rusage traniter tranpoints accept rejected
 wrdata startup_stop_set.txt $probes
 
 * both clear
@@ -168,8 +167,8 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=0
 reset
-tran 0.5n 70n 0 0.1n uic
-rusage traniter tranpoints
+tran 5n 50n 0 1n uic
+rusage traniter tranpoints accept rejected
 wrdata startup_both_clear.txt $probes
 .endc
 .end

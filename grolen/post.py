@@ -230,8 +230,11 @@ def worst_value(values, pick):
 STARTUP_CASES = {"ramp_clk_low": False, "ramp_clk_high": False, "start_set": True,
                  "start_and_stop_set": True, "stop_set": True, "both_clear": True}
 # Q0 after each read of the bench, which writes bit 0 of one word to 1,
-# reads it, writes it to 0 and reads it again: (time after t_go, level)
+# reads it, writes it to 0 and reads it again: (time after t_go, level).
+# A forced case starts with the cell and Q at 0 and stops after the first
+# read, so Q is checked before the first clock edge instead.
 STARTUP_READS = ((24.5e-9, 1), (44.5e-9, 0))
+STARTUP_FORCED_READS = ((4.5e-9, 0), (24.5e-9, 1))
 STARTUP_Q = Q_NAMES[0]
 RAMP = 1e-6
 STRAY = ["v(xmacro.wl{})".format(row) for row in range(16)] + \
@@ -242,7 +245,7 @@ BITLINES = ["v(xmacro.xarray.xcolumn0.bl_0)", "v(xmacro.xarray.xcolumn0.blb_0)",
 
 
 def startup():
-    """Idle 20 ns after the supply passes 90%, then two writes and reads of bit 0."""
+    """Idle 20 ns after the supply passes 90%, then writes and reads of bit 0."""
     vdd = supply()
     total = 0
     for case, forced in STARTUP_CASES.items():
@@ -258,7 +261,7 @@ def startup():
         errors = sum(value_at(time, waves[name], check) > 0.1 * vdd for name in STRAY)
         errors += sum(value_at(time, waves[name], check) < now - 0.1 for name in BITLINES)
         start = 25e-9 if forced else RAMP + 5e-9
-        for moment, want in STARTUP_READS:
+        for moment, want in STARTUP_FORCED_READS if forced else STARTUP_READS:
             level = value_at(time, waves[STARTUP_Q], start + moment)
             errors += bool(want and level < 0.7 * vdd or not want and level > 0.3 * vdd)
         print(f"startup case {case}: {errors} errors")

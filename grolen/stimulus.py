@@ -13,7 +13,8 @@ from pathlib import Path
 
 PERIOD = 10e-9            # 100 MHz
 HIGH = 1.5e-9             # clock high phase
-CHANGE = HIGH + 0.3e-9    # inputs move 0.3 ns after the falling edge
+HELD = PERIOD - 1.5e-9    # clock high phase of a held-clock cycle
+CHANGE = HIGH + 0.3e-9    # inputs move 0.3 ns after a normal falling edge
 EDGE = 100e-12            # 0 to 100% input edge
 FIRST_EDGE = 5e-9         # the benches start from an operating point
 SAMPLE = 0.5e-9           # Q is sampled this long before the next edge
@@ -32,6 +33,7 @@ class Cycle:
     margin: int = 0
     expect: int | None = None     # Q after this cycle, where it is checked
     label: str = ""
+    high: float = HIGH
 
 
 def checkerboard(word):
@@ -66,12 +68,16 @@ def function_program():
     checkerboard on D, where the word holds its inverse: one right after the
     last inverse write, at the address just written, and one right after the
     first read-back, at the address read next. A stale enable that lets
-    either through is caught by a read-back, and the 64 alternating cycles
-    stay together for the power window.
+    either through is caught by a read-back. The last fill write and the
+    first read-back hold the clock high for most of the cycle, with the
+    inputs moving while it is high, and each is followed by an access that
+    needs the control back at idle. The 64 alternating cycles stay together
+    for the power window.
     """
     cycles = []
     for word in range(WORDS):
         cycles.append(Cycle(1, 1, word, checkerboard(word), label="fill"))
+    cycles[-1].high = HELD
 
     for word in alternating_order(0xAA):
         cycles.append(Cycle(1, 0, word, 0, label="alternate"))
@@ -80,7 +86,7 @@ def function_program():
     last = cycles[-1].address
     first, second, *rest = alternating_order(0x55)
     cycles.append(Cycle(0, 1, last, checkerboard(last), label="guard"))
-    cycles.append(Cycle(1, 0, first, 0, label="readback"))
+    cycles.append(Cycle(1, 0, first, 0, label="readback", high=HELD))
     cycles.append(Cycle(0, 1, second, checkerboard(second), label="guard"))
     for word in (second, *rest):
         cycles.append(Cycle(1, 0, word, 0, label="readback"))
@@ -214,9 +220,9 @@ def waveforms(cycles, stop):
     for pin in PINS:
         if pin == "CLK":
             level = [(0.0, 0)]
-            for index in range(len(cycles)):
-                start = edge_time(index)
-                level += [(start, 0), (start + EDGE, 1), (start + HIGH, 1), (start + HIGH + EDGE, 0)]
+            for index, cycle in enumerate(cycles):
+                start, fall = edge_time(index), edge_time(index) + cycle.high
+                level += [(start, 0), (start + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
             points[pin] = level
             continue
         current = pin_levels(cycles[0], pin) if cycles else 0

@@ -367,13 +367,14 @@ def test_worst_value_rejects_nothing_and_unknown_picks():
 # ----------------------------------------------------------------------------
 
 STARTUP_FAULTS = {
+    "ramp_clk_low": {"v(q0)": VDD},
     "ramp_clk_high": {"v(xmacro.wl3)": 0.5 * VDD},
     "start_set": {"v(xmacro.xarray.blbp0)": VDD - 0.2},
     "start_and_stop_set": {"v(q0)": VDD},
     "stop_set": {"v(q0)": 0.0},
     "both_clear": {"v(q0)": 0.5 * VDD, "v(xmacro.sae)": VDD},
 }
-STARTUP_COUNTS = {"ramp_clk_low": 0, "ramp_clk_high": 1, "start_set": 1,
+STARTUP_COUNTS = {"ramp_clk_low": 1, "ramp_clk_high": 1, "start_set": 1,
                   "start_and_stop_set": 1, "stop_set": 1, "both_clear": 3}
 
 
@@ -391,9 +392,10 @@ def test_startup_clean(run_dir, capsys):
 
 
 def test_startup_counts_each_fault(run_dir, capsys):
-    # a wordline half on, a bitline 0.2 V below the supply, Q0 stuck at 1
-    # (wrong at the second read), Q0 stuck at 0 (wrong at the first), and
-    # Q0 at mid level (wrong at both) with SAE stuck on
+    # Q0 stuck at 1 after a ramp (wrong at the second read), a wordline
+    # half on, a bitline 0.2 V below the supply, Q0 stuck at 1 in a forced
+    # case (wrong before the first access), Q0 stuck at 0 (wrong at the
+    # read), and Q0 at mid level (wrong at both) with SAE stuck on
     write_startup(run_dir, STARTUP_FAULTS)
     code = post.main(["startup"])
     out = capsys.readouterr().out
@@ -415,6 +417,41 @@ def test_startup_bitline_follows_the_ramping_supply(run_dir, capsys):
         code, found, _ = run_post("startup", capsys)
         assert code == 0
         assert found["errors"] == [errors]
+
+
+def test_startup_ramp_q0_stuck_at_zero_is_wrong_at_the_first_read(run_dir, capsys):
+    write_startup(run_dir, {})
+    (run_dir / "startup_ramp_clk_high.txt").write_text(
+        make_cases.startup_case(False, {"v(q0)": 0.0}))
+    code = post.main(["startup"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert figures(out)["errors"] == [1]
+    assert "startup case ramp_clk_high: 1 errors" in out
+
+
+def test_startup_forced_q0_that_never_moves_is_wrong(run_dir, capsys):
+    # Q0 at 1 from the start passes the read but not the check before it
+    write_startup(run_dir, {})
+    (run_dir / "startup_stop_set.txt").write_text(
+        make_cases.startup_case(True, {"v(q0)": VDD}))
+    code = post.main(["startup"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert figures(out)["errors"] == [1]
+    assert "startup case stop_set: 1 errors" in out
+
+
+def test_startup_ramp_stopped_before_the_second_read_fails(run_dir, capsys):
+    write_startup(run_dir, {})
+    path = run_dir / "startup_ramp_clk_low.txt"
+    rows = path.read_text().splitlines()
+    cut = post.RAMP + 5e-9 + 40e-9
+    path.write_text("\n".join([rows[0]] + [row for row in rows[1:]
+                                           if float(row.split()[0]) <= cut]) + "\n")
+    code, found, _ = run_post("startup", capsys)
+    assert code == 1
+    assert "errors" not in found
 
 
 def test_startup_without_q0_fails(run_dir, capsys):

@@ -42,11 +42,32 @@ def test_top_ports_keep_bit_zero():
 
 def test_top_keeps_one_bit_of_periphery():
     used = [tokens[-1] for tokens in instances(SLICE)]
+    full = [tokens[-1] for tokens in instances(TOP)]
     assert used.count("input_register") == 7
     assert used.count("write_driver") == 1
     assert used.count("output_latch") == 1
-    assert used.count("wordline_driver") == 17
+    assert used.count("wordline_driver") == full.count("wordline_driver") == 18
+    assert used.count("control") == used.count("row_decoder") == 1
     assert used.count("array_slice") == 1 and "array" not in used
+
+
+# Instances of the top that the slice leaves out, each with its reason
+CUT = {**{f"Xreg_d{bit}": f"data register of bit {bit}" for bit in range(1, 8)},
+       **{f"Xwrite{bit}": f"write driver of bit {bit}" for bit in range(1, 8)},
+       **{f"Xlatch{bit}": f"output latch of bit {bit}" for bit in range(1, 8)}}
+
+
+def test_every_top_instance_is_kept_or_cut_for_its_bit():
+    kept = {tokens[0] for tokens in instances(SLICE)}
+    for tokens in instances(TOP):
+        name = tokens[0]
+        if name in CUT:
+            bit = int(name[-1])
+            assert name not in kept, name
+            assert any(re.fullmatch(rf"[A-Za-z_]+{bit}", net) for net in tokens[1:-1]), name
+        else:
+            assert name in kept, f"{name} is neither in the slice nor cut for a bit"
+    assert len(kept) == len(instances(TOP)) - len(CUT)
 
 
 def test_top_copies_the_kept_lines():
@@ -105,6 +126,22 @@ def test_every_wordline_carries_sixteen_cells():
         expected[f"wl{row}_2"] = ["partner"]
         expected[f"wl{row}_16"] = ["load"]
     assert taps == expected
+
+
+def test_every_array_instance_is_kept_or_is_another_bit():
+    _, full_body = netlist.subcircuit(netlist.array(), "array")
+    kept = {tokens[0] for tokens in instances(ARRAY)}
+    cut = []
+    for group in full_body:
+        tokens = [token for line in group for token in netlist.words(line)]
+        if not tokens or tokens[0][:1] not in ("X", "x"):
+            continue
+        if tokens[0] not in kept:
+            cut.append(tokens[0])
+            assert tokens[-1] in ("column", "partner"), tokens[0]
+            assert not tokens[0].endswith("0"), tokens[0]
+    assert sorted(cut) == sorted([f"Xcolumn{bit}" for bit in range(1, 8)]
+                                 + [f"Xpartner{bit}" for bit in range(1, 8)])
 
 
 def test_array_keeps_wire_and_replica():

@@ -2,7 +2,10 @@
 #  test_stimulus.py  Tests of the function bench program
 # ============================================================================
 
-from grolen.stimulus import WORDS, checkerboard, function_program
+import pytest
+
+from grolen.stimulus import (CHANGE, EDGE, HELD, HIGH, PERIOD, WORDS, Cycle, checkerboard,
+                             edge_time, function_program, waveforms)
 
 PROGRAM = function_program()
 
@@ -112,3 +115,58 @@ def test_q_holds_the_last_read_between_reads():
         if cycle.enable and not cycle.write:
             held = cycle.expect
         assert cycle.expect == held
+
+
+# ----------------------------------------------------------------------------
+#  Held clock
+# ----------------------------------------------------------------------------
+
+def held(cycles):
+    return [index for index, cycle in enumerate(cycles) if cycle.high == HELD]
+
+
+def test_one_write_and_one_read_hold_the_clock():
+    found = [PROGRAM[index] for index in held(PROGRAM)]
+    assert [(cycle.enable, cycle.write) for cycle in found] == [(1, 1), (1, 0)]
+    assert all(cycle.label != "alternate" for cycle in found)
+    assert all(cycle.high == HIGH for index, cycle in enumerate(PROGRAM) if index not in held(PROGRAM))
+
+
+def test_held_cycles_are_checked_and_followed_by_an_access():
+    # the held write is read back later, the held read sets Q at once, and
+    # an access within two cycles needs the control back at idle
+    for index in held(PROGRAM):
+        cycle = PROGRAM[index]
+        assert PROGRAM[index + 1].enable or PROGRAM[index + 2].enable
+        if cycle.write:
+            later = [other for other in PROGRAM[index + 1:] if other.address == cycle.address]
+            assert later[0].enable and not later[0].write and later[0].expect == cycle.data
+        else:
+            assert cycle.expect is not None and cycle.expect != PROGRAM[index - 1].expect
+
+
+def falls(points):
+    return [time for (time, level), (_, before) in zip(points[1:], points) if before and not level]
+
+
+def test_clock_falls_after_each_high_phase():
+    cycles = [Cycle(1, 1, 3, 0x55), Cycle(1, 0, 3, 0, high=HELD), Cycle(1, 0, 2, 0)]
+    clock = waveforms(cycles, edge_time(3))["CLK"]
+    expected = [edge_time(0) + HIGH + EDGE, edge_time(1) + HELD + EDGE, edge_time(2) + HIGH + EDGE]
+    assert falls(clock) == pytest.approx(expected)
+    assert expected[1] == pytest.approx(edge_time(2) - 1.4e-9)
+
+
+def test_inputs_move_while_a_held_clock_is_high():
+    cycles = [Cycle(1, 1, 3, 0x55, high=HELD), Cycle(1, 0, 2, 0)]
+    points = waveforms(cycles, edge_time(2))
+    moved = [time for time, _ in points["A0"][1:-1]]
+    assert moved == pytest.approx([edge_time(0) + CHANGE, edge_time(0) + CHANGE + EDGE])
+    rise = edge_time(0) + EDGE
+    fall = falls(points["CLK"])[0]
+    assert rise < moved[0] < fall
+
+
+def test_held_phase_leaves_the_low_phase_of_the_specification():
+    assert PERIOD - HELD - EDGE >= 1e-9
+    assert HELD >= 1e-9

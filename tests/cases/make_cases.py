@@ -102,14 +102,16 @@ def startup_case(forced, faults=None):
     """wrdata text of one startup run: supply, control nets, bitlines and Q0.
 
     The supply ramps over RAMP unless the case starts from forced latches.
-    Q0 takes each level of post.STARTUP_READS 4.5 ns before it is sampled.
+    Q0 takes each level of the case's reads in post 4.5 ns before it is
+    sampled, and the run stops where the bench stops it.
     faults maps a column name to a constant level that replaces its own.
     """
     faults = faults or {}
     ramp = 1e-9 if forced else post.RAMP
     start = 25e-9 if forced else post.RAMP + 5e-9
-    stop = start + 50e-9
-    moments = [start + moment - 4.5e-9 for moment, _ in post.STARTUP_READS]
+    stop = start + (25e-9 if forced else 45e-9)
+    reads = post.STARTUP_FORCED_READS if forced else post.STARTUP_READS
+    moments = [start + moment - 4.5e-9 for moment, _ in reads]
     corners = [time + offset for time in moments for offset in (0.0, Q_EDGE)]
     times = np.union1d([0.0, ramp, stop, *corners], np.linspace(0.0, stop, 41))
     supply = np.interp(times, [0.0, ramp], [0.0, VDD])
@@ -118,7 +120,7 @@ def startup_case(forced, faults=None):
         columns[name] = np.zeros_like(times)
     for name in post.BITLINES:
         columns[name] = supply
-    levels = [0.0] + [VDD * want for _, want in post.STARTUP_READS]
+    levels = [0.0] + [VDD * want for _, want in reads]
     q_times = [0.0] + corners
     q_levels = [0.0] + [level for index in range(1, len(levels)) for level in levels[index - 1:index + 1]]
     columns[post.STARTUP_Q] = np.interp(times, q_times, q_levels)
