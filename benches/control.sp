@@ -37,7 +37,7 @@ Xa0_reg  a0  clk a0_r a0_rn vdd 0 input_register
 * ----------------------------------------------------------------------------
 *  Control, replica path and loads
 * ----------------------------------------------------------------------------
-Xcontrol clk en we_r a0_r a0_rn rdone so sob pre_n wlen arm_b kill_b wen rsel0_n rsel1_n wsel0 wsel1 vdd 0 control
+Xcontrol clk en we_r a0_r a0_rn rdone sae so sob pre_n wlen arm_b kill_b wen rsel0_n rsel1_n wsel0 wsel1 vdd 0 control
 Xdecoder vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlb
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 margin_pin rwlb2 vdd 0 row_decoder
 Xdriver  rwlb kill_b rwl vdd 0 wordline_driver
@@ -114,11 +114,13 @@ meas tran set_time    trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.s
 meas tran window      trig v(xcontrol.set_b) val=$&half fall=1 targ v(xcontrol.clk_late_b) val=$&half fall=1
 
 * replica against one cell with the same load: time for each bitline to
-* fall from 0.2 to 0.5 V below VDD in the first read
+* fall from 0.2 to 0.5 V below VDD in the write cycle, whose wordline stays
+* open through the write extension. A read closes it too early for the
+* single cell at ss and 125 C.
 let upper = v(vdd)[0] - 0.2
 let lower = v(vdd)[0] - 0.5
-meas tran rbl_fall    trig v(rbl)   val=$&upper fall=1 targ v(rbl)   val=$&lower fall=1
-meas tran bl_fall     trig v(bls_0) val=$&upper fall=1 targ v(bls_0) val=$&lower fall=1
+meas tran rbl_fall    trig v(rbl)   val=$&upper fall=1 td=12n targ v(rbl)   val=$&lower fall=1 td=12n
+meas tran bl_fall     trig v(bls_0) val=$&upper fall=1 td=12n targ v(bls_0) val=$&lower fall=1 td=12n
 
 * wordline enable against the address register, second cycle (A0 rises)
 meas tran clk_q       trig v(clk)  val=$&half rise=2 targ v(a0_r)  val=$&half rise=1

@@ -2,7 +2,7 @@
 *  control.spice  self-timed access control
 * ============================================================================
 
-.subckt control CLK EN WE_R A0_R A0_RN RDONE SO_REF SOB_REF PRE_N WLEN ARM_B KILL_B WEN RSEL0_N RSEL1_N WSEL0 WSEL1 VDD VSS
+.subckt control CLK EN WE_R A0_R A0_RN RDONE SAE SO_REF SOB_REF PRE_N WLEN ARM_B KILL_B WEN RSEL0_N RSEL1_N WSEL0 WSEL1 VDD VSS
 
 * ----------------------------------------------------------------------------
 *  Clock pulse and start latch
@@ -168,20 +168,21 @@ XMsaebn_n0     saebn_0    read       VSS        VSS sg13_lv_nmos w=2.00u l=0.13u
 XMsaebn_n1     ARM_B      start      saebn_0    VSS sg13_lv_nmos w=2.00u l=0.13u   $ stack of 2, the sense gate header, 25 fF
 XMsaebn_p0     ARM_B      start      VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ disarms after the clear, not timed
 XMsaebn_p1     ARM_B      read       VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ disarms after the clear, not timed
-XMsaei_n       sae_enable ARM_B      VSS        VSS sg13_lv_nmos w=0.50u l=0.13u   $ unit logic inverter
-XMsaei_p       sae_enable ARM_B      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ unit logic inverter
 
 * wordline kill
-* KILL_B closes the wordlines and ends WLEN three stages after the trip in a
-* read, about two after SAE.
-XMsense_na     sense_b    RDONE      sense_x    VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 2, FO 3 into kill_x
-XMsense_nb     sense_x    sae_enable VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ stack of 2
-XMsense_pa     sense_b    RDONE      VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ kill release, not timed
-XMsense_pb     sense_b    sae_enable VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ kill release, not timed
-XMkillx_n      kill_x     sense_b    VSS        VSS sg13_lv_nmos w=1.50u l=0.13u   $ FO 3.5 into the KILL_B inverter
-XMkillx_p      kill_x     sense_b    VDD        VDD sg13_lv_pmos w=3.00u l=0.13u   $ FO 3.5 into the KILL_B inverter
-XMkill_n       KILL_B     kill_x     VSS        VSS sg13_lv_nmos w=10.0u l=0.13u   $ 17 wordline drivers and wire, 65 fF
-XMkill_p       KILL_B     kill_x     VDD        VDD sg13_lv_pmos w=6.00u l=0.13u   $ rise after the read is not timed
+* KILL_B closes the wordlines three stages after SAE in a read. A write
+* closes them the same way at the end of its extension, so the wordline is
+* down before precharge returns. SAE is low outside reads.
+XMsense_ns     sense_b    SAE        VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ AOI21 read input, 6 fF on SAE
+XMsense_nc     sense_b    trip       sense_w    VSS sg13_lv_nmos w=1.00u l=0.13u   $ AOI21 write stack, not critical
+XMsense_nd     sense_w    trip_late  VSS        VSS sg13_lv_nmos w=1.00u l=0.13u   $ AOI21 write stack
+XMsense_ps     sense_y    SAE        VDD        VDD sg13_lv_pmos w=2.00u l=0.13u   $ kill release, not timed
+XMsense_pc     sense_b    trip       sense_y    VDD sg13_lv_pmos w=2.00u l=0.13u   $ kill release, not timed
+XMsense_pd     sense_b    trip_late  sense_y    VDD sg13_lv_pmos w=2.00u l=0.13u   $ kill release, not timed
+XMkillx_n      kill_x     sense_b    VSS        VSS sg13_lv_nmos w=4.00u l=0.13u   $ FO 3 into the KILL_B inverter
+XMkillx_p      kill_x     sense_b    VDD        VDD sg13_lv_pmos w=8.00u l=0.13u   $ FO 3 into the KILL_B inverter
+XMkill_n       KILL_B     kill_x     VSS        VSS sg13_lv_nmos w=28.0u l=0.13u ng=4 $ 17 wordline drivers and wire, 150 fF
+XMkill_p       KILL_B     kill_x     VDD        VDD sg13_lv_pmos w=8.00u l=0.13u ng=2 $ rise after the read is not timed
 
 * ----------------------------------------------------------------------------
 *  Column select and write enable

@@ -26,7 +26,7 @@ Xreg_d0  D0  CLK d0_r  d0_n  VDD VSS input_register
 * ----------------------------------------------------------------------------
 *  Control and decoder
 * ----------------------------------------------------------------------------
-Xcontrol CLK EN we_r a0_r a0_n rdone so0 sob0 pre_n wlen
+Xcontrol CLK EN we_r a0_r a0_n rdone sae so0 sob0 pre_n wlen
 + arm_b kill_b wen rsel0_n rsel1_n wsel0 wsel1 VDD VSS control
 
 Xdecoder a1_r a1_n a2_r a2_n a3_r a3_n a4_r a4_n wlen rwlb

@@ -19,7 +19,7 @@ XM1N  N1  WLB  VSS  VSS  sg13_lv_nmos  w=0.3u   l=0.13u           $ only dischar
 * A NAND2 with KILL_B, which falls one stage after SAE, so a read closes its
 * wordline there instead of after the whole decode path.
 XM2P  N2  N1     VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.13u         $ sets WL fall start, FO 3.4 into the output stage
-XM2K  N2  KILL_B VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.13u         $ WL fall on KILL_B, as fast as the normal fall
+XM2K  N2  KILL_B VDD  VDD  sg13_lv_pmos  w=2.4u   l=0.13u         $ WL fall on KILL_B, FO 2.7 into the output stage
 XM2N  N2  N1     N2S  VSS  sg13_lv_nmos  w=2.0u   l=0.13u         $ stack of 2 at twice the width, WL rise path as the first cut's 1 um
 XM2S  N2S KILL_B VSS  VSS  sg13_lv_nmos  w=2.0u   l=0.13u         $ stack of 2
 
@@ -28,6 +28,6 @@ XM2S  N2S KILL_B VSS  VSS  sg13_lv_nmos  w=2.0u   l=0.13u         $ stack of 2
 * ----------------------------------------------------------------------------
 * Wordline load is 16 x 0.45 fF of Metal1 plus 32 access gates, about 23 fF.
 XM3P  WL   N2   VDD  VDD  sg13_lv_pmos  w=4.4u   l=0.18u  ng=4     $ far-end 10-90% rise 0.10 ns at ss 125 C into 23 fF, 1.1 um fingers fit the 2.2 um row
-XM3N  WL   N2   VSS  VSS  sg13_lv_nmos  w=2.0u   l=0.13u  ng=2     $ far-end fall 0.09 ns at ss, WL off before precharge returns
+XM3N  WL   N2   VSS  VSS  sg13_lv_nmos  w=3.0u   l=0.13u  ng=3     $ WL fall on the kill, 1 um fingers as before
 
 .ends wordline_driver

@@ -23,11 +23,14 @@ WORDLINE_R = "1.8"
 WORDLINE_C = "0.41f"
 
 # Replica pull-down cells. k = 7 cells at the far end of the replica bitline,
-# like row 15, time a normal read; MARGIN adds the other 9 on a second
-# replica wordline (k' = 16), which shortens the window to about 60% of
-# normal (read bench, replica share and margin_pct).
+# like row 15, time a normal read. MARGIN adds 16 more on a second replica
+# wordline (k' = 23), two to a row in the first rows, since the 9 rows left
+# give only k' = 16 and 68% of the normal differential at tt against the
+# 55 to 65% aimed at. Each doubled row adds one access junction, about
+# 0.1 fF, to the replica bitline.
 REPLICA_PULLS = 7
-MARGIN_PULLS = 9
+MARGIN_PULLS = 16
+MARGIN_ROWS = 9
 
 BITCELL = Path(__file__).resolve().parent.parent / "cells" / "bitcell.spice"
 
@@ -138,7 +141,7 @@ def replica_column():
     lines += section("Bitline wire, one segment a cell pitch")
     lines += bitline("rbl") + bitline("rblb")
     lines += section("Margin wordline wire along the column")
-    for row in range(MARGIN_PULLS):
+    for row in range(MARGIN_ROWS):
         start = "RWL2" if row == 0 else f"rwl2_{row}"
         lines.append(f"XRm{row:<3} {start:<8} rwl2_{row + 1:<4} Rparasitic r={WORDLINE_R}")
         lines.append(f"XCm{row:<3} rwl2_{row + 1:<4} VSS       cparasitic c={WORDLINE_C}")
@@ -146,11 +149,13 @@ def replica_column():
     for row in range(ROWS):
         if row >= ROWS - REPLICA_PULLS:
             wordline, qb = "RWL", "VDD"
-        elif row < MARGIN_PULLS:
+        elif row < MARGIN_ROWS:
             wordline, qb = f"rwl2_{row + 1}", "VDD"
         else:
             wordline, qb = "VSS", "VSS"
         lines.append(f"Xcell{row:<3} rbl_{row + 1:<3} rblb_{row + 1:<3} {wordline:<8} {qb} VDD VSS replica_cell")
+        if row < MARGIN_PULLS - MARGIN_ROWS:
+            lines.append(f"Xpair{row:<3} rbl_{row + 1:<3} rblb_{row + 1:<3} {wordline:<8} {qb} VDD VSS replica_cell")
     lines += section("Precharge")
     lines += ["Xprecharge rbl_0 rblb_0 PRE_N VDD precharge",
               "", ".ends replica_column", ""]
@@ -215,6 +220,24 @@ def array():
               "Xreplica_column rwl_far RWL2 PRE_N rbl VDD VSS replica_column",
               "Xreplica rbl ARM_B SAE RDONE VDD VSS replica", "", ".ends array", ""]
     return "\n".join(lines)
+
+
+def free_replica_nodes(text):
+    """Replica cell instances whose storage node is not tied to a supply.
+
+    A replica_cell exposes its BLB-side storage node QB as its fourth port,
+    and its other storage node is the output of the inverter on QB, so the
+    cell is fixed from power-up exactly when QB is VDD or VSS.
+    """
+    free = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1] == "replica_cell":
+            if len(words) != 8:
+                raise ValueError(f"replica_cell instance with {len(words) - 2} nets: {line}")
+            if words[4] not in ("VDD", "VSS"):
+                free.append(words[0])
+    return free
 
 
 def main(folder="cells"):

@@ -7,8 +7,10 @@ The whole-macro benches start from an operating point with every cell held
 by .ic. From all nodes at 0 V that point needs dynamic gmin stepping, about
 230 Newton iterations that each cost several times a transient one, since
 ngspice revisits every .ic node on each iteration. Starting from this node
-set it converges in about a dozen. The values are a starting guess only,
-so a stale file costs time, never a result.
+set it converges in about a dozen. The values are a starting guess only.
+A stale entry on a node that no longer exists inside an instance that does
+stops ngspice with a syntax error, so the operating-point run that makes
+the file starts without it.
 """
 
 import glob

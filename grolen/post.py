@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from grolen import stimulus
-from grolen.measure import (MeasureError, clock_to_q, crossings, differential_at_enable,
-                            first_crossing, read_wrdata, snm_butterfly, value_at)
+from grolen.measure import (MeasureError, clock_to_q, crossings, differential_at,
+                            first_crossing, high_line_loss, kick_shift, read_wrdata,
+                            snm_butterfly, value_at)
 
 BITS = 8
 Q_NAMES = stimulus.Q_NAMES
@@ -123,24 +124,47 @@ def function16():
     show("power_uw", average_power(time, current, start, end, vdd) * 1e6)
 
 
-def read_windows(time, waves, index, vdd):
-    """Wordline, replica wordline, RDONE and SAE rise times of the read at cycle index."""
-    after = stimulus.edge_time(index)
-    return {name: first_crossing(time, waves[probe], vdd / 2, "rise", after)
-            for name, probe in (("wordline", "v(xmacro.xarray.wl15_16)"),
-                                ("replica", "v(xmacro.xarray.rwl_far)"),
-                                ("done", "v(xmacro.rdone)"), ("enable", "v(xmacro.sae)"))}
+READ_EVENTS = (("wlen", "v(xmacro.wlen)", "rise"), ("decode", "v(xmacro.wlb15)", "fall"),
+               ("wordline", "v(xmacro.xarray.wl15_16)", "rise"),
+               ("replica", "v(xmacro.xarray.rwl_far)", "rise"), ("done", "v(xmacro.rdone)", "rise"),
+               ("enable", "v(xmacro.sae)", "rise"), ("release", "v(xmacro.pre_n)", "rise"))
 
 
-def differentials(time, waves, index, stored, vdd):
-    """{bit: bitline differential at SAE} for the read at cycle index."""
-    after = stimulus.edge_time(index)
+def read_events(time, waves, index, vdd):
+    """50% crossing times of the read at cycle index, from its clock edge on."""
+    edge = first_crossing(time, waves["v(clk)"], vdd / 2, "rise", stimulus.edge_time(index) - 0.2e-9)
+    moments = {"clock": edge}
+    for name, probe, way in READ_EVENTS:
+        moments[name] = first_crossing(time, waves[probe], vdd / 2, way, edge)
+    return moments
+
+
+def sense_outputs(time, waves, moment, vdd):
+    """{bit: (first output rise through VDD/2, separation by VDD/10)} after SAE."""
     result = {}
     for bit in range(BITS):
-        bl, blb = (waves[name] for name in stimulus.bitline_names(bit))
-        result[bit] = differential_at_enable(time, bl, blb, waves["v(xmacro.sae)"], vdd,
-                                             (stored >> bit) & 1, after)
+        so, sob = (np.asarray(waves[f"v(xmacro.{side}{bit})"]) for side in ("so", "sob"))
+        rises = [t for wave in (so, sob) for t in crossings(time, wave, vdd / 2, "rise")
+                 if moment <= t < moment + 2e-9]
+        if not rises:
+            raise MeasureError(f"neither amplifier output of bit {bit} rises after SAE")
+        separated = first_crossing(time, np.abs(so - sob), vdd / 10, "rise", moment)
+        result[bit] = (min(rises), separated)
     return result
+
+
+def differentials(time, waves, moment, stored):
+    """{bit: bitline differential at moment} of the read of 'stored'."""
+    return {bit: differential_at(time, *(waves[name] for name in stimulus.bitline_names(bit)),
+                                 moment, (stored >> bit) & 1)
+            for bit in range(BITS)}
+
+
+def high_losses(time, waves, moments, stored):
+    """{bit: fall of the line that should stay high, precharge release to SAE}."""
+    return {bit: high_line_loss(time, *(waves[name] for name in stimulus.bitline_names(bit)),
+                                (stored >> bit) & 1, moments["release"], moments["enable"])
+            for bit in range(BITS)}
 
 
 def read():
@@ -155,6 +179,8 @@ def read():
     normal, margin = worst
     previous = cycles[normal - 1].expect if normal else stimulus.READ_START_Q
     stored = cycles[normal].expect
+    events = {index: read_events(time, waves, index, vdd) for index in worst}
+    moments = events[normal]
 
     # access time, both output edges
     start = stimulus.edge_time(normal) - 0.2e-9
@@ -170,39 +196,76 @@ def read():
         show("access_ns", delays[edge] * 1e9)
 
     # differential at SAE, each mode
-    normal_mv = differentials(time, waves, normal, stored, vdd)
-    margin_mv = differentials(time, waves, margin, stored, vdd)
+    normal_mv = differentials(time, waves, moments["enable"], stored)
+    margin_mv = differentials(time, waves, events[margin]["enable"], stored)
     show("bitline_mv", worst_value(normal_mv.values(), "min") * 1e3)
+    show("bitline_mv", worst_value(normal_mv.values(), "max") * 1e3)
     show("margin_bitline_mv", worst_value(margin_mv.values(), "min") * 1e3)
     ratios = [margin_mv[bit] / normal_mv[bit] * 100 for bit in range(BITS)]
     show("margin_pct", worst_value(ratios, "min"))
     show("margin_pct", worst_value(ratios, "max"))
 
-    # leakage of the 15 opposite cells: the same read with every cell of the
-    # column holding the value of row 15, less the worst-pattern read
-    uniform = read_wrdata(folder() / "read_uniform.txt", stimulus.READ_PROBES)
-    uniform_mv = differentials(uniform["scale"], uniform, normal, stored, vdd)
-    show("leak_mv", worst_value([(uniform_mv[bit] - normal_mv[bit]) * 1e3 for bit in range(BITS)], "max"))
-
-    # replica and fixed parts, timed from the far end of the replica wordline
+    # replica share: the differential at the trip over that at SAE
     for index, name in ((normal, ""), (margin, "_margin")):
-        moments = read_windows(time, waves, index, vdd)
-        show(f"replica{name}_ns", (moments["done"] - moments["replica"]) * 1e9)
-        show(f"fixed{name}_ns", (moments["enable"] - moments["done"]) * 1e9)
-        show(f"wl_to_sae{name}_ns", (moments["enable"] - moments["wordline"]) * 1e9)
-        show(f"wordline_lead{name}_ns", (moments["wordline"] - moments["replica"]) * 1e9)
+        at_trip = differentials(time, waves, events[index]["done"], stored)
+        at_enable = normal_mv if index == normal else margin_mv
+        shares = [at_trip[bit] / at_enable[bit] for bit in range(BITS)]
+        show(f"replica_share{name}", worst_value(shares, "min"))
+        show(f"replica_share{name}", worst_value(shares, "max"))
 
-    # the wordline closes with SAE, and the selected mux closes after SAE
-    moments = read_windows(time, waves, normal, vdd)
+    # trip delay from the sense gate's kick on the replica bitline
+    shift = kick_shift(time, waves["v(xmacro.xarray.rbl)"], waves["v(xmacro.sae)"], moments["done"],
+                       vdd, moments["replica"])
+    show("kick_pct", shift / (moments["done"] - moments["replica"]) * 100)
+
+    # leakage on the line that stays high, from precharge release to SAE:
+    # the worst pattern less the same read with every cell holding row 15
+    uniform = read_wrdata(folder() / "read_uniform.txt", stimulus.READ_PROBES)
+    uniform_moments = read_events(uniform["scale"], uniform, normal, vdd)
+    lost = high_losses(time, waves, moments, stored)
+    lost_uniform = high_losses(uniform["scale"], uniform, uniform_moments, stored)
+    show("leak_mv", worst_value([(lost[bit] - lost_uniform[bit]) * 1e3 for bit in range(BITS)], "max"))
+
+    # stage times of the normal read, Q of the slowest bit
+    outputs = sense_outputs(time, waves, moments["enable"], vdd)
+    arrivals = {}
+    for bit in range(BITS):
+        if expected[Q_NAMES[bit]] != "hold":
+            way = expected[Q_NAMES[bit]]
+            arrivals[bit] = first_crossing(time, waves[Q_NAMES[bit]], vdd / 2, way, moments["clock"])
+    if not arrivals:
+        raise MeasureError("no Q moves in the worst-pattern read")
+    slowest = max(arrivals, key=arrivals.get)
+    stages = (("clk_wlen_ps", moments["clock"], moments["wlen"]),
+              ("decode_ps", moments["wlen"], moments["decode"]),
+              ("wordline_ps", moments["decode"], moments["wordline"]),
+              ("wl_to_sae_ps", moments["wordline"], moments["enable"]),
+              ("sense_ps", moments["enable"], outputs[slowest][0]),
+              ("output_ps", outputs[slowest][0], arrivals[slowest]))
+    for name, begin, end in stages:
+        show(name, (end - begin) * 1e12)
+    for index, name in ((normal, ""), (margin, "_margin")):
+        show(f"replica{name}_ps", (events[index]["done"] - events[index]["replica"]) * 1e12)
+        show(f"fix{name}_ps", (events[index]["enable"] - events[index]["done"]) * 1e12)
+        show(f"wordline_lead{name}_ps", (events[index]["wordline"] - events[index]["replica"]) * 1e12)
+    show("release_to_wordline_ps", (moments["wordline"] - moments["release"]) * 1e12)
+
+    # the wordline closes with SAE, and the selected mux closes only after
+    # every amplifier's outputs have separated by a tenth of VDD
     closed = first_crossing(time, waves["v(xmacro.xarray.wl15_16)"], vdd / 2, "fall", moments["enable"])
-    show("wordline_close_ns", (closed - moments["enable"]) * 1e9)
+    show("wordline_close_ps", (closed - moments["enable"]) * 1e12)
     select = "v(xmacro.rsel0_n)"
     opened = stimulus.edge_time(normal)
     early = [t for t in crossings(time, waves[select], vdd / 2, "rise") if opened <= t < moments["enable"]]
     if early:
         raise MeasureError(f"the selected read mux closed {(moments['enable'] - early[0]) * 1e12:.0f} ps before SAE")
     mux = first_crossing(time, waves[select], vdd / 2, "rise", opened)
+    separated = max(separation for _, separation in outputs.values())
+    if mux < separated:
+        raise MeasureError(f"the selected read mux closed {(separated - mux) * 1e12:.0f} ps before "
+                           "the amplifier outputs separated by a tenth of VDD")
     show("mux_close_ps", (mux - moments["enable"]) * 1e12)
+    show("mux_after_separation_ps", (mux - separated) * 1e12)
 
     # lowest bitline level of the normal read, and how far the precharged
     # bitlines rise above VDD before the wordline opens and after SAE

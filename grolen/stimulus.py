@@ -277,8 +277,10 @@ def bitline_names(bit):
 
 
 Q_NAMES = [f"v(q{bit})" for bit in range(8)]
-READ_PROBES = ["v(clk)", *Q_NAMES, "v(xmacro.xarray.wl15_16)", "v(xmacro.xarray.rwl_far)",
-               "v(xmacro.rdone)", "v(xmacro.sae)", "v(xmacro.rsel0_n)", "v(xmacro.rsel1_n)",
+SENSE_NAMES = [f"v(xmacro.{side}{bit})" for bit in range(8) for side in ("so", "sob")]
+READ_PROBES = ["v(clk)", *Q_NAMES, "v(xmacro.wlen)", "v(xmacro.wlb15)", "v(xmacro.xarray.wl15_16)",
+               "v(xmacro.xarray.rwl_far)", "v(xmacro.xarray.rbl)", "v(xmacro.rdone)", "v(xmacro.sae)",
+               "v(xmacro.pre_n)", "v(xmacro.rsel0_n)", "v(xmacro.rsel1_n)", *SENSE_NAMES,
                *[name for bit in range(8) for name in bitline_names(bit)]]
 
 

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from grolen.measure import (MeasureError, clock_to_q, differential_at_enable,
-                            read_wrdata, snm_butterfly)
+from grolen.measure import (MeasureError, clock_to_q, differential_at, differential_at_enable,
+                            high_line_loss, kick_shift, read_wrdata, snm_butterfly)
 
 VDD = 1.2
 
@@ -198,6 +198,69 @@ def test_clock_to_q_hold_and_missing_edge():
     with pytest.raises(MeasureError):
         clock_to_q(TIME, np.zeros_like(TIME), {"a": glitch}, {"a": "fall"}, VDD, 0)
 
+
+# ----------------------------------------------------------------------------
+#  Replica share, leakage and kick
+# ----------------------------------------------------------------------------
+
+SHARE_TIME = np.linspace(0, 2e-9, 2001)
+
+
+def test_differential_at_a_moment_signed_by_bit():
+    bl = np.full_like(SHARE_TIME, VDD)
+    blb = ramp(SHARE_TIME, 0.5e-9, 1.5e-9, VDD, VDD - 0.4)     # 0.2 V down at 1.0 ns
+    assert differential_at(SHARE_TIME, bl, blb, 1.0e-9, 1) == pytest.approx(0.2, abs=1e-4)
+    assert differential_at(SHARE_TIME, blb, bl, 1.0e-9, 0) == pytest.approx(0.2, abs=1e-4)
+    assert differential_at(SHARE_TIME, bl, blb, 1.0e-9, 0) == pytest.approx(-0.2, abs=1e-4)
+    with pytest.raises(MeasureError):
+        differential_at(SHARE_TIME, bl, blb, 3e-9, 1)
+    with pytest.raises(MeasureError):
+        differential_at(SHARE_TIME, bl, blb, 1e-9, 2)
+
+
+def test_high_line_loss_takes_the_line_that_stays_high():
+    sag = ramp(SHARE_TIME, 0.2e-9, 1.2e-9, VDD, VDD - 0.01)    # 10 mV over 1 ns
+    fall = ramp(SHARE_TIME, 0.5e-9, 1.5e-9, VDD, VDD - 0.4)
+    assert high_line_loss(SHARE_TIME, sag, fall, 1, 0.2e-9, 0.7e-9) == pytest.approx(5e-3, abs=1e-5)
+    assert high_line_loss(SHARE_TIME, fall, sag, 0, 0.2e-9, 0.7e-9) == pytest.approx(5e-3, abs=1e-5)
+    # the interval starts at precharge release: later start, smaller loss
+    assert high_line_loss(SHARE_TIME, sag, fall, 1, 0.45e-9, 0.7e-9) == pytest.approx(2.5e-3, abs=1e-5)
+    with pytest.raises(MeasureError):
+        high_line_loss(SHARE_TIME, sag, fall, 1, 0.7e-9, 0.2e-9)
+
+
+def kicked_line(kick):
+    """Line falling 0.5 V/ns from 0.2 ns; the gate rises from 1.0 ns and lifts it by kick."""
+    line = VDD - 0.5e9 * np.clip(SHARE_TIME - 0.2e-9, 0, None)
+    gate = ramp(SHARE_TIME, 1.0e-9, 1.2e-9, 0, VDD)
+    return line + kick * np.clip((SHARE_TIME - 1.0e-9) / 0.2e-9, 0, 1), gate
+
+
+def test_kick_shift_known_answer():
+    # 10 mV above the fit at 0.5 V/ns is 20 ps
+    line, gate = kicked_line(0.02)
+    assert kick_shift(SHARE_TIME, line, gate, 1.1e-9, VDD, 0) == pytest.approx(20e-12, abs=0.5e-12)
+    line, gate = kicked_line(0.0)
+    assert kick_shift(SHARE_TIME, line, gate, 1.1e-9, VDD, 0) == pytest.approx(0, abs=0.5e-12)
+    # a kick down would speed the trip and gives a negative shift
+    line, gate = kicked_line(-0.02)
+    assert kick_shift(SHARE_TIME, line, gate, 1.1e-9, VDD, 0) == pytest.approx(-20e-12, abs=0.5e-12)
+
+
+def test_kick_shift_rejects_a_still_line_and_an_early_gate():
+    still = np.full_like(SHARE_TIME, VDD)
+    _, gate = kicked_line(0.0)
+    with pytest.raises(MeasureError):
+        kick_shift(SHARE_TIME, still, gate, 1.1e-9, VDD, 0)
+    line, _ = kicked_line(0.0)
+    early = ramp(SHARE_TIME, 0.05e-9, 0.1e-9, 0, VDD)
+    with pytest.raises(MeasureError):
+        kick_shift(SHARE_TIME, line, early, 1.1e-9, VDD, 0)
+
+
+def test_kick_shift_is_zero_when_the_gate_moves_after_the_trip():
+    line, gate = kicked_line(0.02)
+    assert kick_shift(SHARE_TIME, line, gate, 0.9e-9, VDD, 0) == 0.0
 
 # ----------------------------------------------------------------------------
 #  Waveform files

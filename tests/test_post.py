@@ -265,31 +265,43 @@ def test_snm_post_missing_column_fails(run_dir, capsys):
 # entry; the reversed order moves it to another bit.
 
 READ_BITS = {
-    "rise_ns": [1.10, 1.45, 1.20, 1.30],      # bits 1, 3, 5, 7
-    "fall_ns": [1.00, 1.05, 1.35, 1.15],      # bits 0, 2, 4, 6
+    "rise_ns": [1.70, 2.05, 1.80, 1.90],      # bits 1, 3, 5, 7
+    "fall_ns": [1.60, 1.65, 1.95, 1.75],      # bits 0, 2, 4, 6
     "normal_mv": [240, 205, 230, 250, 260, 235, 225, 245],
     "margin_pct": [60, 58, 61, 66, 59, 55, 62, 60],
     "leak_mv": [12, 9, 17, 11, 10, 13, 8, 14],
+    "sense_ps": [60, 70, 65, 90, 75, 62, 68, 71],
     "floor_v": [0.40, 0.35, 0.45, 0.31, 0.38, 0.42, 0.44, 0.39],
     "overshoot_mv": [5, 0, 12, 3, 0, 7, 2, 0],
     "restore_overshoot_mv": [0, 9, 1, 0, 21, 4, 0, 6],
 }
 
 
-def write_read(run_dir, values, mux_glitch=False):
+def write_read(run_dir, values, mux_glitch=False, late_bit=None):
     odd, even = range(1, BITS, 2), range(0, BITS, 2)
     access = {**dict(zip(odd, values["rise_ns"])), **dict(zip(even, values["fall_ns"]))}
     access = {bit: delay * 1e-9 for bit, delay in access.items()}
     normal = {bit: value * 1e-3 for bit, value in enumerate(values["normal_mv"])}
     margin = {bit: normal[bit] * values["margin_pct"][bit] / 100 for bit in range(BITS)}
-    uniform = {bit: normal[bit] + values["leak_mv"][bit] * 1e-3 for bit in range(BITS)}
+    sag = {bit: value * 1e-3 for bit, value in enumerate(values["leak_mv"])}
+    sense = {bit: value * 1e-12 for bit, value in enumerate(values["sense_ps"])}
+    if late_bit is not None:
+        sense[late_bit] = make_cases.MUX_CLOSE + 0.1e-9
     floor = dict(enumerate(values["floor_v"]))
     overshoot = {bit: value * 1e-3 for bit, value in enumerate(values["overshoot_mv"])}
     restore = {bit: value * 1e-3 for bit, value in enumerate(values["restore_overshoot_mv"])}
     (run_dir / "read.txt").write_text(
         make_cases.read_case([normal, margin], access, floor, overshoot, mux_glitch=mux_glitch,
-                             restore_overshoot=restore))
-    (run_dir / "read_uniform.txt").write_text(make_cases.read_case([uniform]))
+                             restore_overshoot=restore, sag=sag, sense=sense))
+    # every cell holds row 15: no sag on the high line, the same differential
+    (run_dir / "read_uniform.txt").write_text(make_cases.read_case([normal]))
+
+
+def share(moments, sag, differential):
+    """Differential at the trip over that at SAE, for the synthetic lines."""
+    high = sag * (moments["done"] - moments["release"]) / (moments["enable"] - moments["release"])
+    low = (sag + differential) * (moments["done"] - moments["wordline"]) / (moments["enable"] - moments["wordline"])
+    return (low - high) / differential
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -301,13 +313,26 @@ def test_read_picks_the_worst_bit(run_dir, capsys, reverse):
     assert found["read_errors"] == [0]
 
     # largest delay of each Q edge, rise first
-    assert found["access_ns"] == pytest.approx([1.45, 1.35], abs=1e-6)
+    assert found["access_ns"] == pytest.approx([2.05, 1.95], abs=1e-6)
 
-    # smallest differential, smallest and largest margin ratio, largest leak
-    assert found["bitline_mv"] == pytest.approx([205], abs=1e-6)
+    # smallest and largest differential and margin ratio, largest leak
+    assert found["bitline_mv"] == pytest.approx([205, 260], abs=1e-6)
     assert found["margin_bitline_mv"] == pytest.approx([118.9], abs=1e-6)      # bit 1 or 6
     assert found["margin_pct"] == pytest.approx([55, 66], abs=1e-6)
     assert found["leak_mv"] == pytest.approx([17], abs=1e-6)
+
+    # replica share, smallest and largest over the bits
+    normal, margin = make_cases.READ_TIMING
+    for moments, suffix, scale in ((normal, "", None), (margin, "_margin", "margin_pct")):
+        shares = []
+        for bit in range(BITS):
+            differential = values["normal_mv"][bit] * 1e-3
+            if scale:
+                # the margin read has no sag, only the first read does
+                shares.append(share(moments, 0.0, differential * values[scale][bit] / 100))
+            else:
+                shares.append(share(moments, values["leak_mv"][bit] * 1e-3, differential))
+        assert found[f"replica_share{suffix}"] == pytest.approx([min(shares), max(shares)], abs=1e-6)
 
     # lowest and highest bitline level in the normal read
     assert found["low_bitline_v"] == pytest.approx([0.31], abs=1e-9)
@@ -321,16 +346,31 @@ def test_read_timing_figures(run_dir, capsys):
     assert code == 0, error
     normal, margin = make_cases.READ_TIMING
     for moments, suffix in ((normal, ""), (margin, "_margin")):
-        assert found[f"replica{suffix}_ns"] == pytest.approx(
-            [(moments["done"] - moments["replica"]) * 1e9], abs=1e-6)
-        assert found[f"fixed{suffix}_ns"] == pytest.approx(
-            [(moments["enable"] - moments["done"]) * 1e9], abs=1e-6)
-        assert found[f"wl_to_sae{suffix}_ns"] == pytest.approx(
-            [(moments["enable"] - moments["wordline"]) * 1e9], abs=1e-6)
-        assert found[f"wordline_lead{suffix}_ns"] == pytest.approx(
-            [(moments["wordline"] - moments["replica"]) * 1e9], abs=1e-6)
-    assert found["wordline_close_ns"] == pytest.approx([make_cases.WORDLINE_CLOSE * 1e9], abs=1e-6)
+        assert found[f"replica{suffix}_ps"] == pytest.approx(
+            [(moments["done"] - moments["replica"]) * 1e12], abs=1e-3)
+        assert found[f"fix{suffix}_ps"] == pytest.approx(
+            [(moments["enable"] - moments["done"]) * 1e12], abs=1e-3)
+        assert found[f"wordline_lead{suffix}_ps"] == pytest.approx(
+            [(moments["wordline"] - moments["replica"]) * 1e12], abs=1e-3)
+
+    # stage times up to Q of the slowest bit (bit 3, rising at 2.05 ns)
+    stages = {"clk_wlen_ps": normal["wlen"], "decode_ps": normal["decode"] - normal["wlen"],
+              "wordline_ps": normal["wordline"] - normal["decode"],
+              "wl_to_sae_ps": normal["enable"] - normal["wordline"], "sense_ps": 90e-12,
+              "output_ps": 2.05e-9 - normal["enable"] - 90e-12}
+    for name, value in stages.items():
+        assert found[name] == pytest.approx([value * 1e12], abs=1e-3), name
+    assert sum(found[name][0] for name in stages) == pytest.approx(2050, abs=1e-3)
+    assert found["release_to_wordline_ps"] == pytest.approx(
+        [(normal["wordline"] - normal["release"]) * 1e12], abs=1e-3)
+
+    # the straight replica bitline has no kick
+    assert found["kick_pct"] == pytest.approx([0], abs=1e-6)
+    assert found["wordline_close_ps"] == pytest.approx([make_cases.WORDLINE_CLOSE * 1e12], abs=1e-3)
     assert found["mux_close_ps"] == pytest.approx([make_cases.MUX_CLOSE * 1e12], abs=1e-3)
+    # outputs pass a tenth of VDD 40 ps before their half point; bit 3 is last
+    assert found["mux_after_separation_ps"] == pytest.approx(
+        [(make_cases.MUX_CLOSE - 90e-12 + 0.4 * make_cases.Q_EDGE) * 1e12], abs=1e-3)
 
 
 def test_read_mux_closing_before_sae_fails(run_dir, capsys):
@@ -338,6 +378,14 @@ def test_read_mux_closing_before_sae_fails(run_dir, capsys):
     code, _, error = run_post("read", capsys)
     assert code == 1
     assert "before SAE" in error
+
+
+@pytest.mark.parametrize("bit", [0, 5])
+def test_read_mux_closing_before_the_outputs_separate_fails(run_dir, capsys, bit):
+    write_read(run_dir, READ_BITS, late_bit=bit)
+    code, _, error = run_post("read", capsys)
+    assert code == 1
+    assert "separated" in error
 
 
 def test_read_without_the_uniform_run_fails(run_dir, capsys):

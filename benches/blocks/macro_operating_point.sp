@@ -4,7 +4,6 @@ Grolen idle operating point for the node set
 * ============================================================================
 
 .include benches/common/harness.spice
-.include benches/common/nodeset.spice
 
 Vmacro vdd_macro 0 {vdd}
 Vbench vdd_bench 0 {vdd}

@@ -39,9 +39,6 @@ Xload0 q0 vdd_bench 0 q_load
 * ----------------------------------------------------------------------------
 *  Solver
 * ----------------------------------------------------------------------------
-* Gear at reltol 1e-3 takes half the iterations of the configuration's 1e-4
-* on this 3,700-device macro, with the same figures.
-.option method=gear reltol=1e-3
 * One thread a run. The compiled device models otherwise spread their
 * evaluation over every core: a 16-cycle function run took 281 s of CPU
 * against 194 s on one thread, with the same iterations and figures.

@@ -139,46 +139,73 @@ def pulse(rise, fall):
 
 
 # 50% crossings after the clock edge of each row 15 read (normal, margin)
-READ_TIMING = ({"replica": 0.50e-9, "wordline": 0.60e-9, "done": 1.20e-9, "enable": 1.50e-9},
-               {"replica": 0.50e-9, "wordline": 0.60e-9, "done": 1.10e-9, "enable": 1.25e-9})
+READ_TIMING = ({"wlen": 0.30e-9, "release": 0.32e-9, "decode": 0.45e-9, "replica": 0.50e-9,
+                "wordline": 0.60e-9, "done": 1.20e-9, "enable": 1.50e-9},
+               {"wlen": 0.30e-9, "release": 0.32e-9, "decode": 0.45e-9, "replica": 0.50e-9,
+                "wordline": 0.60e-9, "done": 1.10e-9, "enable": 1.25e-9})
 WORDLINE_CLOSE = 0.15e-9    # after SAE
 MUX_CLOSE = 0.08e-9         # after SAE, selected column (rsel0_n)
 PRECHARGE = 5e-9            # after the clock edge
+TRIP_DROP = 0.4             # replica bitline fall at the trip
+SENSE = 0.07e-9             # amplifier output rise after SAE, unless given
+
+
+def low_pulse(fall, rise):
+    """Corners of a line at VDD that falls through VDD/2 at 'fall' and rises at 'rise'."""
+    return [(time, VDD - level) for time, level in pulse(fall, rise)]
 
 
 def read_case(differential, access=None, floor=None, overshoot=None, timing=READ_TIMING,
-              mux_glitch=False, restore_overshoot=None):
+              mux_glitch=False, restore_overshoot=None, sag=None, sense=None):
     """wrdata text of the row 15 reads of the read bench, one for each entry of differential.
 
     differential holds, for each read, {bit: bitline differential at SAE}.
     access maps a bit to its clock-to-Q delay in the first read, floor to
     the level its falling bitline reaches before precharge, overshoot to how
     far its high bitline rises above VDD before the wordline opens, and
-    restore_overshoot to how far it rises as precharge resumes. With
+    restore_overshoot to how far it rises as precharge resumes. sag maps a
+    bit to the fall of its high line from precharge release to SAE in the
+    first read, and sense to its amplifier output delay after SAE. With
     mux_glitch, rsel0_n pulses high before SAE in the first read.
     """
     cycles = stimulus.read_program()[:len(differential)]
     stop = stimulus.stop_time(cycles)
     floor = floor or {}
     overshoot = overshoot or {}
-    rise = {name: [] for name in ("wordline", "replica", "done", "enable", "select")}
+    sag = sag or {}
+    sense = sense or {}
+    names = ("wlen", "decode", "wordline", "replica", "done", "enable", "select", "release", "rbl")
+    rise = {name: [] for name in names}
     signals = {"v(clk)": clock_points(cycles, stop)}
 
     # control, one pulse of each per read
     for number, moments in enumerate(timing[:len(cycles)]):
         edge = stimulus.edge_time(number) + stimulus.EDGE / 2
         enable = edge + moments["enable"]
-        rise["wordline"] += pulse(edge + moments["wordline"], enable + WORDLINE_CLOSE)
-        rise["replica"] += pulse(edge + moments["replica"], enable + WORDLINE_CLOSE)
+        closed = enable + WORDLINE_CLOSE
+        rise["wlen"] += pulse(edge + moments["wlen"], closed - 0.1e-9)
+        rise["decode"] += low_pulse(edge + moments["decode"], closed - 0.05e-9)
+        rise["wordline"] += pulse(edge + moments["wordline"], closed)
+        rise["replica"] += pulse(edge + moments["replica"], closed)
         rise["done"] += pulse(edge + moments["done"], edge + 4e-9)
         rise["enable"] += pulse(enable, edge + 4e-9)
+        rise["release"] += pulse(edge + moments["release"], edge + PRECHARGE)
         if mux_glitch and number == 0:
             rise["select"] += pulse(edge + 1.0e-9, edge + 1.1e-9)
         rise["select"] += pulse(enable + MUX_CLOSE, edge + 4e-9)
-    for name, probe in (("wordline", "v(xmacro.xarray.wl15_16)"), ("replica", "v(xmacro.xarray.rwl_far)"),
-                        ("done", "v(xmacro.rdone)"), ("enable", "v(xmacro.sae)"),
-                        ("select", "v(xmacro.rsel0_n)")):
+        # replica bitline: straight from the replica wordline through the trip
+        start, trip = edge + moments["replica"], edge + moments["done"]
+        slope = TRIP_DROP / (trip - start)
+        rise["rbl"] += [(start, VDD), (trip, VDD - TRIP_DROP),
+                        (trip + (VDD - TRIP_DROP) / slope, 0.0), (edge + PRECHARGE, 0.0),
+                        (edge + PRECHARGE + 0.4e-9, VDD)]
+    for name, probe in (("wlen", "v(xmacro.wlen)"), ("wordline", "v(xmacro.xarray.wl15_16)"),
+                        ("replica", "v(xmacro.xarray.rwl_far)"), ("done", "v(xmacro.rdone)"),
+                        ("enable", "v(xmacro.sae)"), ("select", "v(xmacro.rsel0_n)"),
+                        ("release", "v(xmacro.pre_n)")):
         signals[probe] = [(0.0, 0.0)] + rise[name]
+    signals["v(xmacro.wlb15)"] = [(0.0, VDD)] + rise["decode"]
+    signals["v(xmacro.xarray.rbl)"] = [(0.0, VDD)] + rise["rbl"]
     signals["v(xmacro.rsel1_n)"] = [(0.0, 0.0)]
 
     # Q moves from the row 14 word to the row 15 word in the first read
@@ -191,19 +218,32 @@ def read_case(differential, access=None, floor=None, overshoot=None, timing=READ
             points += [(moment - Q_EDGE / 2, was), (moment + Q_EDGE / 2, now)]
         signals[f"v(q{bit})"] = points
 
-    # bitlines: linear from wordline rise to SAE, then on to the floor
+    # amplifier outputs: the one of the read value rises after SAE
+    for bit in range(BITS):
+        high, low = [(0.0, 0.0)], [(0.0, 0.0)]
+        for number, moments in enumerate(timing[:len(cycles)]):
+            edge = stimulus.edge_time(number) + stimulus.EDGE / 2
+            high += pulse(edge + moments["enable"] + sense.get(bit, SENSE), edge + 4e-9)
+        one = (cycles[0].expect >> bit) & 1
+        signals[f"v(xmacro.so{bit})"], signals[f"v(xmacro.sob{bit})"] = (high, low) if one else (low, high)
+
+    # bitlines: the low line linear from wordline rise to SAE, then on to
+    # the floor; the high line sags from precharge release to SAE
     for bit in range(BITS):
         high, low = [(0.0, VDD)], [(0.0, VDD)]
         for number, moments in enumerate(timing[:len(cycles)]):
             edge = stimulus.edge_time(number) + stimulus.EDGE / 2
             opened, enable = edge + moments["wordline"], edge + moments["enable"]
+            released = edge + moments["release"]
             bottom = floor.get(bit, 0.4) if number == 0 else 0.4
             above = overshoot.get(bit, 0.0) if number == 0 else 0.0
             restore = (restore_overshoot or {}).get(bit, 0.0) if number == 0 else 0.0
-            high += [(edge + 0.2e-9, VDD), (edge + 0.3e-9, VDD + above), (opened, VDD),
-                     (edge + PRECHARGE, VDD), (edge + PRECHARGE + 0.2e-9, VDD + restore),
-                     (edge + PRECHARGE + 0.4e-9, VDD)]
-            low += [(opened, VDD), (enable, VDD - differential[number][bit]),
+            loss = sag.get(bit, 0.0) if number == 0 else 0.0
+            between = released + 0.5 * (opened - released)
+            high += [(released, VDD), (between, VDD + above), (opened, VDD - loss * (opened - released) / (enable - released)),
+                     (enable, VDD - loss), (edge + PRECHARGE, VDD - loss),
+                     (edge + PRECHARGE + 0.2e-9, VDD + restore), (edge + PRECHARGE + 0.4e-9, VDD)]
+            low += [(opened, VDD), (enable, VDD - loss - differential[number][bit]),
                     (enable + 0.5e-9, bottom), (edge + PRECHARGE, bottom),
                     (edge + PRECHARGE + 0.4e-9, VDD)]
         bl, blb = stimulus.bitline_names(bit)
