@@ -5,8 +5,11 @@
 .subckt precharge BL BLB PRE_N VDD
 
 * pull-up
-* 0.30 um restores a 0 V bitline of 14.5 fF to VDD-50 mV in 0.40 ns at ss
-* (array_precharge), a 3.7x margin on 1.5 ns that keeps PRE_N load small
+* 0.30 um restores the drawn bitline (about 30 fF) from a write to VDD-50 mV
+* 0.99 ns after PRE_N falls at ss -40 C (write_time, extracted column), a
+* 1.5x margin on 1.5 ns that keeps PRE_N load small. The written row is
+* still open for the first 0.73 ns of that, since a write closes its
+* wordline through the decoder.
 XMP1 BL  PRE_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XMP2 BLB PRE_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 

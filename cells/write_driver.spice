@@ -19,8 +19,9 @@ XMA2P WDX  DB   VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 * fan-out 3.5 into the output stage
 XMA3N WDI  WDX  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMA3P WDI  WDX  VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-* 2.0 um pulls a 14.5 fF bitline through the mux below 0.1 VDD in 0.23 ns
-* at sf -40 C (array_write). The pull-up only holds WD high while idle.
+* 2.0 um pulls the drawn bitline (about 30 fF) through the mux below 0.1 VDD
+* 0.31 ns after WEN at sf and 0.38 ns at ss, -40 C (write_time, extracted
+* column). The pull-up only holds WD high while idle.
 XMA4N WD   WDI  VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XMA4P WD   WDI  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 

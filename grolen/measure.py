@@ -166,6 +166,37 @@ def gap_crossings(sign):
 
 
 # ----------------------------------------------------------------------------
+#  Write margin
+# ----------------------------------------------------------------------------
+
+def write_trip(bitline, high, low):
+    """Bitline level in volts at which a cell flips, from a falling bitline sweep.
+
+    high is the storage node on the lowered bitline's side, which holds 1 at
+    the start, and low the other one. The cell has flipped at the first point
+    where high lies below low, and the level returned is the bitline's at the
+    point before, the last on the unflipped branch. A cell that starts the
+    wrong way, never flips, or flips back raises.
+    """
+    bitline, high, low = (np.asarray(v, dtype=float) for v in (bitline, high, low))
+    if not (bitline.shape == high.shape == low.shape) or bitline.ndim != 1 or bitline.size < 10:
+        raise MeasureError("write sweep columns differ in length or hold under ten points")
+    if not (np.all(np.isfinite(bitline)) and np.all(np.isfinite(high)) and np.all(np.isfinite(low))):
+        raise MeasureError("write sweep holds a value that is not finite")
+    if np.any(np.diff(bitline) >= 0):
+        raise MeasureError("write sweep bitline does not fall at every point")
+    flipped = high < low
+    if flipped[0]:
+        raise MeasureError("the cell does not hold 1 on the lowered side at the start")
+    if not flipped.any():
+        raise MeasureError(f"the cell did not flip down to a bitline of {bitline[-1]:.3g} V")
+    index = int(np.argmax(flipped))
+    if not flipped[index:].all():
+        raise MeasureError("the cell flipped back while the bitline fell")
+    return float(bitline[index - 1])
+
+
+# ----------------------------------------------------------------------------
 #  Bitline differential
 # ----------------------------------------------------------------------------
 

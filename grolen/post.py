@@ -13,6 +13,7 @@ import numpy as np
 from grolen import stimulus
 from grolen.measure import (MeasureError, clock_to_q, crossings, differential_at_enable,
                             first_crossing, read_wrdata, snm_butterfly, value_at)
+from grolen.measure import write_trip
 
 BITS = 8
 Q_NAMES = stimulus.Q_NAMES
@@ -270,7 +271,39 @@ def snm():
     show("read_snm_mv", snm_butterfly(curves["scale"], curves["v(out_a)"], curves["v(out_b)"]) * 1e3)
 
 
-BENCHES = {"function": function, "function16": function16, "read": read, "startup": startup, "snm": snm}
+def write_margin():
+    """Worst of the two write directions of one cell, in percent of VDD."""
+    vdd = supply()
+    levels = {}
+    for line, high, low in (("bl", "v(xcell.q)", "v(xcell.qb)"), ("blb", "v(xcell.qb)", "v(xcell.q)")):
+        sweep = read_wrdata(folder() / f"write_{line}.txt", [f"v({line})", high, low])
+        levels[line] = write_trip(sweep[f"v({line})"], sweep[high], sweep[low])
+        show(f"{line}_margin_pct", levels[line] / vdd * 100)
+    show("margin_pct", worst_value(levels.values(), "min") / vdd * 100)
+
+
+def check_operating_point(text):
+    """A transient deck must start from a converged operating point.
+
+    When the operating point fails, ngspice falls back to a transient one and
+    goes on, which can leave the control's latches unsettled.
+    """
+    if "no. of data rows" not in text.lower():
+        raise MeasureError("the simulator log holds no finished analysis")
+    for line in text.splitlines():
+        if "transient op" in line.lower():
+            raise MeasureError(f"the operating point failed: {line.strip()}")
+
+
+def write_time():
+    path = folder() / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulator log")
+    check_operating_point(path.read_text(errors="replace"))
+
+
+BENCHES = {"function": function, "function16": function16, "read": read, "startup": startup, "snm": snm,
+           "write_margin": write_margin, "write_time": write_time}
 
 
 def main(argv):

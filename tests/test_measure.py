@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from grolen.measure import (MeasureError, clock_to_q, differential_at_enable,
-                            read_wrdata, snm_butterfly)
+                            read_wrdata, snm_butterfly, write_trip)
 
 VDD = 1.2
 
@@ -115,6 +115,55 @@ def test_snm_rejects_garbled_input():
         snm_butterfly(SWEEP, np.where(SWEEP > 0.3, np.nan, curve), curve)
     with pytest.raises(MeasureError):
         snm_butterfly(SWEEP, curve, 2 * SWEEP)          # rises faster than the sweep
+
+
+# ----------------------------------------------------------------------------
+#  Write trip
+# ----------------------------------------------------------------------------
+
+def write_sweep(trip, points=121):
+    """Falling bitline with a cell that flips below trip volts."""
+    bitline = np.linspace(VDD, 0.0, points)
+    held = np.where(bitline > trip, VDD - 0.1 * (VDD - bitline), 0.1 * bitline)
+    other = np.where(bitline > trip, 0.1, VDD)
+    return bitline, held, other
+
+
+@pytest.mark.parametrize("trip", [0.3, 0.6])
+def test_write_trip_known_answer(trip):
+    bitline, held, other = write_sweep(trip + 0.005)
+    assert write_trip(bitline, held, other) == pytest.approx(trip + 0.01, abs=1e-9)
+
+
+def test_write_trip_swapped_nodes_fail():
+    bitline, held, other = write_sweep(0.4)
+    with pytest.raises(MeasureError, match="does not hold 1"):
+        write_trip(bitline, other, held)
+
+
+def test_write_trip_without_a_flip_fails():
+    bitline, held, other = write_sweep(-0.1)
+    with pytest.raises(MeasureError, match="did not flip"):
+        write_trip(bitline, held, other)
+
+
+def test_write_trip_flip_back_fails():
+    bitline, held, other = write_sweep(0.4)
+    held[-3:] = VDD
+    with pytest.raises(MeasureError, match="flipped back"):
+        write_trip(bitline, held, other)
+
+
+def test_write_trip_rejects_garbled_input():
+    bitline, held, other = write_sweep(0.4)
+    with pytest.raises(MeasureError):
+        write_trip(bitline[::-1], held[::-1], other[::-1])       # rising bitline
+    with pytest.raises(MeasureError):
+        write_trip(bitline, held[:-1], other)
+    with pytest.raises(MeasureError):
+        write_trip(bitline[:5], held[:5], other[:5])
+    with pytest.raises(MeasureError):
+        write_trip(bitline, np.where(bitline < 0.2, np.nan, held), other)
 
 
 # ----------------------------------------------------------------------------

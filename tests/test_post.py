@@ -235,6 +235,43 @@ def test_average_power_needs_samples():
 
 
 # ----------------------------------------------------------------------------
+#  Write time bench
+# ----------------------------------------------------------------------------
+
+CONVERGED = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 2059
+flip_ns = 0.117
+"""
+
+
+def test_write_time_converged_log_passes(run_dir, capsys):
+    (run_dir / "run.log").write_text(CONVERGED)
+    code, _, err = run_post("write_time", capsys)
+    assert code == 0
+    assert not err
+
+
+@pytest.mark.parametrize("text", [
+    CONVERGED.replace("Dynamic gmin stepping completed",
+                      "Warning: Dynamic gmin stepping failed\nNote: Transient op started"),
+    "Note: Transient op finished successfully\nNo. of Data Rows : 2059\n",
+    "flip_ns = 0.117\n",
+])
+def test_write_time_fallback_or_unfinished_run_fails(run_dir, capsys, text):
+    (run_dir / "run.log").write_text(text)
+    code, _, err = run_post("write_time", capsys)
+    assert code == 1
+    assert err
+
+
+def test_write_time_missing_log_fails(run_dir, capsys):
+    code, _, err = run_post("write_time", capsys)
+    assert code == 1
+    assert "run.log" in err
+
+
+# ----------------------------------------------------------------------------
 #  SNM bench
 # ----------------------------------------------------------------------------
 
@@ -255,6 +292,51 @@ def test_snm_post_missing_column_fails(run_dir, capsys):
     code, found, _ = run_post("snm", capsys)
     assert code == 1
     assert not found
+
+
+# ----------------------------------------------------------------------------
+#  Write margin bench
+# ----------------------------------------------------------------------------
+
+def write_sweep_file(path, line, trip):
+    """A falling sweep of one bitline whose cell flips below trip volts."""
+    held, other = ("q", "qb") if line == "bl" else ("qb", "q")
+    rows = [f"v-sweep v({line}) v(xcell.{held}) v(xcell.{other})"]
+    for level in np.linspace(VDD, 0.0, 121):
+        flipped = level < trip
+        rows.append(f"{level:.12e} {level:.12e} {0.0 if flipped else VDD:.12e} {VDD if flipped else 0.0:.12e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("bl_trip, blb_trip", [(0.305, 0.505), (0.505, 0.305)])
+def test_write_margin_takes_the_worse_side(run_dir, capsys, bl_trip, blb_trip):
+    write_sweep_file(run_dir / "write_bl.txt", "bl", bl_trip)
+    write_sweep_file(run_dir / "write_blb.txt", "blb", blb_trip)
+    code, found, _ = run_post("write_margin", capsys)
+    assert code == 0
+
+    # 10 mV steps: the last unflipped level is 0.31 V, 25.8% of 1.2 V
+    assert found["margin_pct"] == pytest.approx([0.31 / VDD * 100], rel=1e-5)
+    assert found["bl_margin_pct"] == pytest.approx([(bl_trip + 0.005) / VDD * 100], rel=1e-5)
+    assert found["blb_margin_pct"] == pytest.approx([(blb_trip + 0.005) / VDD * 100], rel=1e-5)
+
+
+def test_write_margin_missing_side_fails(run_dir, capsys):
+    write_sweep_file(run_dir / "write_bl.txt", "bl", 0.4)
+    code, found, err = run_post("write_margin", capsys)
+    assert code == 1
+    assert "margin_pct" not in found
+    assert "write_blb.txt" in err
+
+
+def test_write_margin_garbled_file_fails(run_dir, capsys):
+    write_sweep_file(run_dir / "write_bl.txt", "bl", 0.4)
+    write_sweep_file(run_dir / "write_blb.txt", "blb", 0.4)
+    text = (run_dir / "write_blb.txt").read_text().replace("0.000000000000e+00", "nan", 1)
+    (run_dir / "write_blb.txt").write_text(text)
+    code, found, _ = run_post("write_margin", capsys)
+    assert code == 1
+    assert "margin_pct" not in found
 
 
 # ----------------------------------------------------------------------------
