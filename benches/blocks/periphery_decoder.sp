@@ -37,7 +37,8 @@ XA4 hid clk a4 a4_n reg 0 input_register
 * ----------------------------------------------------------------------------
 *  Decoder and drivers
 * ----------------------------------------------------------------------------
-Xdut a1 a1_n a2 a2_n a3 a3_n a4 a4_n wlen rwlb wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 dec 0 row_decoder
+Xdut a1 a1_n a2 a2_n a3 a3_n a4 a4_n wlen rwlb wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 margin_off rwlb2 dec 0 row_decoder
+Xmargin margin_off vddx 0 sg13g2_tielo
 Xwd0  wlb0 wld  wl0  wld 0 wordline_driver
 Xwd1  wlb1 wld  wl1  wld 0 wordline_driver
 Xwd2  wlb2 wld  wl2  wld 0 wordline_driver
