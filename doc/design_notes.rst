@@ -375,11 +375,67 @@ cause and its fix. Figures are from the schematic.
    extracted column, gives every other node a starting level in units of
    VDD; the operating point then converges in about 11 iterations with no
    gmin stepping. The read bench at tt gave the same iterations and
-   figures as in the CI run. The node set is a starting guess only, so a
-   stale file costs time, never a result; `make nodeset` writes it again.
+   figures as in the CI run. The node set is a starting guess only;
+   `make nodeset` writes it again (see 6.5 for a stale file).
    It was first included in the shared harness, and so in the startup
    bench too, where every case starts with uic; there it still changed the
    first steps, and in the two-core CI run the ss ramp with CLK low stalled
    at 814 ns ("timestep too small"). Only the benches that start from an
    operating point (read, function, standby) include it now, and the
    startup deck is again the one that ran through at all five corners.
+
+6. Read timed by one inversion
+------------------------------
+
+6.1 Wordline closed late by the kill path
+   With the detector's output RDONE driving the kill NAND2, the wordline
+   fell 447 ps after SAE at ss and -40 C against the control bench's
+   350 ps, and 527 ps once an AOI22 for the write kill loaded RDONE
+   further. The one-eighth detector cannot drive a gate of that size. The
+   kill now starts from SAE, which the large sense gate drives anyway,
+   through an AOI21 (SAE, or trip and trip_late in a write), a 4/8 um
+   inverter and a 28/8 um KILL_B driver, and the wordline driver's KILL_B
+   PMOS and output NMOS went to 2.4 and 3.0 um: 318 to 323 ps at ss
+   (control bench, both temperatures).
+
+6.2 Precharge returned before a write wordline closed
+   A write closed its wordline through WLEN and the decoder, so the
+   precharge came back 0.6 to 0.7 ns before the wordline fell at ss
+   (write time bench, first cut). The AOI21 of 6.1 kills the wordlines at
+   the end of the write extension too, and the wordline is now down
+   0.50 ns before precharge returns at ss and -40 C (write time bench,
+   precharge_open_ns).
+
+6.3 Replica strength reference cut short
+   The replica_strength row timed one cell's bitline from 0.2 to 0.5 V
+   below VDD in the first read. With the wordline closing 0.3 ns after
+   SAE, that line no longer reached 0.5 V at ss and 125 C, the measure
+   found the crossing in a later cycle and gave a ratio of 147. A 0.1 to
+   0.2 V window read during the wordline's own rise and gave 4.4 at ff.
+   Both lines are now timed in the write cycle, whose wordline stays open
+   through the write extension: 5.5 to 6.8 over the corners with k = 8
+   (control bench).
+
+6.4 Margin mode at 68% with one cell a row
+   With k = 7 and the other nine rows on the margin wordline (k' = 16) the
+   margin differential was 67 to 68% of normal at tt and 66% at ss, since
+   the replica share is 0.64 and the step is 1 - s + s k / k'. Putting two
+   cells in a margin row gave 61% at tt with k' = 23. The normal
+   differential was then 349 mV at ff and -40 C against the band's 350, so
+   k went to 8 with two cells in each of the 8 margin rows (k' = 24).
+
+6.5 Stale node set stops the read bench
+   Removing the replica column's mux and amplifier left node-set entries
+   on nets that no longer existed inside an instance that did, and
+   ngspice stopped with ".nodeset syntax error" instead of ignoring them.
+   The operating-point run that writes the node set used the node set
+   itself, so it failed the same way. That run no longer includes it, and
+   a test checks every entry against the netlists, the flat names of the
+   extracted column included.
+
+6.6 Harness tolerance over the configuration's
+   The harness set reltol 1e-3 over the configuration's 1e-4 for every
+   macro bench, so a read figure did not say which tolerance made it. The
+   harness no longer sets it. At tt and -40 C the read bench took 4,579
+   iterations against 2,940, and the differential moved by 0.2 mV and
+   margin mode by 0.2 points (read bench, one run each).

@@ -57,6 +57,78 @@ def spice(levels):
     return "\n".join(lines) + "\n"
 
 
+def scopes(texts):
+    """{subcircuit: (nets, {instance: subcircuit})} of SPICE texts, '' for the top level.
+
+    Names are lower case, as ngspice keeps them. Instances of subcircuits
+    that no text defines (kit devices and standard cells) are listed with
+    their subcircuit name all the same.
+    """
+    found = {"": (set(), {})}
+    current = ""
+    for text in texts:
+        statements = []
+        for line in text.splitlines():
+            line = line.split("$")[0].strip().lower()
+            if line.startswith("+") and statements:
+                statements[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                statements.append(line)
+        for statement in statements:
+            words = [word for word in statement.split() if "=" not in word]
+            if words[0] == ".subckt":
+                current = words[1]
+                found[current] = (set(words[2:]), {})
+            elif words[0] == ".ends":
+                current = ""
+            elif words[0][0] == "x" and len(words) > 2:
+                nets, instances = found[current]
+                nets.update(words[1:-1])
+                instances[words[0]] = words[-1]
+    return found
+
+
+def missing_nodes(names, texts):
+    """Node-set names whose instance path or last net is not in the texts.
+
+    A path that enters a subcircuit none of the texts defines is taken as
+    found, since only the project's own netlists change.
+    """
+    found = scopes(texts)
+    missing = []
+    for name in names:
+        parts = name.lower().split(".")
+        scope = ""
+        for instance in parts[:-1]:
+            child = found[scope][1].get(instance)
+            if child is None:
+                missing.append(name)
+                break
+            if child not in found:
+                break
+            scope = child
+        else:
+            if len(parts) > 1 and not has_net(found, scope, parts[-1]):
+                missing.append(name)
+    return missing
+
+
+def has_net(found, scope, net):
+    """net is in scope, or is 'instance_net' of a flattened instance of it.
+
+    The extracted column is flat, and its nets inside a leaf cell keep the
+    instance name as a prefix (xsense_latch).
+    """
+    nets, instances = found[scope]
+    if net in nets:
+        return True
+    for instance, child in instances.items():
+        if net.startswith(instance + "_") and child in found:
+            if has_net(found, child, net[len(instance) + 1:]):
+                return True
+    return False
+
+
 def main():
     result = subprocess.run(["signoff", "sim", CONFIG, "operating_point", "--corner", "tt",
                              "--out", FOLDER],

@@ -2,6 +2,9 @@
 #  test_nodeset.py  Node set filter and operating-point reader
 # ============================================================================
 
+import re
+from pathlib import Path
+
 import pytest
 
 from grolen import nodeset
@@ -33,3 +36,26 @@ def test_a_missing_or_short_row_fails(tmp_path, content):
     path.write_text(content)
     with pytest.raises(SystemExit):
         nodeset.read_point(path, vdd=1.2)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLISTS = [ROOT / "benches" / "common" / "harness.spice", *sorted((ROOT / "cells").glob("*.spice"))]
+
+
+def test_every_node_set_entry_exists_in_the_netlists():
+    # a stale entry inside an instance that still exists stops ngspice
+    names = re.findall(r"^\.nodeset v\(([^)]+)\)", (ROOT / nodeset.OUTPUT).read_text(), re.MULTILINE)
+    assert len(names) > 1000
+    texts = [path.read_text() for path in NETLISTS]
+    assert nodeset.missing_nodes(names, texts) == []
+
+
+def test_stale_entries_are_found():
+    texts = [".subckt inner A B\nXM1 A B mid VSS sg13_lv_nmos w=1u\n.ends inner\n"
+             ".subckt outer A\nXin A n1 inner\nXbuf n1 n2 VDD VSS sg13g2_buf_1\n.ends outer\n",
+             "Xtop a outer\n"]
+    # xin_mid is the flat name an extracted netlist gives the inner net
+    names = ["xtop.n1", "xtop.xin.mid", "xtop.xbuf.internal", "xtop.xin_mid", "xtop.n9",
+             "xtop.xgone.mid", "xtop.xin.gone", "xtop.xin_gone"]
+    assert nodeset.missing_nodes(names, texts) == ["xtop.n9", "xtop.xgone.mid", "xtop.xin.gone",
+                                                   "xtop.xin_gone"]
