@@ -58,9 +58,10 @@ Q7..Q0    output     read data, held until the next read
    must be held only until then.
 
 3.4 Margin mode
-   MARGIN is a static test pin. It bypasses the delay segment between the
-   replica detector and the SAE gate, which is sized on the pull time of the
-   real bitline, so the differential at SAE falls to about 64% of normal.
+   MARGIN is a static test pin. It opens a second replica wordline whose
+   nine cells join the seven of a normal read, so the replica bitline
+   reaches the sense gate's trip level sooner and the differential at SAE
+   falls to about 64% of normal (section 6).
 
 3.5 Power-up
    The control has no reset pin. From any power-up state it returns to idle
@@ -197,48 +198,106 @@ pulls the input gates down. The access time still meets its limit with
 6. Read margin
 --------------
 
-The read-margin model (``grolen/model.py``) takes its parameters from its
-own bench at each corner (``grolen/model_bench.py``): the read current of a
-cell against bitline voltage, the leakage of an off cell, the extracted
-bitline capacitance, the wordline-to-SAE time of a reduced replica path,
-the offset sensitivity of the sense amplifier to each device's threshold,
-with the kit's Pelgrom coefficients, and the input-referred noise from
-``.noise``. It integrates the cell current over the window to get the
-differential at SAE on the bitlines and at the sense-amplifier inputs
-behind the read mux, and compares it with a read of the extracted column in
-the same window. The per-bit failure probability Pf is the chance that the
-offset, the read-current spread and the noise together exceed the
-differential at the amplifier inputs, and the yield is Y = exp(-N Pf) with
-N = 256. The table gives each term at each corner from the model bench of
-the run named in section 10.
+The read-margin model (``grolen/model.py``) predicts the read from
+parameters that its own bench (``grolen/model_bench.py``) simulates at
+the corner being judged. The bench runs five short decks: the cell's read
+current against bitline and wordline level and an off cell's leakage
+(``cell.sp``), the small-signal loads of the extracted column and of the
+replica bitline at each bitline level (``capacitance.sp``), the sense
+gate's trip level and fixed delay on the replica column with the SAE load
+of eight drawn columns (``replica.sp``), the amplifier's offset
+sensitivities, and its input-referred noise from ``.noise``.
+
+The wordline-to-SAE time is the replica's own. Seven copies of the cell
+current (sixteen in margin mode), each following the simulated wordline
+edge, pull the replica bitline's capacitance from its level at precharge
+release to the trip level of the sense gate, the level at which the
+loaded gate's static output crosses VDD/2. T_fix, from that crossing to
+SAE, comes from the sense gate deck. The replica bitline's load is taken
+with the gate armed and SAE held, because under its 80 fF SAE hardly moves
+before the trip. Over that window the model integrates the read current
+on BL with its sense input behind the open mux, and the leakage of the 15
+opposite cells on BLB, the line that should stay high, from precharge
+release (PRE_N within 1% of VDD) on, starting from the bitline levels that
+the column deck gives at that moment. BLB also follows BL through their
+coupling capacitance. The per-bit failure probability Pf is the chance
+that the offset, the read-current spread and the noise together exceed
+the differential at the amplifier inputs, and the yield is
+Y = exp(-N Pf) with N = 256.
+
+The model is checked against its column deck (``benches/model/read.sp``),
+a normal-mode read of the extracted column at the far end of row 15,
+timed by its own replica column and sense gate and driven by the
+macro's control, decoder and wordline drivers. SAE, PRE_N and the
+wordline carry the cells of the other bits (seven amplifier tails,
+fourteen precharge cells) and the wiring of the seven other drawn
+columns from the current extraction, so no typed window or load sits on
+the timed path. The table gives each term at each corner from
+``signoff sim signoff/grolen.toml model`` (one run a corner, outside CI).
 
 ==================================  ======  ======  ======  ======  ======
 Term                                tt      ss      ff      sf      fs
 ==================================  ======  ======  ======  ======  ======
-Wordline to SAE (ps)                375     569     296     453     488
-Bitline differential, column (mV)   513     460     505     422     498
-Bitline differential, model (mV)    509     449     512     421     486
-Model against column (%)            0.8     2.5     1.3     0.4     2.4
-Differential at SA inputs (mV)      436     361     454     366     405
-Leakage of 15 cells (mV)            0.0     0.0     1.7     0.0     0.9
+Wordline to SAE, model (ps)         238     379     180     281     316
+Wordline to SAE, column deck (ps)   241     383     183     285     319
+Pull to trip, model (ps)            73      128     50      93      89
+Pull to trip, column deck (ps)      77      134     54      99      94
+T_fix, model (ps)                   163     249     127     186     224
+Bitline differential, model (mV)    309     284     302     245     308
+Bitline differential, deck (mV)     319     293     301     255     316
+Model against deck (%)              3.1     3.0     0.3     4.0     2.6
+Differential at SA inputs (mV)      272     248     269     220     265
+Leakage on BLB from release (mV)    0.0     0.0     1.8     0.0     1.1
 Offset sigma (mV)                   5.9     5.2     6.9     5.3     6.6
-Noise, estimate (mV rms)            1.5     1.8     1.4     1.3     1.8
-Read-current spread, sigma (mV)     11.7    8.5     11.2    13.6    10.0
-Margin at SA inputs (sigma)         33.1    35.5    34.2    24.9    33.5
-log10 Pf                            -239    -275    -256    -136    -246
+Read-current spread, sigma (mV)     9.2     11.4    7.5     10.1    8.8
+Margin at SA inputs (sigma)         24.6    19.7    26.2    19.1    23.8
+log10 Pf                            -133    -85     -150    -81     -124
 Yield                               1.000   1.000   1.000   1.000   1.000
 ==================================  ======  ======  ======  ======  ======
 
-The smallest margin, 24.9 sigma at sf, is so large that a Gaussian tail
-says only that random read failures are not a concern at these sigmas;
-the yield rounds to 1. The noise is an estimate at the DC sensing bias,
-because ngspice has no periodic noise analysis. The model takes the read
-mux as closed when its gate reaches 10% of VDD, which leaves the input
-differential 2 to 5% optimistic, and it counts only the threshold
-mismatch of the amplifier. At ff the model's offset sigma, 6.9 mV, is
-below the 8.2 mV of the 40-sample sense_offset bench. The model's
-leakage at ff and 125 C (1.7 mV) is a quarter of the read bench's
-uniform-less-worst figure (7.2 mV); the difference is not explained yet.
+The model's wordline-to-SAE time is within 2% of the deck's at every
+corner, and the residue is in the pull (the replica wordline couples into
+the replica bitline through its seven access devices, which the model
+does not count). The deck's high line ends 19 to 25 mV above its level at
+release, because the rising wordline couples into both bitlines alike, so
+the kick leaves the differential alone. The model takes the read mux as
+open up to SAE and counts only the threshold mismatch of the amplifier.
+At ff the model's differential at the amplifier inputs is 12% above the
+deck's (269 against 241 mV) while the bitline differentials agree, and
+the cause of that gap is not yet known.
+
+The whole-macro read bench is not run by the model bench, so the table
+below sets the model's differential at SAE beside the read bench's of the
+CI run named in section 10, at each corner. The model figures are those of
+the table above.
+
+=================  ===============  ===================
+Corner             Model (mV)       Read bench (mV)
+=================  ===============  ===================
+tt, 1.2 V, 27 C    309              from the CI run
+ss, 1.08 V, -40 C  284              from the CI run
+ff, 1.32 V, 125 C  302              from the CI run
+sf, 1.08 V, -40 C  245              from the CI run
+fs, 1.08 V, 125 C  308              from the CI run
+=================  ===============  ===================
+
+The read bench's leakage figure (uniform pattern less worst pattern, 7.2 mV
+at ff and 125 C in the earlier design) counts both bitlines, since in the
+uniform pattern the 15 cells leak from BL instead, and with precharge
+released at the start of the access half of the loss came before the
+wordline opened, on bitlines that stood 35 to 50 mV above VDD. The earlier
+model integrated from the wordline on and from VDD, so it gave a quarter
+of that figure. The model now takes the loss on BLB alone, from precharge
+release, which is released by the wordline enable, and from the simulated
+level at release (1.8 mV at ff and 125 C).
+
+Margin mode screens weak cells. With an amplifier at six sigma of offset
+and noise (37 mV at tt), a cell reads in normal mode down to 13.1% of the
+nominal read current and fails in margin mode below 21.5% (tt, model
+bench, ``model.normal_fail_fraction`` and ``model.margin_screen_fraction``),
+so margin mode fails the cells between 13.1 and 21.5% of nominal that a
+normal read still passes. At ss, -40 C the two fractions are 12.8 and
+21.0%, and at sf 14.7 and 25.0%.
 
 A stretch check compares the model's importance-sampled Pf with 200
 mismatch runs of the schematic column in a sense window short enough

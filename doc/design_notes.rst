@@ -383,3 +383,65 @@ cause and its fix. Figures are from the schematic.
    at 814 ns ("timestep too small"). Only the benches that start from an
    operating point (read, function, standby) include it now, and the
    startup deck is again the one that ran through at all five corners.
+
+6. Read-margin model
+--------------------
+
+6.1 Window copied from the model's own deck
+   The model took its wordline-to-SAE window from a cut-down column deck
+   whose typed SAE, precharge and kill loads gave a window 7 to 9% short
+   of the macro's, so its 0.8 to 2.5% agreement tested only the
+   integration. The model now predicts the window from the replica (seven
+   cell currents on the replica bitline down to the sense gate's trip
+   level, plus T_fix from its own sense gate deck), and the column deck
+   is timed by its own replica and sense gate with the macro's control,
+   decoder and wordline drivers. At tt the predicted window is 238 ps
+   against the deck's 241 ps.
+
+6.2 Leakage counted from the wordline and from VDD
+   The model integrated the opposite cells' leakage only from the
+   wordline to SAE and from VDD, while the bitlines float from precharge
+   release and stood 35 to 50 mV above VDD when the wordline opened, and
+   the read bench's uniform-less-worst figure counts both bitlines. The
+   model now integrates the leakage on BLB alone from precharge release
+   (PRE_N within 1% of VDD), from the bitline levels that the column deck
+   gives at that moment.
+
+6.3 Replica bitline load with the gate armed
+   The small-signal load of the replica bitline with the sense gate armed
+   rose from 27 to 87 fF near the trip level, because at 1 MHz SAE follows
+   the full static gain through the gate's Miller capacitance. In a read
+   SAE carries about 80 fF and stays within 20 mV of ground until the
+   replica bitline is about 0.55 V at tt. The load is now taken with the
+   gate armed and SAE held at ground, which counts the channel of the
+   gate's input device and no Miller share.
+
+6.4 Step wordline in the replica pull
+   With the cell current switched on at the wordline's VDD/2 crossing, the
+   model's pull to the trip level was 57 ps at tt against 77 ps in the
+   deck, because the pull is no longer than the 71 ps wordline rise. The
+   model now follows the wordline edge of its sense gate deck, with the
+   read current against wordline level from the cell deck, which gives
+   73 ps. The rest is the replica wordline's coupling into the replica
+   bitline through the seven access devices.
+
+6.5 Lumped bitline and sense input
+   The bitline differential was integrated with BL and its sense input as
+   one node, while the PMOS mux lets BL run about 30 mV ahead of the input
+   at tt. The model was 8% low at tt. BL now comes from the two-node
+   integration that already gave the sense input, and the model is 3% low.
+
+6.6 SAE wiring of the other seven drawn columns
+   Every bit of the macro is a drawn column, whose extracted SAE wiring is
+   9.2 fF, but the column deck and the sense gate deck carried only one
+   drawn column and schematic amplifiers. T_fix was 110 to 115 ps at tt
+   instead of 161 ps. Both decks now add the SAE, PRE_N and WL15 wiring of
+   the other drawn columns, summed from the current extraction.
+
+6.7 Operating point of the capacitance deck at ss
+   With precharge off, the replica column's BLB side has no driven path,
+   and at ss and -40 C the operating point failed gmin and source stepping
+   and fell back to a transient one, which the bench rejects. A node set
+   on that line did not help. A 1 TOhm shunt on every node
+   (.option rshunt=1e12) lets it converge and leaves every load figure at
+   tt and ss unchanged to the printed digit.

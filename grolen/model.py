@@ -48,39 +48,160 @@ def constant(value, low, high, name):
     return Table([low, high], [value, value], name)
 
 
-def integrate(rate, start, window, step=STEP):
-    """Levels after window seconds of dV/dt = rate(V), fourth-order Runge-Kutta.
+def integrate_between(rate, start, begin, end, step=STEP):
+    """Levels at time end of dV/dt = rate(V, t) from start at time begin, fourth-order Runge-Kutta.
 
     start and the result are arrays, so coupled nodes integrate together.
     """
+    window = end - begin
     if not window > 0:
         raise ModelError(f"the window of {window:.4g} s is not positive")
     count = max(1, math.ceil(window / step))
     step = window / count
     level = np.array(start, dtype=float)
-    for _ in range(count):
-        first = rate(level)
-        second = rate(level + 0.5 * step * first)
-        third = rate(level + 0.5 * step * second)
-        fourth = rate(level + step * third)
+    for index in range(count):
+        now = begin + index * step
+        first = rate(level, now)
+        second = rate(level + 0.5 * step * first, now + 0.5 * step)
+        third = rate(level + 0.5 * step * second, now + 0.5 * step)
+        fourth = rate(level + step * third, now + step)
         level = level + step / 6 * (first + 2 * second + 2 * third + fourth)
     return level
+
+
+def integrate(rate, start, window, step=STEP):
+    """Levels after window seconds of dV/dt = rate(V)."""
+    return integrate_between(lambda level, _: rate(level), start, 0.0, window, step)
+
+
+def time_to_level(rate, start, level, limit, begin=0.0, step=STEP):
+    """Time at which dV/dt = rate(V, t), from start at time begin, carries the node down to level.
+
+    The crossing is interpolated within the step, and a level not reached
+    within limit seconds of begin raises.
+    """
+    if not limit > 0:
+        raise ModelError(f"the limit of {limit:.4g} s is not positive")
+    if not level < start:
+        raise ModelError(f"the level {level:.4g} V is not below the start {start:.4g} V")
+    now, value = begin, float(start)
+    while now < begin + limit:
+        after = integrate_between(lambda node, time: np.array([rate(node[0], time)]), [value], now, now + step)[0]
+        if after <= level:
+            return now + step * (value - level) / (value - after)
+        now, value = now + step, after
+    raise ModelError(f"the level {level:.4g} V is not reached within {limit:.4g} s (at {value:.4g} V)")
+
+
+def scaled(table, factor, name=None):
+    return Table(table.volts, table.values * factor, name or f"{table.name} x {factor:g}")
+
+
+# ----------------------------------------------------------------------------
+#  Wordline edge
+# ----------------------------------------------------------------------------
+
+class Wordline:
+    """Share of full read current while a wordline rises.
+
+    gate is the read current against wordline level at a precharged
+    bitline. times (seconds from the reference wordline's VDD/2 crossing)
+    and levels give the edge, which starts at times[0] and holds its last
+    level after the last time. With no gate the share is 1 from times[0].
+    """
+
+    def __init__(self, gate, vdd, times, levels):
+        times, levels = np.asarray(times, dtype=float), np.asarray(levels, dtype=float)
+        if times.ndim != 1 or times.shape != levels.shape or times.size < 1:
+            raise ModelError("a wordline edge needs times and levels of one length")
+        if np.any(np.diff(times) <= 0):
+            raise ModelError("the wordline edge's times do not rise")
+        self.gate, self.vdd, self.times, self.levels = gate, vdd, times, levels
+        self.start = float(times[0])
+        self.full = gate(vdd) if gate is not None else 1.0
+        if not self.full > 0:
+            raise ModelError("no read current with the wordline at VDD")
+
+    @classmethod
+    def ramp(cls, gate, vdd, rise, delay=0.0):
+        """A linear edge with a 10 to 90% rise time, through VDD/2 at delay."""
+        if not rise > 0:
+            raise ModelError(f"a rise time of {rise:.4g} s is not positive")
+        half = 0.625 * rise
+        return cls(gate, vdd, [delay - half, delay + half], [0.0, vdd])
+
+    def __call__(self, time):
+        if time < self.start:
+            return 0.0
+        if self.gate is None:
+            return 1.0
+        level = min(max(float(np.interp(time, self.times, self.levels)), 0.0), self.vdd)
+        return max(self.gate(level), 0.0) / self.full
+
+
+STEP_WORDLINE = Wordline(None, 1.0, [0.0], [1.0])
+
+
+# ----------------------------------------------------------------------------
+#  Replica timing
+# ----------------------------------------------------------------------------
+
+def replica_pull(pull, idle, load, float_time, start, trip, groups, cells, limit=20e-9):
+    """Time from the replica wordline's VDD/2 crossing until its bitline reaches the trip level.
+
+    The bitline floats from precharge release, float_time before that
+    crossing, with every cell leaking as an idle one. groups holds
+    (cells, Wordline) for the pull cells of each replica wordline, and the
+    cells of no group keep leaking.
+    """
+    pulling = sum(count for count, _ in groups)
+    if not 0 < pulling <= cells:
+        raise ModelError(f"{pulling} pull cells of {cells}")
+    begin = min(wordline.start for _, wordline in groups)
+    if float_time + begin < 0:
+        raise ModelError(f"the replica wordline starts {-(float_time + begin) * 1e12:.1f} ps before release")
+    level = float_level(idle, load, float_time + begin, start, cells)
+
+    def rate(value, time):
+        share = sum(count * wordline(time) for count, wordline in groups)
+        return -(share * pull(value) + (cells - pulling) * idle(value)) / load(value)
+
+    return time_to_level(rate, level, trip, limit, begin)
+
+
+def wordline_to_enable(pull_time, fixed, replica_lead):
+    """Addressed wordline to SAE: the replica's pull and fixed delay, less the replica wordline's lead."""
+    return pull_time + fixed - replica_lead
 
 
 # ----------------------------------------------------------------------------
 #  Differential on the bitlines
 # ----------------------------------------------------------------------------
 
-def read_fall(read, returned, load, window, start, cells=OPPOSITE_CELLS):
-    """Fall of the read bitline: the cell's current and the opposite cells' over the load."""
-    rate = lambda level: -(read(level[0]) + cells * returned(level[0])) / load(level[0])
-    return start - integrate(rate, [start], window)[0]
+def float_level(leak, load, duration, start, cells):
+    """Level of a floating line after duration seconds of cells leaking from it."""
+    if duration < 0:
+        raise ModelError(f"a float of {duration:.4g} s is negative")
+    if duration == 0 or cells == 0:
+        return float(start)
+    rate = lambda level: -cells * leak(level[0]) / load(level[0])
+    return float(integrate(rate, [start], duration)[0])
+
+
+def read_fall(read, returned, load, window, start, cells=OPPOSITE_CELLS, wordline=STEP_WORDLINE):
+    """Fall of the read bitline up to window after the wordline's VDD/2 crossing.
+
+    The read cell's current follows the wordline edge, the opposite cells
+    return theirs throughout.
+    """
+    rate = lambda level, time: -(wordline(time) * read(level[0]) + cells * returned(level[0])) / load(level[0])
+    begin = min(wordline.start, 0.0)
+    return start - integrate_between(rate, [start], begin, window)[0]
 
 
 def leakage_drop(leak, load, window, start, cells=OPPOSITE_CELLS):
     """Fall of the other bitline from the leakage of the opposite cells."""
-    rate = lambda level: -cells * leak(level[0]) / load(level[0])
-    return start - integrate(rate, [start], window)[0]
+    return start - float_level(leak, load, window, start, cells)
 
 
 def coupling_drop(coupling, start, end, load, points=201):
@@ -95,53 +216,108 @@ def coupling_drop(coupling, start, end, load, points=201):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(levels)) / 2 / load)
 
 
-def bitline_differential(fall, drop, coupled):
-    return fall - drop - coupled
+def bitline_levels(read, returned, leak, loads, float_time, window, start, cells=OPPOSITE_CELLS,
+                   wordline=STEP_WORDLINE):
+    """Both bitlines and the read sense input at SAE, from precharge release.
+
+    Release is float_time before the wordline's VDD/2 crossing, and start
+    holds BL and BLB then. Until the wordline edge starts, BL loses the read
+    cell's leakage and the opposite cells' returned current. From then it
+    carries the read current, with its sense input behind the open mux
+    (sense_levels), so BL runs ahead of the lumped line by the mux lag.
+    BLB, the line that should stay high, loses the leakage of the opposite
+    cells over the whole float and its coupling to the falling BL. loads
+    holds the tables of sense_levels and 'other' and 'coupling'.
+    """
+    bl_start, blb_start = start
+    begin = min(wordline.start, 0.0)
+    if float_time + begin < 0:
+        raise ModelError(f"the wordline starts {-(float_time + begin) * 1e12:.1f} ps before precharge release")
+    bl_edge = bl_start
+    if float_time + begin > 0:
+        bl_edge -= read_fall(leak, returned, loads["total"], float_time + begin, bl_start, cells)
+    bl, sense = sense_levels(read, returned, loads, window, window, bl_edge, cells, wordline)
+    leak_drop = leakage_drop(leak, loads["other"], float_time + window, blb_start, cells)
+    coupled = coupling_drop(loads["coupling"], bl_edge, bl, loads["other"](blb_start))
+    return {"bl": bl, "sense": sense, "blb": blb_start - leak_drop - coupled, "edge": bl_edge,
+            "fall": bl_edge - bl, "leak": leak_drop, "coupling": coupled}
 
 
-def leakage_loss(cell_alone, fall, drop):
-    """Differential lost to the opposite cells on both bitlines."""
-    return cell_alone - fall + drop
+def bitline_differential(levels):
+    return levels["blb"] - levels["bl"]
 
 
 # ----------------------------------------------------------------------------
 #  Differential at the sense-amplifier inputs
 # ----------------------------------------------------------------------------
 
-def sense_levels(read, returned, loads, window, close, start, cells=OPPOSITE_CELLS):
+def sense_levels(read, returned, loads, window, close, start, cells=OPPOSITE_CELLS, wordline=STEP_WORDLINE):
     """Read bitline and its sense input at the end of the window.
 
     The sense input follows the bitline through the PMOS mux until the read
-    select closes, then keeps its charge. loads holds the tables 'total'
-    (bitline with the sense input), 'input' (sense input, bitline held),
-    'mutual' (between the two) and 'mux' (pass conductance).
+    select closes, then keeps its charge. Both start at start when the
+    wordline edge starts. loads holds the tables 'total' (bitline with the
+    sense input), 'input' (sense input, bitline held), 'mutual' (between
+    the two) and 'mux' (pass conductance).
     """
     if not 0 < close <= window:
         raise ModelError(f"the mux closes at {close:.4g} s, outside the window of {window:.4g} s")
 
-    def rate(level, conducting):
+    def rate(level, time, conducting):
         bitline, sense = level
         mutual = loads["mutual"](bitline)
         own = loads["input"](sense)
         matrix = np.array([[loads["total"](bitline) - own + 2 * mutual, -mutual],
                            [-mutual, own]])
         mux = loads["mux"](0.5 * (bitline + sense)) * (sense - bitline) if conducting else 0.0
-        current = np.array([-read(bitline) - cells * returned(bitline) + mux, -mux])
+        current = np.array([-wordline(time) * read(bitline) - cells * returned(bitline) + mux, -mux])
         return np.linalg.solve(matrix, current)
 
-    level = integrate(lambda level: rate(level, True), [start, start], close)
+    begin = min(wordline.start, 0.0)
+    level = integrate_between(lambda level, time: rate(level, time, True), [start, start], begin, close)
     if window > close:
-        level = integrate(lambda level: rate(level, False), level, window - close)
+        level = integrate_between(lambda level, time: rate(level, time, False), level, close, window)
     return level
 
 
-def sense_differential(read, returned, leak, loads, window, close, start, cells=OPPOSITE_CELLS):
-    """Differential between the sense inputs at SAE, held from the mux closing."""
-    _, sense = sense_levels(read, returned, loads, window, close, start, cells)
-    fall = read_fall(read, returned, loads["total"], close, start, cells)
-    other = start - leakage_drop(leak, loads["other"], close, start, cells)
-    other -= coupling_drop(loads["coupling"], start, start - fall, loads["other"](start))
-    return other - sense
+def sense_differential(read, returned, leak, loads, float_time, window, start, cells=OPPOSITE_CELLS,
+                       wordline=STEP_WORDLINE):
+    """Differential between the sense inputs at SAE, the mux open through the window.
+
+    The high input follows BLB, so it takes BLB's level.
+    """
+    levels = bitline_levels(read, returned, leak, loads, float_time, window, start, cells, wordline)
+    return levels["blb"] - levels["sense"]
+
+
+# ----------------------------------------------------------------------------
+#  Margin screen
+# ----------------------------------------------------------------------------
+
+def sense_threshold(offset, noise, sigmas=6):
+    """Smallest differential an amplifier at 'sigmas' of offset and noise still reads."""
+    return sigmas * root_sum_square([offset, noise])
+
+
+def weakest_fraction(differential, threshold, tolerance=1e-4):
+    """Fraction of nominal read current at which differential(fraction) falls to threshold.
+
+    differential must rise with the fraction: the nominal cell (1) must read
+    and a cell with no current (0) must fail, or no fraction is defined.
+    """
+    low, high = 0.0, 1.0
+    if not differential(high) > threshold:
+        raise ModelError(f"the nominal cell gives {differential(high) * 1e3:.1f} mV, "
+                         f"not above {threshold * 1e3:.1f} mV")
+    if not differential(low) < threshold:
+        raise ModelError(f"a cell with no read current still gives {differential(low) * 1e3:.1f} mV")
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if differential(middle) > threshold:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
 
 
 # ----------------------------------------------------------------------------

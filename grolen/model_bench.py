@@ -17,6 +17,7 @@ import numpy as np
 
 from grolen import model
 from grolen.measure import MeasureError, read_wrdata
+from grolen.netlist import MARGIN_PULLS, REPLICA_PULLS
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -29,8 +30,9 @@ SHIFT = 2e-3
 LATCH_LEVEL = 0.05
 LINEARITY = 0.05
 
-# bias levels of the capacitance runs, from above VDD down to this level
-LOWEST_LEVEL = 0.2
+# bias levels of the capacitance runs, from above VDD down to this level, below
+# every level that the model integrates through
+LOWEST_LEVEL = 0.3
 LEVEL_STEP = 0.05
 
 READ_DEVICES = ("xma1", "xmd1")
@@ -40,7 +42,7 @@ LOG_ERRORS = re.compile(r"^\s*error|fail|timestep too small|singular matrix|conv
                         r"interrupted due to error", re.IGNORECASE)
 STOPPED = re.compile(r"condition met: stop")
 STEPPED = re.compile(r"stepping completed")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s+(?:at|from)=.*)?\s*$")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -170,6 +172,34 @@ def cell_states(netlist, directive, vdd):
     return "\n".join(lines)
 
 
+def wire_loads(netlist, nets):
+    """{net: total extracted capacitance on it} from the C elements of the drawn column."""
+    totals = {net: 0.0 for net in nets}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0][:1] in ("C", "c"):
+            continue
+        for net in words[1:3]:
+            if net in totals:
+                totals[net] += spice_number(words[3])
+    empty = [net for net, total in totals.items() if not total > 0]
+    if empty:
+        raise BenchError(f"{netlist}: no extracted capacitance on {', '.join(empty)}")
+    return totals
+
+
+def other_bits(netlist):
+    """Deck values for the extracted wiring of the seven drawn columns a deck leaves out.
+
+    Each bit's drawn column carries its own SAE, PRE_N and WL15 wiring, and
+    a deck with one drawn column adds that of the other seven, from the
+    current extraction.
+    """
+    loads = wire_loads(netlist, ("SAE", "PRE_N", "WL15"))
+    return {"SAE_WIRE": f"{7 * loads['SAE']:.6g}", "SAE_WIRE_ALL": f"{8 * loads['SAE']:.6g}",
+            "PRE_WIRE": f"{7 * loads['PRE_N']:.6g}", "WORDLINE_WIRE": f"{7 * loads['WL15']:.6g}"}
+
+
 def fill(template, values):
     text = Path(template).read_text()
     for name, value in sorted(values.items(), key=lambda item: -len(item[0])):
@@ -285,8 +315,7 @@ def cell_currents(folder, settings, coefficients):
         waves = read_wrdata(Path(folder) / name, [column])
         return model.Table(waves["scale"], waves[column], name)
 
-    currents = {"read": table("read.txt", "read"), "other": table("other.txt", "other"),
-                "same": table("same.txt", "same")}
+    currents = {name: table(f"{name}.txt", name) for name in ("read", "other", "same", "pull", "idle", "gate")}
     shifted = [(table(f"read_{device}_{parameter}_up.txt", "shifted"),
                 table(f"read_{device}_{parameter}_down.txt", "shifted"))
                for device, parameter, _, _ in steps]
@@ -304,14 +333,14 @@ def column_loads(folder, settings):
     vdd = settings["vdd"]
     text = fill(DECKS / "capacitance.sp", {
         "SIGNOFF_HEADER": settings["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": settings["SIGNOFF_NETLIST"],
-        "CELL_STATES": cell_states(settings["SIGNOFF_NETLIST"], ".nodeset", vdd),
+        "ROOT": ROOT, "CELL_STATES": cell_states(settings["SIGNOFF_NETLIST"], ".nodeset", vdd),
         "LEVELS": " ".join(f"{level:g}" for level in levels(vdd))})
     return parse_loads(simulate(folder, "capacitance", text), levels(vdd))
 
 
 def parse_loads(output, expected):
-    """Tables of the capacitance run: total, coupling, input, mutual, mux, other."""
-    names = ("bitline", "coupling", "input", "mutual", "mux", "other")
+    """Tables of the capacitance run: total, coupling, input, mutual, mux, other, and the replica's."""
+    names = ("bitline", "coupling", "input", "mutual", "mux", "other", "replica", "margin")
     rows = {}
     for line in output.splitlines():
         match = LOAD_LINE.match(line.strip())
@@ -331,36 +360,108 @@ def parse_loads(output, expected):
     volts = sorted(rows)
     tables = {name: model.Table(volts, [rows[level][name] for level in volts], name) for name in names}
     tables["total"] = tables.pop("bitline")
-    for name in ("total", "input", "other"):
+    for name in ("total", "input", "other", "replica", "margin"):
         if min(tables[name].values) <= 0:
             raise BenchError(f"capacitance: {name} load not positive")
     return tables
 
 
 # ----------------------------------------------------------------------------
-#  Read window and the column's differentials
+#  Sense gate and the column read
 # ----------------------------------------------------------------------------
 
-READ_FIGURES = ("wordline_s", "enable_s", "close_s", "bl_v", "blb_v", "sbl_v", "sblb_v")
+FIXED_FIGURES = ("trip_v", "normal_wordline_s", "normal_low_s", "normal_high_s", "normal_trip_s",
+                 "normal_enable_s", "margin_wordline_s", "second_wordline_s", "second_low_s",
+                 "second_high_s", "margin_trip_s", "margin_enable_s")
+EDGE_PROBES = ("v(xnormal.rwl_far)", "v(xmargin.xcolumn.rwl2_9)")
+READ_FIGURES = ("release_s", "replica_s", "wordline_s", "trip_s", "enable_s", "select_v",
+                "bl_release_v", "blb_release_v", "rbl_release_v", "bl_v", "blb_v", "sbl_v", "sblb_v")
 
 
-def column_read(folder, settings):
+def sense_gate(folder, settings):
+    text = fill(DECKS / "replica.sp", {"SIGNOFF_HEADER": settings["SIGNOFF_HEADER"], "ROOT": ROOT,
+                                       "SAE_STOP": f"{0.9 * settings['vdd']:.6g}",
+                                       **other_bits(settings["SIGNOFF_NETLIST"])})
+    timing = gate_timing(printed(simulate(folder, "replica", text), FIXED_FIGURES, "replica"), settings["vdd"])
+    waves = read_wrdata(Path(folder) / "edges.txt", EDGE_PROBES)
+    timing["edges"] = {name: edge(waves["scale"], waves[probe], settings["vdd"])
+                       for name, probe in zip(("first", "second"), EDGE_PROBES)}
+    timing["edges"]["second"] = (timing["edges"]["second"][0] + timing["second_delay"],
+                                 timing["edges"]["second"][1])
+    return timing
+
+
+def edge(time, level, vdd, floor=0.02):
+    """A wordline's rise as (times from its VDD/2 crossing, levels), from where it leaves floor * VDD."""
+    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+    above = np.nonzero(level >= 0.5 * vdd)[0]
+    if not above.size or above[0] == 0:
+        raise MeasureError("the wordline never crosses VDD/2 from below")
+    middle = above[0]
+    crossing = time[middle - 1] + (0.5 * vdd - level[middle - 1]) * (time[middle] - time[middle - 1]) \
+        / (level[middle] - level[middle - 1])
+    low = np.nonzero(level[:middle] < floor * vdd)[0]
+    if not low.size:
+        raise MeasureError(f"the wordline starts above {floor:g} VDD")
+    first = low[-1]
+    return time[first:] - crossing, np.clip(level[first:], 0.0, None)
+
+
+def gate_timing(figures, vdd):
+    """Trip level, wordline edges, and the fixed delay and pull time of each mode, from the sense gate run.
+
+    The edges are the 10 to 90% rise of the replica wordline at its far end
+    and of the margin wordline at its last cell, and the margin wordline's
+    delay after the replica wordline.
+    """
+    if not 0 < figures["trip_v"] < vdd:
+        raise BenchError(f"replica: trip level {figures['trip_v']:.4g} V outside the supply")
+    timing = {"trip": figures["trip_v"]}
+    for name, prefix in (("rise", "normal"), ("second_rise", "second")):
+        low, middle, high = (figures[f"{prefix}_{edge}_s"] for edge in ("low", "wordline", "high"))
+        if not low < middle < high:
+            raise BenchError(f"replica: the {prefix} wordline's 10, 50 and 90% crossings out of order")
+        timing[name] = high - low
+    timing["second_delay"] = figures["second_wordline_s"] - figures["margin_wordline_s"]
+    for mode in ("normal", "margin"):
+        wordline, trip, enable = (figures[f"{mode}_{name}_s"] for name in ("wordline", "trip", "enable"))
+        if not wordline < trip < enable:
+            raise BenchError(f"replica: {mode} wordline, trip and SAE out of order "
+                             f"({wordline * 1e9:.4f}, {trip * 1e9:.4f}, {enable * 1e9:.4f} ns)")
+        timing[f"{mode}_fixed"] = enable - trip
+        timing[f"{mode}_pull"] = trip - wordline
+    return timing
+
+
+def column_read(folder, settings, trip):
     vdd = settings["vdd"]
     text = fill(DECKS / "read.sp", {
         "SIGNOFF_HEADER": settings["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": settings["SIGNOFF_NETLIST"],
         "ROOT": ROOT, "CELL_STATES": cell_states(settings["SIGNOFF_NETLIST"], ".ic", vdd),
-        "SAE_STOP": f"{0.9 * vdd:.6g}"})
-    return read_window(printed(simulate(folder, "read", text), READ_FIGURES, "read"))
+        "SAE_STOP": f"{0.9 * vdd:.6g}", "TRIP_LEVEL": f"{trip:.6g}",
+        **other_bits(settings["SIGNOFF_NETLIST"])})
+    return read_moments(printed(simulate(folder, "read", text), READ_FIGURES, "read"), vdd)
 
 
-def read_window(figures):
-    """Window and mux closing from the wordline rise, and the column's differentials."""
-    window = figures["enable_s"] - figures["wordline_s"]
-    close = figures["close_s"] - figures["wordline_s"]
-    if not 0 < close <= window:
-        raise BenchError(f"read: the mux closes {close * 1e12:.1f} ps after the wordline, "
-                         f"outside the window of {window * 1e12:.1f} ps")
-    return {"window": window, "close": close,
+def read_moments(figures, vdd):
+    """Intervals and levels of the column read, checked for order."""
+    order = ("release_s", "replica_s", "trip_s", "enable_s")
+    times = [figures[name] for name in order]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("read: release, replica wordline, trip and SAE out of order")
+    if not figures["release_s"] < figures["wordline_s"] < figures["enable_s"]:
+        raise BenchError("read: the wordline does not rise between precharge release and SAE")
+    if figures["select_v"] > 0.1 * vdd:
+        raise BenchError(f"read: the read select rose to {figures['select_v']:.3f} V before SAE")
+    return {"float": figures["wordline_s"] - figures["release_s"],
+            "replica_float": figures["replica_s"] - figures["release_s"],
+            "replica_lead": figures["wordline_s"] - figures["replica_s"],
+            "window": figures["enable_s"] - figures["wordline_s"],
+            "pull": figures["trip_s"] - figures["replica_s"],
+            "fixed": figures["enable_s"] - figures["trip_s"],
+            "start": (figures["bl_release_v"], figures["blb_release_v"]),
+            "replica_start": figures["rbl_release_v"],
+            "high_drop": figures["blb_release_v"] - figures["blb_v"],
             "bitline": figures["blb_v"] - figures["bl_v"], "sense": figures["sblb_v"] - figures["sbl_v"]}
 
 
@@ -449,68 +550,120 @@ def sense_noise(folder, settings):
 #  Model
 # ----------------------------------------------------------------------------
 
-def differentials(currents, loads, read, timing, start):
+MODES = {"normal": "replica", "margin": "margin"}
+
+
+def wordlines(currents, gate, vdd):
+    """The replica and addressed wordline's edge, and the margin wordline's, from the sense gate run."""
+    return {name: model.Wordline(currents["gate"], vdd, *gate["edges"][name]) for name in ("first", "second")}
+
+
+def predicted_window(currents, loads, gate, column, edges, mode):
+    """Pull time, fixed delay and wordline-to-SAE time that the replica gives in a mode."""
+    groups = [(REPLICA_PULLS, edges["first"])]
+    if mode == "margin":
+        groups.append((MARGIN_PULLS, edges["second"]))
+    pull = model.replica_pull(currents["pull"], currents["idle"], loads[MODES[mode]], column["replica_float"],
+                              column["replica_start"], gate["trip"], groups, ROWS)
+    fixed = gate[f"{mode}_fixed"]
+    return {"pull": pull, "fixed": fixed, "window": model.wordline_to_enable(pull, fixed, column["replica_lead"])}
+
+
+def differentials(currents, loads, read, column, edges, window):
     """Model differentials on the bitlines and at the sense inputs, and their terms."""
-    other_load = model.constant(loads["other"](start), loads["other"].volts[0],
-                                loads["other"].volts[-1], "other")
-    window = timing["window"]
-    fall = model.read_fall(read, currents["same"], loads["total"], window, start)
-    alone = model.read_fall(read, currents["same"], loads["total"], window, start, cells=0)
-    drop = model.leakage_drop(currents["other"], other_load, window, start)
-    coupled = model.coupling_drop(loads["coupling"], start, start - fall, loads["other"](start))
+    blb = column["start"][1]
+    other_load = model.constant(loads["other"](blb), loads["other"].volts[0], loads["other"].volts[-1], "other")
     sense_loads = dict(loads, other=other_load)
-    return {"bitline": model.bitline_differential(fall, drop, coupled),
-            "sense": model.sense_differential(read, currents["same"], currents["other"], sense_loads,
-                                              window, timing["close"], start),
-            "fall": fall, "leak": model.leakage_loss(alone, fall, drop), "coupling": coupled}
+    arguments = (read, currents["same"], currents["other"], sense_loads, column["float"], window,
+                 column["start"], model.OPPOSITE_CELLS, edges["first"])
+    levels = model.bitline_levels(*arguments)
+    return {"bitline": model.bitline_differential(levels), "sense": levels["blb"] - levels["sense"],
+            "leak": levels["leak"], "coupling": levels["coupling"],
+            "high_drop": levels["leak"] + levels["coupling"]}
 
 
-def evaluate(currents, shifted, loads, timing, sensitivities, sigmas, noise, vdd):
+def evaluate(currents, shifted, loads, gate, column, sensitivities, sigmas, noise, vdd):
     """Every figure of the bench, in SI units."""
-    nominal = differentials(currents, loads, currents["read"], timing, vdd)
+    edges = wordlines(currents, gate, vdd)
+    windows = {mode: predicted_window(currents, loads, gate, column, edges, mode) for mode in MODES}
+    normal = windows["normal"]["window"]
+    nominal = differentials(currents, loads, currents["read"], column, edges, normal)
+    margin = differentials(currents, loads, currents["read"], column, edges, windows["margin"]["window"])
     spread = {"bitline": [], "sense": []}
     for up, down in shifted:
-        high = differentials(currents, loads, up, timing, vdd)
-        low = differentials(currents, loads, down, timing, vdd)
+        high = differentials(currents, loads, up, column, edges, normal)
+        low = differentials(currents, loads, down, column, edges, normal)
         for name in spread:
             spread[name].append((high[name], low[name]))
     bitline_spread = model.read_spread(spread["bitline"])
     sense_spread = model.read_spread(spread["sense"])
     offset = model.offset_sigma(sensitivities, sigmas)
-    margin = model.margin_sigmas(nominal["sense"], [offset, sense_spread, noise])
-    failure = model.failure_log10(margin)
-    return {"nominal": nominal, "bitline_spread": bitline_spread, "sense_spread": sense_spread,
-            "offset": offset, "noise": noise, "margin": margin, "failure_log10": failure,
-            "yield": model.yield_fraction(10 ** failure)}
+    sigmas_of_margin = model.margin_sigmas(nominal["sense"], [offset, sense_spread, noise])
+    failure = model.failure_log10(sigmas_of_margin)
+
+    threshold = model.sense_threshold(offset, noise)
+    weakest = {mode: model.weakest_fraction(
+        lambda fraction, mode=mode: differentials(currents, loads, model.scaled(currents["read"], fraction),
+                                                  column, edges, windows[mode]["window"])["sense"], threshold)
+        for mode in MODES}
+    return {"windows": windows, "nominal": nominal, "margin": margin,
+            "bitline_spread": bitline_spread, "sense_spread": sense_spread,
+            "offset": offset, "noise": noise, "margin_sigmas": sigmas_of_margin, "failure_log10": failure,
+            "yield": model.yield_fraction(10 ** failure), "threshold": threshold, "weakest": weakest}
 
 
-def report(result, timing, loads, currents, vdd, seconds):
-    nominal = result["nominal"]
-    error = (nominal["bitline"] - timing["bitline"]) / timing["bitline"] * 100
-    sense_error = (nominal["sense"] - timing["sense"]) / timing["sense"] * 100
+def percent_error(value, reference):
+    return (value - reference) / reference * 100
+
+
+def report(result, gate, column, loads, currents, vdd, seconds):
+    nominal, windows = result["nominal"], result["windows"]
+    normal = windows["normal"]
+    error = percent_error(nominal["bitline"], column["bitline"])
+    sense_error = percent_error(nominal["sense"], column["sense"])
     figures = [
-        ("window_ps", timing["window"] * 1e12),
-        ("close_ps", timing["close"] * 1e12),
+        ("wl_sae_model_ps", normal["window"] * 1e12),
+        ("wl_sae_sim_ps", column["window"] * 1e12),
+        ("wl_sae_error_pct", percent_error(normal["window"], column["window"])),
+        ("pull_model_ps", normal["pull"] * 1e12),
+        ("pull_sim_ps", column["pull"] * 1e12),
+        ("fixed_model_ps", normal["fixed"] * 1e12),
+        ("fixed_sim_ps", column["fixed"] * 1e12),
+        ("trip_v", gate["trip"]),
+        ("wordline_rise_ps", gate["rise"] * 1e12),
+        ("replica_lead_ps", column["replica_lead"] * 1e12),
+        ("float_ps", column["float"] * 1e12),
+        ("release_above_vdd_mv", (column["start"][1] - vdd) * 1e3),
         ("read_current_ua", currents["read"](vdd) * 1e6),
         ("bitline_cap_ff", loads["total"](vdd) * 1e15),
         ("sense_cap_ff", loads["input"](vdd) * 1e15),
-        ("column_bitline_mv", timing["bitline"] * 1e3),
+        ("replica_cap_ff", loads["replica"](vdd) * 1e15),
+        ("column_bitline_mv", column["bitline"] * 1e3),
         ("model_bitline_mv", nominal["bitline"] * 1e3),
         ("bitline_error_pct", abs(error)),
         ("bitline_bias_pct", error),
-        ("column_sense_mv", timing["sense"] * 1e3),
+        ("column_sense_mv", column["sense"] * 1e3),
         ("model_sense_mv", nominal["sense"] * 1e3),
         ("sense_error_pct", abs(sense_error)),
         ("sense_bias_pct", sense_error),
         ("leak_mv", nominal["leak"] * 1e3),
         ("coupling_mv", nominal["coupling"] * 1e3),
+        ("column_high_drop_mv", column["high_drop"] * 1e3),
+        ("model_high_drop_mv", nominal["high_drop"] * 1e3),
+        ("margin_wl_sae_model_ps", windows["margin"]["window"] * 1e12),
+        ("margin_fixed_model_ps", windows["margin"]["fixed"] * 1e12),
+        ("margin_model_bitline_mv", result["margin"]["bitline"] * 1e3),
+        ("margin_model_pct", result["margin"]["bitline"] / nominal["bitline"] * 100),
         ("offset_sigma_mv", result["offset"] * 1e3),
         ("noise_mv", result["noise"] * 1e3),
         ("read_spread_mv", result["sense_spread"] * 1e3),
         ("read_spread_pct", 4.5 * result["bitline_spread"] / nominal["bitline"] * 100),
-        ("margin_sigma", result["margin"]),
+        ("margin_sigma", result["margin_sigmas"]),
         ("pf_log10", result["failure_log10"]),
         ("yield_pct", result["yield"] * 100),
+        ("screen_threshold_mv", result["threshold"] * 1e3),
+        ("normal_fail_fraction", result["weakest"]["normal"]),
+        ("margin_screen_fraction", result["weakest"]["margin"]),
         ("cpu_s", seconds),
     ]
     for name, value in figures:
@@ -533,16 +686,17 @@ def main():
 
         currents, shifted = cell_currents(folder, settings, coefficients)
         loads = column_loads(folder, settings)
-        timing = column_read(folder, settings)
+        gate = sense_gate(folder, settings)
+        column = column_read(folder, settings, gate["trip"])
         bitline_cap = loads["total"](settings["vdd"]) - loads["input"](settings["vdd"])
         sensitivities, sizes = sense_sensitivities(folder, settings, bitline_cap)
         for name in sorted(sensitivities, key=lambda name: -abs(sensitivities[name])):
             print(f"offset per volt of delvto, {name}: {sensitivities[name]:+.4f}")
         noise = sense_noise(folder, settings)
 
-        result = evaluate(currents, shifted, loads, timing, sensitivities,
+        result = evaluate(currents, shifted, loads, gate, column, sensitivities,
                           delvto_sigmas(sizes, coefficients), noise, settings["vdd"])
-        report(result, timing, loads, currents, settings["vdd"], cpu_seconds())
+        report(result, gate, column, loads, currents, settings["vdd"], cpu_seconds())
     except (BenchError, MeasureError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -24,22 +24,35 @@ def case(name):
 #  Logs and printed figures
 # ----------------------------------------------------------------------------
 
-def test_read_log_gives_window_and_differentials():
+def test_read_log_gives_moments_and_differentials():
     figures = model_bench.printed(case("model_read.log"), model_bench.READ_FIGURES, "read")
-    timing = model_bench.read_window(figures)
-    assert timing["window"] == pytest.approx(374.47e-12, rel=1e-4)
-    assert timing["close"] == pytest.approx(355.568e-12, rel=1e-4)
-    assert timing["bitline"] == pytest.approx(1.238464 - 0.7255005)
-    assert timing["sense"] == pytest.approx(1.242656 - 0.8237681)
+    column = model_bench.read_moments(figures, 1.2)
+    assert column["window"] == pytest.approx(1.046085e-9 - 8.053994e-10, rel=1e-6)
+    assert column["float"] == pytest.approx(8.053994e-10 - 6.298129e-10, rel=1e-6)
+    assert column["replica_float"] == pytest.approx(8.077547e-10 - 6.298129e-10, rel=1e-6)
+    assert column["replica_lead"] == pytest.approx(8.053994e-10 - 8.077547e-10, rel=1e-6)
+    assert column["pull"] == pytest.approx(8.847306e-10 - 8.077547e-10, rel=1e-6)
+    assert column["fixed"] == pytest.approx(1.046085e-9 - 8.847306e-10, rel=1e-6)
+    assert column["start"] == (pytest.approx(1.224336), pytest.approx(1.223358))
+    assert column["replica_start"] == pytest.approx(1.214784)
+    assert column["bitline"] == pytest.approx(1.242334 - 0.9232603)
+    assert column["sense"] == pytest.approx(1.228542 - 0.9415896)
+    assert column["high_drop"] == pytest.approx(1.223358 - 1.242334)
+
+
+def test_figure_with_its_moment_is_read():
+    figures = model_bench.printed(case("model_read.log"), ("select_v",), "read")
+    assert figures["select_v"] == pytest.approx(-4.653884e-04)
 
 
 def test_stopped_transient_is_no_error():
     assert model_bench.log_errors(case("model_read.log")) == []
+    assert model_bench.log_errors(case("model_replica.log")) == []
 
 
 def test_failed_measure_is_an_error_and_leaves_a_figure_missing():
     assert any("failed" in line for line in model_bench.log_errors(case("model_read_failed.log")))
-    with pytest.raises(BenchError, match="close_s"):
+    with pytest.raises(BenchError, match="trip_s"):
         model_bench.printed(case("model_read_failed.log"), model_bench.READ_FIGURES, "read")
 
 
@@ -53,7 +66,7 @@ def test_singular_matrix_without_completed_stepping_is_an_error():
     assert any("singular matrix" in line for line in errors)
     assert any("stepping failed" in line for line in errors)
     recovered = "Warning: singular matrix:  check node so\nNote: Starting dynamic gmin stepping\n" \
-                "Note: Dynamic gmin stepping completed\n"
+        "Note: Dynamic gmin stepping completed\n"
     assert model_bench.log_errors(recovered) == []
 
 
@@ -62,22 +75,75 @@ def test_unstopped_convergence_failure_is_an_error():
     assert model_bench.log_errors("Error: measure  close_s  when(WHEN) : out of interval\n")
 
 
-def test_mux_closing_after_sae_fails():
+@pytest.mark.parametrize("name, value, message", [
+    ("trip_s", 1.1e-9, "out of order"), ("replica_s", 6.0e-10, "out of order"),
+    ("wordline_s", 1.1e-9, "wordline"), ("select_v", 0.2, "read select")])
+def test_read_out_of_order_or_select_closing_fails(name, value, message):
     figures = model_bench.printed(case("model_read.log"), model_bench.READ_FIGURES, "read")
-    figures["close_s"] = figures["enable_s"] + 1e-12
-    with pytest.raises(BenchError, match="outside the window"):
-        model_bench.read_window(figures)
-    figures["close_s"] = figures["wordline_s"] - 1e-12
-    with pytest.raises(BenchError, match="outside the window"):
-        model_bench.read_window(figures)
+    figures[name] = value
+    with pytest.raises(BenchError, match=message):
+        model_bench.read_moments(figures, 1.2)
+
+
+def test_replica_log_gives_trip_fixed_delay_and_edges():
+    figures = model_bench.printed(case("model_replica.log"), model_bench.FIXED_FIGURES, "replica")
+    gate = model_bench.gate_timing(figures, 1.2)
+    assert gate["trip"] == pytest.approx(0.721569)
+    assert gate["normal_fixed"] == pytest.approx(7.870813e-10 - 6.242229e-10, rel=1e-6)
+    assert gate["normal_pull"] == pytest.approx(6.242229e-10 - 5.477265e-10, rel=1e-6)
+    assert gate["margin_fixed"] == pytest.approx(7.073056e-10 - 5.801212e-10, rel=1e-6)
+    assert gate["rise"] == pytest.approx(5.900315e-10 - 5.191886e-10, rel=1e-6)
+    assert gate["second_rise"] == pytest.approx(5.583061e-10 - 5.139033e-10, rel=1e-6)
+    assert gate["second_delay"] == pytest.approx(5.332821e-10 - 5.477494e-10, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("trip_v", 1.3, "outside the supply"), ("normal_enable_s", 6.0e-10, "out of order"),
+    ("margin_trip_s", 5.0e-10, "out of order"), ("normal_high_s", 5.0e-10, "out of order")])
+def test_replica_log_out_of_order_fails(name, value, message):
+    figures = model_bench.printed(case("model_replica.log"), model_bench.FIXED_FIGURES, "replica")
+    figures[name] = value
+    with pytest.raises(BenchError, match=message):
+        model_bench.gate_timing(figures, 1.2)
+
+
+def test_wordline_edge_from_its_wave():
+    # 0 V until 100 ps, then 12 mV/ps: VDD/2 at 150 ps
+    time = np.arange(0, 300e-12, 5e-12)
+    level = np.clip((time - 100e-12) * 12e9, 0.0, 1.2)
+    times, levels = model_bench.edge(time, level, 1.2)
+    assert np.interp(0.0, times, levels) == pytest.approx(0.6)
+    assert times[0] == pytest.approx(-50e-12)
+    with pytest.raises(MeasureError, match="never crosses"):
+        model_bench.edge(time, 0.4 * level, 1.2)
+    with pytest.raises(MeasureError, match="starts above"):
+        model_bench.edge(time, level + 0.1, 1.2)
+
+
+def test_wire_loads_from_the_extracted_netlist(tmp_path):
+    netlist = tmp_path / "column.spice"
+    netlist.write_text(".subckt column SAE PRE_N WL15 VDD VSS\n"
+                       "Cw1 SAE VSS 4.5e-15\nCw2 VDD SAE 3.5f\nCw3 PRE_N VSS 0.4f\n"
+                       "Cw4 WL15 SAE 0.1f\nX1 SAE a VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    loads = model_bench.wire_loads(netlist, ("SAE", "PRE_N", "WL15"))
+    assert loads["SAE"] == pytest.approx(8.1e-15)
+    assert loads["PRE_N"] == pytest.approx(0.4e-15)
+    assert loads["WL15"] == pytest.approx(0.1e-15)
+    values = model_bench.other_bits(netlist)
+    assert float(values["SAE_WIRE"]) == pytest.approx(7 * 8.1e-15)
+    assert float(values["SAE_WIRE_ALL"]) == pytest.approx(8 * 8.1e-15)
+    with pytest.raises(BenchError, match="no extracted capacitance on RSEL0_N"):
+        model_bench.wire_loads(netlist, ("SAE", "RSEL0_N"))
 
 
 def test_capacitance_log_gives_tables():
     tables = model_bench.parse_loads(case("model_capacitance.log"), [1.3, 1.25, 1.2])
-    assert tables["total"](1.25) == pytest.approx(25.6506e-15)
-    assert tables["input"](1.2) == pytest.approx(8.81075e-15)
+    assert tables["total"](1.25) == pytest.approx(25.6803e-15)
+    assert tables["input"](1.2) == pytest.approx(8.84209e-15)
     assert tables["mux"](1.3) == pytest.approx(0.583921e-3)
-    assert tables["coupling"](1.225) == pytest.approx(0.5 * (1.84727e-15 + 1.84243e-15))
+    assert tables["coupling"](1.225) == pytest.approx(0.5 * (1.84981e-15 + 1.84727e-15))
+    assert tables["replica"](1.2) == pytest.approx(26.9362e-15)
+    assert tables["margin"](1.3) == pytest.approx(27.2258e-15)
 
 
 def test_incomplete_capacitance_log_fails():
@@ -154,7 +220,7 @@ def test_unfilled_template_fails(tmp_path):
 
 def test_levels_cover_the_swing():
     found = model_bench.levels(1.2)
-    assert found[0] == pytest.approx(1.3) and found[-1] == pytest.approx(0.2)
+    assert found[0] == pytest.approx(1.3) and found[-1] == pytest.approx(0.3)
     assert np.allclose(np.diff(found), -0.05)
 
 

@@ -5,6 +5,10 @@ Grolen model bench: bitline and sense-input capacitance of the column
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/cells/replica_cell.spice
+.include $ROOT/cells/precharge.spice
+.include $ROOT/cells/replica.spice
+.include $ROOT/cells/array.spice
 
 VDD      vdd      0  {vdd}
 
@@ -25,21 +29,48 @@ VSBLB    xcol.sblb   0  DC {vdd} AC 0
 $CELL_STATES
 
 * ----------------------------------------------------------------------------
+*  Replica bitline in a read
+* ----------------------------------------------------------------------------
+* Normal mode (RWL2 low) and margin mode. The sense gate is armed with SAE
+* held low, as it stays until the trip under its 80 fF, so its input
+* counts without a Miller share that SAE could not follow.
+Xrep     vdd 0   vdd rbl   vdd 0 replica_column
+Xgate    rbl   0   0     rdone   vdd 0 replica
+Xmar     vdd vdd vdd rblm  vdd 0 replica_column
+Xgatem   rblm  0   0     rdonem  vdd 0 replica
+VRBL     rbl      0  DC {vdd} AC 0
+VRBLM    rblm     0  DC {vdd} AC 0
+
+* The replica's BLB side has no driven path with precharge off, and at ss
+* and -40 C the operating point failed on it and fell back to a transient
+* one. A 1 TOhm shunt on every node settles it and moves no load figure.
+.option rshunt=1e12
+
+* ----------------------------------------------------------------------------
 *  Loads at each level of the falling bitline
 * ----------------------------------------------------------------------------
 * Three runs a level: BL with its sense input (total load and the coupling
-* to the BLB pair), the sense input alone (its capacitance and the mux
-* conductance), and the BLB pair.
+* to the BLB pair) and the two replica bitlines, the sense input alone (its
+* capacitance and the mux conductance), and the BLB pair.
 .control
 foreach level $LEVELS
   alter vbl dc = $level
   alter vsbl dc = $level
+  alter vrbl dc = $level
+  alter vrblm dc = $level
   alter @vbl[acmag] = 1
   alter @vsbl[acmag] = 1
+  alter @vrbl[acmag] = 1
+  alter @vrblm[acmag] = 1
   ac lin 1 1meg 1meg
   let load = -imag(i(vbl) + i(vsbl)) / (2 * pi * 1e6)
   let coupling = imag(i(vblb) + i(vsblb)) / (2 * pi * 1e6)
   echo "level $level bitline $&load coupling $&coupling"
+  let replica = -imag(i(vrbl)) / (2 * pi * 1e6)
+  let margin = -imag(i(vrblm)) / (2 * pi * 1e6)
+  echo "level $level replica $&replica margin $&margin"
+  alter @vrbl[acmag] = 0
+  alter @vrblm[acmag] = 0
   alter @vbl[acmag] = 0
   ac lin 1 1meg 1meg
   let input = -imag(i(vsbl)) / (2 * pi * 1e6)

@@ -5,6 +5,7 @@ Grolen model bench: bitcell read and leakage currents
 
 .include $SIGNOFF_HEADER
 .include $ROOT/cells/bitcell.spice
+.include $ROOT/cells/replica_cell.spice
 
 VDD      vdd      0  {vdd}
 
@@ -22,7 +23,19 @@ Xother   vdd      blb_off  0   vdd 0 bitcell
 VSAME    bl_off   0  {vdd}
 Xsame    bl_off   vdd      0   vdd 0 bitcell
 
-.nodeset v(xread.q)=0 v(xread.qb)={vdd}
+* The gate cell reads from a precharged BL while its wordline is swept.
+VGATE    bl_gate  0  {vdd}
+VWL      wl_gate  0  {vdd}
+Xgate    bl_gate  vdd      wl_gate vdd 0 bitcell
+
+* Replica cells have QB tied to VDD: a pull cell with its wordline high, an
+* idle margin cell with its wordline low.
+VPULL    bl_pull  0  {vdd}
+Xpull    bl_pull  vdd      vdd vdd vdd 0 replica_cell
+VIDLE    bl_idle  0  {vdd}
+Xidle    bl_idle  vdd      0   vdd vdd 0 replica_cell
+
+.nodeset v(xread.q)=0 v(xread.qb)={vdd} v(xgate.q)=0 v(xgate.qb)={vdd}
 .nodeset v(xother.q)={vdd} v(xother.qb)=0 v(xsame.q)={vdd} v(xsame.qb)=0
 
 * ----------------------------------------------------------------------------
@@ -43,6 +56,15 @@ wrdata other.txt other
 dc vsame $&top 0 -10m
 let same = -i(vsame)
 wrdata same.txt same
+dc vwl 0 $&top 10m
+let gate = -i(vgate)
+wrdata gate.txt gate
+dc vpull $&top 0 -10m
+let pull = -i(vpull)
+wrdata pull.txt pull
+dc vidle $&top 0 -10m
+let idle = -i(vidle)
+wrdata idle.txt idle
 $STEPS
 .endc
 
