@@ -395,8 +395,8 @@ cause and its fix. Figures are from the schematic.
    cell currents on the replica bitline down to the sense gate's trip
    level, plus T_fix from its own sense gate deck), and the column deck
    is timed by its own replica and sense gate with the macro's control,
-   decoder and wordline drivers. At tt the predicted window is 238 ps
-   against the deck's 241 ps.
+   decoder and wordline drivers. At tt the predicted window is 243 ps
+   against the deck's 252 ps.
 
 6.2 Leakage counted from the wordline and from VDD
    The model integrated the opposite cells' leakage only from the
@@ -429,13 +429,14 @@ cause and its fix. Figures are from the schematic.
    The bitline differential was integrated with BL and its sense input as
    one node, while the PMOS mux lets BL run about 30 mV ahead of the input
    at tt. The model was 8% low at tt. BL now comes from the two-node
-   integration that already gave the sense input, and the model is 3% low.
+   integration that already gave the sense input, and the model is 2 to
+   6% low over the corners.
 
 6.6 SAE wiring of the other seven drawn columns
    Every bit of the macro is a drawn column, whose extracted SAE wiring is
    9.2 fF, but the column deck and the sense gate deck carried only one
    drawn column and schematic amplifiers. T_fix was 110 to 115 ps at tt
-   instead of 161 ps. Both decks now add the SAE, PRE_N and WL15 wiring of
+   instead of about 160 ps. Both decks now add the SAE, PRE_N and WL15 wiring of
    the other drawn columns, summed from the current extraction.
 
 6.7 Operating point of the capacitance deck at ss

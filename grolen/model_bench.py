@@ -17,12 +17,13 @@ import numpy as np
 
 from grolen import model
 from grolen.measure import MeasureError, read_wrdata
-from grolen.netlist import MARGIN_PULLS, REPLICA_PULLS
+from grolen.netlist import MARGIN_PULLS, MARGIN_ROWS, REPLICA_PULLS
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 NOISE_DECK = ROOT / "benches" / "sense_noise.sp"
 ROWS = 16
+REPLICA_CELLS = ROWS + MARGIN_PULLS - MARGIN_ROWS
 
 # sense-amplifier copies
 PROBE_INPUT = 2e-3
@@ -564,7 +565,7 @@ def predicted_window(currents, loads, gate, column, edges, mode):
     if mode == "margin":
         groups.append((MARGIN_PULLS, edges["second"]))
     pull = model.replica_pull(currents["pull"], currents["idle"], loads[MODES[mode]], column["replica_float"],
-                              column["replica_start"], gate["trip"], groups, ROWS)
+                              column["replica_start"], gate["trip"], groups, REPLICA_CELLS)
     fixed = gate[f"{mode}_fixed"]
     return {"pull": pull, "fixed": fixed, "window": model.wordline_to_enable(pull, fixed, column["replica_lead"])}
 

@@ -35,7 +35,7 @@ Xhigh    high     vddx 0  sg13g2_tiehi
 * ----------------------------------------------------------------------------
 *  Control, decoder and wordline drivers
 * ----------------------------------------------------------------------------
-Xcontrol clk en low low high rdone so sob pre_n wlen arm_b kill_b wen rsel0_n rsel1_n wsel0 wsel1 vdd 0 control
+Xcontrol clk en low low high rdone sae so sob pre_n wlen arm_b kill_b wen rsel0_n rsel1_n wsel0 wsel1 vdd 0 control
 Xdecoder vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlb
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 low rwlb2 vdd 0 row_decoder
 Xwl15    wlb15 kill_b wl15  vdd 0 wordline_driver
