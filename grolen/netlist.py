@@ -22,15 +22,15 @@ BITLINE_C = "0.90f"
 WORDLINE_R = "1.8"
 WORDLINE_C = "0.41f"
 
-# Replica pull-down cells. k = 7 cells at the far end of the replica bitline,
-# like row 15, time a normal read. MARGIN adds 16 more on a second replica
-# wordline (k' = 23), two to a row in the first rows, since the 9 rows left
-# give only k' = 16 and 68% of the normal differential at tt against the
-# 55 to 65% aimed at. Each doubled row adds one access junction, about
-# 0.1 fF, to the replica bitline.
-REPLICA_PULLS = 7
+# Replica pull-down cells. k = 8 cells at the far end of the replica bitline,
+# like row 15, time a normal read. MARGIN adds 16 more, two to a row, on a
+# second replica wordline (k' = 24), since one cell in each of the 8 rows
+# left gives only 60% of the differential as a margin step, not the 40%
+# aimed at (68% of normal at tt with k = 7 and k' = 16). Each second cell
+# adds one access junction, about 0.1 fF, to the replica bitline.
+REPLICA_PULLS = 8
 MARGIN_PULLS = 16
-MARGIN_ROWS = 9
+MARGIN_ROWS = 8
 
 BITCELL = Path(__file__).resolve().parent.parent / "cells" / "bitcell.spice"
 

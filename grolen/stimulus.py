@@ -248,7 +248,14 @@ def spice(cycles, title, stop, state=()):
     return "\n".join(lines) + "\n"
 
 
-SENSE_WINDOW = (0.6e-9, 1.9e-9)    # after the edge, wordline rise to SAE at every corner
+# Wordline rise and slowest Q after the clock edge of the row 15 read, in ns,
+# at the fastest and slowest corner and temperature (read bench, schematic
+# macro). The step marks run from before the earliest wordline to after the
+# latest Q, so every corner has its whole read under them.
+READ_EVENTS = {"ff -40": (0.35, 0.78), "ff 125": (0.39, 0.88), "tt -40": (0.51, 1.16),
+               "tt 125": (0.54, 1.25), "ss -40": (0.83, 1.92), "ss 125": (0.83, 1.95)}
+SENSE_WINDOW = (min(wordline for wordline, _ in READ_EVENTS.values()) * 1e-9 - 0.15e-9,
+                max(q for _, q in READ_EVENTS.values()) * 1e-9 + 0.1e-9)
 SENSE_MARK = 20e-12
 
 

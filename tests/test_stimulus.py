@@ -2,6 +2,8 @@
 #  test_stimulus.py  Tests of the function bench program
 # ============================================================================
 
+import pytest
+
 from grolen.stimulus import WORDS, checkerboard, function_program
 
 PROGRAM = function_program()
@@ -93,3 +95,28 @@ def test_q_holds_the_last_read_between_reads():
         if cycle.enable and not cycle.write:
             held = cycle.expect
         assert cycle.expect == held
+
+
+# ----------------------------------------------------------------------------
+#  Read bench step marks
+# ----------------------------------------------------------------------------
+
+def test_step_marks_cover_every_corner_from_wordline_to_q():
+    from grolen import stimulus
+    start, end = stimulus.SENSE_WINDOW
+    for corner, (wordline, q) in stimulus.READ_EVENTS.items():
+        assert start < wordline * 1e-9 < q * 1e-9 < end, corner
+
+
+def test_step_marks_lie_in_each_row15_read():
+    from grolen import stimulus
+    cycles = stimulus.read_program()
+    lines = stimulus.step_marks(cycles, ("row15",))
+    times = [float(word.rstrip("n")) * 1e-9 for line in lines[1:-2]
+             for word in line.lstrip("+ ").split()[0::2]]
+    reads = [index for index, cycle in enumerate(cycles) if cycle.label == "row15"]
+    for index in reads:
+        edge = stimulus.edge_time(index)
+        inside = [t for t in times if edge <= t <= edge + 3e-9]
+        assert min(inside) == pytest.approx(edge + stimulus.SENSE_WINDOW[0], abs=1e-12)
+        assert max(inside) == pytest.approx(edge + stimulus.SENSE_WINDOW[1], abs=2e-11)
