@@ -374,14 +374,15 @@ def parse_loads(output, expected):
 FIXED_FIGURES = ("trip_v", "normal_wordline_s", "normal_low_s", "normal_high_s", "normal_trip_s",
                  "normal_enable_s", "margin_wordline_s", "second_wordline_s", "second_low_s",
                  "second_high_s", "margin_trip_s", "margin_enable_s")
-EDGE_PROBES = ("v(xnormal.rwl_far)", "v(xmargin.xcolumn.rwl2_9)")
+MARGIN_END = f"rwl2_{MARGIN_ROWS}"
+EDGE_PROBES = ("v(xnormal.rwl_far)", f"v(xmargin.xcolumn.{MARGIN_END})")
 READ_FIGURES = ("release_s", "replica_s", "wordline_s", "trip_s", "enable_s", "select_v",
                 "bl_release_v", "blb_release_v", "rbl_release_v", "bl_v", "blb_v", "sbl_v", "sblb_v")
 
 
 def sense_gate(folder, settings):
     text = fill(DECKS / "replica.sp", {"SIGNOFF_HEADER": settings["SIGNOFF_HEADER"], "ROOT": ROOT,
-                                       "SAE_STOP": f"{0.9 * settings['vdd']:.6g}",
+                                       "SAE_STOP": f"{0.9 * settings['vdd']:.6g}", "MARGIN_END": MARGIN_END,
                                        **other_bits(settings["SIGNOFF_NETLIST"])})
     timing = gate_timing(printed(simulate(folder, "replica", text), FIXED_FIGURES, "replica"), settings["vdd"])
     waves = read_wrdata(Path(folder) / "edges.txt", EDGE_PROBES)

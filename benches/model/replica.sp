@@ -60,7 +60,7 @@ VTRIP    rbl_dc   0  {vdd}
 Xtrip    rbl_dc low sae_dc rdone_dc vdd 0 replica
 
 .save v(vdd) v(sae_dc) v(xnormal.rwl_far) v(xnormal.rbl) v(xnormal.sae)
-+ v(xmargin.rwl_far) v(xmargin.xcolumn.rwl2_9) v(xmargin.rbl) v(xmargin.sae)
++ v(xmargin.rwl_far) v(xmargin.xcolumn.$MARGIN_END) v(xmargin.rbl) v(xmargin.sae)
 
 * ----------------------------------------------------------------------------
 *  Trip level, pull time and fixed delay
@@ -85,14 +85,14 @@ meas tran normal_high_s when v(xnormal.rwl_far)=$&upper rise=1
 meas tran normal_trip_s when v(xnormal.rbl)=$trip fall=1
 meas tran normal_enable_s when v(xnormal.sae)=$&half rise=1
 meas tran margin_wordline_s when v(xmargin.rwl_far)=$&half rise=1
-meas tran second_wordline_s when v(xmargin.xcolumn.rwl2_9)=$&half rise=1
-meas tran second_low_s when v(xmargin.xcolumn.rwl2_9)=$&lower rise=1
-meas tran second_high_s when v(xmargin.xcolumn.rwl2_9)=$&upper rise=1
+meas tran second_wordline_s when v(xmargin.xcolumn.$MARGIN_END)=$&half rise=1
+meas tran second_low_s when v(xmargin.xcolumn.$MARGIN_END)=$&lower rise=1
+meas tran second_high_s when v(xmargin.xcolumn.$MARGIN_END)=$&upper rise=1
 meas tran margin_trip_s when v(xmargin.rbl)=$trip fall=1
 meas tran margin_enable_s when v(xmargin.sae)=$&half rise=1
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt v(xnormal.rwl_far) v(xmargin.xcolumn.rwl2_9)
+wrdata edges.txt v(xnormal.rwl_far) v(xmargin.xcolumn.$MARGIN_END)
 .endc
 
 .end
