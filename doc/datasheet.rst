@@ -59,9 +59,9 @@ Q7..Q0    output     read data, held until the next read
 
 3.4 Margin mode
    MARGIN is a static test pin. It opens a second replica wordline whose
-   sixteen cells join the seven of a normal read, so the replica bitline
+   sixteen cells join the eight of a normal read, so the replica bitline
    reaches the sense gate's trip level sooner and the differential at SAE
-   falls to about 57% of normal at tt (section 6).
+   falls to about 60% of normal at tt (section 6).
 
 3.5 Power-up
    The control has no reset pin. From any power-up state it returns to idle
@@ -209,7 +209,7 @@ of eight drawn columns (``replica.sp``), the amplifier's offset
 sensitivities, and its input-referred noise from ``.noise``.
 
 The wordline-to-SAE time is the replica's own. Seven copies of the cell
-current (23 in margin mode), each following the simulated wordline
+current (eight, and 24 in margin mode), each following the simulated wordline
 edge, pull the replica bitline's capacitance from its level at precharge
 release to the trip level of the sense gate, the level at which the
 loaded gate's static output crosses VDD/2. T_fix, from that crossing to
@@ -238,26 +238,26 @@ the timed path. The table gives each term at each corner from
 ==================================  ======  ======  ======  ======  ======
 Term                                tt      ss      ff      sf      fs
 ==================================  ======  ======  ======  ======  ======
-Wordline to SAE, model (ps)         243     389     184     288     323
-Wordline to SAE, column deck (ps)   252     399     192     298     335
-Pull to trip, model (ps)            76      133     52      97      92
-Pull to trip, column deck (ps)      80      139     55      103     97
-T_fix, model (ps)                   165     253     129     189     227
-Bitline differential, model (mV)    315     291     307     251     313
-Bitline differential, deck (mV)     334     306     314     267     330
-Model against deck (%)              5.6     4.9     2.1     5.9     5.2
-Differential at SA inputs (mV)      278     254     274     226     270
-Leakage on BLB from release (mV)    0.0     0.0     1.9     0.0     1.1
+Wordline to SAE, model (ps)         230     366     173     270     306
+Wordline to SAE, column deck (ps)   239     377     182     280     318
+Pull to trip, model (ps)            69      122     47      89      84
+Pull to trip, column deck (ps)      73      128     50      95      89
+T_fix, model (ps)                   158     241     123     179     218
+Bitline differential, model (mV)    296     271     288     234     295
+Bitline differential, deck (mV)     315     287     297     250     313
+Model against deck (%)              6.2     5.5     3.0     6.5     5.8
+Differential at SA inputs (mV)      260     237     256     210     254
+Leakage on BLB from release (mV)    0.0     0.0     1.8     0.0     1.1
 Offset sigma (mV)                   5.9     5.2     6.9     5.3     6.6
-Read-current spread, sigma (mV)     9.4     11.5    7.6     10.3    9.0
-Margin at SA inputs (sigma)         24.8    19.9    26.4    19.3    24.0
-log10 Pf                            -135    -87     -153    -82     -127
+Read-current spread, sigma (mV)     8.8     11.0    7.2     9.7     8.5
+Margin at SA inputs (sigma)         24.2    19.3    25.5    18.9    23.3
+log10 Pf                            -128    -82     -143    -79     -119
 Yield                               1.000   1.000   1.000   1.000   1.000
 ==================================  ======  ======  ======  ======  ======
 
 The model's wordline-to-SAE time is 3 to 4% short of the deck's at every
 corner. About 5 ps of it is in the pull (the replica wordline couples into
-the replica bitline through its seven access devices, which the model
+the replica bitline through its eight access devices, which the model
 does not count), and about 5 ps in T_fix, because the sense gate deck
 leaves out the control's AOI21 input on SAE. At most corners the deck's
 high line ends up to 25 mV above its level at release, because the rising
@@ -265,7 +265,7 @@ wordline couples into both bitlines alike, so the kick leaves the
 differential alone. The model takes the read mux as
 open up to SAE and counts only the threshold mismatch of the amplifier.
 At ff the model's differential at the amplifier inputs is 9% above the
-deck's (274 against 251 mV) while the bitline differentials agree, and
+deck's (256 against 236 mV) while the bitline differentials agree, and
 the cause of that gap is not yet known.
 
 The whole-macro read bench is not run by the model bench, so the table
@@ -276,11 +276,11 @@ the table above.
 =================  ===============  ===================
 Corner             Model (mV)       Read bench (mV)
 =================  ===============  ===================
-tt, 1.2 V, 27 C    315              from the CI run
-ss, 1.08 V, -40 C  291              from the CI run
-ff, 1.32 V, 125 C  307              from the CI run
-sf, 1.08 V, -40 C  251              from the CI run
-fs, 1.08 V, 125 C  313              from the CI run
+tt, 1.2 V, 27 C    296              from the CI run
+ss, 1.08 V, -40 C  271              from the CI run
+ff, 1.32 V, 125 C  288              from the CI run
+sf, 1.08 V, -40 C  234              from the CI run
+fs, 1.08 V, 125 C  295              from the CI run
 =================  ===============  ===================
 
 The earlier gap between the leakage figures (model 1.7 mV against the
@@ -292,16 +292,16 @@ before the wordline opened, on bitlines that stood 35 to 50 mV above VDD,
 while the model integrated from the wordline on and from VDD. Both now
 take the loss on the high line alone from precharge release, which the
 wordline enable releases, and the model starts from the simulated level
-at release (1.9 mV at ff and 125 C).
+at release (1.8 mV at ff and 125 C).
 
 Margin mode screens weak cells. With an amplifier at six sigma of offset
-and noise (37 mV at tt), a cell reads in normal mode (k = 7) down to
-12.8% of the nominal read current and fails in margin mode (k' = 23) below 24.0% (tt,
-model bench, ``model.normal_fail_fraction`` and
+and noise (37 mV at tt), a cell reads in normal mode (k = 8) down to
+13.8% of the nominal read current and fails in margin mode (k' = 24)
+below 24.5% (tt, model bench, ``model.normal_fail_fraction`` and
 ``model.margin_screen_fraction``), so margin mode fails the cells between
-12.8 and 24.0% of nominal that a normal read still passes. At ss, -40 C
-the two fractions are 12.5 and 23.5%, and at sf 14.3 and 28.3%. The
-model's margin-mode differential is 54 to 59% of normal over the corners.
+13.8 and 24.5% of nominal that a normal read still passes. At ss, -40 C
+the two fractions are 13.4 and 23.9%, and at sf 15.5 and 28.9%. The
+model's margin-mode differential is 57 to 61% of normal over the corners.
 
 A stretch check compares the model's importance-sampled Pf with 200
 mismatch runs of the schematic column in a sense window short enough

@@ -391,12 +391,12 @@ cause and its fix. Figures are from the schematic.
    The model took its wordline-to-SAE window from a cut-down column deck
    whose typed SAE, precharge and kill loads gave a window 7 to 9% short
    of the macro's, so its 0.8 to 2.5% agreement tested only the
-   integration. The model now predicts the window from the replica (seven
+   integration. The model now predicts the window from the replica (eight
    cell currents on the replica bitline down to the sense gate's trip
    level, plus T_fix from its own sense gate deck), and the column deck
    is timed by its own replica and sense gate with the macro's control,
-   decoder and wordline drivers. At tt the predicted window is 243 ps
-   against the deck's 252 ps.
+   decoder and wordline drivers. At tt the predicted window is 230 ps
+   against the deck's 239 ps.
 
 6.2 Leakage counted from the wordline and from VDD
    The model integrated the opposite cells' leakage only from the
@@ -421,16 +421,16 @@ cause and its fix. Figures are from the schematic.
    model's pull to the trip level was 57 ps at tt against 77 ps in the
    deck, because the pull is no longer than the 71 ps wordline rise. The
    model now follows the wordline edge of its sense gate deck, with the
-   read current against wordline level from the cell deck, which gives
-   73 ps. The rest is the replica wordline's coupling into the replica
-   bitline through the seven access devices.
+   read current against wordline level from the cell deck, which gave
+   73 ps against 77 ps. The rest is the replica wordline's coupling into
+   the replica bitline through its access devices.
 
 6.5 Lumped bitline and sense input
    The bitline differential was integrated with BL and its sense input as
    one node, while the PMOS mux lets BL run about 30 mV ahead of the input
    at tt. The model was 8% low at tt. BL now comes from the two-node
-   integration that already gave the sense input, and the model is 2 to
-   6% low over the corners.
+   integration that already gave the sense input, and the model is 3 to
+   7% low over the corners.
 
 6.6 SAE wiring of the other seven drawn columns
    Every bit of the macro is a drawn column, whose extracted SAE wiring is
