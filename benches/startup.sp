@@ -25,7 +25,9 @@ Grolen startup bench: supply ramps and forced control states
 Xmacro vdd_macro 0 clk en we margin a4 a3 a2 a1 a0 d0 q0 grolen_slice
 Xload0 q0 vdd_bench 0 q_load
 
-.include benches/common/solver.spice
+* The tolerance and integration are the configuration's, as in every
+* macro bench, on one thread.
+.option num_threads=1
 
 * ----------------------------------------------------------------------------
 *  Case parameters

@@ -32,4 +32,7 @@ Xload0 q0 vdd_bench 0 q_load
 * ----------------------------------------------------------------------------
 *  Solver
 * ----------------------------------------------------------------------------
-.include benches/common/solver.spice
+* One thread a run. The compiled device models otherwise spread their
+* evaluation over every core: a 16-cycle function run took 281 s of CPU
+* against 194 s on one thread, with the same iterations and figures.
+.option num_threads=1
