@@ -8,12 +8,15 @@ Grolen startup bench: supply ramps and forced control states
 * ----------------------------------------------------------------------------
 * What starts up is the self-timed part: control, replica, decoder and the
 * wordline drivers, with the registers that feed them. The slice keeps all
-* of it and one bit (the drawn column of bit 0, its partner, write driver
-* and output latch), which shows the first write and read. Each wordline
-* still carries its whole wire and the access gates of 16 cells. The
-* control lines keep their wire capacitance but drive the gates of one bit
-* instead of eight. Both netlists are cut from the full macro by
-* grolen/netlist.py.
+* of it and one bit (the drawn column of bit 0, its partner, write driver,
+* data register and output latch), which shows the first write and read.
+* Each wordline still carries its whole wire and the access gates of 16
+* cells, 14 of them lumped at its far end. SAE, PRE_N and the select lines
+* keep their typed wire but drive one column instead of eight, so their
+* edges come early, which the row does not see because it counts levels.
+* The cells of bits 1 to 7 are bistable nodes that no check reads. Both netlists are cut from
+* the full macro by grolen/netlist.py, and tests/test_slice.py names every
+* instance left out.
 .include cells/column.spice
 .include cells/array.spice
 .include cells/array_slice.spice
@@ -91,9 +94,10 @@ Xdrv_d0     d0     src_d0  vdd_bench 0 sg13g2_buf_2
 
 * Gear stalled at ss during the 1 us supply ramp until gmin was raised to
 * 1e-10 S (0.1 nA a junction at full supply). The maximum step is 1 ns in
-* the ramp cases and 0.1 ns in the forced cases, with the KLU solver: with
-* the sparse solver the ramps stalled at ss and sf with 1 ns, and with KLU
-* they stalled at ss and sf with 5 ns (doc/design_notes.rst 5.11).
+* every case, with the KLU solver: with the sparse solver the ramps
+* stalled at ss and sf with 1 ns, and with KLU they stalled at ss and sf
+* with 5 ns (doc/design_notes.rst 5.11). On the slice the forced cases
+* take half the iterations of a 0.1 ns limit (design notes 8.2).
 * The idle node set of the other macro benches is left out: it changes the
 * first steps even with uic, and the ss ramp with CLK low then stalled at
 * 814 ns.

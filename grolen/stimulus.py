@@ -61,7 +61,7 @@ def alternating_order(first):
 
 
 def function_program():
-    """Checkerboard in, alternating read and inverse write, read back, two EN-low guards.
+    """Checkerboard, alternating read and inverse write, read-back, EN-low and held clocks.
 
     Every read expects the complement of the read before it, so a Q bit that
     fails to update is counted. Two cycles hold EN low with WE high and the
