@@ -61,7 +61,8 @@ XMtripi_n      trip       trip_b     VSS        VSS sg13_lv_nmos w=0.50u l=0.13u
 XMtripi_p      trip       trip_b     VDD        VDD sg13_lv_pmos w=1.00u l=0.13u   $ stop and write extension only
 
 * write extension
-* About 0.9 ns at sf, three times the 0.3 ns cell flip time at sf.
+* About 1.9 ns at ss and -40 C, five times the 0.35 ns cell flip time on
+* the drawn column (write time bench).
 XMwx1_n        extend_1   trip       VSS        VSS sg13_lv_nmos w=0.30u l=0.13u   $ light load on trip
 XMwx1_p        extend_1   trip       VDD        VDD sg13_lv_pmos w=0.60u l=0.13u   $ light load on trip
 XMwx2_n        extend_2   extend_1   VSS        VSS sg13_lv_nmos w=0.30u l=0.50u   $ long L, write extension stage

@@ -236,3 +236,156 @@ Figures after the fix are schematic with the drawn column extracted
        solver settings are in ``benches/common/harness.spice``. Corners are
        named by process, supply and temperature.
      - CI (``make check-netlists``) and the documents
+
+3. Review of the replica-timed read
+-----------------------------------
+
+The replica-timed read was reviewed from its waveforms at ss and -40 C,
+its measurement code and the CI run on a clean clone. The table gives each
+fault, its severity, the fix or the reason for none and the test or run
+that covers it. Figures after the fix are from the benches named, on the
+schematic macro with the drawn column extracted, at the corners given in
+the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 33 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Five gates from the replica bitline to SAE made 70% of the
+       differential. The bitline had moved 146 mV at the detector and
+       526 mV at SAE at ss and -40 C, the differential spread from 425 to
+       624 mV, and clock to Q was 2.85 ns.
+     - high
+     - A skewed gate on the replica bitline (8 um PMOS under a 16 um
+       header armed by ARM_B, 0.5 um NMOS) drives SAE, one inversion, its
+       11 fF input counted in the replica load. A one-eighth copy gives
+       RDONE for the stop, the write extension and the read bench. Fixed:
+       replica share 0.62 to 0.64 at tt and at least 0.5 at every corner,
+       differential 150 to 350 mV at every corner and both temperatures,
+       clock to Q below 2.0 ns at ss.
+     - read bench: replica_share, fix_ps, wl_to_sae_ps, kick_pct;
+       differential_band row (no longer pending)
+   * - E2
+     - Margin mode skipped a delay segment and screened only cells below
+       about 13% of nominal read current.
+     - medium
+     - The segment is gone. MARGIN enables a second replica wordline with
+       16 more cells, two to a row (k = 8, k' = 24). Fixed: margin mode 63
+       to 65% at tt. The model gives the screened read current
+       (datasheet, model section).
+     - margin_mode and margin_band rows; model bench
+       margin_screen_fraction
+   * - E3
+     - The sense amplifier took 586 ps from SAE to its outputs at ss and
+       -40 C, and the mux closed with SAE.
+     - high
+     - The read selects close from the amplifier's outputs (resolved_b,
+       NOR of bit 0's SO and SOB), and the read bench fails when the mux
+       closes before every bit's outputs have separated by a tenth of VDD.
+       The amplifier's shorter devices are in section 4 of the datasheet.
+     - read bench: sense_ps, mux_after_separation_ps; sense_offset row
+   * - E4
+     - The leakage figure counted both bitlines, and the model integrated
+       from the wordline and from VDD.
+     - high
+     - leak_mv is the fall of the line that should stay high from
+       precharge release to SAE, in the worst pattern less the same read
+       with every cell holding row 15. Precharge is released by WLEN, and
+       the model integrates from release, from the simulated level then.
+     - read bench leak_mv; model bench
+   * - E5
+     - The model copied its window from its own cut-down deck, whose typed
+       loads made it 7 to 9% short of the macro's.
+     - high
+     - The model predicts the window from k cell currents on the replica
+       bitline to the sense gate's trip, plus T_fix from its own replica
+       deck. Its column deck is timed by its own replica and sense gate,
+       driven by the real control, decoder and wordline driver, with the
+       other drawn columns' SAE wiring from the extraction.
+     - model_agreement row (3.0 to 6.5% over the corners against its
+       deck); datasheet model table
+   * - E6
+     - The importance-sampled failure probability samples a linear
+       surrogate.
+     - medium
+     - Not changed in this step. The sampled_failure row stands as before.
+     - sampled_failure row
+   * - E7
+     - Write-ability was never shown at the worst corners on the drawn
+       bitline of about 30 fF.
+     - high
+     - Write margin bench (40 samples, every corner, both temperatures)
+       and write time bench on the extracted column at ss and sf. A write
+       now also kills its wordlines at the end of the extension, so the
+       wordline is down before precharge returns. Fixed: write margin
+       28.8% of VDD mean minus three sigma at worst, flip time 0.19 of the
+       extension at ss.
+     - write_margin and write_flip_share rows
+   * - E8
+     - The function row had no figure at ss, where ngspice stopped with a
+       0.1 ns step limit.
+     - high
+     - One step limit at every corner (README section 5 gives the run).
+     - function row at every corner
+   * - E13
+     - The sense amplifier was symmetric in gate order only, and no bench
+       saw the drawn offset.
+     - high
+     - Redrawn symmetric, diffusion ends and riser neighbours included;
+       the column configuration gets a systematic offset row.
+     - column configuration: extracted offset row
+   * - E14
+     - BL and BLB saw different neighbours (13.65 against 15.08 fF), and the
+       partner columns took a typed capacitance.
+     - medium
+     - Same neighbours at the same spacing; partner and replica loads from
+       the current extraction, checked by a test.
+     - extracted bitline figures; netlist test
+   * - E16
+     - The harness set reltol 1e-3 over the configuration's 1e-4, and the
+       read bench's step marks ended before SAE at ss.
+     - low
+     - The harness no longer sets a tolerance, so the read bench runs at
+       the configuration's. The step marks run from 0.15 ns before the
+       earliest corner's wordline to 0.1 ns after the latest corner's Q,
+       from a table of the read bench's event times that a test checks.
+     - read bench; tests/test_stimulus.py
+   * - E17
+     - Sizing comments were stale: the detector's trip level, the 14.5 fF
+       bitline in the write driver and precharge, "three gates" in the
+       notes.
+     - low
+     - The detector comment gives the present circuit, the write driver,
+       precharge and bitcell comments give the drawn 30 fF, and the notes
+       give the one-inversion path.
+     - reading of the cells and notes
+   * - Q1
+     - Two inversions of a falling replica bitline give a falling SAE, the
+       wrong polarity for the NMOS-tail latch.
+     - high
+     - One inversion, as E1.
+     - read bench; control_sequence row
+   * - Q3
+     - A second trip gate nearer VDD cannot switch above VDD - abs(Vtp).
+     - high
+     - More replica cells on a second wordline, as E2.
+     - margin_mode and margin_band rows
+   * - Q4
+     - The plan set the replica's storage nodes by .ic.
+     - medium
+     - Every replica cell has its storage node QB tied to a supply, and a
+       test finds any free one.
+     - tests/test_netlist.py
+   * - Q5
+     - The CPU plan did not close with a 50 ps step everywhere.
+     - high
+     - The startup bench runs on a one-bit slice of the macro and the
+       function program has 128 cycles plus the EN-low and held-clock
+       cases; the model's column deck is timed by its own replica.
+     - README section 5: CPU minutes a bench from the CI run; cpu_budget

@@ -49,6 +49,10 @@ Xsa7     VDD VDD sae so7 sob7 VDD 0 sense_amp
 XCsae    sae      0  cparasitic c=7.2f
 XCbits   sae      0  cparasitic c=$SAE_WIRE_ALL
 XCarm    ARM_B    0  cparasitic c=3.6f
+
+* the control's kill input on SAE (XMsense_ns and XMsense_ps of control.spice)
+XMkill_n kill_b_load sae 0   0   sg13_lv_nmos w=4.00u l=0.13u
+XMkill_p kill_b_load sae VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 .ends fixed
 
 * normal mode (second wordline held off) and margin mode
