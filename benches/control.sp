@@ -47,6 +47,15 @@ Xrow     rwl rwl_far vdd 0 replica_row
 Xcolumn  rwl_far rwl2 pre_n rbl vdd 0 replica_column
 Xreplica rbl arm_b sae rdone vdd 0 replica
 
+* A second replica path on its own driver and wordline, its sense gate armed
+* with the first but with its output on ground, so its bitline sees the same
+* gate with its channel on and no kick from a rising SAE. The two bitlines
+* reach the trip level apart by the kick's delay.
+Xdriverk rwlb kill_b rwlk vdd 0 wordline_driver
+Xrowk    rwlk rwlk_far vdd 0 replica_row
+Xcolumnk rwlk_far rwl2 pre_n rblk vdd 0 replica_column
+Xreplicak rblk arm_b 0 rdonek vdd 0 replica
+
 * One cell on the same far-end wordline, with the replica's own load (its
 * sense gate and trip detector, armed with it), for the replica's strength
 * against one cell. Row 15 holds 0 on BL and the other cells hold 1.
@@ -92,7 +101,7 @@ XCws1    wsel1    0  cparasitic c=30f
 
 .save v(clk) v(en) v(xcontrol.set_b) v(xcontrol.start_b) v(xcontrol.clk_late_b) v(pre_n) v(wlen)
 + v(rwl_far) v(rbl) v(bls_0) v(bl_0) v(rdone) v(sae) v(so) v(sob) v(wen) v(rsel0_n) v(rsel1_n)
-+ v(wsel0) v(wsel1) v(a0_r) v(vdd)
++ v(wsel0) v(wsel1) v(a0_r) v(vdd) v(rblk)
 
 * ----------------------------------------------------------------------------
 *  Measurements
@@ -131,6 +140,11 @@ meas tran clk_wlen    trig v(clk)  val=$&half rise=1 targ v(wlen)  val=$&half ri
 meas tran wlen_pre    trig v(wlen) val=$&half rise=1 targ v(pre_n) val=$&half rise=1
 meas tran rwl_rdone   trig v(rwl_far) val=$&half rise=1 targ v(rdone) val=$&half rise=1
 meas tran rdone_sae   trig v(rdone) val=$&half rise=1 targ v(sae)  val=$&half rise=1
+meas tran rdone_rise  when v(rdone)=$&half rise=1
+meas tran rwl_rise    when v(rwl_far)=$&half rise=1
+meas tran trip_level  find v(rbl) at=$&rdone_rise
+meas tran rbl_trip    when v(rbl)=$&trip_level fall=1
+meas tran rblk_trip   when v(rblk)=$&trip_level fall=1
 meas tran sae_rise    when v(sae)=$&half rise=1
 meas tran separated   when outputs=$&tenth rise=1
 meas tran mux_close   when v(rsel0_n)=$&half rise=1 from=$&sae_rise
@@ -180,6 +194,7 @@ let mux_after_sep_ps = (mux_close - separated) * 1e12
 let mux_odd_sep_ps   = (mux_odd - sep_odd) * 1e12
 let pre_after_mux_ps = (pre_back - mux_close) * 1e12
 let wl_close_ps      = wl_close * 1e12
+let kick_pct         = (rbl_trip - rblk_trip) / (rdone_rise - rwl_rise) * 100
 let read_cycle_ns    = read_cycle * 1e9
 let write_cycle_ns   = write_cycle * 1e9
 let held_cycle_ns    = held_cycle * 1e9
@@ -204,6 +219,7 @@ echo "rdone_to_sae_ps = $&rdone_to_sae_ps"
 echo "mux_after_sep_ps = $&mux_after_sep_ps"
 echo "pre_after_mux_ps = $&pre_after_mux_ps"
 echo "wl_close_ps = $&wl_close_ps"
+echo "kick_pct = $&kick_pct"
 echo "read_cycle_ns = $&read_cycle_ns"
 echo "write_cycle_ns = $&write_cycle_ns"
 echo "held_cycle_ns = $&held_cycle_ns"

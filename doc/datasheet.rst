@@ -38,19 +38,24 @@ Q7..Q0    output     read data, held until the next read
 ------------
 
 3.1 Read
-   The rising CLK edge with EN high sets the control's start latch, which
-   releases the precharge. WLEN then opens the addressed wordline and, through
-   a copy of the predecoder and row gate, the replica wordline, which crosses
-   the 16 columns with the gate load of a row. Ten copies of the bitcell pull
-   the replica bitline down, and when it crosses its detector, after a delay
-   segment that MARGIN bypasses, SAE fires the latch-type sense amplifiers.
-   One stage later KILL_B closes the wordlines, the read mux closes with SAE,
-   and the output latch takes the result, so Q changes only after a read.
+   The rising CLK edge with EN high sets the control's start latch. WLEN
+   follows one NAND2 and an inverter later and releases the precharge, so
+   the bitlines float only from the wordline enable on. WLEN opens the
+   addressed wordline and, through a copy of the predecoder and row gate,
+   the replica wordline, which crosses the 16 columns with the gate load of
+   a row. Eight copies of the bitcell pull the replica bitline down, and a
+   large skewed gate on that bitline drives SAE directly, one inversion
+   after it, into the eight amplifier tails. SAE closes the wordlines
+   through KILL_B three stages later. The read mux closes once bit 0's
+   amplifier outputs have separated, and the output latch takes the
+   result, so Q changes only after a read.
 
 3.2 Write
    A write holds the wordline for the replica time plus a fixed extension,
    and the write drivers pull one bitline of the selected column low through
-   the NMOS pass gates of the mux. No sense enable is fired.
+   the NMOS pass gates of the mux. The sense gate is not armed, so no sense
+   enable is fired. At the end of the extension KILL_B closes the
+   wordlines, and precharge returns after them.
 
 3.3 EN low
    An edge with EN low starts nothing. EN enters the start latch's set gate

@@ -236,33 +236,6 @@ def high_line_loss(time, bl, blb, bit, start, moment):
     return value_at(time, high, start) - value_at(time, high, moment)
 
 
-def kick_shift(time, line, gate, trip, vdd, after, top=0.05):
-    """Delay in seconds of a falling line's trip from the kick of the gate it drives.
-
-    The line's fall is fitted by a straight line from 'top' volts below VDD
-    until the gate output leaves its low level (a tenth of VDD), before any
-    kick. The shift is the line's rise above that fit at the trip moment,
-    divided by the fitted slope, and zero when the gate has not moved by the
-    trip. A line that does not fall, or that has under three points in the
-    fit window, raises.
-    """
-    time = np.asarray(time, dtype=float)
-    line = np.asarray(line, dtype=float)
-    begin = first_crossing(time, line, vdd - top, "fall", after)
-    if not begin < trip:
-        raise MeasureError("the line starts to fall after the trip")
-    moving = first_crossing(time, gate, vdd / 10, "rise", after)
-    if moving <= begin:
-        raise MeasureError("the gate leaves its low level before the line starts to fall")
-    if moving >= trip:
-        return 0.0
-    window = (time >= begin) & (time <= moving)
-    if window.sum() < 3:
-        raise MeasureError(f"{window.sum()} points in the fit window, under three")
-    slope, offset = np.polyfit(time[window], line[window], 1)
-    if slope >= 0:
-        raise MeasureError("the line does not fall over the fit window")
-    return (value_at(time, line, trip) - (offset + slope * trip)) / -slope
 
 # ----------------------------------------------------------------------------
 #  Timing

@@ -12,7 +12,7 @@ import numpy as np
 
 from grolen import stimulus
 from grolen.measure import (MeasureError, clock_to_q, crossings, differential_at,
-                            first_crossing, high_line_loss, kick_shift, read_wrdata,
+                            first_crossing, high_line_loss, read_wrdata,
                             snm_butterfly, value_at, write_trip)
 
 BITS = 8
@@ -212,11 +212,6 @@ def read():
         shares = [at_trip[bit] / at_enable[bit] for bit in range(BITS)]
         show(f"replica_share{name}", worst_value(shares, "min"))
         show(f"replica_share{name}", worst_value(shares, "max"))
-
-    # trip delay from the sense gate's kick on the replica bitline
-    shift = kick_shift(time, waves["v(xmacro.xarray.rbl)"], waves["v(xmacro.sae)"], moments["done"],
-                       vdd, moments["replica"])
-    show("kick_pct", shift / (moments["done"] - moments["replica"]) * 100)
 
     # leakage on the line that stays high, from precharge release to SAE:
     # the worst pattern less the same read with every cell holding row 15

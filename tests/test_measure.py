@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from grolen.measure import (MeasureError, clock_to_q, differential_at, differential_at_enable,
-                            high_line_loss, kick_shift, read_wrdata, snm_butterfly, write_trip)
+                            high_line_loss, read_wrdata, snm_butterfly, write_trip)
 
 VDD = 1.2
 
@@ -249,7 +249,7 @@ def test_clock_to_q_hold_and_missing_edge():
 
 
 # ----------------------------------------------------------------------------
-#  Replica share, leakage and kick
+#  Replica share and leakage
 # ----------------------------------------------------------------------------
 
 SHARE_TIME = np.linspace(0, 2e-9, 2001)
@@ -278,38 +278,6 @@ def test_high_line_loss_takes_the_line_that_stays_high():
         high_line_loss(SHARE_TIME, sag, fall, 1, 0.7e-9, 0.2e-9)
 
 
-def kicked_line(kick):
-    """Line falling 0.5 V/ns from 0.2 ns; the gate rises from 1.0 ns and lifts it by kick."""
-    line = VDD - 0.5e9 * np.clip(SHARE_TIME - 0.2e-9, 0, None)
-    gate = ramp(SHARE_TIME, 1.0e-9, 1.2e-9, 0, VDD)
-    return line + kick * np.clip((SHARE_TIME - 1.0e-9) / 0.2e-9, 0, 1), gate
-
-
-def test_kick_shift_known_answer():
-    # 10 mV above the fit at 0.5 V/ns is 20 ps
-    line, gate = kicked_line(0.02)
-    assert kick_shift(SHARE_TIME, line, gate, 1.1e-9, VDD, 0) == pytest.approx(20e-12, abs=0.5e-12)
-    line, gate = kicked_line(0.0)
-    assert kick_shift(SHARE_TIME, line, gate, 1.1e-9, VDD, 0) == pytest.approx(0, abs=0.5e-12)
-    # a kick down would speed the trip and gives a negative shift
-    line, gate = kicked_line(-0.02)
-    assert kick_shift(SHARE_TIME, line, gate, 1.1e-9, VDD, 0) == pytest.approx(-20e-12, abs=0.5e-12)
-
-
-def test_kick_shift_rejects_a_still_line_and_an_early_gate():
-    still = np.full_like(SHARE_TIME, VDD)
-    _, gate = kicked_line(0.0)
-    with pytest.raises(MeasureError):
-        kick_shift(SHARE_TIME, still, gate, 1.1e-9, VDD, 0)
-    line, _ = kicked_line(0.0)
-    early = ramp(SHARE_TIME, 0.05e-9, 0.1e-9, 0, VDD)
-    with pytest.raises(MeasureError):
-        kick_shift(SHARE_TIME, line, early, 1.1e-9, VDD, 0)
-
-
-def test_kick_shift_is_zero_when_the_gate_moves_after_the_trip():
-    line, gate = kicked_line(0.02)
-    assert kick_shift(SHARE_TIME, line, gate, 0.9e-9, VDD, 0) == 0.0
 
 # ----------------------------------------------------------------------------
 #  Waveform files

@@ -446,8 +446,6 @@ def test_read_timing_figures(run_dir, capsys):
     assert found["release_to_wordline_ps"] == pytest.approx(
         [(normal["wordline"] - normal["release"]) * 1e12], abs=1e-3)
 
-    # the straight replica bitline has no kick
-    assert found["kick_pct"] == pytest.approx([0], abs=1e-6)
     assert found["wordline_close_ps"] == pytest.approx([make_cases.WORDLINE_CLOSE * 1e12], abs=1e-3)
     assert found["mux_close_ps"] == pytest.approx([make_cases.MUX_CLOSE * 1e12], abs=1e-3)
     # outputs pass a tenth of VDD 40 ps before their half point; bit 3 is last
