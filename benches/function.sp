@@ -12,10 +12,11 @@ Vmacro vdd_macro 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 .include benches/stimulus/function.spice
 
-* The step is limited to 50 ps at every corner. With 0.1 ns an accepted
-* step crossed a fast control transition and no later step converged
-* ("timestep too small" at ss, 0.38 ns after the first read edge). KLU is
-* the faster matrix solver here.
+* The step is limited to 50 ps at every corner, with the configuration's
+* tolerance. With 0.1 ns an accepted step crossed a fast control
+* transition and no later step converged ("timestep too small" at ss,
+* 0.38 ns after the first read edge, doc/design_notes.rst 5.11 and 8.1).
+* KLU is the faster matrix solver here.
 .option klu
 .tran 0.1n {t_stop} 0 50p
 

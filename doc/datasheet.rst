@@ -120,8 +120,8 @@ tHEN, hold of EN                0.18 ns      ss, 1.08 V, -40 C          control 
 Setup of EN                     not run      every corner               benches hold EN 8.2 ns ahead
 tCQ, clock to Q                 2.85 ns      ss, 1.08 V, -40 C          read bench, worst bit and edge
 tCQ, clock to Q                 1.75 ns      tt, 1.20 V, 27 C           read bench, worst bit and edge
-tCH, clock high                 1.5 ns       every corner               function bench (1.5 ns tested)
-tCL, clock low                  8.5 ns       every corner               function bench (8.5 ns tested)
+tCH, clock high                 1.5 ns       every corner               function bench (1.5 and 8.5 ns tested)
+tCL, clock low                  8.5 ns       every corner               function bench (8.5 and 1.4 ns tested)
 Cycle time                      10 ns        every corner               function bench, 100 MHz
 Read cycle, CLK to precharge    2.37 ns      ss, 1.08 V, 125 C          control bench
 Write cycle, CLK to precharge   3.77 ns      ss, 1.08 V, 125 C          control bench

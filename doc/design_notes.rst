@@ -502,3 +502,39 @@ cause and its fix. Figures are from the schematic.
    on that line did not help. A 1 TOhm shunt on every node
    (.option rshunt=1e12) lets it converge and leaves every load figure at
    tt and ss unchanged to the printed digit.
+
+8. Startup and function benches
+-------------------------------
+
+8.1 Function stall at ss left to a 0.1 ns step limit
+   The function bench kept its 0.1 ns step limit, and its own reltol of
+   3e-3 over the harness's 1e-3, after the stall at ss (5.11). The deck now
+   takes the configuration's tolerance, as every macro bench does since
+   6.6, and a 50 ps limit at every corner. The program also went from 145
+   to 130 cycles: the 128 accesses, two EN-low cycles, and one write and
+   one read that hold the clock high for 8.5 ns. At ss and at tt the run
+   went through with 0 bit errors, in 252,388 and 252,314 iterations over
+   69,607 and 72,068 time points, of which 16,727 and 16,369 were
+   rejected. Each run took 85 CPU minutes on a machine loaded by other
+   runs (20 ms an iteration), four times the 20 minutes planned and close
+   to the bench's former 90-minute limit, which is now 150. A quarter of
+   the steps are rejected and a point takes 3.6 iterations, so the
+   rejections are the first place to recover CPU (signoff/pending,
+   cpu_budget).
+
+8.2 Startup bench on the whole macro
+   The startup bench simulated all 256 cells, although no check reads
+   bits 1 to 7, at about 23 ms an iteration. It now runs on a one-bit
+   slice cut from the macro by grolen/netlist.py (control, replica,
+   decoder, the 18 wordline drivers, the address and WE registers, and
+   bit 0 with its drawn column, partner, write driver, data register and
+   latch), with the access gates of the 14 cells left out of each
+   wordline lumped at its far end. That is 1,170 devices against about
+   3,700, at 7 to 8 ms an iteration on a loaded machine. The first cut
+   wrote and read bit 0 twice in every case and kept the 0.1 ns limit in
+   the forced cases, and took 3.4 CPU minutes at ss (29,500 iterations,
+   forced cases 4,100 each). A forced case starts with the cell and Q at
+   0, so one write and read shows the access, and it now stops after
+   them. The forced cases also take the ramps' 1 ns limit, which halved
+   their iterations (2,000 each at ss) with the same errors, and the run
+   at ss took 2.8 CPU minutes (reltol 1e-3, before 6.6). STARTUP_RESULT

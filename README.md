@@ -93,13 +93,11 @@ from logic simulation and the OpenROAD flow.
 | model_offset (own) | at most 10 mV | 6.90 mV | ff, 1.32 V, 125 C | model bench: Pelgrom coefficients and simulated sensitivities |
 | column_differential (column.toml) | at least 150 mV | 245 mV | ss | column bench, extracted column |
 
-The function bench runs with its step capped at 0.1 ns and stops with
-"timestep too small" at ss (325 ns), 0.38 ns after the clock edge of the
-first read after the fill, following an accepted 0.1 ns step across a
-transition of the control. A 50 ps cap and backward Euler both run through
-that point, at 1.3 and 2.4 times the iterations, which the CPU budget
-below does not hold, so the row at ss stands in `signoff/pending` (design
-notes 5.11). The design band of 150 to 350 mV is not reached after three
+The function bench now runs with its step capped at 50 ps at every corner
+and the configuration's tolerance, and gave 0 bit errors at ss and at tt in
+`signoff sim` runs after this CI run (85 CPU minutes each, design notes
+8.1); with the former 0.1 ns cap it stopped with "timestep too small" at
+ss. The design band of 150 to 350 mV is not reached after three
 recorded attempts (design notes 5.1).
 
 The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
