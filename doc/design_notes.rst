@@ -537,4 +537,15 @@ cause and its fix. Figures are from the schematic.
    0, so one write and read shows the access, and it now stops after
    them. The forced cases also take the ramps' 1 ns limit, which halved
    their iterations (2,000 each at ss) with the same errors, and the run
-   at ss took 2.8 CPU minutes (reltol 1e-3, before 6.6). STARTUP_RESULT
+   at ss took 2.8 CPU minutes (reltol 1e-3, before 6.6). With the
+   configuration's tolerance the run took 4.3 CPU minutes at ss and 4.8 at
+   sf (40,637 and 38,504 iterations), with 0 errors at sf.
+
+8.3 Startup ramp stall at ss with the configuration's tolerance
+   At reltol 1e-4 (6.6) the ramp with CLK low stopped at 708 ns at ss
+   ("timestep too small", naming xreg_a4.ckb, which per 5.11 does not
+   locate it), where the supply is near 0.76 V and the registers are in
+   weak inversion. The same slice ran through at ss and sf at reltol
+   1e-3, and the whole macro had stalled at 707 ns with the sparse solver
+   (5.11). The stall stands in signoff/pending. A smaller step limit in
+   the ramp cases alone is the next attempt.
