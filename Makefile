@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/grolen.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all install netlists check-netlists layout tables nodeset test pytest signoff pending clean
+.PHONY: all install netlists check-netlists layout extract tables nodeset test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 #  Whole macro at typical
@@ -39,6 +39,9 @@ check-netlists:
 layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
 
+extract: layout
+	signoff extract signoff/column.toml column
+
 tables:
 	$(PYTHON) -m grolen.tables
 
@@ -48,7 +51,7 @@ nodeset: layout
 # ----------------------------------------------------------------------------
 #  Tests and sign-off
 # ----------------------------------------------------------------------------
-test: install check-netlists layout pytest signoff pending
+test: install check-netlists extract pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

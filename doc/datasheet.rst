@@ -302,7 +302,7 @@ Cells, area                            348 cells (31 flip-flops), 4538 um2
 The critical column is drawn at a cell pitch of 2.10 by 2.73 um, with the
 cells mirrored in pairs and the sense amplifier's input pair
 common-centroid with dummies (``doc/column_layout.png``). It measures 4.90
-by 80.91 um (396.5 um2, signoff's column.area_um2), and passes the kit's
+by 81.91 um (401.4 um2, signoff's column.area_um2), and passes the kit's
 DRC and LVS (signoff/column.toml). Its extracted bitline wiring is 13.7 fF
 (BL) and 15.1 fF (BLB). An estimate of the macro, from eight drawn columns
 of two cell widths (4.2 um), the replica column, the decoder and drivers

@@ -383,3 +383,43 @@ cause and its fix. Figures are from the schematic.
    at 814 ns ("timestep too small"). Only the benches that start from an
    operating point (read, function, standby) include it now, and the
    startup deck is again the one that ran through at all five corners.
+
+5.13 Sense amplifier slow behind the read mux
+   With the mux closed from the amplifier's outputs, the L = 0.3 um
+   amplifier took 325 ps from SAE to its outputs at ss and -40 C, and
+   shorter input and latch devices alone brought it only to about 230 ps.
+   The remaining time sat in the output inverter, whose PMOS conducts
+   little at 1.08 V and -40 C until the latch node is well below VDD/2.
+   The input pair is now 3.6/0.13 um, the cross-coupled NMOS 2.0/0.18 um,
+   the pull-ups 0.4/0.13 um and the output inverter 4.0/1.0 um, which
+   resolves in 192 ps on the schematic (sense_resolve) with an offset sigma
+   of 7.9 mV at ss (sense_offset). The tail is unchanged, to keep the SAE
+   load that the replica's sense gate was sized for. The sense_resolve and
+   sense_offset benches closed the mux with SAE, as the control did before
+   the replica-timed read, and now close it from the outputs through the
+   control's resolved NOR and select driver.
+
+5.14 Drawn asymmetry of the amplifier and bitlines
+   The drain side of the input pair owned both end diffusions, the latch
+   riser ran beside VSS and its twin beside VDD, and the supply lines of
+   the stack sat 0.275 um from BL but 0.23 um from BLB (13.65 against
+   15.08 fF). The pair is now drawn with each side's two fingers round its
+   own drain and the tail at both ends, the risers are centred on the
+   column with SAE in the middle and each twin's neighbours mirrored, the
+   cross-coupled and reset PMOS rows and the drain reset are centred, and
+   both supply lines of the stack are 0.275 um from their bitline. BL and
+   BLB extract at 13.64 and 13.36 fF, the sense inputs at 1.97 fF each.
+   The pair is diffusion-symmetric but no longer common-centroid in gate
+   order, which a two-row quad would restore.
+
+5.15 Systematic offset of the extracted amplifier above 2 mV
+   The offset search on the extracted column (column_offset, nominal
+   devices) gives 2.28 mV at tt and ss and 4.47 mV at ff, against 0.03 mV
+   for the schematic amplifier in the same deck. The largest remaining
+   differences between the twins are the SAE riser's coupling into the
+   latch nodes (4.30 against 4.18 fF), the tail's coupling into the pair
+   drains (0.88 against 0.70 fF), and the latch nodes' total wiring (10.50
+   against 10.81 fF). The risers span the whole amplifier, so every
+   internal node carries 9 to 11 fF of wire. This stands as a listed miss;
+   the fix is a shorter floorplan with the drain reset beside the input
+   pair and no latch riser next to SAE.

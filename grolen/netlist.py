@@ -15,10 +15,11 @@ ROWS = 16
 BITS = 8
 
 # Segments at the drawn pitch of 2.10 x 2.73 um, with the wiring capacitance
-# extracted from the drawn column: 13.65 and 15.08 fF on its BL and BLB over
-# 16 cells, and 0.41 fF a cell on each wordline.
+# extracted from the drawn column: 13.64 and 13.36 fF on its BL and BLB over
+# 16 cells, and 0.41 fF a cell on each wordline. tests/test_netlist_loads.py
+# fails when these and the current extraction differ by more than 3%.
 BITLINE_R = "1.5"
-BITLINE_C = "0.90f"
+BITLINE_C = "0.84f"
 WORDLINE_R = "1.8"
 WORDLINE_C = "0.41f"
 

@@ -12,13 +12,13 @@ import gdstk
 # ----------------------------------------------------------------------------
 SENSE = {
     "tail":    (4.0, 0.13, 4),
-    "input":   (4.8, 0.30, 2),
-    "cross_n": (4.0, 0.30, 2),
-    "cross_p": (1.0, 0.30, 1),
+    "input":   (3.6, 0.13, 2),
+    "cross_n": (2.0, 0.18, 2),
+    "cross_p": (0.4, 0.13, 1),
     "reset_l": (0.5, 0.13, 1),
-    "reset_d": (0.3, 0.13, 1),
-    "out_n":   (0.5, 0.13, 1),
-    "out_p":   (0.8, 0.13, 1),
+    "reset_d": (0.2, 0.13, 1),
+    "out_n":   (1.0, 0.13, 1),
+    "out_p":   (4.0, 0.13, 1),
 }
 
 # ----------------------------------------------------------------------------
@@ -46,6 +46,11 @@ CELL_H  = 2.73
 ROWS    = 16
 STRAP   = 1.02
 LEG_X   = 0.37
+
+# Supply lines between the bitlines, each 0.275 um from its bitline so that
+# BL and BLB see the same neighbours at the same spacing.
+VSS_X   = 0.845
+VDD_X   = CELL_W - VSS_X
 
 GRID = 0.005
 
@@ -203,7 +208,7 @@ def stack(d, top):
         d.rect(METAL1, 0.0, y - 0.13, w, y + 0.13)
         for x in (0.25, 0.75, 1.35, 1.85):
             d.contact(x, y)
-        d.via1(1.30, y)
+        d.via1(VDD_X, y)
 
     # substrate strap between rows 7 and 8, and above row 15
     for y in (row_origin(ROWS // 2) - STRAP / 2, top - STRAP / 2):
@@ -218,10 +223,10 @@ def stack(d, top):
     bottom = -0.13
     d.rect(METAL2, LEG_X - 0.10, bottom, LEG_X + 0.10, top)
     d.rect(METAL2, w - LEG_X - 0.10, bottom, w - LEG_X + 0.10, top)
-    d.rect(METAL2, 0.745, bottom, 0.945, top)
-    d.rect(METAL2, 1.20, bottom, 1.40, top)
-    d.label(METAL2, "VSS", 0.745, top - 0.6, 0.945, top - 0.2)
-    d.label(METAL2, "VDD", 1.20, top - 0.6, 1.40, top - 0.2)
+    d.rect(METAL2, VSS_X - 0.10, bottom, VSS_X + 0.10, top)
+    d.rect(METAL2, VDD_X - 0.10, bottom, VDD_X + 0.10, top)
+    d.label(METAL2, "VSS", VSS_X - 0.10, top - 0.6, VSS_X + 0.10, top - 0.2)
+    d.label(METAL2, "VDD", VDD_X - 0.10, top - 0.6, VDD_X + 0.10, top - 0.2)
 
 
 # ----------------------------------------------------------------------------
@@ -394,10 +399,10 @@ def precharge_and_mux(d):
     d.via1(0.845, -0.51)
     d.rect(METAL2, 1.63, -0.40, 2.00, -0.20)
     d.rect(METAL2, 1.63, -0.20, 1.83, 0.0)
-    d.rect(METAL2, 1.20, -0.345, 1.40, 0.0)
-    square(d, VIA2, 1.30, -0.20)
+    d.rect(METAL2, VDD_X - 0.10, -0.345, VDD_X + 0.10, 0.0)
+    square(d, VIA2, VDD_X, -0.20)
     square(d, VIA3, MUX_RISER["VDD"], -0.20)
-    d.rect(METAL3, 1.155, -0.30, MUX_RISER["VDD"] + 0.145, -0.10)
+    d.rect(METAL3, VDD_X - 0.145, -0.30, MUX_RISER["VDD"] + 0.145, -0.10)
     d.rect(METAL2, 0.27, -0.895, 0.47, 0.0)
     square(d, VIA2, 0.37, -0.75)
     d.rect(METAL3, 0.225, -0.85, 1.475, -0.65)
@@ -426,13 +431,14 @@ def precharge_and_mux(d):
 # Metal4 risers, one a net, carry the amplifier's nets between rows; Metal3
 # tracks in each channel reach them from short Metal2 stubs.
 
-RISER = {"SO": 0.20, "drain": 0.61, "latch": 1.02, "VSS": 1.43, "SAE": 1.84,
-         "VDD": 2.25, "latchb": 2.66, "drainb": 3.07, "SOB": 3.48}
+RISER = {"VDD": 0.46, "SO": 0.87, "drain": 1.28, "latch": 1.69, "SAE": 2.10,
+         "latchb": 2.51, "drainb": 2.92, "SOB": 3.33, "VSS": 3.74}
 
-# VSS comes down from the mux on 1.84 and steps onto its own riser above the
-# input pair. SAE then runs between the two supplies, and the risers of each
-# differential pair have mirrored neighbours, to avoid a systematic offset.
-MUX_RISER = {"VSS": 1.84, "VDD": 2.25}
+# VDD and VSS come down from the mux either side of the centre and step out to the
+# column edges above the input pair. SAE runs in the middle, and each riser
+# of a differential pair has its twin's neighbours mirrored, to avoid a
+# systematic offset.
+MUX_RISER = {"VDD": 1.895, "VSS": 2.305}
 
 
 def device(name):
@@ -521,22 +527,25 @@ def sense_amp(d):
         for t in chosen:
             routes.setdefault(t.net, []).append(((t.x, t.y), top - TRACKS[row][t.net]))
 
-    # input pair, common centroid with poly dummies; gates above
+    # input pair
+    # Each side has its two fingers round its own drain, with the tail at
+    # both ends and in the middle, so the sides own the same end diffusions
+    # and the same drain area.
     w, l, count = device("input")
     if count != 2:
         raise ValueError("the input pair is drawn as two fingers a side")
-    items = ["drain", ("SBL", w, l), "tail", ("SBLB", w, l), "drainb",
-             ("SBLB", w, l), "tail", ("SBL", w, l), "drain"]
-    pair, height = strip(d, 0.47, y_in, items, pmos=False, flip=True, levels={"SBL": 1})
+    items = ["tail", ("SBL", w, l), "drain", ("SBL", w, l), "tail",
+             ("SBLB", w, l), "drainb", ("SBLB", w, l), "tail"]
+    pair, height = strip(d, CENTRE - span(items) / 2, y_in, items, pmos=False, flip=True)
+    bar(d, pair, "SBL", y_in, height, True, 0)
     bar(d, pair, "SBLB", y_in, height, True, 0)
-    bar(d, pair, "SBL", y_in, height, True, 1)
     left = min(t.x for t in pair if t.up) - 0.15
     right = max(t.x for t in pair if t.up) + 0.15
-    for x in (left - 0.37, right + 0.07):
+    for x in (left - 0.37, right + 0.37 - l):
         d.rect(POLY, x, y_in - 0.18, x + l, y_in + height + 0.18)
     found += pair
-    sbl_gate = pick(pair, "SBL", 0.99)
-    sblb_gate = pick(pair, "SBLB", 2.47)
+    sbl_gate = pick(pair, "SBL", CENTRE)
+    sblb_gate = pick(pair, "SBLB", RIGHT)
     channel("input", pair, y_in)
 
     # tail and output pull-downs, centred, VSS shared between them
@@ -567,45 +576,54 @@ def sense_amp(d):
     link(d, pick(tail, "latch", 0.0), pick(cross_a, "latch", 0.0))
     link(d, pick(tail, "latchb", RIGHT), pick(cross_b, "latchb", RIGHT))
 
-    # cross-coupled pull-ups
+    # cross-coupled pull-ups, centred, so both drains end the same diffusion
     w, l, _ = device("cross_p")
-    items = ["latchb", ("latch", w, l), ("VDD", 2.16), ("latchb", w, l), ("latch", 3.21)]
-    cross_p, height_p = strip(d, 0.84, y_cross_p, items, pmos=True)
+    items = ["latchb", ("latch", w, l), "VDD", ("latchb", w, l), "latch"]
+    cross_p, height_p = strip(d, CENTRE - span(items) / 2, y_cross_p, items, pmos=True)
     found += cross_p
     channel("cross_n", cross_p, y_cross_n)
     for net, group in (("latchb", cross_a), ("latch", cross_b)):
         region = pick([t for t in cross_p if t.up], net, CENTRE)
         link(d, pick(group, net, region.x), region)
 
-    # latch reset
+    # latch reset, with the n-well tie beside it
     w, l, _ = device("reset_l")
-    items = [("latch", 1.36), ("SAE", w, l), "VDD", ("SAE", w, l), ("latchb", 2.53)]
-    reset, height_r = strip(d, 1.21, y_reset, items, pmos=True)
+    items = ["latch", ("SAE", w, l), "VDD", ("SAE", w, l), "latchb"]
+    reset, height_r = strip(d, CENTRE - span(items) / 2, y_reset, items, pmos=True)
     bar(d, reset, "SAE", y_reset, height_r, False, 0)
-    found += reset
-    link(d, pick(cross_p, "latch", 1.36), pick(reset, "latch", 1.36))
-    link(d, pick(cross_p, "latchb", 2.53), pick(reset, "latchb", 2.53))
-    channel("cross_p", reset, y_cross_p)
+    well_tie = tie(d, 3.67, 4.10, y_reset + 0.18, "VDD", True, [3.88])
+    found += reset + well_tie
+    for net in ("latch", "latchb"):
+        region = pick([t for t in reset if t.up], net, CENTRE)
+        link(d, pick([t for t in cross_p if not t.up], net, region.x), region)
+    channel("cross_p", reset + well_tie, y_cross_p)
 
-    # drain reset and output pull-ups
+    # drain reset, one device a side at the edges, output pull-ups between
+    # The edge strips sit 0.06 um in, for the n-well enclosure on the right.
     w, l, _ = device("reset_d")
-    drain_reset, height_d = strip(d, 0.10, y_bottom, ["drain", ("SAE", w, l), "VDD", ("SAE", w, l), "drainb"],
-                                  pmos=True)
-    bar(d, drain_reset, "SAE", y_bottom, height_d, False, 0)
+    items = ["drain", ("SAE", w, l), "VDD"]
+    reset_left, height_d = strip(d, LEFT + 0.06, y_bottom, items, pmos=True)
+    reset_right, _ = strip(d, RIGHT - 0.06 - span(items), y_bottom, items[::-1], pmos=True)
+    reset_right = [Terminal("drainb" if t.net == "drain" else t.net, t.x, t.y, t.up) for t in reset_right]
+    drain_reset = reset_left + reset_right
+    bar(d, reset_left, "SAE", y_bottom, height_d, False, 0)
+    bar(d, reset_right, "SAE", y_bottom, height_d, False, 0)
     w, l, _ = device("out_p")
-    out_p, _ = strip(d, 1.90, y_bottom, ["SO", ("latch", w, l), "VDD", ("latchb", w, l), "SOB"], pmos=True)
+    items = ["SO", ("latch", w, l), "VDD", ("latchb", w, l), "SOB"]
+    out_p, _ = strip(d, CENTRE - span(items) / 2, y_bottom, items, pmos=True)
     found += drain_reset + out_p
 
-    # wells and ties
-    well_tie = tie(d, 3.67, 4.10, y_bottom + 0.18, "VDD", True, [3.88])
-    substrate_tie = tie(d, 0.10, 4.10, y_bottom - 2.65, "VSS", False, [2.40])
-    found += well_tie + substrate_tie
+    # substrate tie and wells
+    substrate_tie = tie(d, 0.10, 4.10, y_bottom - 2.65, "VSS", False, [3.00])
+    found += substrate_tie
     d.rect(NWELL, -0.45, y_bottom - 0.31, 4.35, y_cross_n - 0.57)
 
     # channels below the reset rows
     channel("reset", reset, y_reset, up=False)
-    channel("reset", drain_reset + out_p + well_tie, y_reset)
+    channel("reset", drain_reset + out_p, y_reset)
     channel("bottom", drain_reset + out_p, y_bottom, up=False)
+    far = pick(reset_left if pick(drain_reset, "SAE", RISER["SAE"]) in reset_right else reset_right, "SAE", CENTRE)
+    routes["SAE"].append(((far.x, far.y), y_bottom - TRACKS["bottom"]["SAE"]))
     channel("bottom", substrate_tie, y_bottom)
 
     for net, pairs in routes.items():

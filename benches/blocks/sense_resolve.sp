@@ -50,13 +50,28 @@ XCsob    sob      0  cparasitic c=5f
 *  Strobe drivers
 * ----------------------------------------------------------------------------
 
-* RSEL0_N rises with SAE, so the mux isolates the SA as in a read.
 VSTROBE  strobe   0  PWL(0 0 0.5n 0 0.6n {vdd} 1.1n {vdd} 1.2n 0 2.0n 0 2.1n {vdd} 2.6n {vdd} 2.7n 0)
 Xsae     sae      strobe vddx 0 sg13g2_buf_4
-Xrsel    rsel0_n  strobe vddx 0 sg13g2_buf_2
 XCsae    sae      0  cparasitic c=20f
 
-.save v(so) v(sob) v(sae) v(vdd)
+* ----------------------------------------------------------------------------
+*  Read select, closed from the amplifier outputs
+* ----------------------------------------------------------------------------
+
+* The resolved NOR and the RSEL0_N driver of the control, with its sizes, as
+* in a read of bit 0: the mux closes once SO or SOB passes a gate threshold.
+* The other 15 read pass gates on RSEL0_N and its wire are a capacitor.
+XMresn_a res_b    so       0        0    sg13_lv_nmos w=1.00u l=0.13u
+XMresn_b res_b    sob      0        0    sg13_lv_nmos w=1.00u l=0.13u
+XMresp_a res_b    so       res_x    vdd  sg13_lv_pmos w=1.00u l=0.13u
+XMresp_b res_x    sob      vdd      vdd  sg13_lv_pmos w=1.00u l=0.13u
+XMrsn_a  rsel0_n  vdd      rsel_x   0    sg13_lv_nmos w=2.00u l=0.13u
+XMrsn_b  rsel_x   res_b    0        0    sg13_lv_nmos w=2.00u l=0.13u
+XMrsp_a  rsel0_n  res_b    rsel_y   vdd  sg13_lv_pmos w=3.00u l=0.13u
+XMrsp_b  rsel_y   0        vdd      vdd  sg13_lv_pmos w=8.00u l=0.13u
+XCrsel   rsel0_n  0  cparasitic c=25f
+
+.save v(so) v(sob) v(sae) v(vdd) v(rsel0_n) v(sbl) v(sblb)
 
 * ----------------------------------------------------------------------------
 *  Measurements

@@ -3,10 +3,10 @@
 * ============================================================================
 * The devices are the schematic leaf cells. The wire loads are parameters,
 * which the bench takes from the extracted column, and they default to the
-* figures of its first extraction.
+* figures of its present extraction.
 
 .subckt failure_column PRE_SRC WL_SRC STROBE VDD VDDX VSS
-+ cbl=13.65f cblb=15.08f csbl=2.38f csblb=2.12f
++ cbl=13.64f cblb=13.36f csbl=1.97f csblb=1.97f
 
 * ----------------------------------------------------------------------------
 *  Drivers
