@@ -104,12 +104,13 @@ XCrsel   rsel0_n  0  cparasitic c=25f
 * 0.8 VDD apart by then is run again to 6 ns, and one still unresolved there
 * voids the result, so no decision is read from a latch in transition.
 *
-* reltol 3e-4 and a 0.1 ns step limit keep a run near 2 s of CPU. Against
-* reltol 1e-4 no offset of 16 samples at ss and ff moved by more than one
-* 1 mV step.
+* The configuration's reltol of 1e-4 holds here, with a 20 ps step limit.
+* Once the mux was closed from the outputs, one to three samples in 40 at ss
+* and ff stopped with "timestep too small" at bl_16 under a 0.1 ns limit, at
+* reltol 3e-4 and 1e-4 alike, and two at ff under 50 ps. A run takes about
+* 5 s of CPU.
 .control
 set num_threads=1
-option reltol=3e-4
 
 let level  = @vbl[pwl]
 let supply = level[1]
@@ -145,12 +146,12 @@ foreach probe 1 2 3 4 5 6 7 8 9
   let level_blb = common - $vdiff * 0.5e-3
   alter @vbl[pwl]  = [ 0 $&supply 50p $&supply 150p $&level_bl ]
   alter @vblb[pwl] = [ 0 $&supply 50p $&supply 150p $&level_blb ]
-  tran 0.1n 3n 0 0.1n
+  tran 0.1n 3n 0 20p
   let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
   if abs(decision) lt full
     echo "unresolved at $vdiff mV after 3 ns, run to 6 ns"
     destroy all
-    tran 0.1n 6n 0 0.1n
+    tran 0.1n 6n 0 20p
     let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
   end
   if abs(decision) lt full

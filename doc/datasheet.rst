@@ -170,7 +170,7 @@ Supply power, alternating access   312 uW                     tt, 100 MHz       
 Read energy, per access            3.58 pJ                    tt, 100 MHz             function bench, alternate reads
 Write energy, per access           2.66 pJ                    tt, 100 MHz             function bench, alternate writes
 SA input noise, estimate           1.3 to 1.9 mV rms          tt, ss, ff              sense_noise, signoff sim, outside CI
-SA resolve, 100 mV input           0.46 ns                    ss, 1.08 V, -40 C       sense_resolve, signoff sim, outside CI
+SA resolve, 100 mV input           0.20 ns (0.26 extracted)   ss, 1.08 V, -40 C       sense_resolve, column_resolve, outside CI
 =================================  =========================  ======================  =====================================
 
 Read and write energy are the supply energy of the macro alone from one
@@ -189,10 +189,10 @@ sf, 1.08 V, -40 C          0.005 uA
 fs, 1.08 V, 125 C          2.00 uA
 =========================  ===============
 
-The sense amplifier resolves in 0.46 ns at ss against a stage budget of
-0.2 ns, because the mux isolates its inputs as SAE rises and the falling tail
-pulls the input gates down. The access time still meets its limit with
-2.1 ns to spare.
+The sense amplifier resolves in 0.20 ns at ss against a stage budget of
+0.2 ns on its schematic, with the mux closed from its outputs as in the
+macro, and in 0.26 ns extracted (signoff/column.toml), where its internal
+nodes carry 9 to 11 fF of wiring. The access time still meets its limit.
 
 6. Read margin
 --------------
@@ -300,11 +300,30 @@ Cells, area                            348 cells (31 flip-flops), 4538 um2
 ---------
 
 The critical column is drawn at a cell pitch of 2.10 by 2.73 um, with the
-cells mirrored in pairs and the sense amplifier's input pair
-common-centroid with dummies (``doc/column_layout.png``). It measures 4.90
-by 81.91 um (401.4 um2, signoff's column.area_um2), and passes the kit's
-DRC and LVS (signoff/column.toml). Its extracted bitline wiring is 13.7 fF
-(BL) and 15.1 fF (BLB). An estimate of the macro, from eight drawn columns
+cells mirrored in pairs (``doc/column_layout.png``). In the stack, each
+bitline has its supply line (VSS beside BL, VDD beside BLB) 0.275 um away.
+The sense amplifier is drawn about the column's centre. Each side of its
+input pair has two fingers round its own drain, with the tail at both ends
+and in the middle, and its Metal4 risers are mirrored, with SAE between the
+two latch risers, so each node of a differential pair has its twin's
+neighbours. The column measures 4.90 by 82.29 um (403.2 um2, signoff's
+column.area_um2), and passes the kit's DRC and LVS (signoff/column.toml).
+
+The extracted wiring of each pair of twin nets is given below.
+
+================================  =========  =========
+Nets                              Wiring     Twin
+================================  =========  =========
+BL, BLB                           13.64 fF   13.36 fF
+SBL, SBLB (amplifier inputs)      1.99 fF    2.00 fF
+drain, drainb (input pair)        9.68 fF    9.59 fF
+latch, latchb                     10.70 fF   10.82 fF
+SO, SOB                           8.93 fF    9.02 fF
+================================  =========  =========
+
+The offset search on the extracted amplifier with nominal devices
+(column_offset, through the mux) gives 0.41, 0.34 and 0.16 mV at tt, ss
+and ff, against 2 mV. An estimate of the macro, from eight drawn columns
 of two cell widths (4.2 um), the replica column, the decoder and drivers
 (about 15 um) and 20 um of control, registers and latches, is about 51 by
 101 um, or 5,200 um2. This is an estimate, not a drawn figure. The

@@ -388,38 +388,57 @@ cause and its fix. Figures are from the schematic.
    With the mux closed from the amplifier's outputs, the L = 0.3 um
    amplifier took 325 ps from SAE to its outputs at ss and -40 C, and
    shorter input and latch devices alone brought it only to about 230 ps.
-   The remaining time sat in the output inverter, whose PMOS conducts
-   little at 1.08 V and -40 C until the latch node is well below VDD/2.
-   The input pair is now 3.6/0.13 um, the cross-coupled NMOS 2.0/0.18 um,
-   the pull-ups 0.4/0.13 um and the output inverter 4.0/1.0 um, which
-   resolves in 192 ps on the schematic (sense_resolve) with an offset sigma
-   of 7.9 mV at ss (sense_offset). The tail is unchanged, to keep the SAE
-   load that the replica's sense gate was sized for. The sense_resolve and
-   sense_offset benches closed the mux with SAE, as the control did before
-   the replica-timed read, and now close it from the outputs through the
-   control's resolved NOR and select driver.
+   The rest sat in the output inverter, whose PMOS conducts little at
+   1.08 V and -40 C until the latch node is well below VDD/2. The input pair
+   is now 4.8/0.13 um, the cross-coupled NMOS 3.0/0.18 um, the pull-ups
+   0.4/0.13 um and the output inverter 3.6/1.5 um, which resolves in 200 ps
+   on the schematic (sense_resolve). The tail is unchanged, to keep the SAE
+   load that the replica's sense gate was sized for. The extracted
+   amplifier takes 257 ps (column_resolve), since every internal node
+   carries 9 to 11 fF of riser and track wiring over the 27 um height of
+   the amplifier. This stands as a listed miss; the fix is a shorter
+   floorplan with the drain reset and output pull-ups beside the
+   cross-coupled pair.
 
-5.14 Drawn asymmetry of the amplifier and bitlines
+5.14 Offset with the mux open
+   The sense_offset and sense_resolve benches closed the mux with SAE, as
+   the control did before the replica-timed read, and now close it from the
+   outputs through the control's resolved NOR and select driver. With the
+   inputs held by the bitlines through the decision, the old amplifier's
+   sigma at ff rose from 8.2 to 11.3 mV, and a first cut of the short
+   devices (3.6/0.13 um pair, 2.0/0.18 um latch) gave 14.9 mV against the
+   15 mV limit. A shifted-gate run at ff showed why: a threshold step on a
+   cross-coupled NMOS reaches the input at 1.15 times its size, against
+   0.85 for the input pair, since the large overdrive at 1.32 V leaves the
+   pair little gain before the latch turns on. Enlarging the pair or the
+   latch alone moved the ff sigma by less than the 11% spread of a
+   40-sample estimate, and the 4.8/0.13 um pair with the 3.0/0.18 um latch
+   gives 8.5, 6.7, 11.8, 7.8 and 8.8 mV at tt, ss, ff, sf and fs. The new
+   loop also stopped one to three samples in 40 at ss and ff with "timestep
+   too small" at bl_16, at reltol 3e-4 and 1e-4 alike and at a 50 ps step
+   limit. A 20 ps limit at reltol 1e-4 runs through at every corner, at
+   about 5 s of CPU a sample against 2 s.
+
+5.15 Drawn asymmetry of the amplifier and bitlines
    The drain side of the input pair owned both end diffusions, the latch
    riser ran beside VSS and its twin beside VDD, and the supply lines of
    the stack sat 0.275 um from BL but 0.23 um from BLB (13.65 against
    15.08 fF). The pair is now drawn with each side's two fingers round its
-   own drain and the tail at both ends, the risers are centred on the
-   column with SAE in the middle and each twin's neighbours mirrored, the
-   cross-coupled and reset PMOS rows and the drain reset are centred, and
-   both supply lines of the stack are 0.275 um from their bitline. BL and
-   BLB extract at 13.64 and 13.36 fF, the sense inputs at 1.97 fF each.
-   The pair is diffusion-symmetric but no longer common-centroid in gate
-   order, which a two-row quad would restore.
-
-5.15 Systematic offset of the extracted amplifier above 2 mV
-   The offset search on the extracted column (column_offset, nominal
-   devices) gives 2.28 mV at tt and ss and 4.47 mV at ff, against 0.03 mV
-   for the schematic amplifier in the same deck. The largest remaining
-   differences between the twins are the SAE riser's coupling into the
-   latch nodes (4.30 against 4.18 fF), the tail's coupling into the pair
-   drains (0.88 against 0.70 fF), and the latch nodes' total wiring (10.50
-   against 10.81 fF). The risers span the whole amplifier, so every
-   internal node carries 9 to 11 fF of wire. This stands as a listed miss;
-   the fix is a shorter floorplan with the drain reset beside the input
-   pair and no latch riser next to SAE.
+   own drain and the tail at both ends and in the middle. The risers are
+   centred on the column and mirrored, the cross-coupled and reset PMOS rows
+   and the output pull-ups are centred, the drain reset is one device at
+   each edge, there is an n-well tie at each edge, and twin nets share one
+   track height wherever their tracks do not overlap. The first offset
+   search on the extracted column (column_offset) gave 2.3 mV at tt and
+   4.5 mV at ff against 0.03 mV for the schematic amplifier in the same
+   deck, from the SAE riser's coupling into the latch nodes (4.30 against
+   4.18 fF) and drains and latch nodes whose tracks sat at different heights.
+   With the changes above the twins agree within 1%, and the offset is
+   0.41, 0.34 and 0.16 mV at tt, ss and ff. Moving the supplies between
+   the latch risers, away from SAE, made the extracted amplifier slower
+   (294 against 257 ps at ss), because SAE's rising edge lifts both latch
+   nodes and with them the cross-coupled NMOS gates, so SAE stays in the
+   middle. BL and BLB extract at 13.64 and 13.36 fF. The pair is
+   diffusion-symmetric but no longer common-centroid in gate order, which
+   a two-row quad would restore. The column measures 4.90 by 82.29 um
+   (403.2 um2).

@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 METAL_PINS = {(8, 2), (10, 2), (30, 2)}
@@ -70,3 +71,34 @@ def test_every_port_is_labelled_once_on_metal(tmp_path):
                 found.append(shape.text.string)
     assert sorted(found) == sorted(schematic_ports())
     assert len(schematic_ports()) == 30
+
+
+TWINS = [("SO", "SOB"), ("drain", "drainb"), ("latch", "latchb"), ("VDD", "VSS")]
+
+
+def test_risers_are_mirrored_about_the_centre():
+    column = load_column()
+    for first, second in TWINS:
+        assert column.RISER[first] + column.RISER[second] == pytest.approx(2 * column.CENTRE), first
+    assert column.RISER["SAE"] == pytest.approx(column.CENTRE)
+
+
+def test_latch_risers_have_twin_neighbours():
+    column = load_column()
+    twin = {a: b for pair in TWINS for a, b in (pair, pair[::-1])}
+    nets = [net for _, net in sorted((x, net) for net, x in column.RISER.items())]
+
+    def neighbours(net):
+        index = nets.index(net)
+        return {nets[i] for i in (index - 1, index + 1) if 0 <= i < len(nets)}
+
+    for first, second in TWINS[:3]:
+        assert {twin.get(net, net) for net in neighbours(first)} == neighbours(second), first
+
+
+def test_bitlines_sit_alike_between_their_supply_lines():
+    column = load_column()
+    bitline_half, supply_half = 0.10, 0.10
+    bl_gap = column.VSS_X - supply_half - (column.LEG_X + bitline_half)
+    blb_gap = (column.CELL_W - column.LEG_X - bitline_half) - (column.VDD_X + supply_half)
+    assert bl_gap == pytest.approx(blb_gap)

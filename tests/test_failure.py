@@ -208,13 +208,13 @@ def test_wire_capacitance_of_a_missing_net_fails():
 
 
 def test_sigmas_of_the_schematic_devices():
-    # 3.9 mV um over sqrt(0.15 x 0.26) and over sqrt(3.6 x 0.13)
+    # 3.9 mV um over sqrt(0.15 x 0.26) and over sqrt(4.8 x 0.13)
     bitcell = (ROOT / "cells" / "bitcell.spice").read_text()
     sense = (ROOT / "cells" / "sense_amp.spice").read_text()
     access = failure.delvto_sigma(3.9e-3, failure.device_area_um2(bitcell, "XMA1"))
     pair = failure.delvto_sigma(3.9e-3, failure.device_area_um2(sense, "XMin"))
     assert access == pytest.approx(19.75e-3, rel=1e-3)
-    assert pair == pytest.approx(5.70e-3, rel=1e-3)
+    assert pair == pytest.approx(4.937e-3, rel=1e-3)
 
 
 def test_every_model_device_is_in_its_schematic():

@@ -105,7 +105,7 @@ def test_spice_number_rejects_text():
 
 def test_sense_amplifier_sizes_come_from_its_cell():
     sizes = model_bench.devices(ROOT / "cells" / "sense_amp.spice", "sense_amp")
-    assert sizes["xmin"] == ("n", pytest.approx(3.6e-6), pytest.approx(0.13e-6), 1.0)
+    assert sizes["xmin"] == ("n", pytest.approx(4.8e-6), pytest.approx(0.13e-6), 1.0)
     assert sizes["xmp"][0] == "p"
     assert len(sizes) == 15
 

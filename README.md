@@ -103,7 +103,7 @@ notes 5.11). The design band of 150 to 350 mV is not reached after three
 recorded attempts (design notes 5.1).
 
 The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
-(SIGNOFF PASS), with an area of 401.4 um2 (4.90 by 81.91 um). Each of the
+(SIGNOFF PASS), with an area of 403.2 um2 (4.90 by 82.29 um). Each of the
 four planted faults is caught: the bitline via left out of the column
 layout by LVS, the replica cells drifting from the bitcell's sizes by
 replica_strength, the sense amplifier's cross-coupled pair back at minimum
