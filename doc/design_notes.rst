@@ -442,3 +442,12 @@ cause and its fix. Figures are from the schematic.
    diffusion-symmetric but no longer common-centroid in gate order, which
    a two-row quad would restore. The column measures 4.90 by 82.29 um
    (403.2 um2).
+
+5.16 Node set stale after the replica change
+   With the replica-timed read, the replica column no longer has a node
+   sbl, and the read bench stopped at once on ".nodeset syntax error" for
+   v(xmacro.xarray.xreplica_column.sbl). grolen/nodeset.py takes its
+   operating point from a bench that includes the same node set, so it
+   stopped too. The file was cut to its banner and written again by
+   `make nodeset` (2.5 CPU minutes); a node set can be stale in its values
+   but never in its names.
