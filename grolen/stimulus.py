@@ -13,7 +13,8 @@ from pathlib import Path
 
 PERIOD = 10e-9            # 100 MHz
 HIGH = 1.5e-9             # clock high phase
-CHANGE = HIGH + 0.3e-9    # inputs move 0.3 ns after the falling edge
+HELD = PERIOD - 1.5e-9    # clock high phase of a held-clock cycle
+CHANGE = HIGH + 0.3e-9    # inputs move 0.3 ns after a normal falling edge
 EDGE = 100e-12            # 0 to 100% input edge
 FIRST_EDGE = 5e-9         # the benches start from an operating point
 SAMPLE = 0.5e-9           # Q is sampled this long before the next edge
@@ -32,6 +33,7 @@ class Cycle:
     margin: int = 0
     expect: int | None = None     # Q after this cycle, where it is checked
     label: str = ""
+    high: float = HIGH
 
 
 def checkerboard(word):
@@ -48,9 +50,6 @@ def edge_time(index):
 #  Programs
 # ----------------------------------------------------------------------------
 
-GUARD_WORDS = (7, 10, 23, 30)
-
-
 def alternating_order(first):
     """All words, ordered so that their checkerboard bytes alternate from 'first'.
 
@@ -62,31 +61,34 @@ def alternating_order(first):
 
 
 def function_program():
-    """Checkerboard in, alternating read and inverse write, EN-low guard, read back.
+    """Checkerboard, alternating read and inverse write, read-back, EN-low and held clocks.
 
     Every read expects the complement of the read before it, so a Q bit that
-    fails to update is counted. The guard cases rewrite the inverse already
-    stored, then hold EN low with WE high and the checkerboard on D right
-    after that write and after a read of the word. A stale enable that lets
-    either cycle through changes Q at the guard read or the word at the final
-    read-back.
+    fails to update is counted. Two cycles hold EN low with WE high and the
+    checkerboard on D, where the word holds its inverse: one right after the
+    last inverse write, at the address just written, and one right after the
+    first read-back, at the address read next. A stale enable that lets
+    either through is caught by a read-back. The last fill write and the
+    first read-back hold the clock high for most of the cycle, with the
+    inputs moving while it is high, and each is followed by an access that
+    needs the control back at idle. The 64 alternating cycles stay together
+    for the power window.
     """
     cycles = []
     for word in range(WORDS):
         cycles.append(Cycle(1, 1, word, checkerboard(word), label="fill"))
+    cycles[-1].high = HELD
 
     for word in alternating_order(0xAA):
         cycles.append(Cycle(1, 0, word, 0, label="alternate"))
         cycles.append(Cycle(1, 1, word, checkerboard(word) ^ 0xFF, label="alternate"))
 
-    for word in GUARD_WORDS:
-        inverse = checkerboard(word) ^ 0xFF
-        cycles.append(Cycle(1, 1, word, inverse, label="guard"))
-        cycles.append(Cycle(0, 1, word, checkerboard(word), label="guard"))
-        cycles.append(Cycle(1, 0, word, 0, label="guard"))
-        cycles.append(Cycle(0, 1, word, checkerboard(word), label="guard"))
-
-    for word in alternating_order(0x55):
+    last = cycles[-1].address
+    first, second, *rest = alternating_order(0x55)
+    cycles.append(Cycle(0, 1, last, checkerboard(last), label="guard"))
+    cycles.append(Cycle(1, 0, first, 0, label="readback", high=HELD))
+    cycles.append(Cycle(0, 1, second, checkerboard(second), label="guard"))
+    for word in (second, *rest):
         cycles.append(Cycle(1, 0, word, 0, label="readback"))
     return settle(cycles)
 
@@ -158,17 +160,18 @@ def level(value):
     return "{vdd}" if value else "0"
 
 
-def initial_state(memory, q_word=0, switch=None):
+def initial_state(memory, q_word=0, switch=None, bits=range(8)):
     """.ic lines: the cells hold memory, Q holds q_word, registers hold 0, control idle.
 
     With switch, a parameter name, each even-column cell whose value differs
     between memory and switch[1] takes a brace expression that picks the
-    second pattern when the parameter is 1 (alterparam and reset).
+    second pattern when the parameter is 1 (alterparam and reset). Only the
+    cells, data registers and latches of 'bits' are set.
     """
     lines = []
     for word in range(WORDS):
         row, odd = word >> 1, word & 1
-        for bit in range(8):
+        for bit in bits:
             value = (memory[word] >> bit) & 1
             # the drawn column is simulated extracted and flat, so its
             # storage nodes are named xcellR_q there
@@ -184,8 +187,10 @@ def initial_state(memory, q_word=0, switch=None):
                 q, qb = level(value), level(not value)
             lines.append(f".ic v({node}q)={q} v({node}qb)={qb}")
     for name in REGISTERS:
+        if name[0] == "d" and int(name[1:]) not in bits:
+            continue
         lines.append(f".ic v(xmacro.xreg_{name}.s1)={{vdd}} v(xmacro.xreg_{name}.s2)=0")
-    for bit in range(8):
+    for bit in bits:
         value = (q_word >> bit) & 1
         lines.append(f".ic v(xmacro.xlatch{bit}.y)={level(not value)} v(xmacro.xlatch{bit}.x)={level(value)}")
     lines.append(".ic v(xmacro.xcontrol.start_set)=0 v(xmacro.xcontrol.start_b)={vdd}")
@@ -215,9 +220,9 @@ def waveforms(cycles, stop):
     for pin in PINS:
         if pin == "CLK":
             level = [(0.0, 0)]
-            for index in range(len(cycles)):
-                start = edge_time(index)
-                level += [(start, 0), (start + EDGE, 1), (start + HIGH, 1), (start + HIGH + EDGE, 0)]
+            for index, cycle in enumerate(cycles):
+                start, fall = edge_time(index), edge_time(index) + cycle.high
+                level += [(start, 0), (start + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
             points[pin] = level
             continue
         current = pin_levels(cycles[0], pin) if cycles else 0
@@ -317,7 +322,7 @@ def main(folder="benches/stimulus"):
     (folder / "function16.spice").write_text(
         spice(short, "function16.spice  Eight writes and reads, for timing", stop_time(short),
               initial_state(start)))
-    forced = [line.replace("{vdd}", "{forced*vdd}") for line in initial_state(start)
+    forced = [line.replace("{vdd}", "{forced*vdd}") for line in initial_state(start, bits=(0,))
               if "xcontrol" not in line]
     (folder / "startup.spice").write_text("\n".join(forced) + "\n")
     (folder / "standby.spice").write_text(

@@ -4,7 +4,8 @@
 
 import pytest
 
-from grolen.stimulus import WORDS, checkerboard, function_program
+from grolen.stimulus import (CHANGE, EDGE, HELD, HIGH, PERIOD, WORDS, Cycle, checkerboard,
+                             edge_time, function_program, waveforms)
 
 PROGRAM = function_program()
 
@@ -28,8 +29,9 @@ def test_checkerboard_bytes():
 
 
 def test_program_length():
-    # 32 writes, 32 read and write pairs, 32 reads and four guard cases of four
-    assert len(PROGRAM) == 128 + 16
+    # 32 writes, 32 read and write pairs, 32 reads and two EN-low cycles
+    assert len(PROGRAM) == 128 + 2
+    assert sum(cycle.enable for cycle in PROGRAM) == 128
 
 
 def test_fill_writes_the_checkerboard():
@@ -46,7 +48,7 @@ def test_every_read_expects_the_stored_word():
             assert stored is not None
             assert cycle.expect == stored
             checked += 1
-    assert checked == 68
+    assert checked == 64
 
 
 def test_alternate_reads_expect_the_checkerboard():
@@ -63,10 +65,18 @@ def test_final_read_of_every_word_expects_its_inverse():
     for word, value in last.items():
         assert value == checkerboard(word) ^ 0xFF, f"word {word}"
 
-    # the read-back closes the program
-    tail = PROGRAM[-WORDS:]
-    assert all(cycle.enable and not cycle.write for cycle in tail)
+    # the read-back closes the program, with one guard after its first read
+    tail = [cycle for cycle in PROGRAM[-WORDS - 1:] if cycle.enable]
+    assert all(cycle.label == "readback" and not cycle.write for cycle in tail)
     assert sorted(cycle.address for cycle in tail) == list(range(WORDS))
+
+
+def test_alternate_cycles_are_contiguous():
+    # the power window runs from the first alternate cycle to the last
+    alternate = [index for index, cycle in enumerate(PROGRAM) if cycle.label == "alternate"]
+    assert len(alternate) == 2 * WORDS
+    assert alternate == list(range(alternate[0], alternate[0] + 2 * WORDS))
+    assert alternate[0] == WORDS
 
 
 def test_consecutive_reads_differ_in_every_bit():
@@ -77,16 +87,26 @@ def test_consecutive_reads_differ_in_every_bit():
 
 def test_guard_cycles_carry_the_opposite_data():
     guards = [(cycle, stored) for cycle, stored in replay(PROGRAM) if not cycle.enable]
-    assert len(guards) == 8
+    assert len(guards) == 2
     for cycle, stored in guards:
         assert cycle.write == 1
         assert cycle.data == stored ^ 0xFF
 
 
-def test_guard_writes_keep_the_inverse():
-    writes = [cycle for cycle in PROGRAM if cycle.label == "guard" and cycle.enable and cycle.write]
-    assert len(writes) == 4
-    assert all(cycle.data == checkerboard(cycle.address) ^ 0xFF for cycle in writes)
+def test_guards_follow_a_write_and_a_read():
+    before = [PROGRAM[index - 1] for index, cycle in enumerate(PROGRAM) if not cycle.enable]
+    assert sorted(cycle.write for cycle in before) == [0, 1]
+    assert all(cycle.enable for cycle in before)
+
+
+def test_each_guard_word_is_read_after_it():
+    # a guard that writes would leave its word wrong at that read
+    for index, cycle in enumerate(PROGRAM):
+        if not cycle.enable:
+            later = [other for other in PROGRAM[index + 1:] if other.address == cycle.address]
+            assert later, f"guard at cycle {index}"
+            assert later[0].enable and not later[0].write
+            assert later[0].expect == cycle.data ^ 0xFF
 
 
 def test_q_holds_the_last_read_between_reads():
@@ -98,6 +118,58 @@ def test_q_holds_the_last_read_between_reads():
 
 
 # ----------------------------------------------------------------------------
+#  Held clock
+# ----------------------------------------------------------------------------
+
+def held(cycles):
+    return [index for index, cycle in enumerate(cycles) if cycle.high == HELD]
+
+
+def test_one_write_and_one_read_hold_the_clock():
+    found = [PROGRAM[index] for index in held(PROGRAM)]
+    assert [(cycle.enable, cycle.write) for cycle in found] == [(1, 1), (1, 0)]
+    assert all(cycle.label != "alternate" for cycle in found)
+    assert all(cycle.high == HIGH for index, cycle in enumerate(PROGRAM) if index not in held(PROGRAM))
+
+
+def test_held_cycles_are_checked_and_followed_by_an_access():
+    # the held write is read back later, the held read sets Q at once, and
+    # an access within two cycles needs the control back at idle
+    for index in held(PROGRAM):
+        cycle = PROGRAM[index]
+        assert PROGRAM[index + 1].enable or PROGRAM[index + 2].enable
+        if cycle.write:
+            later = [other for other in PROGRAM[index + 1:] if other.address == cycle.address]
+            assert later[0].enable and not later[0].write and later[0].expect == cycle.data
+        else:
+            assert cycle.expect is not None and cycle.expect != PROGRAM[index - 1].expect
+
+
+def falls(points):
+    return [time for (time, level), (_, before) in zip(points[1:], points) if before and not level]
+
+
+def test_clock_falls_after_each_high_phase():
+    cycles = [Cycle(1, 1, 3, 0x55), Cycle(1, 0, 3, 0, high=HELD), Cycle(1, 0, 2, 0)]
+    clock = waveforms(cycles, edge_time(3))["CLK"]
+    expected = [edge_time(0) + HIGH + EDGE, edge_time(1) + HELD + EDGE, edge_time(2) + HIGH + EDGE]
+    assert falls(clock) == pytest.approx(expected)
+    assert expected[1] == pytest.approx(edge_time(2) - 1.4e-9)
+
+
+def test_inputs_move_while_a_held_clock_is_high():
+    cycles = [Cycle(1, 1, 3, 0x55, high=HELD), Cycle(1, 0, 2, 0)]
+    points = waveforms(cycles, edge_time(2))
+    moved = [time for time, _ in points["A0"][1:-1]]
+    assert moved == pytest.approx([edge_time(0) + CHANGE, edge_time(0) + CHANGE + EDGE])
+    rise = edge_time(0) + EDGE
+    fall = falls(points["CLK"])[0]
+    assert rise < moved[0] < fall
+
+
+def test_held_phase_leaves_the_low_phase_of_the_specification():
+    assert PERIOD - HELD - EDGE >= 1e-9
+    assert HELD >= 1e-9
 #  Read bench step marks
 # ----------------------------------------------------------------------------
 
