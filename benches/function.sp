@@ -14,9 +14,11 @@ Vbench vdd_bench 0 {vdd}
 
 * The step is limited to 50 ps at every corner. With 0.1 ns an accepted
 * step crossed a fast control transition and no later step converged
-* ("timestep too small" at ss, 0.38 ns after the first read edge). KLU is
-* the faster matrix solver here.
-.option klu
+* ("timestep too small" at ss, 0.38 ns after the first read edge). The bit
+* count needs no timing finer than a gate delay, so the tolerance is 30
+* times the configuration's; at the configuration's own a run takes over
+* twice the CPU time. KLU is the faster matrix solver here.
+.option reltol=3e-3 klu
 .tran 0.1n {t_stop} 0 50p
 
 .control
