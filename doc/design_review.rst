@@ -265,12 +265,16 @@ the README's results table.
      - A skewed gate on the replica bitline (8 um PMOS under a 16 um
        header armed by ARM_B, 0.5 um NMOS) drives SAE, one inversion, its
        11 fF input counted in the replica load. A one-eighth copy gives
-       RDONE for the stop, the write extension and the read bench. Fixed:
-       replica share 0.62 to 0.64 at tt and at least 0.5 at every corner,
-       differential 150 to 350 mV at every corner and both temperatures,
-       clock to Q below 2.0 ns at ss.
-     - read bench: replica_share, fix_ps, wl_to_sae_ps, kick_pct;
-       differential_band row (no longer pending)
+       RDONE for the stop, the write extension and the read bench. The
+       control bench times the trip against a second replica path whose
+       armed gate has its output on ground, so the gate's kick delays the
+       trip by 3 to 5% of the replica time. Fixed: replica share 0.62 to
+       0.64 at tt and at least 0.5 at every corner, differential 150 to
+       350 mV at every corner and both temperatures, clock to Q below
+       2.0 ns at ss.
+     - read bench: replica_share, fix_ps, wl_to_sae_ps; rows
+       differential_band, replica_share, replica_share_typical and
+       replica_kick
    * - E2
      - Margin mode skipped a delay segment and screened only cells below
        about 13% of nominal read current.
@@ -288,8 +292,13 @@ the README's results table.
      - The read selects close from the amplifier's outputs (resolved_b,
        NOR of bit 0's SO and SOB), and the read bench fails when the mux
        closes before every bit's outputs have separated by a tenth of VDD.
-       The amplifier's shorter devices are in section 4 of the datasheet.
-     - read bench: sense_ps, mux_after_separation_ps; sense_offset row
+       The input pair is 4.8/0.13 um, the cross-coupled NMOS 3.0/0.18 um,
+       the pull-ups 0.4/0.13 um and the output inverter 3.6/1.5 um: 200 ps
+       on the schematic for 100 mV at ss and -40 C. Open: the extracted
+       amplifier takes 257 ps (design notes 5.13), listed in
+       signoff/pending.
+     - read bench: sense_ps, mux_after_separation_ps; sense_offset row;
+       column configuration sense_resolve row (pending)
    * - E4
      - The leakage figure counted both bitlines, and the model integrated
        from the wordline and from VDD.
@@ -331,22 +340,27 @@ the README's results table.
      - The function row had no figure at ss, where ngspice stopped with a
        0.1 ns step limit.
      - high
-     - One step limit at every corner (README section 5 gives the run).
-     - function row at every corner
+     - A 50 ps step limit at every corner, the same deck everywhere.
+     - function row at every corner (README section 2)
    * - E13
      - The sense amplifier was symmetric in gate order only, and no bench
        saw the drawn offset.
      - high
-     - Redrawn symmetric, diffusion ends and riser neighbours included;
-       the column configuration gets a systematic offset row.
-     - column configuration: extracted offset row
+     - Redrawn symmetric, diffusion ends and riser neighbours included
+       (design notes 5.15). Fixed: the extracted twins agree within 1%, and
+       the extracted amplifier's offset is 0.41, 0.34 and 0.16 mV at tt, ss
+       and ff.
+     - column configuration: systematic_offset row
    * - E14
      - BL and BLB saw different neighbours (13.65 against 15.08 fF), and the
        partner columns took a typed capacitance.
      - medium
-     - Same neighbours at the same spacing; partner and replica loads from
-       the current extraction, checked by a test.
-     - extracted bitline figures; netlist test
+     - Both supply lines of the stack sit 0.275 um from their bitline.
+       Fixed: BL and BLB extract at 13.64 and 13.36 fF. The partner and
+       replica columns take 0.84 fF a pitch, and a test fails when a typed
+       load and the current extraction differ by more than 3%.
+     - tests/test_netlist_loads.py; LVS and DRC in the column
+       configuration
    * - E16
      - The harness set reltol 1e-3 over the configuration's 1e-4, and the
        read bench's step marks ended before SAE at ss.
@@ -385,7 +399,9 @@ the README's results table.
    * - Q5
      - The CPU plan did not close with a 50 ps step everywhere.
      - high
-     - The startup bench runs on a one-bit slice of the macro and the
-       function program has 128 cycles plus the EN-low and held-clock
-       cases; the model's column deck is timed by its own replica.
+     - The startup bench runs on a one-bit slice of the macro cut from
+       the macro's own netlists, the function program has 130 cycles (128
+       for the checkerboard, its inverse and their read-backs, with two EN
+       low cycles and two held clocks among them), and the model's column
+       deck is timed by its own replica.
      - README section 5: CPU minutes a bench from the CI run; cpu_budget
