@@ -52,13 +52,27 @@ XCsob    sob      0  cparasitic c=5f
 *  Strobe drivers
 * ----------------------------------------------------------------------------
 
-* RSEL0_N rises with SAE, so the mux isolates the SA as in a read. The lighter
-* RSEL0_N load puts its 50% point 24 to 48 ps ahead of SAE (ff, ss), so the mux is off
-* before the tail pulls the input pair down.
 VSTROBE  strobe   0  PWL(0 0 400p 0 500p {vdd})
 Xsae     sae      strobe vddx 0 sg13g2_buf_4
-Xrsel    rsel0_n  strobe vddx 0 sg13g2_buf_2
 XCsae    sae      0  cparasitic c=20f
+
+* ----------------------------------------------------------------------------
+*  Read select, closed from the amplifier outputs
+* ----------------------------------------------------------------------------
+
+* The resolved NOR and the RSEL0_N driver of the control, with its sizes, as
+* in a read of bit 0: the mux stays open until SO or SOB passes a gate
+* threshold. The other 15 read pass gates on RSEL0_N and its wire are a
+* capacitor.
+XMresn_a res_b    so       0        0    sg13_lv_nmos w=1.00u l=0.13u
+XMresn_b res_b    sob      0        0    sg13_lv_nmos w=1.00u l=0.13u
+XMresp_a res_b    so       res_x    vdd  sg13_lv_pmos w=1.00u l=0.13u
+XMresp_b res_x    sob      vdd      vdd  sg13_lv_pmos w=1.00u l=0.13u
+XMrsn_a  rsel0_n  vdd      rsel_x   0    sg13_lv_nmos w=2.00u l=0.13u
+XMrsn_b  rsel_x   res_b    0        0    sg13_lv_nmos w=2.00u l=0.13u
+XMrsp_a  rsel0_n  res_b    rsel_y   vdd  sg13_lv_pmos w=3.00u l=0.13u
+XMrsp_b  rsel_y   0        vdd      vdd  sg13_lv_pmos w=8.00u l=0.13u
+XCrsel   rsel0_n  0  cparasitic c=25f
 
 .save v(so) v(sob)
 
@@ -90,12 +104,13 @@ XCsae    sae      0  cparasitic c=20f
 * 0.8 VDD apart by then is run again to 6 ns, and one still unresolved there
 * voids the result, so no decision is read from a latch in transition.
 *
-* reltol 3e-4 and a 0.1 ns step limit keep a run near 2 s of CPU. Against
-* reltol 1e-4 no offset of 16 samples at ss and ff moved by more than one
-* 1 mV step.
+* The configuration's reltol of 1e-4 holds here, with a 20 ps step limit.
+* Once the mux was closed from the outputs, one to three samples in 40 at ss
+* and ff stopped with "timestep too small" at bl_16 under a 0.1 ns limit, at
+* reltol 3e-4 and 1e-4 alike, and two at ff under 50 ps. A run takes about
+* 5 s of CPU.
 .control
 set num_threads=1
-option reltol=3e-4
 
 let level  = @vbl[pwl]
 let supply = level[1]
@@ -131,12 +146,12 @@ foreach probe 1 2 3 4 5 6 7 8 9
   let level_blb = common - $vdiff * 0.5e-3
   alter @vbl[pwl]  = [ 0 $&supply 50p $&supply 150p $&level_bl ]
   alter @vblb[pwl] = [ 0 $&supply 50p $&supply 150p $&level_blb ]
-  tran 0.1n 3n 0 0.1n
+  tran 0.1n 3n 0 20p
   let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
   if abs(decision) lt full
     echo "unresolved at $vdiff mV after 3 ns, run to 6 ns"
     destroy all
-    tran 0.1n 6n 0 0.1n
+    tran 0.1n 6n 0 20p
     let decision = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
   end
   if abs(decision) lt full
