@@ -12,22 +12,14 @@ Vmacro vdd_macro 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 .include benches/stimulus/function.spice
 
-<<<<<<< HEAD
-* The step is limited to 50 ps at every corner, with the configuration's
-* tolerance. With 0.1 ns an accepted step crossed a fast control
-* transition and no later step converged ("timestep too small" at ss,
-* 0.38 ns after the first read edge, doc/design_notes.rst 5.11 and 8.1).
-* KLU is the faster matrix solver here.
-.option klu
-=======
 * The step is limited to 50 ps at every corner. With 0.1 ns an accepted
 * step crossed a fast control transition and no later step converged
-* ("timestep too small" at ss, 0.38 ns after the first read edge). The bit
+* ("timestep too small" at ss, 0.38 ns after the first read edge,
+* doc/design_notes.rst 5.11 and 8.1). The bit
 * count needs no timing finer than a gate delay, so the tolerance is 30
 * times the configuration's; at the configuration's own a run takes over
 * twice the CPU time. KLU is the faster matrix solver here.
 .option reltol=3e-3 klu
->>>>>>> main
 .tran 0.1n {t_stop} 0 50p
 
 .control

@@ -101,7 +101,10 @@ Xdrv_d0     d0     src_d0  vdd_bench 0 sg13g2_buf_2
 * The idle node set of the other macro benches is left out: it changes the
 * first steps even with uic, and the ss ramp with CLK low then stalled at
 * 814 ns.
-.option gmin=1e-10 klu
+* At the configuration's reltol of 1e-4 the ss ramp with CLK low stopped
+* with "timestep too small" at 708 ns, and the slice ran through at 1e-3
+* (design notes 8.3), so the deck sets 1e-3.
+.option gmin=1e-10 reltol=1e-3 klu
 .tran 5n {t_stop} 0 1n uic
 
 * ----------------------------------------------------------------------------
