@@ -213,9 +213,9 @@ gate's trip level and fixed delay on the replica column with the SAE load
 of eight drawn columns (``replica.sp``), the amplifier's offset
 sensitivities, and its input-referred noise from ``.noise``.
 
-The wordline-to-SAE time is the replica's own. Seven copies of the cell
-current (eight, and 24 in margin mode), each following the simulated wordline
-edge, pull the replica bitline's capacitance from its level at precharge
+The wordline-to-SAE time is the replica's own. Eight copies of the cell
+current (24 in margin mode), each following the simulated wordline edge,
+pull the replica bitline's capacitance from its level at precharge
 release to the trip level of the sense gate, the level at which the
 loaded gate's static output crosses VDD/2. T_fix, from that crossing to
 SAE, comes from the sense gate deck. The replica bitline's load is taken
@@ -263,8 +263,7 @@ Yield                               1.000   1.000   1.000   1.000   1.000
 The model's wordline-to-SAE time is 3 to 4% short of the deck's at every
 corner. About 5 ps of it is in the pull (the replica wordline couples into
 the replica bitline through its eight access devices, which the model
-does not count), and about 5 ps in T_fix, because the sense gate deck
-leaves out the control's AOI21 input on SAE. At most corners the deck's
+does not count). At most corners the deck's
 high line ends up to 25 mV above its level at release, because the rising
 wordline couples into both bitlines alike, so the kick leaves the
 differential alone. The model takes the read mux as

@@ -28,16 +28,16 @@ VSTROBE  strobe   0  PWL(0 0 200p 0 220p {vdd})
 * ----------------------------------------------------------------------------
 *  One copy: bitline load, mux, amplifier, strobe drivers
 * ----------------------------------------------------------------------------
-* RSEL0_N rises with SAE, so the mux isolates the amplifier as in a read.
+* The read mux stays open through the decision, as in a read, where the
+* amplifier's own outputs close it once they have separated.
 .subckt probe BL_SOURCE BLB_SOURCE STROBE VDD VDDX
 XRbl     BL_SOURCE  bl   Rparasitic r=2k
 XRblb    BLB_SOURCE blb  Rparasitic r=2k
 XCbl     bl       0  cparasitic c={bitline}
 XCblb    blb      0  cparasitic c={bitline}
-Xmux     bl blb VDD VDD rsel0_n VDD 0 0 sbl sblb VDD VDD VDD 0 column_mux
+Xmux     bl blb VDD VDD 0 VDD 0 0 sbl sblb VDD VDD VDD 0 column_mux
 Xsense   sbl sblb sae so sob VDD 0 sense_amp
 Xsae     sae      STROBE VDDX 0 sg13g2_buf_4
-Xrsel    rsel0_n  STROBE VDDX 0 sg13g2_buf_2
 XCsae    sae      0  cparasitic c=20f
 XCso     so       0  cparasitic c=5f
 XCsob    sob      0  cparasitic c=5f

@@ -3,10 +3,11 @@
 Grolen is a 256-bit single-port 6T SRAM macro on IHP SG13G2, organized as
 32 words of 8 bits, for the line buffer of an automotive image sensor. It runs
 from one supply between 1.08 and 1.32 V, from -40 to 125 C, at 100 MHz. Every
-device is sg13_lv. A read is self-timed: a replica column of bitcell copies,
-on a replica wordline that passes the same decode stage, wire and gate load
-as a real one, fires latch-type sense amplifiers, and a MARGIN pin shortens
-the sense window for the production screen. The critical column (16 cells,
+device is sg13_lv. A read is self-timed: eight bitcell copies on a replica
+wordline, which passes the same decode stage, wire and gate load as a real
+one, pull a replica bitline whose one skewed gate fires the latch-type
+sense amplifiers, and a MARGIN pin adds 16 replica cells on a second
+replica wordline to shorten the sense window for the production screen. The critical column (16 cells,
 precharge, mux and sense amplifier) is drawn in `layout/column.py` and every
 macro bench simulates it extracted. A March C- self-test controller in
 SystemVerilog (`bist/grolen_bist.sv`) drives the macro's inputs and checks
