@@ -28,9 +28,9 @@ XMD2 QB  Q  VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 
 * pull-up
 * pull-up ratio 0.93 (0.54 over 0.58). On the drawn column the cell flips
-* 0.10 ns after the far-end wordline rise at sf and 0.12 ns at ss, -40 C
-* (write_time), and the write margin is 28.8% of VDD, mean minus three sigma
-* of 40 samples at ss -40 C (write_margin). A weaker pull-up lowers the trip
+* 0.27 ns after the far-end wordline rise at sf and 0.35 ns at ss, -40 C
+* (write_time). The lowest write margin is 35.7% of VDD, mean minus
+* three sigma of 40 samples, at tt and -40 C (write_margin). A weaker pull-up lowers the trip
 * point and the read SNM at 125 C.
 XMU1 Q   QB VDD VDD sg13_lv_pmos w=0.15u l=0.28u
 + ad=0.1005p pd=1.34u as=0.06075p ps=0.81u

@@ -66,7 +66,7 @@ Q7..Q0    output     read data, held until the next read
    MARGIN is a static test pin. It opens a second replica wordline whose
    sixteen cells join the eight of a normal read, so the replica bitline
    reaches the sense gate's trip level sooner and the differential at SAE
-   falls to about 60% of normal at tt (section 6).
+   falls to about 64% of normal at tt (section 5).
 
 3.5 Power-up
    The control has no reset pin. From any power-up state it returns to idle
@@ -116,67 +116,96 @@ Parameter                       Value        Corner                     Run
 ==============================  ===========  =========================  ==================================
 tS, setup of A, WE, D           0.13 ns      ss, 1.08 V, -40 C          register bench, outside CI
 tH, hold of A, WE, D            0 ns         tt, ss, ff                 register bench, at most -0.02 ns
-tHEN, hold of EN                0.18 ns      ss, 1.08 V, -40 C          control bench
+tHEN, hold of EN                0.19 ns      ss, 1.08 V, -40 C          control bench
 Setup of EN                     not run      every corner               benches hold EN 8.2 ns ahead
-tCQ, clock to Q                 2.85 ns      ss, 1.08 V, -40 C          read bench, worst bit and edge
-tCQ, clock to Q                 1.75 ns      tt, 1.20 V, 27 C           read bench, worst bit and edge
+tCQ, clock to Q                 1.76 ns      ss, 1.08 V, 125 C          read bench, worst bit and edge
+tCQ, clock to Q                 1.09 ns      tt, 1.20 V, 27 C           read bench, worst bit and edge
 tCH, clock high                 1.5 ns       every corner               function bench (1.5 and 8.5 ns tested)
 tCL, clock low                  8.5 ns       every corner               function bench (8.5 and 1.4 ns tested)
 Cycle time                      10 ns        every corner               function bench, 100 MHz
-Read cycle, CLK to precharge    2.37 ns      ss, 1.08 V, 125 C          control bench
-Write cycle, CLK to precharge   3.77 ns      ss, 1.08 V, 125 C          control bench
+Read cycle, CLK to precharge    2.18 ns      ss, 1.08 V, 125 C          control bench
+Write cycle, CLK to precharge   3.81 ns      ss, 1.08 V, 125 C          control bench
 ==============================  ===========  =========================  ==================================
 
 The internal cycle is self-timed, so the clock's high time does not set
 the access. In the function bench the inputs change 0.3 ns after the
 falling edge while a wordline may still be open, and no bit error follows.
 
+The read path is budgeted stage by stage at ss, 1.08 V. The table gives
+each stage for the slowest bit of the worst-pattern read, from the read
+bench of the run named in section 10 (50% points: CLK, WLEN, the row's
+decoded WLB, the far end of the wordline, SAE, the amplifier's rising
+output and Q).
+
+==================================  ========  ========  ========  ========  ========  ========  ========
+Stage (ps)                          Budget    tt -40 C  tt 125 C  ss -40 C  ss 125 C  ff -40 C  ff 125 C
+==================================  ========  ========  ========  ========  ========  ========  ========
+CLK pin to WLEN                     400       192       192       316       303       129       135
+Predecode and decode                300       153       162       249       249       104       116
+Wordline driver and far-end rise    350       167       182       255       266       118       134
+Wordline to SAE                     350       212       248       350       381       146       178
+SAE to the amplifier output         200       186       181       330       306       115       117
+Output latch and Q                  400       159       164       262       258       103       112
+Clock to Q of the slowest bit       2000      1068      1130      1762      1763      714       792
+==================================  ========  ========  ========  ========  ========  ========  ========
+
+The wordline-to-SAE stage at ss and 125 C (381 ps against 350) and the
+sense stage at ss are over their budgets. SAE itself rises
+over about 100 ps into the eight amplifier tails and the amplifier drives
+the output latch and the mux-closing NOR; the whole path still meets the
+2.0 ns of the budget. The extracted amplifier alone resolves 100 mV in
+257 ps at ss and -40 C against 200 ps (column configuration,
+sense_resolve, listed as open). CLK to WLEN follows the address
+register's clock-to-Q by at most 77 ps (control bench, wordline_enable
+row).
+
 5. Electrical characteristics
 -----------------------------
 
 The table gives the read path at each corner (process, supply,
 temperature), from the read bench of the whole run named in section 10,
-schematic with the drawn column extracted.
+schematic with the drawn column extracted. Access is the worst bit and
+edge, the differential and margin the worst bit, and the share the
+differential at the replica trip (RDONE) over that at SAE.
 
-=================  =======  =========  ======  =======  ==========  =======
-Corner             Access   Diff. SAE  Margin  Replica  Fixed part  Leakage
-=================  =======  =========  ======  =======  ==========  =======
-tt, 1.20 V, 27 C   1.75 ns  561 mV     64.1%   117 ps   291 ps      0 mV
-tt, 1.20 V, -40 C  1.71 ns  572 mV     64.9%   111 ps   272 ps      0.2 mV
-tt, 1.20 V, 125 C  1.83 ns  525 mV     62.8%   126 ps   321 ps      1.2 mV
-ss, 1.08 V, -40 C  2.85 ns  500 mV     65.1%   192 ps   429 ps      1.1 mV
-ss, 1.08 V, 125 C  2.79 ns  457 mV     66.1%   205 ps   453 ps      0.2 mV
-ff, 1.32 V, 125 C  1.30 ns  550 mV     62.0%   86 ps    240 ps      7.2 mV
-ff, 1.32 V, -40 C  1.15 ns  624 mV     64.2%   72 ps    196 ps      0.3 mV
-sf, 1.08 V, -40 C  2.24 ns  455 mV     65.1%   148 ps   339 ps      0.1 mV
-sf, 1.08 V, 125 C  2.23 ns  425 mV     62.4%   157 ps   379 ps      0.5 mV
-fs, 1.08 V, 125 C  2.24 ns  545 mV     64.7%   148 ps   389 ps      4.2 mV
-fs, 1.08 V, -40 C  2.21 ns  610 mV     66.7%   134 ps   341 ps      0 mV
-=================  =======  =========  ======  =======  ==========  =======
+=================  =======  =========  ======  =====  =======  ======  =======
+Corner             Access   Diff. SAE  Margin  Share  Replica  T_fix   Leakage
+=================  =======  =========  ======  =====  =======  ======  =======
+tt, 1.20 V, 27 C   1.09 ns  306 mV     63.8%   0.63   147 ps   79 ps   0.1 mV
+tt, 1.20 V, -40 C  1.07 ns  309 mV     63.9%   0.64   139 ps   71 ps   0.0 mV
+tt, 1.20 V, 125 C  1.13 ns  289 mV     63.0%   0.62   157 ps   90 ps   0.3 mV
+ss, 1.08 V, -40 C  1.76 ns  275 mV     62.0%   0.67   243 ps   109 ps  0.0 mV
+ss, 1.08 V, 125 C  1.76 ns  263 mV     61.6%   0.65   254 ps   128 ps  0.0 mV
+ff, 1.32 V, 125 C  0.79 ns  303 mV     63.2%   0.62   109 ps   67 ps   1.7 mV
+ff, 1.32 V, -40 C  0.71 ns  335 mV     64.5%   0.63   92 ps    52 ps   0.0 mV
+sf, 1.08 V, -40 C  1.38 ns  245 mV     60.5%   0.68   185 ps   81 ps   0.0 mV
+sf, 1.08 V, 125 C  1.38 ns  230 mV     59.9%   0.65   193 ps   96 ps   0.1 mV
+fs, 1.08 V, 125 C  1.40 ns  305 mV     65.7%   0.61   186 ps   115 ps  1.0 mV
+fs, 1.08 V, -40 C  1.40 ns  333 mV     66.6%   0.62   170 ps   95 ps   0.0 mV
+=================  =======  =========  ======  =====  =======  ======  =======
 
 Replica is the time from the far end of the replica wordline to RDONE, and
-the fixed part from RDONE to SAE in normal mode. The replica wordline
-reaches its far end 7 to 14 ps after the addressed one at every corner. The
-wordline closes 0.10 to 0.24 ns after SAE, and the low bitline stops at
-0.17 V or above. Before the wordline opens, both bitlines of a column rise
-35 to 50 mV above VDD together, from the precharge release and the
-unselected read select, and after SAE the amplifier's reset kicks them 63 to
-99 mV above VDD while the precharge is on, so neither moves a differential.
+T_fix from RDONE to SAE in normal mode. The replica wordline reaches its
+far end within 3 ps of the addressed one at every corner. The wordline
+closes 0.13 to 0.32 ns after SAE (control bench). Leakage is the fall of the
+line that should stay high, from precharge release to SAE, in the worst
+pattern less the same read with every cell holding the read value; WLEN
+releases the precharge 0.16 to 0.36 ns before the wordline rises.
 
 The other characteristics are given below, from the same run unless noted.
 
 =================================  =========================  ======================  =====================================
 Parameter                          Value                      Corner                  Run
 =================================  =========================  ======================  =====================================
-Sense-amplifier offset sigma       6.0 mV                     tt                      sense_offset, 40 samples, schematic
-Sense-amplifier offset sigma       8.2 mV                     ff, 1.32 V, 125 C       sense_offset, 40 samples, schematic
+Sense-amplifier offset sigma       8.5 mV                     tt                      sense_offset, 40 samples, schematic
+Sense-amplifier offset sigma       11.8 mV                    ff, 1.32 V, 125 C       sense_offset, 40 samples, schematic
 Read SNM, mean minus 3 sigma       184 mV                     tt                      snm, 40 samples, schematic cell
 Read SNM, mean minus 3 sigma       116 mV                     fs, 1.08 V, 125 C       snm, 40 samples, schematic cell
-Supply power, alternating access   312 uW                     tt, 100 MHz             function bench
-Read energy, per access            3.58 pJ                    tt, 100 MHz             function bench, alternate reads
-Write energy, per access           2.66 pJ                    tt, 100 MHz             function bench, alternate writes
+Supply power, alternating access   314 uW                     tt, 100 MHz             function bench
+Read energy, per access            3.60 pJ                    tt, 100 MHz             function bench, alternate reads
+Write energy, per access           2.68 pJ                    tt, 100 MHz             function bench, alternate writes
 SA input noise, estimate           1.3 to 1.9 mV rms          tt, ss, ff              sense_noise, signoff sim, outside CI
-SA resolve, 100 mV input           0.20 ns (0.26 extracted)   ss, 1.08 V, -40 C       sense_resolve, column_resolve, outside CI
+SA resolve, 100 mV input           0.20 ns (0.26 extracted)   ss, 1.08 V, -40 C       sense_resolve outside CI; column_resolve
 =================================  =========================  ======================  =====================================
 
 Read and write energy are the supply energy of the macro alone from one
@@ -188,11 +217,11 @@ bench).
 =========================  ===============
 Corner                     Standby current
 =========================  ===============
-tt, 1.20 V, 27 C           0.030 uA
+tt, 1.20 V, 27 C           0.034 uA
 ss, 1.08 V, -40 C          0.001 uA
-ff, 1.32 V, 125 C          7.74 uA
-sf, 1.08 V, -40 C          0.005 uA
-fs, 1.08 V, 125 C          2.00 uA
+ff, 1.32 V, 125 C          8.54 uA
+sf, 1.08 V, -40 C          0.006 uA
+fs, 1.08 V, 125 C          2.16 uA
 =========================  ===============
 
 The sense amplifier resolves in 0.20 ns at ss against a stage budget of
@@ -238,54 +267,55 @@ wordline carry the cells of the other bits (seven amplifier tails,
 fourteen precharge cells) and the wiring of the seven other drawn
 columns from the current extraction, so no typed window or load sits on
 the timed path. The table gives each term at each corner from
-``signoff sim signoff/grolen.toml model`` (one run a corner, outside CI).
+the model bench of the run named in section 10.
 
 ==================================  ======  ======  ======  ======  ======
 Term                                tt      ss      ff      sf      fs
 ==================================  ======  ======  ======  ======  ======
-Wordline to SAE, model (ps)         230     366     173     270     306
-Wordline to SAE, column deck (ps)   239     377     182     280     318
-Pull to trip, model (ps)            69      122     47      89      84
-Pull to trip, column deck (ps)      73      128     50      95      89
-T_fix, model (ps)                   158     241     123     179     218
-Bitline differential, model (mV)    296     271     288     234     295
-Bitline differential, deck (mV)     315     287     297     250     313
-Model against deck (%)              6.2     5.5     3.0     6.5     5.8
-Differential at SA inputs (mV)      260     237     256     210     254
-Leakage on BLB from release (mV)    0.0     0.0     1.8     0.0     1.1
-Offset sigma (mV)                   5.9     5.2     6.9     5.3     6.6
-Read-current spread, sigma (mV)     8.8     11.0    7.2     9.7     8.5
-Margin at SA inputs (sigma)         24.2    19.3    25.5    18.9    23.3
-log10 Pf                            -128    -82     -143    -79     -119
+Wordline to SAE, model (ps)         237     374     181     276     318
+Wordline to SAE, column deck (ps)   238     376     182     279     318
+Pull to trip, model (ps)            68      119     46      87      82
+Pull to trip, column deck (ps)      72      125     49      93      87
+T_fix, model (ps)                   166     252     131     186     232
+Bitline differential, model (mV)    319     290     314     250     317
+Bitline differential, deck (mV)     331     302     322     263     330
+Model against deck (%)              3.8     3.9     2.5     5.1     4.0
+Differential at SA inputs (mV)      285     257     285     227     278
+Leakage on BLB from release (mV)    0.0     0.0     2.1     0.0     1.2
+Offset sigma (mV)                   8.4     6.6     11.1    7.5     8.8
+Read-current spread, sigma (mV)     9.6     11.7    7.9     10.4    8.7
+Margin at SA inputs (sigma)         22.2    18.8    20.8    17.6    22.3
+log10 Pf                            -108    -78     -96     -69     -110
 Yield                               1.000   1.000   1.000   1.000   1.000
 ==================================  ======  ======  ======  ======  ======
 
-The model's wordline-to-SAE time is 3 to 4% short of the deck's at every
-corner. About 5 ps of it is in the pull (the replica wordline couples into
-the replica bitline through its eight access devices, which the model
-does not count). At most corners the deck's
-high line ends up to 25 mV above its level at release, because the rising
+The model's wordline-to-SAE time is within 1.3% of the deck's at every
+corner. Its pull to the trip is 4 to 6 ps short, because the replica
+wordline couples into the replica bitline through its eight access
+devices, which the model does not count. At most corners the deck's high
+line ends up to 26 mV above its level at release, because the rising
 wordline couples into both bitlines alike, so the kick leaves the
-differential alone. The model takes the read mux as
-open up to SAE and counts only the threshold mismatch of the amplifier.
-At ff the model's differential at the amplifier inputs is 9% above the
-deck's (256 against 236 mV) while the bitline differentials agree, and
-the cause of that gap is not yet known.
+differential alone. The model takes the read mux as open up to SAE and
+counts only the threshold mismatch of the amplifier.
 
-The whole-macro read bench is not run by the model bench, so the table
-below sets the model's differential at SAE beside the read bench's of the
-CI run named in section 10, at each corner. The model figures are those of
-the table above.
+The table sets the model's differential at SAE beside its column deck's
+and the whole-macro read bench's worst bit, at each corner, all from the
+run named in section 10. The read bench's row 15 sits at the far end of
+the macro's own wordline and replica, so it is the figure the model must
+predict. The model is 2.0 to 5.6% above the read bench at every corner
+and 2.5 to 5.1% below its own deck, which is itself 3 to 10% above the
+read bench. The cause of the gap between the deck and the macro has not
+been traced.
 
-=================  ===============  ===================
-Corner             Model (mV)       Read bench (mV)
-=================  ===============  ===================
-tt, 1.2 V, 27 C    296              from the CI run
-ss, 1.08 V, -40 C  271              from the CI run
-ff, 1.32 V, 125 C  288              from the CI run
-sf, 1.08 V, -40 C  234              from the CI run
-fs, 1.08 V, 125 C  295              from the CI run
-=================  ===============  ===================
+=================  ==========  ==========  ===============  ========
+Corner             Model (mV)  Deck (mV)   Read bench (mV)  Model (%)
+=================  ==========  ==========  ===============  ========
+tt, 1.20 V, 27 C   319         331         306              +4.1
+ss, 1.08 V, -40 C  290         302         275              +5.6
+ff, 1.32 V, 125 C  314         322         303              +3.8
+sf, 1.08 V, -40 C  250         263         245              +2.0
+fs, 1.08 V, 125 C  317         330         305              +3.9
+=================  ==========  ==========  ===============  ========
 
 The earlier gap between the leakage figures (model 1.7 mV against the
 read bench's 7.2 mV at ff and 125 C) had two causes. The read bench took
@@ -296,16 +326,16 @@ before the wordline opened, on bitlines that stood 35 to 50 mV above VDD,
 while the model integrated from the wordline on and from VDD. Both now
 take the loss on the high line alone from precharge release, which the
 wordline enable releases, and the model starts from the simulated level
-at release (1.8 mV at ff and 125 C).
+at release (2.1 mV at ff and 125 C, against 1.7 mV in the read bench).
 
 Margin mode screens weak cells. With an amplifier at six sigma of offset
-and noise (37 mV at tt), a cell reads in normal mode (k = 8) down to
-13.8% of the nominal read current and fails in margin mode (k' = 24)
-below 24.5% (tt, model bench, ``model.normal_fail_fraction`` and
+and noise, a cell reads in normal mode (k = 8) down to 17.1% of the
+nominal read current and fails in margin mode (k' = 24) below 29.2% (tt,
+model bench, ``model.normal_fail_fraction`` and
 ``model.margin_screen_fraction``), so margin mode fails the cells between
-13.8 and 24.5% of nominal that a normal read still passes. At ss, -40 C
-the two fractions are 13.4 and 23.9%, and at sf 15.5 and 28.9%. The
-model's margin-mode differential is 57 to 61% of normal over the corners.
+17.1 and 29.2% of nominal that a normal read still passes. At ss, -40 C
+the two fractions are 15.3 and 26.2%, and at sf 19.3 and 34.8%. The
+model's margin-mode differential is 58 to 64% of normal over the corners.
 
 A stretch check compares the model's importance-sampled Pf with 200
 mismatch runs of the schematic column in a sense window short enough
@@ -410,12 +440,14 @@ the 40 mismatch samples at each corner (``doc/offset_histogram.png``).
 9. Not yet met
 --------------
 
-The items below stand in signoff/pending, which CI prints. The function
-row at ss has no figure, because ngspice stops with "timestep too small"
-at 325 ns (design notes 5.11). The differential at SAE, 425 to 624 mV, is
-above the design band of 150 to 350 mV of the replica timing (design notes
-5.1). The CPU time of CI is above the 200 minutes of the plan (README
-section 5).
+The items below stand in signoff/pending, which CI prints. The extracted
+sense amplifier resolves 100 mV in 257 ps at ss and -40 C against 200 ps
+(design notes 5.13). The model's offset sigma is 11.1 mV at ff against the
+own 10 mV row, as the 40-sample bench gives 11.8 mV there (design notes
+5.14 and 7.8), so the planted minimum-size latch is not told apart by that
+row. The CPU time of CI is above the 200 minutes of the plan (README
+section 5). The stretch row sampled_failure misses (0.37 against 0.5 to 2),
+because the importance-sampled estimate still samples a linear surrogate.
 
 10. Sources of the figures
 --------------------------

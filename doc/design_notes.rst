@@ -562,6 +562,18 @@ cause and its fix. Figures are from the schematic.
    (.option rshunt=1e12) lets it converge and leaves every load figure at
    tt and ss unchanged to the printed digit.
 
+7.8 Sense deck with the mux closing on SAE
+   The model's sense deck still closed the read mux with SAE. With the
+   faster amplifier, whose inputs the mux now holds until its outputs have
+   separated, the isolated latch only drifted (30 mV after 2 ns for a
+   2 mV input at ss) and the bench stopped at ss and sf in the CI run of
+   commit dcf23c7. The deck keeps the mux open through the decision, as in
+   a read. The offset sigma is then 8.4, 6.6, 11.1, 7.5 and 8.8 mV at tt,
+   ss, ff, sf and fs, in line with the 40-sample bench (11.8 mV at ff), so
+   the own 10 mV row is missed at ff (5.14). Comparing the copies at a
+   20 mV latch differential instead of 50 mV gave 10.9 mV at ff, and was
+   not kept.
+
 8. Startup and function benches
 -------------------------------
 

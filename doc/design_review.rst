@@ -268,7 +268,7 @@ the README's results table.
        RDONE for the stop, the write extension and the read bench. The
        control bench times the trip against a second replica path whose
        armed gate has its output on ground, so the gate's kick delays the
-       trip by 3 to 5% of the replica time. Fixed: replica share 0.62 to
+       trip by 3.5 to 5.1% of the replica time. Fixed: replica share 0.62 to
        0.64 at tt and at least 0.5 at every corner, differential 150 to
        350 mV at every corner and both temperatures, clock to Q below
        2.0 ns at ss.
@@ -280,8 +280,8 @@ the README's results table.
        about 13% of nominal read current.
      - medium
      - The segment is gone. MARGIN enables a second replica wordline with
-       16 more cells, two to a row (k = 8, k' = 24). Fixed: margin mode 63
-       to 65% at tt. The model gives the screened read current
+       16 more cells, two to a row (k = 8, k' = 24). Fixed: margin mode 63.8
+       to 63.9% at tt and 59.9 to 66.7% at every corner. The model gives the screened read current
        (datasheet, model section).
      - margin_mode and margin_band rows; model bench
        margin_screen_fraction
@@ -317,8 +317,8 @@ the README's results table.
        deck. Its column deck is timed by its own replica and sense gate,
        driven by the real control, decoder and wordline driver, with the
        other drawn columns' SAE wiring from the extraction.
-     - model_agreement row (3.0 to 6.5% over the corners against its
-       deck); datasheet model table
+     - model_agreement row (2.5 to 5.1% over the corners against its
+       deck); datasheet model table beside the read bench
    * - E6
      - The importance-sampled failure probability samples a linear
        surrogate.
@@ -333,7 +333,7 @@ the README's results table.
        and write time bench on the extracted column at ss and sf. A write
        now also kills its wordlines at the end of the extension, so the
        wordline is down before precharge returns. Fixed: write margin
-       28.8% of VDD mean minus three sigma at worst, flip time 0.19 of the
+       35.7% of VDD mean minus three sigma at worst, flip time 0.19 of the
        extension at ss.
      - write_margin and write_flip_share rows
    * - E8

@@ -56,58 +56,76 @@ The self-test controller sits in front of the macro's inputs.
 
 The table gives each row of the specification, and the project's own rows,
 with the worst figure over the corners that the row covers. Figures come
-from the second clean-clone CI run named in section 5 (commit 76a3864),
-schematic with the drawn column extracted (capacitance only); the partner and replica columns use the drawn
-pitch and the extracted capacitance. Corners are tt (1.20 V, 27 C), ss
-(1.08 V, -40 C, passives wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V,
--40 C) and fs (1.08 V, 125 C). Rows with both temperatures are run at -40
-and 125 C at each corner as well. The model rows come from the read-margin
-model with its parameters simulated at each corner, and the self-test rows
-from logic simulation and the OpenROAD flow.
+from the clean-clone CI run named in section 5 (commit 46aa9d5), on the
+schematic macro with the drawn column extracted (capacitance only); the
+partner and replica columns use the drawn pitch and the extracted
+capacitance. Corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, passives
+wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V, -40 C) and fs (1.08 V,
+125 C). Rows with both temperatures are run at -40 and 125 C at each corner
+as well. The model rows come from the read-margin model with its
+parameters simulated at each corner, and the self-test rows from logic
+simulation and the OpenROAD flow.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| access_time | at most 5 ns | 2.85 ns | ss, 1.08 V, -40 C | read bench |
-| bitline_differential | at least 120 mV | 425 mV | sf, 1.08 V, 125 C | read bench |
-| sense_offset (sigma of 40) | at most 15 mV | 8.17 mV | ff, 1.32 V, 125 C | sense_offset bench, schematic amplifier |
+| access_time | at most 5 ns | 1.76 ns | ss, 1.08 V, 125 C | read bench |
+| bitline_differential | at least 120 mV | 230 mV | sf, 1.08 V, 125 C | read bench |
+| sense_offset (sigma of 40) | at most 15 mV | 11.8 mV | ff, 1.32 V, 125 C | sense_offset bench, schematic amplifier |
 | read_snm (mean minus 3 sigma of 40) | at least 50 mV | 115.7 mV | fs, 1.08 V, 125 C | snm bench, schematic cell |
-| margin_mode | 50 to 70% | 64.1 to 64.4% | tt, 1.20 V, 27 C | read bench |
+| margin_mode | 50 to 70% | 63.8 to 63.9% | tt, 1.20 V, 27 C | read bench |
 | function_typical | 0 bit errors | 0 | tt, 1.20 V, 27 C | function bench |
-| function | 0 bit errors | 0 at tt, ff, sf and fs; no value at ss (pending) | every corner | function bench |
-| supply_power | at most 500 uW | 312 uW | tt, 1.20 V, 27 C | function bench |
-| standby_current | at most 25 uA | 7.74 uA | ff, 1.32 V, 125 C | standby bench |
-| startup | 0 errors | 0 at every corner | every corner | startup bench |
-| model_agreement | at most 15% | 2.50% | ss, 1.08 V, -40 C | model bench: model against the extracted column |
-| sampled_failure (stretch) | ratio 0.5 to 2 | 0.93 (Pf 0.227 importance-sampled, 0.245 from 49 of 200 reads) | tt, 1.20 V, 27 C | failure_check bench, schematic column |
+| function | 0 bit errors | 0 at every corner | every corner | function bench |
+| supply_power | at most 500 uW | 314 uW | tt, 1.20 V, 27 C | function bench |
+| standby_current | at most 25 uA | 8.54 uA | ff, 1.32 V, 125 C | standby bench |
+| startup | 0 errors | 0 at every corner | every corner | startup bench, one-bit slice |
+| model_agreement | at most 15% | 5.13% | sf, 1.08 V, -40 C | model bench: model against its extracted column deck |
+| sampled_failure (stretch) | ratio 0.5 to 2 | 0.37, missed | tt, 1.20 V, 27 C | failure_check bench, schematic column |
 | bist_bench | 0 failed checks | 0 | logic, no corner | bist bench, cocotb in Icarus around the macro model |
 | bist_faults | 0 faults missed | 0 of 104 | logic, no corner | bist bench |
 | bist_reset | 0 unknown outputs | 0 | logic, no corner | bist bench |
 | flow_routing | 0 violations | 0 | routed controller | flow bench, OpenROAD-flow-scripts |
 | flow_setup | slack at least 0 | 3.29 ns | slow, 1.08 V, 125 C, 5% derate | flow bench |
 | flow_hold | slack at least 0 | 0.18 ns | fast, 1.32 V, -40 C, 5% derate | flow bench |
-| differential_band (own) | 150 to 350 mV | 425 to 624 mV, missed | every corner | read bench, pending |
-| margin_band (own) | 50 to 70% | 62.0 to 67.0% | every corner | read bench |
-| start_pulse (own) | window at least twice the set time | 2.91 | fs, 1.08 V, -40 C | control bench |
-| en_hold (own) | at most 0.2 ns | 0.177 ns | ss, 1.08 V, -40 C | control bench |
+| differential_band (own) | 150 to 350 mV | 230 to 339 mV | every corner | read bench |
+| margin_band (own) | 50 to 70% | 59.9 to 66.7% | every corner | read bench |
+| replica_share (own) | at least 0.5 | 0.61 to 0.68 | every corner | read bench |
+| replica_share_typical (own) | 0.55 to 0.65 | 0.634 | tt, 1.20 V, 27 C | read bench |
+| replica_kick (own) | at most 10% | 3.5 to 5.1% | every corner | control bench, armed copy with its output held |
+| start_pulse (own) | window at least twice the set time | 2.64 | fs, 1.08 V, -40 C | control bench |
+| en_hold (own) | at most 0.2 ns | 0.187 ns | ss, 1.08 V, -40 C | control bench |
 | control_sequence (own) | 0 wrong levels | 0 | every corner | control bench |
-| replica_strength (own) | 5 to 9 | 6.76 to 8.41 | every corner | control bench |
-| model_offset (own) | at most 10 mV | 6.90 mV | ff, 1.32 V, 125 C | model bench: Pelgrom coefficients and simulated sensitivities |
-| column_differential (column.toml) | at least 150 mV | 245 mV | ss | column bench, extracted column |
+| wordline_enable (own) | at most 100 ps after the register's clock-to-Q | 77 ps | ss, 1.08 V, -40 C | control bench |
+| replica_strength (own) | 5 to 9 | 5.77 to 6.94 | every corner | control bench |
+| write_margin (own, mean minus 3 sigma of 40) | at least 10% of VDD | 35.7% | tt, 1.20 V, -40 C | write_margin bench, schematic cell |
+| write_flip_share (own) | at most 0.5 | 0.19 | ss, 1.08 V, -40 C | write_time bench, extracted column |
+| model_offset (own) | at most 10 mV | 11.1 mV at ff, missed (pending) | ff, 1.32 V, 125 C | model bench: Pelgrom coefficients and simulated sensitivities |
+| column_differential (column.toml) | at least 150 mV | 256 mV | ss | column bench, extracted column |
+| sense_resolve (column.toml, own) | at most 200 ps | 257 ps, missed (pending) | ss, 1.08 V, -40 C | column_resolve bench, extracted amplifier |
+| systematic_offset (column.toml, own) | -2 to 2 mV | 0.41 mV | tt | column_offset bench, extracted amplifier |
 
-The function bench now runs with its step capped at 50 ps at every corner
-and the configuration's tolerance, and gave 0 bit errors at ss and at tt in
-`signoff sim` runs after this CI run (85 CPU minutes each, design notes
-8.1); with the former 0.1 ns cap it stopped with "timestep too small" at
-ss. The design band of 150 to 350 mV is not reached after three
-recorded attempts (design notes 5.1).
+The read is timed by the replica: the bitline has moved 61 to 68% of its
+differential at SAE when the replica bitline trips (replica_share), and
+the differential at SAE stays inside the 150 to 350 mV design band at
+every corner and both temperatures. The stage times are in the datasheet,
+section 4. Two own rows, the CPU budget and one planted fault are open in
+`signoff/pending`. The extracted
+amplifier resolves 100 mV in 257 ps at ss, where the schematic takes
+200 ps, because its risers load each internal node with 9 to 11 fF (design
+notes 5.13). The shorter amplifier devices raised the offset at ff to
+11.8 mV in 40 samples (limit 15), and the model's 11.1 mV misses its own
+10 mV row, so the planted minimum-size latch is no longer told apart by
+that row (design notes 5.14). The stretch row sampled_failure misses
+(0.37): the importance-sampled estimate still samples a linear surrogate
+and is not rebuilt in this step.
 
 The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
-(SIGNOFF PASS), with an area of 403.2 um2 (4.90 by 82.29 um). Each of the
-four planted faults is caught: the bitline via left out of the column
-layout by LVS, the replica cells drifting from the bitcell's sizes by
-replica_strength, the sense amplifier's cross-coupled pair back at minimum
-size by the model's model_offset row, and the self-test controller taking
-its failing address from the sequencer instead of the read by bist_faults.
+with an area of 403.2 um2 (4.90 by 82.29 um). The planted faults are run in
+each CI run: the bitline via left out of the column layout is caught by
+LVS, the replica cells drifting from the bitcell's sizes by
+replica_strength, and the self-test controller taking its failing address
+from the sequencer instead of the read by bist_faults. The sense
+amplifier's cross-coupled pair at minimum size is listed in
+`signoff/pending`, as above.
 
 ## 3. Read-margin budget
 
@@ -117,22 +135,22 @@ with the smallest margin and at typical. The datasheet gives every corner.
 
 | Term | tt, 1.20 V, 27 C | sf, 1.08 V, -40 C | Source |
 |---|---|---|---|
-| Window, wordline to SAE | 375 ps | 453 ps | model bench, reduced replica path |
-| Bitline differential, model (extracted column) | 509 mV (513 mV) | 420 mV (422 mV) | model bench |
-| Differential at the SA inputs, model (column) | 436 mV (419 mV) | 366 mV (348 mV) | model bench |
-| Leakage of the 15 opposite cells | 0.003 mV | 0.000 mV | model bench (1.7 mV at ff, 125 C) |
-| Sense-amplifier offset, sigma | 5.9 mV | 5.3 mV | model bench; 6.0 mV at tt in the 40-sample sense_offset bench |
-| Read-current spread at the SA inputs, sigma | 11.7 mV | 13.6 mV | model bench |
-| Input-referred noise, estimate from .noise | 1.5 mV rms | 1.3 mV rms | model bench |
-| Margin at the SA inputs | 33.1 sigma | 24.9 sigma | model bench |
-| Per-bit failure probability (log10), yield | -239, 1.000 | -136, 1.000 | model bench, Y = exp(-256 Pf) |
+| Wordline to SAE, model (column deck) | 237 ps (238 ps) | 276 ps (279 ps) | model bench, predicted from the replica |
+| Bitline differential, model (extracted column deck) | 319 mV (331 mV) | 250 mV (263 mV) | model bench |
+| Differential at the SA inputs, model (column deck) | 285 mV (303 mV) | 227 mV (242 mV) | model bench |
+| Leakage of the 15 opposite cells, high line from precharge release | 0.004 mV | 0.000 mV | model bench (2.1 mV at ff, 125 C) |
+| Sense-amplifier offset, sigma | 8.4 mV | 7.5 mV | model bench; 8.5 mV at tt in the 40-sample sense_offset bench |
+| Read-current spread at the SA inputs, sigma | 9.6 mV | 10.4 mV | model bench |
+| Input-referred noise, estimate from .noise | 1.4 mV rms | 1.4 mV rms | model bench |
+| Margin at the SA inputs | 22.2 sigma | 17.6 sigma | model bench |
+| Per-bit failure probability (log10), yield | -108, 1.000 | -69, 1.000 | model bench, Y = exp(-256 Pf) |
 
 The noise is an estimate at the DC sensing bias, because ngspice has no
-periodic noise analysis. A margin of more than 20 sigma means that random
-read failures are not a concern; the yield rounds to 1 at every corner. In
-a sense window short enough that reads fail often (SAE 66 ps after the
-wordline), the model's importance-sampled Pf and 200 fixed-seed mismatch
-runs of the schematic column agree within the stretch row's factor of 2.
+periodic noise analysis. A margin of more than 17 sigma means that random
+read failures are not a concern; the yield rounds to 1 at every corner.
+Margin mode fails a cell whose read current is below 29% of nominal at tt,
+while a normal read fails only below 17% (model bench), so the production
+screen removes the cells between the two.
 
 ## 4. Design documents
 
@@ -165,51 +183,50 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | installs what is missing, regenerates the netlists and stimulus, draws the column, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 8 CPU minutes) |
-| `make test` | installs what is missing, checks the generated netlists against the committed ones, draws the column, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | installs what is missing, checks the generated netlists against the committed ones, draws and extracts the column, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-CI was run twice on clean clones at the end of this work. The first run, on
-commit 0400954 and held to two cores (`taskset -c 0,1`) as on the smallest
-machine that CI must serve, took 214 CPU minutes (212 user, 1 system) and
-114 minutes of wall time. It ended SIGNOFF FAIL for the macro, because the
-startup bench's ss ramp with CLK low stalled at 814 ns: the idle node set of
-the other macro benches had been included in the startup deck as well
-(design notes 5.12). The node set now stays out of that deck, which then ran
-through at all five corners with `signoff sim`, and every other bench is
-unchanged. The second run, on commit 76a3864 on eight cores, exited 0 after
-38 minutes of wall time and 213 CPU minutes (212 user, 1 system): 264 tests
-passed, SIGNOFF PASS for the column, and SIGNOFF OPEN for the macro with
-only the rows of `signoff/pending` open. Startup gave 0 errors at every
-corner, and every other figure was the same as in the first run. The figures
-in sections 2 and 3 come from this run.
+CI was run on a clean clone of commit 46aa9d5 at the end of this work, on
+eight cores with an empty HOME. It exited 0 after 52 minutes of wall
+time and 298 CPU minutes (297 user, 1.5 system): 357 tests passed,
+and `signoff run` ended SIGNOFF OPEN for the column and for the macro,
+with only the rows of `signoff/pending` open. The commits after it change
+only documents, plots, the reasons in `signoff/pending` and a comment in
+`cells/bitcell.spice`. The figures in sections 2
+and 3 and in the datasheet come from this run. An earlier clean-clone run,
+of commit dcf23c7, ended SIGNOFF FAIL because the model bench's sense deck
+still closed the read mux with SAE and its latch never regenerated at ss
+and sf (design notes 7.8); every other figure of that run is the same.
 
-The table below gives, for the two-core run, the sum of the run times of
-each bench's runs, taken from the times of the files in its run folders.
-Two runs went at once, each on a core of its own, so these sums are close
-to CPU time.
+The table below gives, for that run, the sum of the run times of each
+bench's runs, taken from the times of the files in its run folders. Each
+ngspice run has one thread, so these sums are close to CPU time.
 
 | Bench | Runs | Minutes (sum of run times) |
 |---|---|---|
-| function | 5 (ss stopped at 325 ns) | 110.9 |
-| startup | 5 (ss stopped at 814 ns) | 38.6 |
-| read | 11 | 18.4 |
-| control | 10 | 11.6 |
-| failure_check | 1 (200 samples) | 9.6 |
-| sense_offset | 200 | 5.5 |
-| flow | 1 | 3.4 |
-| model | 5 | 1.9 |
-| snm | 200 | 1.6 |
-| standby | 5 | 1.2 |
-| bist | 1 | 0.1 |
-| planted faults (replica, model and controller rows rerun) | 16 | about 9, the total less the benches |
-| pip, netlist check, layout, pytest, column configuration | | about 1.5 |
+| function | 5 | 174.6 |
+| read | 11 | 32.8 |
+| control | 10 | 18.1 |
+| sense_offset | 200 | 15.2 |
+| startup (one-bit slice) | 5 | 12.8 |
+| failure_check | 1 (200 samples) | 9.4 |
+| planted faults (replica, model and controller rows rerun) | 3 | 11.8 |
+| model | 5 | 3.8 |
+| flow | 1 | 2.7 |
+| snm | 200 | 2.0 |
+| standby | 5 | 1.4 |
+| write_time | 2 | 1.4 |
+| write_margin | 80 | 0.8 |
+| bist | 1 | 0.2 |
+| pip, netlist check, extraction, pytest, column configuration | | about 11, the total less the benches |
 
-That is 214 CPU minutes against the 200 of the plan, so `cpu_budget`
-stays in `signoff/pending`. The two-core run still finished inside the
-120 minutes that CI allows, with 6 to spare. The function bench alone takes
-111 minutes: about 25.6 a run, set by its 0.1 ns step limit over 1.45 us
-(84,832 iterations at tt, 18 ms each, almost all of it in the device
-models), against a target of 20. Tolerances, bypass and the solver did not
-change its iterations (design notes 5.11).
+That is 298 CPU minutes against the 200 of the plan, so `cpu_budget`
+stays in `signoff/pending`. The function bench alone takes about 175: a
+50 ps step limit, the one setting that runs through at every corner,
+makes about 26,000 of its 29,000 time points over the 1.3 us of its 130
+cycles (design notes 8.1). The startup bench on the one-bit slice takes
+11.5 minutes against 38.6 on the whole macro, and the read bench runs at
+the configuration's tolerance, 1.5 times the iterations of the harness's
+former one (design notes 6.6).
 
 Other targets: `make tables` sweeps the gm/ID and inverter delay tables in
 `tables/`, `make netlists` rewrites the generated column, array, replica
