@@ -208,10 +208,7 @@ def differential_at_enable(time, bl, blb, sae, vdd, bit, after=-math.inf):
     """
     if bit not in (0, 1):
         raise MeasureError(f"bit must be 0 or 1, not {bit!r}")
-    moment = first_crossing(time, sae, vdd / 2, "rise", after)
-    difference = value_at(time, bl, moment) - value_at(time, blb, moment)
-    return difference if bit == 1 else -difference
-
+    return differential_at(time, bl, blb, first_crossing(time, sae, vdd / 2, "rise", after), bit)
 
 
 def differential_at(time, bl, blb, moment, bit):
