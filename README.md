@@ -190,8 +190,9 @@ eight cores with an empty HOME. It exited 0 after 52 minutes of wall
 time and 298 CPU minutes (297 user, 1.5 system): 357 tests passed,
 and `signoff run` ended SIGNOFF OPEN for the column and for the macro,
 with only the rows of `signoff/pending` open. The commits after it change
-only documents, plots, the reasons in `signoff/pending` and a comment in
-`cells/bitcell.spice`. The figures in sections 2
+only documents, plots, the reasons in `signoff/pending`, a comment in
+`cells/bitcell.spice` and one measurement function that now calls another
+(the tests give the same results); they were not put through a whole CI run. The figures in sections 2
 and 3 and in the datasheet come from this run. An earlier clean-clone run,
 of commit dcf23c7, ended SIGNOFF FAIL because the model bench's sense deck
 still closed the read mux with SAE and its latch never regenerated at ss
