@@ -6,6 +6,7 @@ import json
 import os
 import random
 from collections import Counter
+from itertools import permutations
 from pathlib import Path
 
 import cocotb
@@ -13,7 +14,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-from grolen.macro_model import MacroModel, draw_faults, fault_class, march_accesses
+from grolen.macro_model import (BACKGROUNDS, BITS, ELEMENTS, WORDS, Cell, Idempotent, Inversion,
+                                MacroModel, State, draw_faults, fault_class, march_accesses)
 
 CYCLE_NS = 10
 INPUT_DELAY_NS = 1
@@ -22,6 +24,8 @@ DONE_CYCLES = ACCESSES + 1
 CYCLE_LIMIT = ACCESSES + 100
 SEED = 20
 UNKNOWN_Q = LogicArray("X" * 8)
+FIXED_WORD = 13
+FIXED_CLASSES = ("inversion", "idempotent", "state")
 
 OUTPUTS = ("macro_en", "macro_we", "macro_address", "macro_data", "bist_busy",
            "bist_done", "bist_fail", "bist_fail_address", "bist_fail_background")
@@ -64,7 +68,8 @@ class Macro:
 
     Pins are sampled at the falling edge before the registering edge, and Q
     is driven at the falling edge after it, 5 ns later, which is the
-    access-time limit. Q stays X until the first read.
+    access-time limit. Q stays X until the first read. A read named by the
+    unknown-read case drives that case's X or Z pattern in place of the word.
     """
 
     def __init__(self, dut, model):
@@ -72,9 +77,11 @@ class Macro:
         self.swap(model)
         self.unknown_pins = 0
 
-    def swap(self, model):
+    def swap(self, model, unknown=None):
         self.model = model
-        self.q_known = False
+        self.unknown = unknown
+        self.q = UNKNOWN_Q
+        self.reads = 0
         self.log = []
 
     async def run(self):
@@ -82,7 +89,7 @@ class Macro:
         dut.macro_q.value = UNKNOWN_Q
         while True:
             await FallingEdge(dut.clk)
-            dut.macro_q.value = self.model.q if self.q_known else UNKNOWN_Q
+            dut.macro_q.value = self.q
 
             en = level(dut.macro_en)
             if en == 0:
@@ -95,7 +102,10 @@ class Macro:
                 self.model.write(address, data)
             else:
                 self.model.q = self.model.read(address)
-                self.q_known = True
+                self.q = self.model.q
+                if self.unknown is not None:
+                    self.q = self.unknown.drive(self.reads, self.model.q)
+                self.reads += 1
             self.log.append((bool(we), address, data if we else None))
 
 
@@ -307,16 +317,9 @@ async def clean_test(dut):
 #  Injected faults
 # ----------------------------------------------------------------------------
 
-@cocotb.test()
-async def fault_test(dut):
-    """Each drawn fault must be reported at an address that it involves."""
-    await start_clock(dut)
-    idle_inputs(dut)
-    macro = Macro(dut, MacroModel(initial=initial_words(SEED)))
-    cocotb.start_soon(macro.run())
-    faults = draw_faults()
+async def run_faults(dut, macro, faults):
+    """Names of the faults not reported at an address that they involve."""
     missed = []
-
     for number, fault in enumerate(faults):
         await reset(dut)
         macro.swap(MacroModel(fault, initial=initial_words(SEED + number)))
@@ -328,6 +331,133 @@ async def fault_test(dut):
         if done != 1 or fail != 1 or address not in fault.addresses():
             missed.append(fault.name)
             dut._log.error("missed %s: done %s, fail %s, address %s", fault.name, done, fail, address)
+    return missed
 
+
+def fixed_faults(word=FIXED_WORD, classes=FIXED_CLASSES):
+    """Every ordered bit pair of one word with every coupling variant."""
+    faults = []
+    for aggressor, victim in permutations(range(BITS), 2):
+        pair = Cell(word, aggressor), Cell(word, victim)
+        if "inversion" in classes:
+            faults += [Inversion(*pair, rising) for rising in (True, False)]
+        if "idempotent" in classes:
+            faults += [Idempotent(*pair, rising, value) for rising in (True, False) for value in (0, 1)]
+        if "state" in classes:
+            faults += [State(*pair, state, value) for state in (0, 1) for value in (0, 1)]
+    return faults
+
+
+def chosen_classes():
+    """Fixed-list classes from GROLEN_BIST_FIXED_CLASSES, all of them if unset."""
+    text = os.environ.get("GROLEN_BIST_FIXED_CLASSES", ",".join(FIXED_CLASSES))
+    classes = tuple(name.strip() for name in text.split(",") if name.strip())
+    unknown = set(classes) - set(FIXED_CLASSES)
+    if not classes or unknown:
+        raise ValueError(f"GROLEN_BIST_FIXED_CLASSES {text!r} names no class or an unknown one")
+    return classes
+
+
+@cocotb.test()
+async def fault_test(dut):
+    """Each drawn fault must be reported at an address that it involves."""
+    await start_clock(dut)
+    idle_inputs(dut)
+    macro = Macro(dut, MacroModel(initial=initial_words(SEED)))
+    cocotb.start_soon(macro.run())
+    faults = draw_faults()
+    missed = await run_faults(dut, macro, faults)
     save("faults", faults=len(faults), faults_missed=len(missed), missed=missed,
          classes=dict(Counter(fault_class(fault) for fault in faults)))
+
+
+@cocotb.test()
+async def fixed_fault_test(dut):
+    """Each coupling fault of the fixed list inside one word must be reported."""
+    await start_clock(dut)
+    idle_inputs(dut)
+    macro = Macro(dut, MacroModel(initial=initial_words(SEED)))
+    cocotb.start_soon(macro.run())
+    faults = fixed_faults(classes=chosen_classes())
+    missed = await run_faults(dut, macro, faults)
+    save("fixed", faults=len(faults), faults_missed=len(missed), missed=missed,
+         classes=dict(Counter(fault_class(fault) for fault in faults)))
+
+
+# ----------------------------------------------------------------------------
+#  Unknown Q
+# ----------------------------------------------------------------------------
+
+def read_steps():
+    """(background, element, address) of each read of the run, in order."""
+    steps = []
+    for background in range(len(BACKGROUNDS)):
+        for element, (direction, operations) in enumerate(ELEMENTS):
+            order = range(WORDS) if direction == "up" else range(WORDS - 1, -1, -1)
+            for address in order:
+                steps += [(background, element, address) for operation in operations if operation[0] == "r"]
+    return steps
+
+
+class UnknownRead:
+    """Q carries a pattern on one read, or on every read if no read is named.
+
+    The pattern gives each bit of Q, MSB first, as X or Z, or as '-' for the
+    bit that the model read. The first failing read is the one expected in
+    bist_fail_address and bist_fail_background.
+    """
+
+    def __init__(self, pattern, read=None):
+        if len(pattern) != BITS or set(pattern) - set("XZ-") or set(pattern) == {"-"}:
+            raise ValueError(f"unknown-read pattern {pattern!r}")
+        steps = read_steps()
+        self.pattern = pattern
+        self.read = None if read is None else steps.index(read)
+        self.background, _, self.address = steps[self.read or 0]
+        if read is None:
+            self.name = f"unknown_q {pattern} on every read"
+        else:
+            self.name = (f"unknown_q {pattern} on read {self.read} "
+                         f"(a{self.address:02d}, background {self.background}, element {read[1]})")
+
+    def drive(self, number, word):
+        if self.read is not None and number != self.read:
+            return word
+        bits = format(word, f"0{BITS}b")
+        return LogicArray("".join(bit if mark == "-" else mark for bit, mark in zip(bits, self.pattern)))
+
+
+def unknown_cases():
+    """One X word in each read element, one X bit, one Z word, and all reads X."""
+    cases = [UnknownRead("XXXXXXXX", (2, element, 13)) for element in range(1, len(ELEMENTS))]
+    cases.append(UnknownRead("-----X--", (3, 5, 30)))
+    cases.append(UnknownRead("ZZZZZZZZ", (1, 3, 0)))
+    cases.append(UnknownRead("XXXXXXXX"))
+    return cases
+
+
+@cocotb.test()
+async def unknown_test(dut):
+    """A read with X or Z on Q must fail at its own address and background."""
+    await start_clock(dut)
+    idle_inputs(dut)
+    macro = Macro(dut, MacroModel(initial=initial_words(SEED)))
+    cocotb.start_soon(macro.run())
+    cases = unknown_cases()
+    missed, reports = [], []
+
+    for number, case in enumerate(cases):
+        await reset(dut)
+        macro.swap(MacroModel(initial=initial_words(SEED + number)), unknown=case)
+        await start(dut)
+        await First(RisingEdge(dut.bist_done), ClockCycles(dut.clk, CYCLE_LIMIT, rising=True))
+        await next_cycle(dut)
+        seen = tuple(level(getattr(dut, name)) for name in
+                     ("bist_done", "bist_fail", "bist_fail_address", "bist_fail_background"))
+        reports.append(f"{case.name}: done {seen[0]}, fail {seen[1]}, "
+                       f"address {seen[2]}, background {seen[3]}")
+        if seen != (1, 1, case.address, case.background):
+            missed.append(case.name)
+            dut._log.error("missed %s", reports[-1])
+
+    save("unknown", cases=len(cases), cases_missed=len(missed), missed=missed, reports=reports)

@@ -6,11 +6,21 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/bist/flow}
-platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/grolen_bist/base
-logs=$work/logs/ihp-sg13g2/grolen_bist/base
 mkdir -p "$work"
-rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
+rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work"/timing_*.log
+
+# ----------------------------------------------------------------------------
+#  Liberty
+# ----------------------------------------------------------------------------
+# Both slow views of the kit are at 125 C, and the 1.35 V one belongs to the
+# 1.5 V supply, so the slow corner is 1.08 V at 125 C. The kit has no slow
+# view at -40 C. The fast corner is 1.32 V at -40 C.
+
+kit_lib=${PDK_ROOT:?}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export SLOW_LIB_FILES=$kit_lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES=$kit_lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES=$kit_lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # ----------------------------------------------------------------------------
 #  Flow
@@ -24,31 +34,17 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$root/bist/flow.mk" BIST_DIR="$root/bist" \
 }
 
 # ----------------------------------------------------------------------------
-#  Figures
+#  Timing and figures
 # ----------------------------------------------------------------------------
 
-fail() { echo "flow.sh: $*" >&2; exit 1; }
-
-violations=$(python3 - "$logs/5_2_route.json" <<'PY'
-import json, sys
-metrics = json.load(open(sys.argv[1]))
-print(metrics["detailedroute__route__drc_errors"] + metrics["detailedroute__antenna__violating__nets"])
-PY
-) || fail "no routing violation count in $logs/5_2_route.json"
-[[ $violations =~ ^[0-9]+$ ]] || fail "no routing violation count in $logs/5_2_route.json"
-
-slack() {
-    RESULTS_DIR=$results TIMING_CORNER=$1 TIMING_LIBERTY=$2 \
-        openroad -no_init -no_splash -exit "$root/bist/flow_timing.tcl" > "$work/timing_$1.log" 2>&1 \
-        || fail "timing at the $1 corner stopped, see $work/timing_$1.log"
-    local value
-    value=$(sed -n 's/^worst slack \(max\|min\) \(-\?[0-9.]\+\)$/\2/p' "$work/timing_$1.log")
-    [[ $value =~ ^-?[0-9]+\.[0-9]+$ ]] || fail "no worst slack in $work/timing_$1.log"
-    echo "$value"
+timing() {
+    RESULTS_DIR=$results TIMING_LIBERTY=$2 \
+        openroad -no_init -no_splash -exit "$root/bist/flow_timing.tcl" > "$work/timing_$1.log" 2>&1 || {
+        echo "flow.sh: timing at the $1 corner stopped, see $work/timing_$1.log" >&2
+        exit 1
+    }
 }
-setup=$(slack slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib")
-hold=$(slack fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib")
+timing slow "$SLOW_LIB_FILES"
+timing fast "$FAST_LIB_FILES"
 
-echo "route_violations = $violations"
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
+python3 "$root/bist/flow_figures.py" "$work"

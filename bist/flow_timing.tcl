@@ -1,11 +1,10 @@
 # ============================================================================
-#  flow_timing.tcl  Final slack of the routed controller, one corner
+#  flow_timing.tcl  Final setup and hold slack, one corner
 # ============================================================================
 # Loads one corner at a time, so that no latency of the other corner mixes
 # into the check.
 
 set results $::env(RESULTS_DIR)
-set corner  $::env(TIMING_CORNER)
 
 read_db      $results/6_final.odb
 read_liberty $::env(TIMING_LIBERTY)
@@ -15,10 +14,16 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-if {$corner == "slow"} {
-    report_checks -path_delay max -format full_clock_expanded -digits 4
-    report_worst_slack -max -digits 4
-} else {
-    report_checks -path_delay min -format full_clock_expanded -digits 4
-    report_worst_slack -min -digits 4
-}
+# ----------------------------------------------------------------------------
+#  Setup
+# ----------------------------------------------------------------------------
+
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_worst_slack -max -digits 4
+
+# ----------------------------------------------------------------------------
+#  Hold
+# ----------------------------------------------------------------------------
+
+report_checks -path_delay min -format full_clock_expanded -digits 4
+report_worst_slack -min -digits 4

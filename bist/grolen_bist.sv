@@ -167,7 +167,10 @@ module grolen_bist (
             end else if (compare_valid) begin
                 if (!running)
                     bist_done <= 1'b1;
-                if (macro_q != expected && !bist_fail) begin
+
+                // Case inequality, so that an X or Z on Q fails in simulation
+                // instead of leaving the if untaken. Synthesis reads it as !=.
+                if (macro_q !== expected && !bist_fail) begin
                     bist_fail            <= 1'b1;
                     bist_fail_address    <= compare_address;
                     bist_fail_background <= compare_background;
