@@ -53,24 +53,39 @@ def read_wrdata(path, names):
 # ----------------------------------------------------------------------------
 
 def crossings(time, signal, level, edge):
-    """Times at which signal crosses level, edge 'rise' or 'fall', linearly interpolated."""
+    """Times at which signal crosses level, edge 'rise' or 'fall', linearly interpolated.
+
+    A crossing takes the signal from one side of the level to the other.
+    Samples exactly on the level belong to neither side. A signal that
+    reaches the level and turns back has touched it, which is no crossing
+    from either side, and one that rests on the level and then goes through
+    crosses where it first reached it. Starting or ending on the level is no
+    crossing, so a run that stalls at the level gives none.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
+    if time.shape != signal.shape or time.ndim != 1 or time.size < 2:
         raise MeasureError("time and signal differ in length or hold under two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("time or signal holds a value that is not finite")
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
-    above = signal > level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    # each sample off the level against the next one off it
+    side = np.sign(signal - level)
+    off = np.nonzero(side)[0]
+    last, following = off[:-1], off[1:]
+    way = 1 if edge == "rise" else -1
+    index = last[(side[last] == -way) & (side[following] == way)]
+
+    # interpolated to the next sample, which is on the level after a rest
     start, end = signal[index], signal[index + 1]
     share = (level - start) / (end - start)
     return time[index] + share * (time[index + 1] - time[index])
 
 
 def first_crossing(time, signal, level, edge, after=-math.inf, before=math.inf):
+    """First crossing in the window from after (included) to before (excluded)."""
     found = [t for t in crossings(time, signal, level, edge) if after <= t < before]
     if not found:
         raise MeasureError(f"no {edge} through {level:.3g} between {after:.4g} and {before:.4g}")
@@ -78,9 +93,14 @@ def first_crossing(time, signal, level, edge, after=-math.inf, before=math.inf):
 
 
 def value_at(time, signal, moment):
+    """Signal at moment, linearly interpolated. Both end samples can be asked for."""
     time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time and signal differ in length or hold under two points")
     if not time[0] <= moment <= time[-1]:
-        raise MeasureError(f"time {moment:.4g} lies outside the waveform")
+        raise MeasureError(f"time {moment:.4g} lies outside the waveform, "
+                           f"{time[0]:.4g} to {time[-1]:.4g}")
     return float(np.interp(moment, time, signal))
 
 
@@ -95,8 +115,9 @@ def snm_butterfly(sweep, out_a, out_b):
     out_b the BLB-side node with the BL-side node forced to sweep. In the
     frame rotated by 45 degrees, each lobe lies between two neighbouring
     crossings of the curves, and its largest square has a diagonal equal to
-    the largest gap between them. The smaller lobe is returned, and a pair
-    with fewer than three crossings (a monostable cell) gives zero.
+    the largest gap between them. The smaller lobe is returned. A pair with
+    fewer than three crossings has a lobe on one side at most, so a
+    monostable cell gives zero.
     """
     sweep, out_a, out_b = (np.asarray(v, dtype=float) for v in (sweep, out_a, out_b))
     if not (sweep.shape == out_a.shape == out_b.shape) or sweep.ndim != 1 or sweep.size < 10:
@@ -128,8 +149,6 @@ def snm_butterfly(sweep, out_a, out_b):
     tolerance = 1e-6 * (sweep[-1] - sweep[0])
     sign = np.where(gap > tolerance, 1, np.where(gap < -tolerance, -1, 0))
     bounds = gap_crossings(sign)
-    if len(bounds) < 3:
-        return 0.0
 
     lobes = {1: 0.0, -1: 0.0}
     for (_, start), (end, _) in zip(bounds[:-1], bounds[1:]):

@@ -15,6 +15,7 @@ LAYERS = {
     "Metal1":    (8, 0),
     "Metal2":    (10, 0),
     "pSD":       (14, 0),
+    "IND":       (27, 0),
     "Metal3":    (30, 0),
     "NWell":     (31, 0),
     "Metal4":    (50, 0),
@@ -27,19 +28,19 @@ LAYERS = {
 # ----------------------------------------------------------------------------
 TIE_DISTANCE = 20.0
 
-# layer, wider than, parallel run above, minimum space
+# rule, layer, wider than, parallel run above, minimum space
 WIDE_SPACE = [
-    ("Metal1",    0.30,  1.0,  0.22),
-    ("Metal1",   10.0,  10.0,  0.60),
-    ("Metal2",    0.39,  1.0,  0.24),
-    ("Metal2",   10.0,  10.0,  0.60),
-    ("Metal3",    0.39,  1.0,  0.24),
-    ("Metal3",   10.0,  10.0,  0.60),
-    ("Metal4",    0.39,  1.0,  0.24),
-    ("Metal4",   10.0,  10.0,  0.60),
-    ("Metal5",    0.39,  1.0,  0.24),
-    ("Metal5",   10.0,  10.0,  0.60),
-    ("TopMetal2", 5.0,  50.0,  5.00),
+    ("M1.e",   "Metal1",     0.30,  1.0,  0.22),
+    ("M1.f",   "Metal1",    10.0,  10.0,  0.60),
+    ("M2.e",   "Metal2",     0.39,  1.0,  0.24),
+    ("M2.f",   "Metal2",    10.0,  10.0,  0.60),
+    ("M3.e",   "Metal3",     0.39,  1.0,  0.24),
+    ("M3.f",   "Metal3",    10.0,  10.0,  0.60),
+    ("M4.e",   "Metal4",     0.39,  1.0,  0.24),
+    ("M4.f",   "Metal4",    10.0,  10.0,  0.60),
+    ("M5.e",   "Metal5",     0.39,  1.0,  0.24),
+    ("M5.f",   "Metal5",    10.0,  10.0,  0.60),
+    ("TM2.bR", "TopMetal2",  5.0,  50.0,  5.00),
 ]
 
 
@@ -144,33 +145,34 @@ def wide_space(layout, rules=WIDE_SPACE):
     """Returns (findings, notes). Fails when none of the rule layers is drawn."""
     findings, notes = [], []
     present = set()
-    for name, width, run, space in rules:
+    for rule, name, width, run, space in rules:
         metal = layout.region(name)
         if metal.is_empty():
-            notes.append(f"{name}: not drawn, {space:g} um beside lines over {width:g} um not judged")
+            notes.append(f"{rule}: {name} not drawn, {space:g} um beside lines over {width:g} um not judged")
             continue
         present.add(name)
 
-        # parts of the metal wider than the width
-        half = layout.units(width / 2) + 1
-        wide = metal.sized(-half).sized(half) & metal
+        # Open by half the width, so a line of exactly the width vanishes. The
+        # kit's deck leaves inductor turns (IND) out of the wide TopMetal2.
+        body = metal - layout.region("IND") if name == "TopMetal2" else metal
+        half = layout.units(width / 2)
+        wide = body.sized(-half).sized(half)
         if wide.is_empty():
-            notes.append(f"{name}: no part wider than {width:g} um")
+            notes.append(f"{rule}: no {name} wider than {width:g} um")
             continue
-        pairs = metal.space_check(layout.units(space), False, db.Metrics.Projection, None,
-                                  layout.units(run) + 1, None)
+
+        # Every metal edge against the wide part's edges, shielded, with a run
+        # from 1 nm over the limit, as in the kit's deck. Shielding hides a wide
+        # part behind its own metal edge, so two wide lines facing each other
+        # and a notch in a wide line are passed (rules_m1_both_wide, rules_m1_notch).
+        pairs = metal.separation_check(wide, layout.units(space), False, db.Metrics.Euclidian,
+                                       None, layout.units(run + 0.001), None, True)
         for pair in pairs.each():
-            touched = False
-            for edge in (pair.first, pair.second):
-                middle = db.Box(edge.bbox().center(), edge.bbox().center()).enlarged(1, 1)
-                if not db.Region(middle).interacting(wide).is_empty():
-                    touched = True
-            if touched:
-                gap = pair.distance() * layout.dbu
-                findings.append(f"{name}: {gap:.3f} um beside a line wider than {width:g} um, "
-                                f"run over {run:g} um, needs {space:g} um at {where(pair.bbox(), layout.dbu)}")
+            gap = pair.distance() * layout.dbu
+            findings.append(f"{rule}: {gap:.3f} um beside a {name} line wider than {width:g} um, "
+                            f"run over {run:g} um, needs {space:g} um at {where(pair.bbox(), layout.dbu)}")
     if not present:
-        raise RuleError("none of " + ", ".join(sorted({r[0] for r in rules})) + " is drawn")
+        raise RuleError("none of " + ", ".join(sorted({r[1] for r in rules})) + " is drawn")
     return findings, notes
 
 

@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from grolen.measure import (MeasureError, clock_to_q, differential_at, differential_at_enable,
-                            high_line_loss, read_wrdata, snm_butterfly, write_trip)
+from grolen.measure import (MeasureError, clock_to_q, crossings, differential_at,
+                            differential_at_enable, first_crossing, high_line_loss, read_wrdata,
+                            snm_butterfly, value_at, write_trip)
 
 VDD = 1.2
 
@@ -103,6 +104,23 @@ def test_snm_full_swing_on_a_coarse_sweep():
     assert snm_butterfly(COARSE, curve, curve) == pytest.approx(0.3, abs=1e-6)
 
 
+def test_snm_two_crossings_give_zero():
+    # the curves meet at the upper-left rail corner and cross in the middle,
+    # but the first one dips to -50 mV, so the lower-right lobe never closes
+    first, second = clipped(-0.05, VDD), clipped(0.0, VDD)
+    assert snm_butterfly(COARSE, first, second) == 0.0
+    assert snm_butterfly(COARSE, second, first) == 0.0
+    assert snm_butterfly(COARSE, clipped(0.0, VDD), second) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_snm_touch_does_not_close_a_lobe():
+    # with the first curve's low level raised from 0.5 to 0.6 V the lower-right
+    # lobe shrinks to a touch of the curves, which is no crossing
+    second = clipped(0.1, 1.1)
+    assert snm_butterfly(COARSE, clipped(0.6, 1.1), second) == 0.0
+    assert snm_butterfly(COARSE, clipped(0.5, 1.1), second) == pytest.approx(0.05, abs=1e-6)
+
+
 def test_snm_rejects_garbled_input():
     with pytest.raises(MeasureError):
         snm_butterfly(SWEEP, SWEEP[:-1], SWEEP)
@@ -115,6 +133,118 @@ def test_snm_rejects_garbled_input():
         snm_butterfly(SWEEP, np.where(SWEEP > 0.3, np.nan, curve), curve)
     with pytest.raises(MeasureError):
         snm_butterfly(SWEEP, curve, 2 * SWEEP)          # rises faster than the sweep
+
+
+# ----------------------------------------------------------------------------
+#  Crossings and values
+# ----------------------------------------------------------------------------
+
+NS = 1e-9
+STEPS = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * NS
+
+
+def test_crossing_interpolates_within_its_step():
+    rising = np.array([0.0, 0.2, 1.0, 1.2, 1.2, 1.2])        # 0.6 V half way from 1 to 2 ns
+    assert list(crossings(STEPS, rising, 0.6, "rise")) == pytest.approx([1.5 * NS], abs=1e-15)
+    assert list(crossings(STEPS, VDD - rising, 0.6, "fall")) == pytest.approx([1.5 * NS], abs=1e-15)
+    assert list(crossings(STEPS, rising, 0.3, "rise")) == pytest.approx([1.125 * NS], abs=1e-15)
+    assert crossings(STEPS, rising, 0.6, "fall").size == 0
+
+
+# two rises through 0.6 V, exactly at 1 and 3 ns
+TWICE = np.array([0.0, 0.6, 1.2, 0.0, 1.2, 1.2])
+TWICE_TIME = np.array([0.0, 1.0, 1.5, 2.0, 4.0, 5.0]) * NS
+
+
+def test_window_includes_a_crossing_exactly_at_its_start():
+    assert list(crossings(TWICE_TIME, TWICE, 0.6, "rise")) == [1 * NS, 3 * NS]
+    assert first_crossing(TWICE_TIME, TWICE, 0.6, "rise", after=1 * NS) == 1 * NS
+    assert first_crossing(TWICE_TIME, TWICE, 0.6, "rise", after=3 * NS) == 3 * NS
+    assert first_crossing(TWICE_TIME, TWICE, 0.6, "rise", after=np.nextafter(1 * NS, 1)) == 3 * NS
+
+
+def test_window_leaves_out_a_crossing_exactly_at_its_end():
+    assert first_crossing(TWICE_TIME, TWICE, 0.6, "rise", 0, np.nextafter(1 * NS, 1)) == 1 * NS
+    with pytest.raises(MeasureError, match="no rise"):
+        first_crossing(TWICE_TIME, TWICE, 0.6, "rise", 0, 1 * NS)
+    with pytest.raises(MeasureError, match="no rise"):
+        first_crossing(TWICE_TIME, TWICE, 0.6, "rise", 2 * NS, 3 * NS)
+
+
+def test_window_returns_the_first_of_two_crossings():
+    assert first_crossing(TWICE_TIME, TWICE, 0.6, "rise") == 1 * NS
+    assert first_crossing(TWICE_TIME, TWICE, 0.6, "rise", 0, 4 * NS) == 1 * NS
+    assert first_crossing(TWICE_TIME, TWICE, 0.6, "fall") == pytest.approx(1.75 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("wave", [[0.0, 0.3, 0.6, 0.3, 0.0, 0.0], [1.2, 0.9, 0.6, 0.9, 1.2, 1.2],
+                                  [0.0, 0.6, 0.6, 0.6, 0.0, 0.0], [1.2, 0.6, 0.6, 1.2, 1.2, 1.2]])
+def test_touching_the_level_is_no_crossing(wave):
+    # from below or from above, for one sample or resting on it
+    for edge in ("rise", "fall"):
+        assert crossings(STEPS, np.array(wave), 0.6, edge).size == 0
+
+
+def test_resting_on_the_level_crosses_where_it_arrives():
+    rest = np.array([0.0, 0.6, 0.6, 0.6, 1.2, 1.2])
+    assert list(crossings(STEPS, rest, 0.6, "rise")) == [1 * NS]
+    assert list(crossings(STEPS, VDD - rest, 0.6, "fall")) == [1 * NS]
+
+
+def test_a_run_that_stalls_on_the_level_does_not_cross():
+    stalled = np.array([0.0, 0.0, 0.3, 0.6, 0.6, 0.6])
+    with pytest.raises(MeasureError):
+        first_crossing(STEPS, stalled, 0.6, "rise")
+    with pytest.raises(MeasureError):
+        first_crossing(STEPS, VDD - stalled, 0.6, "fall")
+    assert crossings(STEPS, np.array([0.6, 0.6, 1.2, 1.2, 1.2, 1.2]), 0.6, "rise").size == 0
+
+
+def test_crossings_reject_garbled_input():
+    wave = np.array([0.0, 0.2, 1.0, 1.2, 1.2, 1.2])
+    with pytest.raises(MeasureError):
+        crossings(STEPS, wave[:-1], 0.6, "rise")
+    with pytest.raises(MeasureError):
+        crossings(STEPS, np.where(wave > 0.5, np.nan, wave), 0.6, "rise")
+    with pytest.raises(MeasureError):
+        crossings(STEPS, wave, 0.6, "up")
+
+
+# samples differ at both ends, so a clamped or swapped end shows
+ENDS = np.array([0.1, 0.3, 0.5, 0.7, 0.9, 1.1])
+
+
+def test_value_at_reaches_both_end_samples():
+    assert value_at(STEPS, ENDS, STEPS[0]) == 0.1
+    assert value_at(STEPS, ENDS, STEPS[-1]) == 1.1
+    assert value_at(STEPS, ENDS, 2.5 * NS) == pytest.approx(0.6, abs=1e-12)
+
+
+@pytest.mark.parametrize("moment", [np.nextafter(5 * NS, 1), 6 * NS, np.nextafter(0.0, -1), -1 * NS,
+                                    np.nan])
+def test_value_beyond_either_end_fails(moment):
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        value_at(STEPS, ENDS, moment)
+
+
+def test_stalled_run_gives_no_differential_or_loss():
+    # the waveform stops at 1.5 ns, before the moment asked for
+    stop = SHARE_TIME <= 1.5e-9
+    time, bl = SHARE_TIME[stop], np.full(stop.sum(), VDD)
+    blb = ramp(time, 0.5e-9, 1.5e-9, VDD, VDD - 0.4)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        differential_at(time, bl, blb, 1.8e-9, 1)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        high_line_loss(time, bl, blb, 1, 0.2e-9, 1.8e-9)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        high_line_loss(time[time >= 0.5e-9], bl[time >= 0.5e-9], blb[time >= 0.5e-9], 1, 0.2e-9, 1e-9)
+
+
+def test_value_at_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        value_at(STEPS, ENDS[:-1], 1 * NS)
+    with pytest.raises(MeasureError):
+        value_at(STEPS[:1], ENDS[:1], 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -234,6 +364,28 @@ def test_clock_to_q_wrong_way_first_fails():
         clock_to_q(TIME, CLOCK, {"a": dip}, {"a": "rise"}, VDD, 0)
     with pytest.raises(MeasureError, match="wrong way"):
         clock_to_q(TIME, CLOCK, {"a": bump}, {"a": "fall"}, VDD, 0)
+
+
+def test_clock_to_q_hold_window_is_half_open():
+    # a held bit that moves exactly at the end of the window has held, and
+    # one that moves exactly with the clock edge has not
+    move = ramp(TIME, 0.9e-9, 1.1e-9, VDD, 0)              # falls through VDD/2 at 1.0 ns
+    moment = crossings(TIME, move, VDD / 2, "fall")[0]
+    assert clock_to_q(TIME, CLOCK, {"a": move}, {"a": "hold"}, VDD, 0, moment) == {}
+    with pytest.raises(MeasureError, match="should hold"):
+        clock_to_q(TIME, CLOCK, {"a": move}, {"a": "hold"}, VDD, 0, np.nextafter(moment, 1))
+    with pytest.raises(MeasureError, match="should hold"):
+        clock_to_q(TIME, CLOCK, {"a": CLOCK}, {"a": "hold"}, VDD, 0)
+
+
+def test_clock_to_q_wrong_way_exactly_at_the_edge():
+    clock = np.array([0.0, 0.6, 1.2, 1.2, 1.2, 1.2])          # rises through 0.6 V at 1 ns
+    dip = np.array([1.2, 0.6, 0.0, 0.0, 1.2, 1.2])            # falls at 1 ns, rises at 3.5 ns
+    with pytest.raises(MeasureError, match="wrong way"):
+        clock_to_q(STEPS, clock, {"a": dip}, {"a": "rise"}, VDD, 0)
+    late = np.array([1.2, 1.2, 0.0, 0.0, 1.2, 1.2])           # falls at 1.5 ns, after the edge
+    with pytest.raises(MeasureError, match="wrong way"):
+        clock_to_q(STEPS, clock, {"a": late}, {"a": "rise"}, VDD, 0)
 
 
 def test_clock_to_q_hold_and_missing_edge():

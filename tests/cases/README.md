@@ -4,3 +4,5 @@ The `function16_*.txt` files are synthetic whole-macro waveforms in the ngspice 
 
 
 The `bist_run/` files are hand-written result files of the self-test controller bench, inputs of `tests/test_bist_bench.py`. The `model_*` files are ngspice log excerpts and a mismatch parameter file written for `tests/test_model_bench.py`.
+
+The `rules_*.txt` files are hand-written layouts for `tests/test_rules.py`, one rectangle a line (layer, then x1 y1 x2 y2 in um). Every wide-metal case carries a verdict line, the wide-metal rules that the kit's DRC deck reports on it (M1.e to M5.f and TM2.bR), found by running the deck on a GDS of the case. `rules_kit_verdicts.py` beside them writes each case as GDS into a scratch folder, runs the kit's deck on one thread and compares the verdicts, or rewrites them with `--write`. It needs `PDK_ROOT` and takes about 10 s a case. The cases `rules_m1_both_wide.txt` and `rules_m1_notch.txt` are passed by the deck although M1.e as written is broken there, and the test records them as expected misses.
