@@ -320,11 +320,23 @@ the README's results table.
      - model_agreement row (2.5 to 5.1% over the corners against its
        deck); datasheet model table beside the read bench
    * - E6
-     - The importance-sampled failure probability samples a linear
-       surrogate.
+     - The importance-sampled failure probability sampled a linear
+       surrogate of eight devices, so its answer was a closed-form tail.
+       A wrong weight normaliser (1.30) and a surrogate missing its whole
+       variance (0.76) also landed inside 0.5 to 2.
      - medium
-     - Not changed in this step. The sampled_failure row stands as before.
-     - sampled_failure row
+     - Every importance sample is a simulation of the schematic column in
+       the same window and with the same failure test as the 200 plain
+       mismatch runs. All 148 kit devices of the sample get their
+       threshold, current factor, width and length by alter, drawn with
+       the kit's own sigmas, and the thresholds of the eight fitted
+       devices are drawn around the design point of the linear fit and
+       weighted by their likelihood ratio. The window is 25 ps, so about
+       one plain read in four fails. The bench prints the estimate's 95%
+       interval and that of pf_ratio. A known-answer test of the estimator
+       at 4 sigma holds it within 5% of the Gaussian tail.
+     - sampled_failure row (@IS_FIGURE@); tests/test_failure.py and
+       tests/test_failure_bench.py
    * - E7
      - Write-ability was never shown at the worst corners on the drawn
        bitline of about 30 fF.
@@ -342,6 +354,54 @@ the README's results table.
      - high
      - A 50 ps step limit at every corner, the same deck everywhere.
      - function row at every corner (README section 2)
+   * - E9
+     - The self-test controller compared Q with logical inequality, so an
+       X or Z on Q left the failure branch untaken. A macro model that
+       drives X on every read gave 104 of 104 faults missed, with both
+       clean runs passing.
+     - high
+     - Case inequality (!==), which synthesis reads as !=. The bench
+       drives X or Z on chosen reads (an X word in each read element, one
+       X bit, a Z word, X on every read) and requires each one reported at
+       its own address and background. A planted fault puts != back.
+     - bist_faults row (0 of 672 missed); planted fault
+       bist_unknown_compare (8 missed)
+   * - E10
+     - The seeded fault draw hid a missing background: with 0F dropped only
+       two of 104 faults were missed.
+     - medium
+     - A fixed list of every ordered bit pair of word 13 with each of the
+       ten coupling variants (560 faults) is run beside the seeded draw.
+       With 55, 33 or 0F replaced by 00 on a copy of the controller, 32 of
+       the 560 are missed each time.
+     - bist_faults row; tests/test_bist_bench.py (state class, exact
+       misses for each background dropped)
+   * - E11
+     - The flow checked setup only at the slow corner and hold only at the
+       fast one, with the platform's older Liberty.
+     - medium
+     - Setup and hold at both corners with the 5% derate, from the kit's
+       own Liberty (slow 1.08 V and 125 C, fast 1.32 V and -40 C), the
+       worst of each printed for the flow rows. The kit has no slow view
+       at -40 C, so that crossing is not timed.
+     - flow_setup and flow_hold rows (3.33 and 0.18 ns);
+       tests/test_bist_bench.py (flow figures)
+   * - E12
+     - The wide-metal script missed lines wide over part of their length
+       and lines 1 to 2 nm over the width threshold, and flagged a short
+       bulge on the far side of a narrow line. Five of 29 layouts were
+       wrong against the kit's deck.
+     - medium
+     - The metal is opened by half the width threshold, as the kit's deck
+       does, and every metal edge is checked against the wide part's edges
+       over a run from 1 nm above the limit, with the inductor regions left
+       out on TopMetal2. The 24 labelled cases (partly wide, far bulge,
+       just over and exactly at the threshold, L shape, abutting halves,
+       pieces end to end among them) agree with the kit's deck. Two wide
+       lines facing each other at 0.20 um and a notch in a wide line pass
+       the deck although the written rule asks for 0.22 um, and stay
+       listed misses against the written rule.
+     - tests/test_rules.py with tests/cases/rules_*
    * - E13
      - The sense amplifier was symmetric in gate order only, and no bench
        saw the drawn offset.
@@ -361,6 +421,21 @@ the README's results table.
        load and the current extraction differ by more than 3%.
      - tests/test_netlist_loads.py; LVS and DRC in the column
        configuration
+   * - E15
+     - Boundary mutants of the measurement code survived the suite (4 of
+       41): a crossing at the window's ends, a butterfly with two
+       crossings, a touch of the level. A touch from above counted as a
+       fall and a rise. The model's wordline edge held its last level
+       after the end of its data, so a run stopped on the edge read as a
+       level.
+     - medium
+     - A value asked outside a waveform raises, the crossing window
+       includes its start and leaves out its end, a touch is no crossing,
+       and a wordline edge that ends more than 2% below VDD raises when it
+       is asked past its end. 22 of 26 hand-applied mutants of the
+       crossing and window lines are killed, and the four left are
+       equivalent.
+     - tests/test_measure.py; tests/test_model.py
    * - E16
      - The harness set reltol 1e-3 over the configuration's 1e-4, and the
        read bench's step marks ended before SAE at ss.

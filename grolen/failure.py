@@ -3,26 +3,27 @@
 # ============================================================================
 """Estimators and readers of the failure_check bench.
 
-A read of row 15 fails when the sense amplifier resolves the wrong way. The
-margin of a read is taken as linear in the threshold shifts x_j of a few
-devices, each with its kit sigma s_j. In standard units z_j = x_j / s_j the
-read fails where
+A read of row 15 fails when the sense amplifier resolves the wrong way. Every
+sample, plain or importance-weighted, is a simulation of the schematic
+column, and the simulator decides whether it fails.
 
-    a . z > m0
+The importance density moves the threshold shifts of a few devices, in
+standard units z_j = x_j / s_j with s_j the kit's Pelgrom sigma, to the
+nearest failing point of a linear fit of the margin
+
+    a . z > m0,    mu = m0 a / (a . a)
 
 with m0 the margin of the nominal column and a_j the margin lost per sigma
-of device j, both in volts. The importance density is the unit Gaussian
-moved to the nearest failing point
-
-    mu = m0 a / (a . a)
-
-and each of its samples z_i carries the likelihood ratio
+of device j, both in volts. Every other mismatch parameter is drawn as the
+kit draws it. Each sample z_i carries the likelihood ratio
 
     w_i = phi(z_i) / phi(z_i - mu) = exp(-mu . z_i + mu . mu / 2)
 
-so that, with I_i = 1 where sample i fails,
+so that, with I_i = 1 where the simulation of sample i fails,
 
     Pf = mean(I_i w_i),   se = std(I_i w_i) / sqrt(N).
+
+The fit only places mu. A poor fit costs samples, never bias.
 """
 
 import math
@@ -94,38 +95,6 @@ def spice_number(text):
     return value * SCALE[suffix.lower()] if suffix else value
 
 
-def device_area_um2(cell_text, instance):
-    """Gate area w l of one device line of a schematic, in um2."""
-    for line in cell_text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == instance:
-            sizes = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-            if "w" not in sizes or "l" not in sizes:
-                raise FailureError(f"{instance} has no w or l")
-            if spice_number(sizes.get("m", "1")) != 1:
-                raise FailureError(f"{instance} has m set")
-            return spice_number(sizes["w"]) * spice_number(sizes["l"]) * 1e12
-    raise FailureError(f"no device {instance} in the schematic")
-
-
-def delvto_coefficients(mismatch_text):
-    """Kit Pelgrom coefficients of delvto in V um, by device kind."""
-    coefficients = {}
-    for kind in ("nmos", "pmos"):
-        found = re.search(rf"^\.param\s+sg13g2_lv_{kind}_delvto_mm\s*=\s*(\S+)",
-                          mismatch_text, re.M)
-        if not found:
-            raise FailureError(f"the kit mismatch file has no delvto coefficient for {kind}")
-        coefficients[kind] = spice_number(found.group(1))
-    return coefficients
-
-
-def delvto_sigma(coefficient, area_um2):
-    if area_um2 <= 0:
-        raise FailureError("a gate area must be positive")
-    return coefficient / math.sqrt(area_um2)
-
-
 def wire_capacitance(netlist_text, nets):
     """Total capacitance on each net from the C lines of an extracted netlist."""
     totals = dict.fromkeys(nets, 0.0)
@@ -141,6 +110,77 @@ def wire_capacitance(netlist_text, nets):
     if missing:
         raise FailureError(f"no extracted capacitance on {', '.join(missing)}")
     return totals
+
+
+@dataclass(frozen=True)
+class Transistor:
+    path: str        # instance path inside one column sample, lower case
+    kind: str        # nmos or pmos
+    width: float     # total width in m
+    length: float    # in m
+
+    def alter(self, sample, parameter, value):
+        return f"alter @n.x{sample}.{self.path}.nsg13_lv_{self.kind}[{parameter}] = {value:.6g}"
+
+
+KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+KIT_PASSIVES = {"cparasitic", "rparasitic"}
+
+
+def subcircuits(texts):
+    """{name: [instance lines]} of every .subckt in the texts, lower case."""
+    found, current = {}, None
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            line = re.split(r"\s\$|;", line, maxsplit=1)[0].rstrip().lower()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if words[0] == ".subckt":
+                if words[1] in found:
+                    raise FailureError(f"subcircuit {words[1]} is defined twice")
+                current = found[words[1]] = []
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                current.append(words)
+    return found
+
+
+def kit_transistors(texts, top):
+    """Every kit MOS device below the subcircuit `top`, with its path and size."""
+    definitions = subcircuits(texts)
+    if top not in definitions:
+        raise FailureError(f"no subcircuit {top}")
+    devices = []
+
+    def walk(name, prefix):
+        for words in definitions[name]:
+            named = [index for index, word in enumerate(words) if "=" in word]
+            end = named[0] if named else len(words)
+            model = words[end - 1]
+            path = f"{prefix}{words[0]}"
+            if model in KIT_MOS:
+                sizes = dict(word.split("=", 1) for word in words[end:] if "=" in word)
+                if "w" not in sizes or "l" not in sizes:
+                    raise FailureError(f"{path} has no w or l")
+                if spice_number(sizes.get("m", "1")) != 1:
+                    raise FailureError(f"{path} has m set")
+                devices.append(Transistor(path, KIT_MOS[model], spice_number(sizes["w"]),
+                                          spice_number(sizes["l"])))
+            elif model in definitions:
+                walk(model, f"{path}.")
+            elif model not in KIT_PASSIVES:
+                raise FailureError(f"{path} uses {model}, which is not defined")
+
+    walk(top, "")
+    if not devices:
+        raise FailureError(f"{top} holds no kit MOS device")
+    return devices
 
 
 def mismatch_header(header_text, seed):
@@ -264,16 +304,38 @@ def design_point(lost, margin):
     return margin * lost / length
 
 
-def importance_sample(lost, margin, count, seed):
-    """Pf of a . z > m0 and its standard error, from a shifted Gaussian."""
-    shift = design_point(lost, margin)
+def shifted_draw(shift, count, seed):
+    """Standard normal points around `shift`, one row a sample."""
+    shift = np.asarray(shift, float)
     rng = np.random.default_rng(seed)
-    points = shift + rng.standard_normal((count, shift.size))
-    weights = np.exp(-points @ shift + shift @ shift / 2)
-    scores = np.where(points @ lost > margin, weights, 0.0)
+    return shift + rng.standard_normal((count, shift.size))
+
+
+def likelihood_ratio(points, shift):
+    """phi(z) / phi(z - mu) of each point z, for the shift mu."""
+    shift = np.asarray(shift, float)
+    return np.exp(-np.asarray(points, float) @ shift + shift @ shift / 2)
+
+
+def importance_estimate(fails, weights):
+    """Pf and its standard error from failure flags and likelihood ratios."""
+    fails = np.asarray(fails, dtype=bool)
+    weights = np.asarray(weights, float)
+    if fails.shape != weights.shape or fails.size < 2:
+        raise FailureError("failure flags and weights must pair up, two at least")
+    if np.any(weights < 0) or not np.all(np.isfinite(weights)):
+        raise FailureError("a likelihood ratio is negative or not finite")
+    scores = np.where(fails, weights, 0.0)
     if not np.any(scores):
         raise FailureError("no importance sample failed")
-    return float(scores.mean()), float(scores.std(ddof=1) / math.sqrt(count))
+    return float(scores.mean()), float(scores.std(ddof=1) / math.sqrt(scores.size))
+
+
+def interval(pf, se, z=1.96):
+    """Two-sided normal confidence interval of an estimate, floored at zero."""
+    if not pf > 0 or se < 0:
+        raise FailureError("an interval needs a positive estimate and error")
+    return max(pf - z * se, 0.0), pf + z * se
 
 
 def sampled_estimate(failures, samples):

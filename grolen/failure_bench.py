@@ -14,22 +14,27 @@ from pathlib import Path
 
 import numpy as np
 
-from grolen import failure
+from grolen import failure, model
 from grolen.failure import DEVICES, KNOB, FailureError
+from grolen.model import ModelError
+from grolen.model_bench import BenchError, mismatch_coefficients
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "failure" / "read.sp"
-KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COLUMN_FILES = ["cells/bitcell.spice", "cells/precharge.spice", "cells/column_mux.spice",
+                "cells/sense_amp.spice", "cells/output_latch.spice", "benches/failure/column.spice"]
 
 SAMPLES = 200
 BATCH = 25
 SEEDS = range(1, SAMPLES // BATCH + 1)
 
 KNOB_RANGE = 0.04         # V each side of zero
-KNOB_STEPS = 11           # 80 mV halved to 0.04 mV
+KNOB_STEPS = 8            # 80 mV halved to 0.3 mV
 
-IMPORTANCE_SAMPLES = 4000
-IMPORTANCE_SEED = 1
+IMPORTANCE_SAMPLES = 200
+IMPORTANCE_SEEDS = range(101, IMPORTANCE_SAMPLES // BATCH + 101)
 
 WIRES = {"cbl": "bl_0", "cblb": "blb_0", "csbl": "sbl", "csblb": "sblb"}
 
@@ -49,13 +54,12 @@ def show(name, value):
 #  Decks
 # ----------------------------------------------------------------------------
 
-def write_deck(path, header, samples, wires, shifts=(), stop="3n"):
-    """One deck of `samples` column samples; shifts are (device, sample, volts)."""
+def write_deck(path, header, samples, wires, alters=(), stop="3n"):
+    """One deck of `samples` column samples, with alter lines for their devices."""
     loads = " ".join(f"{name}={value:.5g}" for name, value in wires.items())
     instances = [f"X{sample} pre_src wl_src strobe vdd vddx 0 failure_column {loads}"
                  for sample in range(samples)]
     saves = [f"v(x{sample}.so) v(x{sample}.sob)" for sample in range(samples)]
-    alters = [f"alter {device.delvto(sample)} = {volts:.6g}" for device, sample, volts in shifts]
     decisions = []
     for sample in range(samples):
         so, sob = f"v(x{sample}.so)", f"v(x{sample}.sob)"
@@ -88,14 +92,14 @@ def ngspice(deck, samples, vdd):
         raise type(error)(f"{deck.name}: {error}") from None
 
 
-def simulate(folder, name, header, samples, wires, vdd, shifts=()):
+def simulate(folder, name, header, samples, wires, vdd, alters=()):
     """Failure flags and WL to SAE gap, with one longer run if a latch is slow."""
-    deck = write_deck(folder / f"{name}.sp", header, samples, wires, shifts)
+    deck = write_deck(folder / f"{name}.sp", header, samples, wires, alters)
     try:
         return ngspice(deck, samples, vdd)
     except failure.UnresolvedError as error:
         print(f"{error}, run again to 6 ns")
-    deck = write_deck(folder / f"{name}_6ns.sp", header, samples, wires, shifts, stop="6n")
+    deck = write_deck(folder / f"{name}_6ns.sp", header, samples, wires, alters, stop="6n")
     return ngspice(deck, samples, vdd)
 
 
@@ -117,11 +121,12 @@ def linear_model(folder, header, wires, sigmas, vdd):
     cases += [[(DEVICES[index], -sigmas[index])] for index in others]
 
     def run(name, knob_volts):
-        shifts = []
+        alters = []
         for sample, volts in enumerate(knob_volts):
-            shifts.append((DEVICES[knob], sample, volts))
-            shifts += [(device, sample, step) for device, step in cases[sample % len(cases)]]
-        return simulate(folder, name, header, len(knob_volts), wires, vdd, shifts)
+            alters.append(f"alter {DEVICES[knob].delvto(sample)} = {volts:.6g}")
+            alters += [f"alter {device.delvto(sample)} = {step:.6g}"
+                       for device, step in cases[sample % len(cases)]]
+        return simulate(folder, name, header, len(knob_volts), wires, vdd, alters)
 
     search = failure.Bisection(len(cases), -KNOB_RANGE, KNOB_RANGE)
     low, high = search.ends()
@@ -160,6 +165,50 @@ def sampled_failures(folder, header_text, wires, vdd):
 
 
 # ----------------------------------------------------------------------------
+#  Importance-sampled reads
+# ----------------------------------------------------------------------------
+
+def mismatch_sigmas(devices, coefficients):
+    """Kit sigmas of threshold, current factor, width and length, one row a device."""
+    rows = []
+    for device in devices:
+        prefix = f"{device.kind}_"
+        rows.append([
+            model.pelgrom_sigma(coefficients[f"{prefix}delvto_mm"], device.width, device.length),
+            model.pelgrom_sigma(coefficients[f"{prefix}factuo_mm"], device.width, device.length),
+            coefficients[f"{prefix}dw_mm"],
+            coefficients[f"{prefix}dl_mm"]])
+    return np.array(rows)
+
+
+def importance_failures(folder, header, wires, vdd, devices, sigmas, shift):
+    """Failure flags and likelihood ratios of IMPORTANCE_SAMPLES shifted samples.
+
+    Each sample runs the nominal-corner column with every kit device's
+    threshold, current factor, width and length set by alter, as the kit's
+    mismatch section would draw them, except that the thresholds are drawn
+    around `shift` (in sigmas, one entry a device).
+    """
+    fails, weights = [], []
+    for seed in IMPORTANCE_SEEDS:
+        thresholds = failure.shifted_draw(shift, BATCH, seed)
+        others = np.random.default_rng(seed + 1000).standard_normal((BATCH, len(devices), 3))
+        alters = []
+        for sample in range(BATCH):
+            for index, device in enumerate(devices):
+                threshold, factor, width, length = sigmas[index]
+                alters += [
+                    device.alter(sample, "delvto", threshold * thresholds[sample, index]),
+                    device.alter(sample, "factuo", 1 + factor * others[sample, index, 0]),
+                    device.alter(sample, "w", device.width + width * others[sample, index, 1]),
+                    device.alter(sample, "l", device.length + length * others[sample, index, 2])]
+        flags, _ = simulate(folder, f"importance_seed{seed}", header, BATCH, wires, vdd, alters)
+        fails += list(flags)
+        weights += list(failure.likelihood_ratio(thresholds, shift))
+    return np.array(fails), np.array(weights)
+
+
+# ----------------------------------------------------------------------------
 #  Bench
 # ----------------------------------------------------------------------------
 
@@ -167,7 +216,7 @@ def run():
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     vdd = float(environment("SIGNOFF_VDD"))
-    kit = Path(environment("PDK_ROOT")) / KIT_MISMATCH
+    kit = Path(environment("PDK_ROOT"))
 
     # The column is simulated from its schematic leaf cells. The extracted
     # netlist gives only the wire capacitance of its bitlines and SA inputs.
@@ -175,19 +224,26 @@ def run():
     totals = failure.wire_capacitance(netlist, WIRES.values())
     wires = {name: totals[net] for name, net in WIRES.items()}
 
-    coefficients = failure.delvto_coefficients(kit.read_text())
-    sigmas = np.array([
-        failure.delvto_sigma(coefficients[device.kind], failure.device_area_um2(
-            (ROOT / "cells" / f"{device.cell}.spice").read_text(), device.instance))
-        for device in DEVICES])
+    coefficients = mismatch_coefficients(kit / KIT_MODELS)
+    texts = [(ROOT / name).read_text() for name in COLUMN_FILES] + [(kit / KIT_CELLS).read_text()]
+    devices = failure.kit_transistors(texts, "failure_column")
+    sigmas = mismatch_sigmas(devices, coefficients)
+    paths = [device.path for device in devices]
+    missing = [device.path for device in DEVICES if device.path not in paths]
+    if missing:
+        raise FailureError(f"the column has no {', '.join(missing)}")
+    model_rows = [paths.index(device.path) for device in DEVICES]
 
-    margin, lost, gap = linear_model(folder, header, wires, sigmas, vdd)
-    shift = failure.design_point(lost, margin)
+    margin, lost, gap = linear_model(folder, header, wires, sigmas[model_rows, 0], vdd)
+    shift = np.zeros(len(devices))
+    shift[model_rows] = failure.design_point(lost, margin)
     print(f"{'device':<14} {'sigma mV':>9} {'lost mV':>9} {'shift':>7}")
-    for device, sigma, share, move in zip(DEVICES, sigmas, lost, shift):
-        print(f"{device.path:<14} {sigma * 1e3:9.2f} {share * 1e3:9.3f} {move:7.3f}")
-    pf_importance, se_importance = failure.importance_sample(
-        lost, margin, IMPORTANCE_SAMPLES, IMPORTANCE_SEED)
+    for row, share in zip(model_rows, lost):
+        print(f"{paths[row]:<14} {sigmas[row, 0] * 1e3:9.2f} {share * 1e3:9.3f} {shift[row]:7.3f}")
+
+    fails, weights = importance_failures(folder, header, wires, vdd, devices, sigmas, shift)
+    pf_importance, se_importance = failure.importance_estimate(fails, weights)
+    low, high = failure.interval(pf_importance, se_importance)
 
     failures = sampled_failures(folder, header.read_text(), wires, vdd)
     pf_sampled, se_sampled = failure.sampled_estimate(failures, SAMPLES)
@@ -195,14 +251,21 @@ def run():
     show("window_ps", gap * 1e12)
     show("margin_mv", margin * 1e3)
     show("sigma_mv", float(np.linalg.norm(lost)) * 1e3)
+    show("devices", len(devices))
     show("samples", SAMPLES)
     show("failures", failures)
     show("pf_sampled", pf_sampled)
     show("pf_sampled_se", se_sampled)
+    show("importance_samples", len(fails))
+    show("importance_failures", int(fails.sum()))
     show("pf_importance", pf_importance)
     show("pf_importance_se", se_importance)
+    show("pf_importance_low", low)
+    show("pf_importance_high", high)
     failure.check_count(failures, SAMPLES)
     show("pf_ratio", failure.pf_ratio(pf_importance, pf_sampled))
+    show("pf_ratio_low", low / pf_sampled)
+    show("pf_ratio_high", high / pf_sampled)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("cpu_s", usage.ru_utime + usage.ru_stime)
@@ -211,7 +274,7 @@ def run():
 def main():
     try:
         run()
-    except (FailureError, OSError, ValueError) as error:
+    except (FailureError, BenchError, ModelError, OSError, ValueError) as error:
         print(f"failure_check: {error}", file=sys.stderr)
         return 1
     return 0

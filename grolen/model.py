@@ -101,13 +101,18 @@ def scaled(table, factor, name=None):
 #  Wordline edge
 # ----------------------------------------------------------------------------
 
+SETTLED = 0.98
+
+
 class Wordline:
     """Share of full read current while a wordline rises.
 
     gate is the read current against wordline level at a precharged
     bitline. times (seconds from the reference wordline's VDD/2 crossing)
-    and levels give the edge, which starts at times[0] and holds its last
-    level after the last time. With no gate the share is 1 from times[0].
+    and levels give the edge, which starts at times[0]. It holds its last
+    level after the last time only when that level is within 2% of VDD, so
+    a run that stopped on the edge fails instead of reading as a level.
+    With no gate the share is 1 from times[0].
     """
 
     def __init__(self, gate, vdd, times, levels):
@@ -118,6 +123,7 @@ class Wordline:
             raise ModelError("the wordline edge's times do not rise")
         self.gate, self.vdd, self.times, self.levels = gate, vdd, times, levels
         self.start = float(times[0])
+        self.settled = bool(levels[-1] >= SETTLED * vdd)
         self.full = gate(vdd) if gate is not None else 1.0
         if not self.full > 0:
             raise ModelError("no read current with the wordline at VDD")
@@ -133,6 +139,9 @@ class Wordline:
     def __call__(self, time):
         if time < self.start:
             return 0.0
+        if time > self.times[-1] and not self.settled:
+            raise ModelError(f"the wordline edge ends at {self.levels[-1]:.4g} V, "
+                             f"{time - self.times[-1]:.4g} s before the time asked")
         if self.gate is None:
             return 1.0
         level = min(max(float(np.interp(time, self.times, self.levels)), 0.0), self.vdd)

@@ -3,12 +3,13 @@
 # ============================================================================
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from grolen import failure
+from grolen import failure, failure_bench
 from grolen.failure import FailureError, UnresolvedError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,38 +22,99 @@ def tail(beta):
 
 
 # ----------------------------------------------------------------------------
-#  Importance sampling on a linear boundary
+#  Importance estimator on a linear boundary
 # ----------------------------------------------------------------------------
 
+def importance(lost, margin, count, seed, shifted=None):
+    """Importance estimate of Pf(a . z > m0), the shift placed from `shifted` dims of a."""
+    lost = np.asarray(lost, float)
+    fitted = lost.copy()
+    if shifted is not None:
+        fitted[[index for index in range(lost.size) if index not in shifted]] = 0.0
+    shift = failure.design_point(fitted, margin)
+    points = failure.shifted_draw(shift, count, seed)
+    fails = points @ lost > margin
+    return failure.importance_estimate(fails, failure.likelihood_ratio(points, shift))
+
+
 @pytest.mark.parametrize("direction", [1, -1])
-def test_importance_sampling_gives_the_gaussian_tail(direction):
+def test_importance_estimate_at_four_sigma(direction):
+    # |a| = 2 mV and m0 = 8 mV: beta 4, Pf 3.167e-5, where a weight
+    # normaliser off by exp(beta^2 / 2) or a missing variance is orders off
+    lost = direction * np.array([1e-3, -1e-3, 1e-3, 1e-3])
+    pf, se = importance(lost, 8e-3, 4000, seed=3)
+    assert pf == pytest.approx(tail(4.0), rel=0.05)
+    assert se < 0.05 * pf
+    low, high = failure.interval(pf, se)
+    assert low < tail(4.0) < high
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_importance_estimate_at_two_sigma(direction):
     # |a| = 5 mV and m0 = 10 mV: beta 2, Pf 0.02275, shifted either way
     lost = direction * np.array([3e-3, -4e-3])
-    pf, se = failure.importance_sample(lost, 10e-3, 4000, seed=1)
+    pf, se = importance(lost, 10e-3, 4000, seed=1)
     assert pf == pytest.approx(tail(2.0), rel=0.05)
     assert 0 < se < 0.03 * pf
 
 
 @pytest.mark.parametrize("direction", [1, -1])
-def test_importance_sampling_with_a_failing_nominal(direction):
+def test_importance_estimate_with_a_failing_nominal(direction):
     # m0 = -4 mV on |a| = 4 mV: the nominal read fails, Pf = 1 - Pf(beta 1)
     lost = direction * np.array([0.0, 4e-3, 0.0])
-    pf, _ = failure.importance_sample(lost, -4e-3, 4000, seed=2)
+    pf, _ = importance(lost, -4e-3, 4000, seed=2)
     assert pf == pytest.approx(1 - tail(1.0), rel=0.03)
 
 
-def test_importance_sampling_in_the_far_tail():
-    # beta 4 (Pf 3.17e-5) is out of reach of plain sampling with 4000 draws
-    lost = np.array([1e-3, 1e-3, 1e-3, 1e-3])
-    pf, se = failure.importance_sample(lost, 8e-3, 4000, seed=3)
-    assert pf == pytest.approx(tail(4.0), rel=0.1)
-    assert se < 0.05 * pf
+def test_importance_estimate_with_unshifted_dimensions():
+    # The shift is placed from the first two of four dims only, as the bench
+    # places it from the devices of its linear fit. It lands too far out
+    # (|mu| 3.35 against beta 3), which costs samples but not the answer.
+    lost = np.array([2e-3, 2e-3, 1e-3, 1e-3])
+    margin = 3.0 * float(np.linalg.norm(lost))
+    pf, se = importance(lost, margin, 8000, seed=1, shifted=(0, 1))
+    assert abs(pf - tail(3.0)) < 3 * se
+    assert pf == pytest.approx(tail(3.0), rel=0.15)
 
 
-def test_importance_estimate_is_near_its_standard_error():
-    lost = np.array([2e-3, -1e-3, 2e-3])
-    pf, se = failure.importance_sample(lost, 4.5e-3, 2000, seed=4)
-    assert abs(pf - tail(1.5)) < 4 * se
+def test_likelihood_ratio_values():
+    shift = np.array([1.0, -2.0])
+    points = np.array([[0.0, 0.0], [1.0, -2.0], [2.0, 1.0]])
+    ratios = failure.likelihood_ratio(points, shift)
+    # exp(-mu.z + |mu|^2 / 2) with |mu|^2 = 5
+    assert ratios == pytest.approx([math.exp(2.5), math.exp(-2.5), math.exp(2.5)])
+    assert failure.likelihood_ratio(points, np.zeros(2)) == pytest.approx([1.0, 1.0, 1.0])
+
+
+def test_shifted_draw_is_fixed_by_its_seed_and_centred_on_the_shift():
+    first = failure.shifted_draw([3.0, -1.0], 4000, seed=9)
+    assert np.array_equal(first, failure.shifted_draw([3.0, -1.0], 4000, seed=9))
+    assert first.mean(axis=0) == pytest.approx([3.0, -1.0], abs=0.05)
+    assert first.std(axis=0) == pytest.approx([1.0, 1.0], abs=0.05)
+
+
+def test_importance_estimate_counts_only_failures():
+    pf, se = failure.importance_estimate([True, False, True, False], [0.5, 9.0, 0.25, 9.0])
+    assert pf == pytest.approx(0.1875)
+    assert se == pytest.approx(np.std([0.5, 0.0, 0.25, 0.0], ddof=1) / 2)
+
+
+@pytest.mark.parametrize("fails, weights, message", [
+    ([False, False], [1.0, 1.0], "no importance sample"),
+    ([True, False], [1.0], "pair up"),
+    ([True], [1.0], "pair up"),
+    ([True, False], [-1.0, 1.0], "negative"),
+    ([True, False], [math.inf, 1.0], "finite")])
+def test_bad_importance_input_fails(fails, weights, message):
+    with pytest.raises(FailureError, match=message):
+        failure.importance_estimate(fails, weights)
+
+
+def test_interval_is_two_sided_and_floored():
+    assert failure.interval(0.2, 0.01) == pytest.approx((0.1804, 0.2196))
+    assert failure.interval(0.01, 0.02) == pytest.approx((0.0, 0.0492))
+    with pytest.raises(FailureError):
+        failure.interval(0.0, 0.01)
 
 
 def test_design_point_lies_on_the_boundary_along_a():
@@ -60,12 +122,6 @@ def test_design_point_lies_on_the_boundary_along_a():
     shift = failure.design_point(lost, 10e-3)
     assert shift @ lost == pytest.approx(10e-3)
     assert shift == pytest.approx([1.2, -1.6])
-
-
-def test_no_failing_importance_sample_is_an_error():
-    # seed 5 puts both of two samples on the passing side
-    with pytest.raises(FailureError, match="no importance sample"):
-        failure.importance_sample(np.array([1e-3, 0.0]), 2e-3, 2, seed=5)
 
 
 def test_zero_sensitivity_is_an_error():
@@ -207,34 +263,59 @@ def test_wire_capacitance_of_a_missing_net_fails():
         failure.wire_capacitance(text, ["bl_0", "bl_1"])
 
 
-def test_sigmas_of_the_schematic_devices():
-    # 3.9 mV um over sqrt(0.15 x 0.26) and over sqrt(4.8 x 0.13)
-    bitcell = (ROOT / "cells" / "bitcell.spice").read_text()
-    sense = (ROOT / "cells" / "sense_amp.spice").read_text()
-    access = failure.delvto_sigma(3.9e-3, failure.device_area_um2(bitcell, "XMA1"))
-    pair = failure.delvto_sigma(3.9e-3, failure.device_area_um2(sense, "XMin"))
-    assert access == pytest.approx(19.75e-3, rel=1e-3)
-    assert pair == pytest.approx(4.937e-3, rel=1e-3)
+HIERARCHY = """
+.subckt pair a b vdd vss
+XMa a b vss vss sg13_lv_nmos w=1.0u l=0.13u  $ a comment w=9u
+XMb a b vdd vdd sg13_lv_pmos
++ w=2.0u l=0.15u ng=2
+XCa a vss cparasitic c={1f / 2}
+.ends pair
+* a comment line
+.subckt top in out vdd vss
+Xleft in out vdd vss pair
+Xright out in vdd vss pair
+XMc out in vss vss sg13_lv_nmos w=0.5u l=0.2u
+.ends top
+"""
 
 
-def test_every_model_device_is_in_its_schematic():
-    for device in failure.DEVICES:
-        text = (ROOT / "cells" / f"{device.cell}.spice").read_text()
-        assert failure.device_area_um2(text, device.instance) > 0
-    assert failure.KNOB in [device.path for device in failure.DEVICES]
+def test_kit_transistors_walk_the_hierarchy():
+    devices = failure.kit_transistors([HIERARCHY], "top")
+    assert [(device.path, device.kind) for device in devices] == [
+        ("xleft.xma", "nmos"), ("xleft.xmb", "pmos"), ("xright.xma", "nmos"),
+        ("xright.xmb", "pmos"), ("xmc", "nmos")]
+    assert devices[1].width == pytest.approx(2.0e-6)
+    assert devices[1].length == pytest.approx(0.15e-6)
+    assert devices[0].width == pytest.approx(1.0e-6)
+    assert devices[4].alter(3, "delvto", 0.0125) == \
+        "alter @n.x3.xmc.nsg13_lv_nmos[delvto] = 0.0125"
 
 
-def test_missing_device_fails():
-    with pytest.raises(FailureError, match="XMZ"):
-        failure.device_area_um2("XMA1 a b c d sg13_lv_nmos w=1u l=1u\n", "XMZ")
+@pytest.mark.parametrize("edit, message", [
+    (("Xright out in vdd vss pair", "Xright out in vdd vss triple"), "triple"),
+    (("w=0.5u l=0.2u", "w=0.5u l=0.2u m=2"), "m set"),
+    (("w=0.5u l=0.2u", "w=0.5u"), "no w or l"),
+    ((".subckt top", ".subckt pair"), "twice")])
+def test_bad_hierarchies_fail(edit, message):
+    with pytest.raises(FailureError, match=message):
+        failure.kit_transistors([HIERARCHY.replace(*edit)], "top")
 
 
-def test_delvto_coefficients_from_the_kit_text():
-    text = (".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n"
-            ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n")
-    assert failure.delvto_coefficients(text) == {"nmos": 0.0039, "pmos": 0.0022}
-    with pytest.raises(FailureError, match="pmos"):
-        failure.delvto_coefficients(text.splitlines()[0])
+def test_missing_top_fails():
+    with pytest.raises(FailureError, match="no subcircuit"):
+        failure.kit_transistors([HIERARCHY], "column")
+
+
+def test_every_model_device_is_in_the_failure_column():
+    kit = Path(os.environ["PDK_ROOT"]) / failure_bench.KIT_CELLS
+    texts = [(ROOT / name).read_text() for name in failure_bench.COLUMN_FILES] + [kit.read_text()]
+    devices = failure.kit_transistors(texts, "failure_column")
+    paths = [device.path for device in devices]
+    assert len(paths) == len(set(paths))
+    assert {device.path for device in failure.DEVICES} <= set(paths)
+    # 16 cells of six, and the SAE buffer of the sample
+    assert sum(path.startswith("xcell") for path in paths) == 96
+    assert {"xsae.xn0", "xsae.xp1"} <= set(paths)
 
 
 @pytest.mark.parametrize("text, value", [

@@ -94,6 +94,21 @@ def test_wordline_share_follows_the_gate_table():
     assert delayed(20e-12) == pytest.approx(0.5)
 
 
+def test_wordline_past_an_unsettled_end_fails():
+    # The edge stops at 0.9 V of 1.2, as a run that stalled on the rise
+    gate = model.Table([0.0, 1.2], [0.0, 40e-6], "gate")
+    stalled = model.Wordline(gate, 1.2, [-50e-12, 0.0, 25e-12], [0.0, 0.6, 0.9])
+    assert stalled(25e-12) == pytest.approx(0.75)
+    with pytest.raises(ModelError, match="ends at 0.9 V"):
+        stalled(26e-12)
+    # within 2% of VDD the last level holds
+    settled = model.Wordline(gate, 1.2, [-50e-12, 0.0, 50e-12], [0.0, 0.6, 1.18])
+    assert settled(400e-12) == pytest.approx(1.18 / 1.2)
+    unsettled = model.Wordline(gate, 1.2, [-50e-12, 0.0, 50e-12], [0.0, 0.6, 1.17])
+    with pytest.raises(ModelError):
+        unsettled(400e-12)
+
+
 def test_wordline_rejects_garbled_edges():
     with pytest.raises(ModelError):
         model.Wordline(None, 1.2, [0.0, 0.0], [0.0, 1.2])

@@ -15,11 +15,11 @@ Grolen column reads with a short sense window
 .include @root@/cells/output_latch.spice
 .include @root@/benches/failure/column.spice
 
-* SAE follows the wordline by a fixed 40 ps at the buffer inputs, 66 ps
-* between the 50% points at tt. The nominal read then has 5.8 mV of margin
-* at the SA input pair, less than one sigma of mismatch, so that about one
-* read in four fails.
-.param window = 40p
+* SAE follows the wordline by a fixed 25 ps at the buffer inputs, 51 ps
+* between the 50% points at tt. The nominal read then has about 6 mV of
+* margin at the SA input pair, against about 11 mV of mismatch sigma, so
+* that about one read in four fails.
+.param window = 25p
 
 * ----------------------------------------------------------------------------
 *  Supplies and edges
