@@ -621,3 +621,52 @@ cause and its fix. Figures are from the schematic.
    1e-3, and the whole macro had stalled at 707 ns with the sparse solver
    (5.11). The deck sets reltol 1e-3 again, as the function bench keeps its
    own tolerance, and the README gives the run at every corner.
+
+9. Self-test, measurement code and failure check
+------------------------------------------------
+
+9.1 Importance samples on a linear surrogate
+   The importance-sampled Pf drew 4,000 points of a linear model of eight
+   devices and never simulated them, so it gave a Gaussian tail that a
+   wrong normaliser could also reach. Each importance sample is now a
+   simulation of the schematic column with all 148 kit devices set by
+   alter (threshold, current factor, width and length at the kit's
+   sigmas), the thresholds of the eight fitted devices drawn around the
+   design point. The first run of it at the old 40 ps window gave 6 of 200
+   plain failures (Pf 0.03) and 0.023 from the importance samples, ratio
+   0.78. The amplifier resize of 5.14 had raised the nominal margin in that
+   window from 5.8 to 21 mV, so failures were no longer common. At 25 ps
+   the margin is 7.0 mV, 42 of 200 plain reads fail (0.21), the importance
+   estimate is 0.246 with a 95% interval of 0.203 to 0.288, and the ratio
+   is 1.17. The flip search went from 11 to 8 halvings (0.3 mV), which only
+   places the shift, and the bench took 14.8 CPU minutes at tt.
+
+9.2 Unknown Q passed the self-test compare
+   The controller compared Q with !=, and in simulation a mismatch with an
+   X or Z bit is unknown, so the failure branch was never taken and an
+   unknown read passed. The compare is now !==, which Yosys synthesises as
+   !=. The bench drives X or Z on chosen reads and requires each one
+   reported at its own address and background, and a planted fault puts
+   != back.
+
+9.3 Wide-metal script against the kit's deck
+   The script opened the metal by 1 dbu more than half the width, so lines
+   1 to 2 nm over the threshold were not wide, and it judged a whole edge
+   by whether its middle touched a wide part. It now uses the deck's
+   formula and agrees with the deck on all 24 labelled cases. The deck's
+   check is shielded, so two wide lines facing each other and a notch in a
+   wide line pass it although the written rule is broken there. The script
+   follows the deck, and those two cases are listed misses.
+
+9.4 Crossing touches
+   A signal touching the level from above counted as a fall and a rise,
+   and from below as nothing. A touch now counts as no crossing from
+   either side, and a signal ending on the level does not cross, so a
+   stalled run raises instead of giving a time.
+
+9.5 Wordline edge held past its data
+   The model's wordline edge held its last simulated level after the end
+   of its data, so a model deck that stopped on the rise would have read
+   as a wordline at that level. Past its end the edge now holds only a
+   level within 2% of VDD, and raises otherwise.
+

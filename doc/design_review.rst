@@ -335,7 +335,8 @@ the README's results table.
        one plain read in four fails. The bench prints the estimate's 95%
        interval and that of pf_ratio. A known-answer test of the estimator
        at 4 sigma holds it within 5% of the Gaussian tail.
-     - sampled_failure row (@IS_FIGURE@); tests/test_failure.py and
+     - sampled_failure row (1.17, interval 0.97 to 1.37, at tt in the
+       failure_check run); tests/test_failure.py and
        tests/test_failure_bench.py
    * - E7
      - Write-ability was never shown at the worst corners on the drawn
