@@ -337,9 +337,33 @@ model bench, ``model.normal_fail_fraction`` and
 the two fractions are 15.3 and 26.2%, and at sf 19.3 and 34.8%. The
 model's margin-mode differential is 58 to 64% of normal over the corners.
 
-A stretch check compares the model's importance-sampled Pf with 200
-mismatch runs of the schematic column in a sense window short enough
-that failures are common (failure_check bench).
+A stretch check compares an importance-sampled Pf with 200 fixed-seed
+mismatch runs of the schematic column, in a sense window short enough
+that failures are common (failure_check bench at tt). SAE follows the
+wordline by 25 ps at the buffer inputs, 51 ps between the 50% points, and
+the nominal column then has 7.0 mV of margin at the amplifier's inputs.
+Every importance sample is itself a run of the schematic column in the
+same window and with the same failure test. Each of its 148 kit devices
+gets its threshold, current factor, width and length by alter, drawn with
+the kit's own sigmas, and the thresholds of the read cell's access and
+pull-down devices and of the amplifier's six devices are drawn around
+the design point of a linear fit of the margin, found from flip-point
+searches. Each sample is weighted by its likelihood ratio. The figures
+are in the table below, from the run named in section 10.
+
+=======================================  ==================================
+Figure                                   Value
+=======================================  ==================================
+Plain runs failing                       42 of 200, Pf 0.21 (se 0.029)
+Importance samples failing               93 of 200
+Importance-sampled Pf                    0.246 (se 0.022)
+95% interval of the estimate             0.203 to 0.288
+pf_ratio (interval)                      1.17 (0.97 to 1.37)
+=======================================  ==================================
+
+A known-answer test holds the estimator within 5% of the Gaussian tail at
+4 sigma (Pf 3.2e-5), where a wrong weight normaliser is orders of
+magnitude off.
 
 7. Self-test controller
 -----------------------
@@ -372,24 +396,33 @@ bist_fail_address[4:0]     output     address of the first failing read
 bist_fail_background[1:0]  output     background of that read (0 to 3 for 00, 55, 33, 0F)
 =========================  =========  ==============================================
 
-A cocotb bench in Icarus drives the controller around a Python model of
-the macro (``grolen/macro_model.py``), checks every access against it, and
-injects 104 faults drawn with a fixed seed over every class: stuck-at,
-transition, inversion, idempotent and state coupling within a word and
-between words, in both aggressor orders and for both victim values, and
-address decoder faults. The stock ihp-sg13g2 OpenROAD flow routes it at
-100 MHz. The results are in the table below, from the bist and flow
-benches of the run named in section 10.
+A read that differs from its expected word, or returns X or Z on any bit,
+sets bist_fail, because the compare is a case inequality. A cocotb bench
+in Icarus drives the controller around a Python model of the macro
+(``grolen/macro_model.py``), checks every access against it, and injects
+three sets of faults. 104 are drawn with a fixed seed over every class:
+stuck-at, transition, inversion, idempotent and state coupling within a
+word and between words, in both aggressor orders and for both victim
+values, and address decoder faults. A fixed list holds every ordered bit
+pair of word 13 with each of the ten coupling variants (560 faults), so
+each background is needed: with 55, 33 or 0F left out, 32 of them are
+missed. Eight reads return X or Z (an X word in each read element, one X
+bit, a Z word, and X on every read), and each must be reported at its own
+address and background. The stock ihp-sg13g2 OpenROAD flow routes the
+controller at 100 MHz, and setup and hold are timed at both the slow and
+the fast corner with the kit's Liberty and a 5% derate. The kit has no
+slow view at -40 C, so that crossing is not timed. The results are in the
+table below, from the bist and flow benches of the run named in section 10.
 
 =====================================  =========================================
 Figure                                 Value
 =====================================  =========================================
 Failed checks, clean runs              0
-Injected faults not reported           0 of 104
+Injected faults not reported           0 of 672 (104 seeded, 560 listed, 8 unknown reads)
 Unknown outputs after reset            0
 Routing violations                     0
-Setup slack, slow corner, 5% derate    3.29 ns (1.08 V, 125 C)
-Hold slack, fast corner, 5% derate     0.18 ns (1.32 V, -40 C)
+Setup slack, worst, 5% derate          3.33 ns (slow, 1.08 V, 125 C), 4.32 ns fast
+Hold slack, worst, 5% derate           0.18 ns (fast, 1.32 V, -40 C), 0.42 ns slow
 Cells, area                            348 cells (31 flip-flops), 4538 um2
 =====================================  =========================================
 
@@ -446,8 +479,7 @@ sense amplifier resolves 100 mV in 257 ps at ss and -40 C against 200 ps
 own 10 mV row, as the 40-sample bench gives 11.8 mV there (design notes
 5.14 and 7.8), so the planted minimum-size latch is not told apart by that
 row. The CPU time of CI is above the 200 minutes of the plan (README
-section 5). The stretch row sampled_failure misses (0.37 against 0.5 to 2),
-because the importance-sampled estimate still samples a linear surrogate.
+section 5).
 
 10. Sources of the figures
 --------------------------

@@ -432,11 +432,11 @@ the README's results table.
      - medium
      - A value asked outside a waveform raises, the crossing window
        includes its start and leaves out its end, a touch is no crossing,
-       and a wordline edge that ends more than 2% below VDD raises when it
-       is asked past its end. 22 of 26 hand-applied mutants of the
-       crossing and window lines are killed, and the four left are
-       equivalent.
-     - tests/test_measure.py; tests/test_model.py
+       a wordline edge that ends more than 2% below VDD raises when it is
+       asked past its end, and the supply power fails on a run that does
+       not cover its window. 22 of 26 hand-applied mutants of the crossing
+       and window lines are killed, and the four left are equivalent.
+     - tests/test_measure.py; tests/test_model.py; tests/test_post.py
    * - E16
      - The harness set reltol 1e-3 over the configuration's 1e-4, and the
        read bench's step marks ended before SAE at ss.

@@ -68,6 +68,9 @@ def q_errors(time, waves, cycles, vdd):
 
 
 def average_power(time, current, start, end, vdd):
+    if time[0] > start or time[-1] < end:
+        raise MeasureError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, "
+                           f"not the power window {start:.4g} to {end:.4g} s")
     window = (time >= start) & (time <= end)
     if window.sum() < 10:
         raise MeasureError("too few points in the power window")

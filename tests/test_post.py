@@ -228,6 +228,15 @@ def test_average_power_of_a_square_current():
     assert post.average_power(time, -current, 0.0, 40e-9, VDD) == pytest.approx(-0.9e-3, rel=1e-9)
 
 
+def test_average_power_of_a_stalled_run_fails():
+    # the run ends at 30 ns, before the 40 ns end of the window
+    time = np.linspace(0, 30e-9, 301)
+    with pytest.raises(MeasureError, match="power window"):
+        post.average_power(time, np.full_like(time, -1e-3), 0.0, 40e-9, VDD)
+    with pytest.raises(MeasureError, match="power window"):
+        post.average_power(time + 5e-9, np.full_like(time, -1e-3), 0.0, 30e-9, VDD)
+
+
 def test_average_power_needs_samples():
     time = np.linspace(0, 10e-9, 5)
     with pytest.raises(MeasureError):
