@@ -94,10 +94,11 @@ Xdrv_d0     d0     src_d0  vdd_bench 0 sg13g2_buf_2
 
 * Gear stalled at ss during the 1 us supply ramp until gmin was raised to
 * 1e-10 S (0.1 nA a junction at full supply). The maximum step is 1 ns in
-* every case, with the KLU solver: with the sparse solver the ramps
+* the ramps, with the KLU solver: with the sparse solver the ramps
 * stalled at ss and sf with 1 ns, and with KLU they stalled at ss and sf
-* with 5 ns (doc/design_notes.rst 5.11). On the slice the forced cases
-* take half the iterations of a 0.1 ns limit (design notes 8.2).
+* with 5 ns (doc/design_notes.rst 5.11). The forced cases take 0.5 ns,
+* since with the drawn wordline driver the start-and-stop case stalled at
+* ss with 1 ns (design notes 10.1).
 * The idle node set of the other macro benches is left out: it changes the
 * first steps even with uic, and the ss ramp with CLK low then stalled at
 * 814 ns.
@@ -146,7 +147,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=0
 reset
-tran 5n 50n 0 1n uic
+tran 5n 50n 0 0.5n uic
 rusage traniter tranpoints accept rejected
 wrdata startup_start_set.txt $probes
 
@@ -156,7 +157,7 @@ alterparam clk_idle=0
 alterparam start_ic=1
 alterparam stop_ic=1
 reset
-tran 5n 50n 0 1n uic
+tran 5n 50n 0 0.5n uic
 rusage traniter tranpoints accept rejected
 wrdata startup_start_and_stop_set.txt $probes
 
@@ -166,7 +167,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=1
 reset
-tran 5n 50n 0 1n uic
+tran 5n 50n 0 0.5n uic
 rusage traniter tranpoints accept rejected
 wrdata startup_stop_set.txt $probes
 
@@ -176,7 +177,7 @@ alterparam clk_idle=0
 alterparam start_ic=0
 alterparam stop_ic=0
 reset
-tran 5n 50n 0 1n uic
+tran 5n 50n 0 0.5n uic
 rusage traniter tranpoints accept rejected
 wrdata startup_both_clear.txt $probes
 .endc
