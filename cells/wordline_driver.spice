@@ -27,7 +27,7 @@ XM2S  N2S KILL_B VSS  VSS  sg13_lv_nmos  w=2.0u   l=0.13u         $ stack of 2
 *  Output stage
 * ----------------------------------------------------------------------------
 * Wordline load is 16 x 0.45 fF of Metal1 plus 32 access gates, about 23 fF.
-XM3P  WL   N2   VDD  VDD  sg13_lv_pmos  w=4.4u   l=0.18u  ng=4     $ far-end 10-90% rise 0.10 ns at ss 125 C into 23 fF, 1.1 um fingers fit the 2.2 um row
+XM3P  WL   N2   VDD  VDD  sg13_lv_pmos  w=4.4u   l=0.18u  ng=4     $ far-end 10-90% rise 0.10 ns at ss 125 C into 23 fF, 1.1 um fingers fit the 2.73 um row pitch
 XM3N  WL   N2   VSS  VSS  sg13_lv_nmos  w=3.0u   l=0.13u  ng=3     $ WL fall on the kill, 1 um fingers as before
 
 .ends wordline_driver
