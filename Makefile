@@ -40,9 +40,12 @@ check-netlists:
 # ----------------------------------------------------------------------------
 layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
+	$(PYTHON) layout/periphery.py build/layout
 
 extract: layout
 	signoff extract signoff/column.toml column
+	signoff extract signoff/wordline_driver.toml wordline_driver
+	signoff extract signoff/row_decoder.toml row_decoder
 
 tables:
 	$(PYTHON) -m grolen.tables

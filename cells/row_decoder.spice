@@ -9,6 +9,9 @@
 * ----------------------------------------------------------------------------
 * WLEN is folded in here, so it loads 4 gates instead of 16. WLEN arrives
 * last and sits at the top of each NMOS stack.
+* The predecoder lines carry no wire estimate here, because LVS refuses a
+* cparasitic in the schematic. The drawn lines (layout/periphery.py) give
+* their capacitance in every extracted run, about 5.3 fF a line before.
 * PA0 = A2_N A1_N
 XMA0N1  NA0   WLEN  SA01  VSS  sg13_lv_nmos  w=0.9u   l=0.13u  $ stack of 3, 3x unit width for unit pull-down
 XMA0N2  SA01  A2_N  SA02  VSS  sg13_lv_nmos  w=0.9u   l=0.13u
@@ -18,7 +21,6 @@ XMA0P2  NA0   A2_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u  $ address pull-up
 XMA0P3  NA0   A1_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMA0IP  PA0   NA0   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u  $ FO 3.5 into 12 fF, L 0.15 um halves the standby leakage of this off PMOS
 XMA0IN  PA0   NA0   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u  $ pull-down at half the PMOS width, fall is not timed
-XCA0    PA0   VSS   cparasitic c=5.3f                         $ 35 um of Metal1 along 16 row pitches
 
 * PA1 = A2_N A1, sized as PA0
 XMA1N1  NA1   WLEN  SA11  VSS  sg13_lv_nmos  w=0.9u   l=0.13u
@@ -29,7 +31,6 @@ XMA1P2  NA1   A2_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMA1P3  NA1   A1    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMA1IP  PA1   NA1   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u
 XMA1IN  PA1   NA1   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCA1    PA1   VSS   cparasitic c=5.3f
 
 * PA2 = A2 A1_N, sized as PA0
 XMA2N1  NA2   WLEN  SA21  VSS  sg13_lv_nmos  w=0.9u   l=0.13u
@@ -40,7 +41,6 @@ XMA2P2  NA2   A2    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMA2P3  NA2   A1_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMA2IP  PA2   NA2   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u
 XMA2IN  PA2   NA2   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCA2    PA2   VSS   cparasitic c=5.3f
 
 * PA3 = A2 A1, sized as PA0
 XMA3N1  NA3   WLEN  SA31  VSS  sg13_lv_nmos  w=0.9u   l=0.13u
@@ -51,7 +51,6 @@ XMA3P2  NA3   A2    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMA3P3  NA3   A1    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMA3IP  PA3   NA3   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u
 XMA3IN  PA3   NA3   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCA3    PA3   VSS   cparasitic c=5.3f
 
 * ----------------------------------------------------------------------------
 *  Predecoder A3 A4
@@ -63,7 +62,6 @@ XMB0P1  NB0   A4_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u  $ unit pull-up, F
 XMB0P2  NB0   A3_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMB0IP  PB0   NB0   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u  $ same line load and sizes as PA
 XMB0IN  PB0   NB0   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCB0    PB0   VSS   cparasitic c=5.3f
 
 * PB1 = A4_N A3, sized as PB0
 XMB1N1  NB1   A4_N  SB1   VSS  sg13_lv_nmos  w=0.6u   l=0.13u
@@ -72,7 +70,6 @@ XMB1P1  NB1   A4_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMB1P2  NB1   A3    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMB1IP  PB1   NB1   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u
 XMB1IN  PB1   NB1   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCB1    PB1   VSS   cparasitic c=5.3f
 
 * PB2 = A4 A3_N, sized as PB0
 XMB2N1  NB2   A4    SB2   VSS  sg13_lv_nmos  w=0.6u   l=0.13u
@@ -81,7 +78,6 @@ XMB2P1  NB2   A4    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMB2P2  NB2   A3_N  VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMB2IP  PB2   NB2   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u
 XMB2IN  PB2   NB2   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCB2    PB2   VSS   cparasitic c=5.3f
 
 * PB3 = A4 A3, sized as PB0
 XMB3N1  NB3   A4    SB3   VSS  sg13_lv_nmos  w=0.6u   l=0.13u
@@ -90,7 +86,6 @@ XMB3P1  NB3   A4    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMB3P2  NB3   A3    VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMB3IP  PB3   NB3   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u
 XMB3IN  PB3   NB3   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCB3    PB3   VSS   cparasitic c=5.3f
 
 * ----------------------------------------------------------------------------
 *  Row NAND2, WLBi low for row i = A4 A3 A2 A1
@@ -192,7 +187,6 @@ XMRAP2  NAR   VDD   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMRAP3  NAR   VDD   VDD   VDD  sg13_lv_pmos  w=0.45u  l=0.13u
 XMRAIP  PAR   NAR   VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.15u
 XMRAIN  PAR   NAR   VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u
-XCAR    PAR   VSS   cparasitic c=5.3f
 
 XMRRN1  RWLB  PAR   SRR   VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ as row 0
 XMRRN2  SRR   VDD   VSS   VSS  sg13_lv_nmos  w=0.6u   l=0.13u

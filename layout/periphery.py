@@ -319,6 +319,303 @@ def wordline_driver(cell):
 
 
 # ----------------------------------------------------------------------------
+#  Stacked gates
+# ----------------------------------------------------------------------------
+# NMOS below and PMOS above a gate band, on shared poly columns. Each column
+# is contacted in the band at one of the levels, so that the input lines of
+# a gate run out to the left on Metal1 without crossing.
+
+LEVEL_STEP = 0.46
+
+
+class Stack:
+    def __init__(self, d, x0, low, high, columns, n_nets, p_nets):
+        """columns: (net, level, (w_n, l_n), (w_p, l_p)); nets: region nets, None uncontacted."""
+        self.d, self.low, self.high = d, low, high
+        self.columns, self.n_nets, self.p_nets = columns, n_nets, p_nets
+        self.regions, self.centres = [], []
+        x = x0 + 0.15
+        for index, (net, level, n, p) in enumerate(columns):
+            self.regions.append(x)
+            length = max(n[1], p[1])
+            self.centres.append(x + GAP + length / 2)
+            x += 2 * GAP + length
+        self.regions.append(x)
+        self.left, self.right = x0, x + 0.15
+        self.n_strips, self.p_strips, self.p_tops = {}, {}, {}
+
+        for index, (net, level, n, p) in enumerate(columns):
+            a, b = self.regions[index], self.regions[index + 1]
+            c = self.centres[index]
+            y = self.level(level)
+            d.rect(ACTIV, a, low - n[0], b, low)
+            d.rect(ACTIV, a, high, b, high + p[0])
+            d.rect(POLY, c - n[1] / 2, low - n[0] - 0.18, c + n[1] / 2, y)
+            d.rect(POLY, c - p[1] / 2, y, c + p[1] / 2, high + p[0] + 0.18)
+            box(d, POLY, c, y, 0.15, 0.15)
+            box(d, CONT, c, y, 0.08, 0.08)
+        for index, x in enumerate(self.regions):
+            near = [self.columns[k] for k in (index - 1, index) if 0 <= k < len(self.columns)]
+            w_n = max(col[2][0] for col in near)
+            w_p = max(col[3][0] for col in near)
+            d.rect(ACTIV, x - 0.15, low - w_n, x + 0.15, low)
+            d.rect(ACTIV, x - 0.15, high, x + 0.15, high + w_p)
+            if n_nets[index] is not None:
+                self.n_strips[index] = list(contacts(d, x, low - w_n, low))
+            if p_nets[index] is not None:
+                self.p_strips[index] = list(contacts(d, x, high, high + w_p))
+            self.p_tops[index] = high + max(col[3][0] for col in columns)
+
+    def level(self, level):
+        return self.low + 0.22 + LEVEL_STEP * level
+
+    def pad(self, index, x1=None, x2=None):
+        """Metal1 on the contact of a column, stretched to x1 and x2."""
+        c = self.centres[index]
+        y = self.level(self.columns[index][1])
+        left = min(c - 0.13, x1 if x1 is not None else c)
+        right = max(c + 0.13, x2 + 0.13 if x2 is not None else c)
+        self.d.rect(METAL1, left, y - 0.11, right, y + 0.11)
+        return y
+
+    def reach(self, side, net, y):
+        strips, nets = (self.n_strips, self.n_nets) if side == "n" else (self.p_strips, self.p_nets)
+        for index, span in strips.items():
+            if nets[index] == net:
+                span[0], span[1] = min(span[0], y), max(span[1], y)
+
+    def tap(self, side, net, y):
+        strips, nets = (self.n_strips, self.n_nets) if side == "n" else (self.p_strips, self.p_nets)
+        found = []
+        for index in strips:
+            if nets[index] == net:
+                found.append(self.regions[index])
+        self.reach(side, net, y - 0.145)
+        self.reach(side, net, y + 0.145)
+        for x in found:
+            via1(self.d, x, y)
+        return found
+
+    def finish(self):
+        # short strips grow away from the gate band, for their area
+        for strips, side in ((self.n_strips, "n"), (self.p_strips, "p")):
+            for index, (low, high) in strips.items():
+                x = self.regions[index]
+                if high - low < 0.45:
+                    if side == "n":
+                        low = high - 0.45
+                    else:
+                        high = min(low + 0.45, self.p_tops[index] + 0.04)
+                        low = high - 0.45
+                self.d.rect(METAL1, x - STRIP, low, x + STRIP, high)
+
+
+def stub(d, x, y):
+    """Metal1 line end up to the Metal3 line at x through a Metal2 stub."""
+    via1(d, x + 0.41, y, strip=False)
+    d.rect(METAL1, x + 0.41 - 0.15, y - 0.11, x + 0.41 + 0.15, y + 0.11)
+    d.rect(METAL2, x - 0.20, y - 0.10, x + 0.41 + 0.145, y + 0.10)
+    box(d, VIA2, x, y, 0.095, 0.095)
+
+
+def tie_to_supply(d, x_pad, y, x_riser, height):
+    """Metal1 from a gate contact to a riser onto the VDD rail."""
+    d.rect(METAL1, x_riser - 0.08, y - 0.11, x_pad, y + 0.11)
+    d.rect(METAL1, x_riser - 0.08, y - 0.11, x_riser + 0.08, height)
+
+
+def row_ties(d, width, height, well_bottom):
+    d.rect(ACTIV, 0.0, -TIE, width, TIE)
+    d.rect(PSD, -0.03, -TIE - 0.03, width + 0.03, TIE + 0.03)
+    d.rect(ACTIV, WELL_TIE, height - TIE, width - WELL_TIE, height + TIE)
+    d.rect(NWELL, 0.0, well_bottom, width, height + TIE + WELL_TIE)
+    for x in (0.25, width - 0.25):
+        box(d, CONT, x, 0.0, 0.08, 0.08)
+    box(d, CONT, width / 2, height, 0.08, 0.08)
+
+
+# ----------------------------------------------------------------------------
+#  Row decoder
+# ----------------------------------------------------------------------------
+# The predecoders stand below row 0, one a row, and the 16 row NAND2s and
+# the two replica rows above, one a bitcell row. Predecoder outputs, inputs
+# and MARGIN run on vertical Metal3 lines left of the gates; every row ties
+# its substrate and well at the left edge.
+
+ROW_LOW, ROW_HIGH = 0.95, 1.93
+PRE_H = 3.78
+PRE_LOW, PRE_HIGH = 1.25, 2.61
+
+TIE_W   = 1.00
+LINE_X0 = 1.40
+LINES   = ["A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "A4", "A4_N", "WLEN",
+           "PA0", "PA1", "PA2", "PA3", "PB0", "PB1", "PB2", "PB3", "PAR"]
+LINE    = {name: LINE_X0 + 0.41 * k for k, name in enumerate(LINES)}
+LINE["MARGIN"] = LINE["A1"]
+GATES_X = LINE["PAR"] + 1.10
+STRAP   = {"VDD": 0.15, "VSS": 0.60}
+
+PREDECODERS = [
+    ("PA0", ["WLEN", "A2_N", "A1_N"]), ("PA1", ["WLEN", "A2_N", "A1"]),
+    ("PA2", ["WLEN", "A2", "A1_N"]),   ("PA3", ["WLEN", "A2", "A1"]),
+    ("PB0", ["A4_N", "A3_N"]), ("PB1", ["A4_N", "A3"]),
+    ("PB2", ["A4", "A3_N"]),   ("PB3", ["A4", "A3"]),
+    ("PAR", ["WLEN", "VDD", "VDD"]),
+]
+
+
+def predecoder(d, output, inputs):
+    three = len(inputs) == 3
+    n_w = 0.9 if three else 0.6
+    columns = []
+    for k, net in enumerate(inputs):
+        p_w = 0.6 if three and k == 0 else 0.45
+        columns.append((net, k, (n_w, 0.13), (p_w, 0.13)))
+    n_nets = ["NA"] + [None] * (len(inputs) - 1) + ["VSS"]
+    p_nets = ["NA"] + [("VDD" if k % 2 == 0 else "NA") for k in range(len(inputs))]
+    nand = Stack(d, GATES_X, PRE_LOW, PRE_HIGH, columns, n_nets, p_nets)
+    inverter = Stack(d, nand.right + 0.60, PRE_LOW, PRE_HIGH,
+                     [(output, 1, (0.4, 0.13), (0.8, 0.15))] * 2,
+                     ["VSS", output, "VSS"], ["VDD", output, "VDD"])
+    d.rect(NWELL, 0.0, 2.00, inverter.right + 0.31, PRE_H)
+    d.rect(PSD, nand.left - 0.30, PRE_HIGH - 0.30, inverter.right + 0.30, PRE_H)
+
+    # inputs out to the lines, tied inputs up to VDD
+    for k, net in enumerate(inputs):
+        if net == "VDD":
+            riser = 0.30 + 0.36 * k
+            y = nand.pad(k, x1=riser)
+            tie_to_supply(d, nand.centres[k], y, riser, PRE_H)
+        else:
+            y = nand.pad(k, x1=LINE[net] + 0.41)
+            stub(d, LINE[net], y)
+
+    # NAND output to the inverter gates
+    y_n = PRE_LOW - 0.22
+    y_p = PRE_HIGH + 0.25
+    n_x = nand.tap("n", "NA", y_n)[0]
+    p_xs = nand.tap("p", "NA", y_p)
+    drop = inverter.regions[0]
+    d.rect(METAL2, n_x - 0.10, y_n, n_x + 0.10, y_p)
+    d.rect(METAL2, n_x - 0.145, y_p - 0.10, drop + 0.10, y_p + 0.10)
+    y_gate = inverter.pad(0, x1=drop - 0.15, x2=inverter.centres[1])
+    d.rect(METAL2, drop - 0.10, y_gate, drop + 0.10, y_p)
+    via1(d, drop, y_gate, strip=False)
+
+    # output below the NAND output, out to its line
+    y_out = 0.55
+    out_x = inverter.tap("n", output, y_out)[0]
+    inverter.tap("p", output, y_p)
+    d.rect(METAL2, out_x - 0.10, y_out, out_x + 0.10, y_p)
+    d.rect(METAL2, LINE[output] - 0.145, y_out - 0.10, out_x + 0.145, y_out + 0.10)
+    box(d, VIA2, LINE[output], y_out, 0.095, 0.095)
+
+    for stack in (nand, inverter):
+        stack.reach("n", "VSS", 0.0)
+        stack.reach("p", "VDD", PRE_H)
+        stack.finish()
+    return inverter.right
+
+
+def decoder_row(d, output, first, second, loads=0):
+    """Row NAND2: first on the top of the NMOS stack, second at VSS."""
+    size = ((0.6, 0.13), (0.45, 0.13))
+    nand = Stack(d, GATES_X, ROW_LOW, ROW_HIGH, [(first, 0) + size, (second, 1) + size],
+                 [output, None, "VSS"], [output, "VDD", output])
+    stacks, reach = [nand], nand.centres[0]
+    if loads:
+        load = Stack(d, nand.right + 0.40, ROW_LOW, ROW_HIGH, [(first, 0) + size] * loads,
+                     ["VSS"] * (loads + 1), ["VDD"] * (loads + 1))
+        stacks.append(load)
+        reach = load.centres[-1]
+    d.rect(NWELL, 0.0, 1.44, stacks[-1].right + 0.31, H)
+    d.rect(PSD, nand.left - 0.30, ROW_HIGH - 0.30, stacks[-1].right + 0.30, H)
+
+    y = nand.pad(0, x1=LINE[first] + 0.41, x2=reach)
+    stub(d, LINE[first], y)
+    if second == "VDD":
+        riser = 0.50
+        y = nand.pad(1, x1=riser)
+        tie_to_supply(d, nand.centres[1], y, riser, H)
+    else:
+        y = nand.pad(1, x1=LINE[second] + 0.41)
+        stub(d, LINE[second], y)
+
+    y_n = 0.65
+    y_p = ROW_HIGH + 0.225
+    n_x = nand.tap("n", output, y_n)[0]
+    p_xs = nand.tap("p", output, y_p)
+    d.rect(METAL2, n_x - 0.10, y_n, n_x + 0.10, y_p)
+    for stack in stacks:
+        stack.reach("n", "VSS", 0.0)
+        stack.reach("p", "VDD", H)
+        stack.finish()
+    return stacks[-1].right, y_p, p_xs
+
+
+def row_decoder(cell):
+    d = Drawing(cell)
+    rows = [(f"WLB{k}", f"PA{k % 4}", f"PB{k // 4}", 0) for k in range(16)]
+    rows += [("RWLB", "PAR", "VDD", 2), ("RWLB2", "PAR", "MARGIN", 0)]
+    ends = []
+    for index, (output, first, second, loads) in enumerate(rows):
+        base = index * H
+        if index % 2:
+            d.place(0.0, base + H, flip_y=True)
+        else:
+            d.place(0.0, base)
+        right, y_p, p_xs = decoder_row(d, output, first, second, loads)
+        ends.append((index, output, y_p, min(p_xs)))
+        row_ties(d, TIE_W, H, 1.44)
+    bottom = []
+    for index, (output, inputs) in enumerate(PREDECODERS):
+        if index % 2 == 0:
+            d.place(0.0, -index * PRE_H, flip_y=True)
+        else:
+            d.place(0.0, -(index + 1) * PRE_H)
+        bottom.append(predecoder(d, output, inputs))
+        row_ties(d, TIE_W, PRE_H, 2.00)
+    d.place()
+
+    # rails across every row edge
+    end = max(bottom + [GATES_X + 6.0])
+    for k in range(len(rows) + 1):
+        d.rect(METAL1, 0.0, k * H - RAIL, end, k * H + RAIL)
+    for k in range(1, len(PREDECODERS) + 1):
+        d.rect(METAL1, 0.0, -k * PRE_H - RAIL, end, -k * PRE_H + RAIL)
+
+    # supply straps joining the rails of every row
+    edges = [k * H for k in range(len(rows) + 1)] + [-k * PRE_H for k in range(1, len(PREDECODERS) + 1)]
+    vdd_edges = [k * H for k in range(1, len(rows) + 1, 2)] + [-k * PRE_H for k in range(1, len(PREDECODERS) + 1, 2)]
+    for y in edges:
+        stub(d, STRAP["VDD"] if y in vdd_edges else STRAP["VSS"], y)
+    for net, x in STRAP.items():
+        d.rect(METAL3, x - 0.10, min(edges) - 0.145, x + 0.10, max(edges) + 0.145)
+
+    # row outputs out to the right edge
+    for index, output, y_p, x in ends:
+        y = index * H + (H - y_p if index % 2 else y_p)
+        d.rect(METAL2, x - 0.145, y - 0.10, end, y + 0.10)
+        d.label(METAL2, output, end - 0.40, y - 0.10, end - 0.10, y + 0.10)
+
+    # vertical lines
+    top = len(rows) * H
+    low = -len(PREDECODERS) * PRE_H
+    for name in LINES:
+        if name.startswith("P"):
+            d.rect(METAL3, LINE[name] - 0.10, low + 0.30, LINE[name] + 0.10, top - 0.30)
+        else:
+            d.rect(METAL3, LINE[name] - 0.10, low + 0.30, LINE[name] + 0.10, -0.40)
+            d.label(METAL3, name, LINE[name] - 0.10, low + 0.40, LINE[name] + 0.10, low + 0.80)
+    x = LINE["MARGIN"]
+    d.rect(METAL3, x - 0.10, 16 * H + 0.20, x + 0.10, top - 0.30)
+    d.label(METAL3, "MARGIN", x - 0.10, top - 1.00, x + 0.10, top - 0.60)
+    d.label(METAL1, "VDD", end - 0.50, H - RAIL, end - 0.20, H + RAIL)
+    d.label(METAL1, "VSS", end - 0.50, -RAIL, end - 0.20, RAIL)
+    return end
+
+
+# ----------------------------------------------------------------------------
 #  Build
 # ----------------------------------------------------------------------------
 
@@ -326,7 +623,7 @@ def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     libraries = {}
-    for name, draw in (("wordline_driver", wordline_driver),):
+    for name, draw in (("wordline_driver", wordline_driver), ("row_decoder", row_decoder)):
         library = gdstk.Library("grolen", unit=1e-6, precision=1e-9)
         draw(library.new_cell(name))
         library.write_gds(str(folder / f"{name}.gds"))
