@@ -437,34 +437,79 @@ def row_ties(d, width, height, well_bottom):
 # ----------------------------------------------------------------------------
 #  Row decoder
 # ----------------------------------------------------------------------------
-# The predecoders stand below row 0, one a row, and the 16 row NAND2s and
-# the two replica rows above, one a bitcell row. Predecoder outputs, inputs
-# and MARGIN run on vertical Metal3 lines left of the gates; every row ties
-# its substrate and well at the left edge.
+# Two columns. The predecoders stand on the left, PA_j with PB_j beside rows
+# 4j to 4j+3 and PAR beside the replica rows, with the address and WLEN lines
+# on their left. The row NAND2s stand on the right on the bitcell pitch, with
+# the predecoded lines on their left, each cut to the rows it serves.
+#
+# A3 and A4 are predecoded with WLEN, so the timed PA line of a block spans
+# its own four rows. The long PB lines from A1 and A2 settle with the address,
+# before WLEN rises.
 
 ROW_LOW, ROW_HIGH = 0.95, 1.93
 PRE_H = 3.78
 PRE_LOW, PRE_HIGH = 1.25, 2.61
+BLOCK = 4 * H
 
 TIE_W   = 1.00
-LINE_X0 = 1.40
-LINES   = ["A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "A4", "A4_N", "WLEN",
-           "PA0", "PA1", "PA2", "PA3", "PB0", "PB1", "PB2", "PB3", "PAR"]
-LINE    = {name: LINE_X0 + 0.41 * k for k, name in enumerate(LINES)}
-LINE["MARGIN"] = LINE["A1"]
-GATES_X = LINE["PAR"] + 1.10
 STRAP   = {"VDD": 0.15, "VSS": 0.60}
+LINE_X0 = 1.40
+
+# WLEN keeps two tracks from the address lines to cut its coupling.
+INPUT_LINE = {name: LINE_X0 + 0.41 * k
+              for k, name in enumerate(["A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "A4", "A4_N"])}
+INPUT_LINE["WLEN"] = INPUT_LINE["A4_N"] + 0.82
+PRE_GATES_X = INPUT_LINE["WLEN"] + 1.10
+
+# One track holds the four PA segments and PAR, kept 0.82 um from PB0 to cut
+# their coupling. MARGIN runs above PB0.
+ROW_LINE = {"PA": LINE_X0 + 0.20}
+ROW_LINE.update({f"PB{k}": ROW_LINE["PA"] + 0.82 + 0.62 * k for k in range(4)})
+ROW_LINE["SPUR"] = ROW_LINE["PB3"] + 0.62
+ROW_GATES_X = ROW_LINE["SPUR"] + 1.10
+
+# The predecoder output leaves on Metal2 where the rows it crosses have no
+# gate stub: 0.55 um above the base of PA and PAR, and 1.51 um below the top
+# of PB, which is 0.59 um into row 4j+2.
+EXIT = {"PA": 0.55, "PB": 1.51}
+
+# PAR serves two rows where a PA line serves four, so it carries a spur of
+# this length in um on its own track to match the wire load of a PA line.
+REPLICA_SPUR = 15.0
 
 PREDECODERS = [
-    ("PA0", ["WLEN", "A2_N", "A1_N"]), ("PA1", ["WLEN", "A2_N", "A1"]),
-    ("PA2", ["WLEN", "A2", "A1_N"]),   ("PA3", ["WLEN", "A2", "A1"]),
-    ("PB0", ["A4_N", "A3_N"]), ("PB1", ["A4_N", "A3"]),
-    ("PB2", ["A4", "A3_N"]),   ("PB3", ["A4", "A3"]),
+    ("PA0", ["WLEN", "A4_N", "A3_N"]), ("PA1", ["WLEN", "A4_N", "A3"]),
+    ("PA2", ["WLEN", "A4", "A3_N"]),   ("PA3", ["WLEN", "A4", "A3"]),
+    ("PB0", ["A2_N", "A1_N"]), ("PB1", ["A2_N", "A1"]),
+    ("PB2", ["A2", "A1_N"]),   ("PB3", ["A2", "A1"]),
     ("PAR", ["WLEN", "VDD", "VDD"]),
 ]
 
 
-def predecoder(d, output, inputs):
+def stack_width(lengths):
+    return 0.30 + sum(2 * GAP + length for length in lengths)
+
+
+PRE_RIGHT = PRE_GATES_X + stack_width([0.13] * 3) + 0.60 + stack_width([0.15] * 2) + 0.31
+ROWS_X = PRE_RIGHT + 0.80
+
+
+def row_line(net):
+    if net.startswith("PA"):
+        return ROW_LINE["PA"]
+    return ROW_LINE["PB0" if net == "MARGIN" else net]
+
+
+def row_pad_y(row, level):
+    local = ROW_LOW + 0.22 + LEVEL_STEP * level
+    return row * H + local if row % 2 == 0 else (row + 1) * H - local
+
+
+def placed_y(base, flipped, y):
+    return base - y if flipped else base + y
+
+
+def predecoder(d, output, inputs, exit_y, target_x):
     three = len(inputs) == 3
     n_w = 0.9 if three else 0.6
     columns = []
@@ -473,12 +518,14 @@ def predecoder(d, output, inputs):
         columns.append((net, k, (n_w, 0.13), (p_w, 0.13)))
     n_nets = ["NA"] + [None] * (len(inputs) - 1) + ["VSS"]
     p_nets = ["NA"] + [("VDD" if k % 2 == 0 else "NA") for k in range(len(inputs))]
-    nand = Stack(d, GATES_X, PRE_LOW, PRE_HIGH, columns, n_nets, p_nets)
+    nand = Stack(d, PRE_GATES_X, PRE_LOW, PRE_HIGH, columns, n_nets, p_nets)
     inverter = Stack(d, nand.right + 0.60, PRE_LOW, PRE_HIGH,
                      [(output, 1, (0.4, 0.13), (0.8, 0.15))] * 2,
                      ["VSS", output, "VSS"], ["VDD", output, "VDD"])
-    d.rect(NWELL, 0.0, 2.00, inverter.right + 0.31, PRE_H)
+    d.rect(NWELL, 0.0, 2.00, PRE_RIGHT, PRE_H)
     d.rect(PSD, nand.left - 0.30, PRE_HIGH - 0.30, inverter.right + 0.30, PRE_H)
+    for y in (0.0, PRE_H):
+        d.rect(METAL1, 0.0, y - RAIL, PRE_RIGHT, y + RAIL)
 
     # inputs out to the lines, tied inputs up to VDD
     for k, net in enumerate(inputs):
@@ -487,14 +534,14 @@ def predecoder(d, output, inputs):
             y = nand.pad(k, x1=riser)
             tie_to_supply(d, nand.centres[k], y, riser, PRE_H)
         else:
-            y = nand.pad(k, x1=LINE[net] + 0.41)
-            stub(d, LINE[net], y)
+            y = nand.pad(k, x1=INPUT_LINE[net] + 0.41)
+            stub(d, INPUT_LINE[net], y)
 
     # NAND output to the inverter gates
     y_n = PRE_LOW - 0.22
     y_p = PRE_HIGH + 0.25
     n_x = nand.tap("n", "NA", y_n)[0]
-    p_xs = nand.tap("p", "NA", y_p)
+    nand.tap("p", "NA", y_p)
     drop = inverter.regions[0]
     d.rect(METAL2, n_x - 0.10, y_n, n_x + 0.10, y_p)
     d.rect(METAL2, n_x - 0.145, y_p - 0.10, drop + 0.10, y_p + 0.10)
@@ -502,25 +549,24 @@ def predecoder(d, output, inputs):
     d.rect(METAL2, drop - 0.10, y_gate, drop + 0.10, y_p)
     via1(d, drop, y_gate, strip=False)
 
-    # output below the NAND output, out to its line
+    # output across to its line beside the rows
     y_out = 0.55
     out_x = inverter.tap("n", output, y_out)[0]
     inverter.tap("p", output, y_p)
     d.rect(METAL2, out_x - 0.10, y_out, out_x + 0.10, y_p)
-    d.rect(METAL2, LINE[output] - 0.145, y_out - 0.10, out_x + 0.145, y_out + 0.10)
-    box(d, VIA2, LINE[output], y_out, 0.095, 0.095)
+    d.rect(METAL2, out_x - 0.145, exit_y - 0.10, target_x + 0.145, exit_y + 0.10)
+    box(d, VIA2, target_x, exit_y, 0.095, 0.095)
 
     for stack in (nand, inverter):
         stack.reach("n", "VSS", 0.0)
         stack.reach("p", "VDD", PRE_H)
         stack.finish()
-    return inverter.right
 
 
 def decoder_row(d, output, first, second, loads=0):
     """Row NAND2: first on the top of the NMOS stack, second at VSS."""
     size = ((0.6, 0.13), (0.45, 0.13))
-    nand = Stack(d, GATES_X, ROW_LOW, ROW_HIGH, [(first, 0) + size, (second, 1) + size],
+    nand = Stack(d, ROW_GATES_X, ROW_LOW, ROW_HIGH, [(first, 0) + size, (second, 1) + size],
                  [output, None, "VSS"], [output, "VDD", output])
     stacks, reach = [nand], nand.centres[0]
     if loads:
@@ -531,15 +577,15 @@ def decoder_row(d, output, first, second, loads=0):
     d.rect(NWELL, 0.0, 1.44, stacks[-1].right + 0.31, H)
     d.rect(PSD, nand.left - 0.30, ROW_HIGH - 0.30, stacks[-1].right + 0.30, H)
 
-    y = nand.pad(0, x1=LINE[first] + 0.41, x2=reach)
-    stub(d, LINE[first], y)
+    y = nand.pad(0, x1=row_line(first) + 0.41, x2=reach)
+    stub(d, row_line(first), y)
     if second == "VDD":
         riser = 0.50
         y = nand.pad(1, x1=riser)
         tie_to_supply(d, nand.centres[1], y, riser, H)
     else:
-        y = nand.pad(1, x1=LINE[second] + 0.41)
-        stub(d, LINE[second], y)
+        y = nand.pad(1, x1=row_line(second) + 0.41)
+        stub(d, row_line(second), y)
 
     y_n = 0.65
     y_p = ROW_HIGH + 0.225
@@ -553,62 +599,92 @@ def decoder_row(d, output, first, second, loads=0):
     return stacks[-1].right, y_p, p_xs
 
 
+def vertical(d, x, ys):
+    low, high = min(ys) - 0.145, max(ys) + 0.145
+    d.rect(METAL3, x - 0.10, low, x + 0.10, max(high, low + 0.75))
+
+
 def row_decoder(cell):
     d = Drawing(cell)
-    rows = [(f"WLB{k}", f"PA{k % 4}", f"PB{k // 4}", 0) for k in range(16)]
+    rows = [(f"WLB{k}", f"PA{k // 4}", f"PB{k % 4}", 0) for k in range(16)]
     rows += [("RWLB", "PAR", "VDD", 2), ("RWLB2", "PAR", "MARGIN", 0)]
+    top = len(rows) * H
+
+    # predecoders, PB flipped onto the VDD rail of PA
+    places = [("PAR", 16 * H, False)]
+    for j in range(4):
+        places += [(f"PA{j}", j * BLOCK, False), (f"PB{j}", j * BLOCK + 2 * PRE_H, True)]
+    inputs = dict(PREDECODERS)
+    taps = {}
+    rails = {"VDD": [], "VSS": []}
+    for output, base, flipped in places:
+        exit_y = EXIT["PB" if output.startswith("PB") else "PA"]
+        d.place(0.0, base, flip_y=flipped)
+        track = "SPUR" if output == "PAR" else output
+        predecoder(d, output, inputs[output], exit_y, ROWS_X + row_line(track))
+        row_ties(d, TIE_W, PRE_H, 2.00)
+        taps.setdefault(output, []).append(placed_y(base, flipped, exit_y))
+        for k, net in enumerate(inputs[output]):
+            taps.setdefault(net, []).append(placed_y(base, flipped, PRE_LOW + 0.22 + LEVEL_STEP * k))
+        rails["VSS"].append(placed_y(base, flipped, 0.0))
+        rails["VDD"].append(placed_y(base, flipped, PRE_H))
+
+    # row NAND2s
     ends = []
     for index, (output, first, second, loads) in enumerate(rows):
-        base = index * H
         if index % 2:
-            d.place(0.0, base + H, flip_y=True)
+            d.place(ROWS_X, (index + 1) * H, flip_y=True)
         else:
-            d.place(0.0, base)
+            d.place(ROWS_X, index * H)
         right, y_p, p_xs = decoder_row(d, output, first, second, loads)
-        ends.append((index, output, y_p, min(p_xs)))
+        ends.append((index, output, y_p, ROWS_X + min(p_xs), right))
         row_ties(d, TIE_W, H, 1.44)
-    bottom = []
-    for index, (output, inputs) in enumerate(PREDECODERS):
-        if index % 2 == 0:
-            d.place(0.0, -index * PRE_H, flip_y=True)
-        else:
-            d.place(0.0, -(index + 1) * PRE_H)
-        bottom.append(predecoder(d, output, inputs))
-        row_ties(d, TIE_W, PRE_H, 2.00)
+        taps.setdefault(first, []).append(row_pad_y(index, 0))
+        if second != "VDD":
+            taps.setdefault(second, []).append(row_pad_y(index, 1))
     d.place()
+    end = ROWS_X + max(right for *_, right in ends) + 0.60
 
-    # rails across every row edge
-    end = max(bottom + [GATES_X + 6.0])
+    # rails, VSS carried across both columns at every block edge
     for k in range(len(rows) + 1):
-        d.rect(METAL1, 0.0, k * H - RAIL, end, k * H + RAIL)
-    for k in range(1, len(PREDECODERS) + 1):
-        d.rect(METAL1, 0.0, -k * PRE_H - RAIL, end, -k * PRE_H + RAIL)
+        d.rect(METAL1, ROWS_X, k * H - RAIL, end, k * H + RAIL)
+    for y in [j * BLOCK for j in range(5)] + [top]:
+        d.rect(METAL1, 0.0, y - RAIL, ROWS_X + 0.30, y + RAIL)
 
-    # supply straps joining the rails of every row
-    edges = [k * H for k in range(len(rows) + 1)] + [-k * PRE_H for k in range(1, len(PREDECODERS) + 1)]
-    vdd_edges = [k * H for k in range(1, len(rows) + 1, 2)] + [-k * PRE_H for k in range(1, len(PREDECODERS) + 1, 2)]
-    for y in edges:
-        stub(d, STRAP["VDD"] if y in vdd_edges else STRAP["VSS"], y)
+    # supply straps, the two VDD straps bridged above PAR
+    for k in range(len(rows) + 1):
+        stub(d, ROWS_X + STRAP["VDD" if k % 2 else "VSS"], k * H)
     for net, x in STRAP.items():
-        d.rect(METAL3, x - 0.10, min(edges) - 0.145, x + 0.10, max(edges) + 0.145)
+        d.rect(METAL3, ROWS_X + x - 0.10, -0.145, ROWS_X + x + 0.10, top + 0.145)
+        for y in rails[net]:
+            stub(d, x, y)
+        vertical(d, x, rails[net] + ([top - 0.80] if net == "VDD" else []))
+    bridge = top - 0.80
+    via2(d, STRAP["VDD"], bridge)
+    via2(d, ROWS_X + STRAP["VDD"], bridge)
+    d.rect(METAL2, STRAP["VDD"] - 0.145, bridge - 0.10, ROWS_X + STRAP["VDD"] + 0.145, bridge + 0.10)
 
     # row outputs out to the right edge
-    for index, output, y_p, x in ends:
+    for index, output, y_p, x, _ in ends:
         y = index * H + (H - y_p if index % 2 else y_p)
         d.rect(METAL2, x - 0.145, y - 0.10, end, y + 0.10)
         d.label(METAL2, output, end - 0.40, y - 0.10, end - 0.10, y + 0.10)
 
-    # vertical lines
-    top = len(rows) * H
-    low = -len(PREDECODERS) * PRE_H
-    for name in LINES:
-        if name.startswith("P"):
-            d.rect(METAL3, LINE[name] - 0.10, low + 0.30, LINE[name] + 0.10, top - 0.30)
-        else:
-            d.rect(METAL3, LINE[name] - 0.10, low + 0.30, LINE[name] + 0.10, -0.40)
-            d.label(METAL3, name, LINE[name] - 0.10, low + 0.40, LINE[name] + 0.10, low + 0.80)
-    x = LINE["MARGIN"]
-    d.rect(METAL3, x - 0.10, 16 * H + 0.20, x + 0.10, top - 0.30)
+    # address and WLEN lines, labelled at the bottom
+    for net, x in INPUT_LINE.items():
+        vertical(d, x, taps[net] + [0.40])
+        d.label(METAL3, net, x - 0.10, 0.40, x + 0.10, 0.80)
+
+    # predecoded lines, each over its own rows
+    for k in range(4):
+        vertical(d, ROWS_X + row_line(f"PA{k}"), taps[f"PA{k}"])
+        vertical(d, ROWS_X + row_line(f"PB{k}"), taps[f"PB{k}"])
+    vertical(d, ROWS_X + row_line("PAR"), taps["PAR"])
+    exit_y = taps["PAR"][0]
+    box(d, VIA2, ROWS_X + row_line("PAR"), exit_y, 0.095, 0.095)
+    vertical(d, ROWS_X + ROW_LINE["SPUR"], [exit_y, exit_y - REPLICA_SPUR])
+    x = ROWS_X + row_line("MARGIN")
+    vertical(d, x, taps["MARGIN"] + [16 * H + 0.345, top - 0.445])
     d.label(METAL3, "MARGIN", x - 0.10, top - 1.00, x + 0.10, top - 0.60)
     d.label(METAL1, "VDD", end - 0.50, H - RAIL, end - 0.20, H + RAIL)
     d.label(METAL1, "VSS", end - 0.50, -RAIL, end - 0.20, RAIL)
@@ -628,7 +704,26 @@ def build(folder):
         draw(library.new_cell(name))
         library.write_gds(str(folder / f"{name}.gds"))
         libraries[name] = library
+    picture(folder / "periphery.gds")
     return libraries
+
+
+# The decoder with a driver on every output, for the picture only. It is
+# neither checked nor simulated.
+def picture(path):
+    library = gdstk.Library("grolen", unit=1e-6, precision=1e-9)
+    decoder = library.new_cell("row_decoder")
+    driver = library.new_cell("wordline_driver")
+    end = row_decoder(decoder)
+    wordline_driver(driver)
+    top = library.new_cell("periphery")
+    top.add(gdstk.Reference(decoder))
+    for row in range(18):
+        if row % 2:
+            top.add(gdstk.Reference(driver, (end + 0.50, (row + 1) * H), x_reflection=True))
+        else:
+            top.add(gdstk.Reference(driver, (end + 0.50, row * H)))
+    library.write_gds(str(path))
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 METAL_PINS = {(8, 2), (10, 2), (30, 2)}
 METAL1 = (8, 0)
+METAL3 = (30, 0)
 PITCH = 2.73
 
 
@@ -51,14 +52,14 @@ def labels(layout):
 
 
 def rail_heights(layout):
-    """Centres of the full-width Metal1 rails, in um."""
+    """Centres of the Metal1 rails that reach the output edge, in um."""
     cell = layout.top_cell()
-    width = cell.dbbox().width()
+    edge = cell.dbbox().right
     index = layout.find_layer(*METAL1)
     heights = set()
     for shape in cell.shapes(index).each():
         box = shape.dbbox()
-        if box.width() > 0.9 * width and box.height() == pytest.approx(0.26):
+        if box.right > edge - 1.0 and box.width() > 2.0 and box.height() == pytest.approx(0.26):
             heights.add(round(box.center().y, 3))
     return sorted(heights)
 
@@ -73,8 +74,37 @@ def test_driver_is_one_row_pitch_high(built):
 
 
 def test_decoder_rows_are_on_the_bitcell_pitch(built):
-    heights = [y for y in rail_heights(built["row_decoder"]) if y >= 0]
-    assert heights == pytest.approx([PITCH * k for k in range(19)])
+    assert rail_heights(built["row_decoder"]) == pytest.approx([PITCH * k for k in range(19)])
+
+
+def test_timed_lines_stay_within_their_block(built):
+    periphery = load_periphery()
+    layout = built["row_decoder"]
+    track = periphery.ROWS_X + periphery.ROW_LINE["PA"]
+    index = layout.find_layer(*METAL3)
+    lengths = [shape.dbbox().height() for shape in layout.top_cell().shapes(index).each()
+               if shape.dbbox().height() > 1.0 and abs(shape.dbbox().center().x - track) < 0.01]
+    assert len(lengths) == 5
+    assert max(lengths) < periphery.BLOCK
+
+
+def test_predecoder_table_matches_the_cell():
+    text = (ROOT / "cells" / "row_decoder.spice").read_text()
+    for output, inputs in load_periphery().PREDECODERS:
+        if output == "PAR":
+            continue
+        prefix = f"XM{output[1]}{output[2]}N"
+        found = [line.split()[2] for line in text.splitlines() if line.startswith(prefix)]
+        assert found == inputs, output
+
+
+def test_every_row_takes_its_block_line_and_its_pb_line():
+    text = (ROOT / "cells" / "row_decoder.spice").read_text()
+    for row in range(16):
+        first = next(line for line in text.splitlines() if line.startswith(f"XMR{row}N1 "))
+        second = next(line for line in text.splitlines() if line.startswith(f"XMR{row}N2 "))
+        assert first.split()[2] == f"PA{row // 4}", row
+        assert second.split()[2] == f"PB{row % 4}", row
 
 
 def test_driver_table_matches_the_cell():
