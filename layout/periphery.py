@@ -455,10 +455,10 @@ TIE_W   = 1.00
 STRAP   = {"VDD": 0.15, "VSS": 0.60}
 LINE_X0 = 1.40
 
-# WLEN keeps two tracks from the address lines to cut its coupling.
-INPUT_LINE = {name: LINE_X0 + 0.41 * k
-              for k, name in enumerate(["A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "A4", "A4_N"])}
-INPUT_LINE["WLEN"] = INPUT_LINE["A4_N"] + 0.82
+# Input lines on two tracks each, to cut the coupling that the address
+# registers and the WLEN driver see.
+INPUT_LINE = {name: LINE_X0 + 0.82 * k
+              for k, name in enumerate(["A1", "A1_N", "A2", "A2_N", "A3", "A3_N", "A4", "A4_N", "WLEN"])}
 PRE_GATES_X = INPUT_LINE["WLEN"] + 1.10
 
 # One track holds the four PA segments and PAR, kept 0.82 um from PB0 to cut
