@@ -45,6 +45,7 @@ layout:
 extract: layout
 	signoff extract signoff/column.toml column
 	signoff extract signoff/wordline_driver.toml wordline_driver
+	signoff extract signoff/row_decoder.toml row_decoder
 
 tables:
 	$(PYTHON) -m grolen.tables
