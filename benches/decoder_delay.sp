@@ -80,8 +80,8 @@ Xwdr2  rwlb2  kill_b rwl2  vdd 0 wordline_driver
 *  Measurement
 * ----------------------------------------------------------------------------
 
-.save v(vdd) v(wlen) v(a1) v(wlb0) v(wlb5) v(wlb10) v(wlb15) v(rwlb)
-+     v(xdut.na3) v(xdut.pa3) v(xdut.pb3) v(xdut.nar) v(xdut.par)
+.save v(vdd) v(wlen) v(a3) v(wlb0) v(wlb5) v(wlb10) v(wlb15) v(rwlb)
++     v(xdut.nb3) v(xdut.pb3) v(xdut.pa3) v(xdut.nar) v(xdut.par)
 
 .control
 set num_threads=1
@@ -107,15 +107,15 @@ meas tran r2 trig v(wlen) val=$&half rise=3 targ v(rwlb)  val=$&half fall=3
 meas tran r3 trig v(wlen) val=$&half rise=4 targ v(rwlb)  val=$&half fall=4
 
 * stages of row 15 and of the replica
-meas tran t_na  trig v(wlen)      val=$&half rise=4 targ v(xdut.na3) val=$&half fall=1
-meas tran t_pa  trig v(xdut.na3)  val=$&half fall=1 targ v(xdut.pa3) val=$&half rise=1
-meas tran t_row trig v(xdut.pa3)  val=$&half rise=1 targ v(wlb15)    val=$&half fall=1
+meas tran t_nb  trig v(wlen)      val=$&half rise=4 targ v(xdut.nb3) val=$&half fall=1
+meas tran t_pb  trig v(xdut.nb3)  val=$&half fall=1 targ v(xdut.pb3) val=$&half rise=1
+meas tran t_row trig v(xdut.pb3)  val=$&half rise=1 targ v(wlb15)    val=$&half fall=1
 meas tran r_na  trig v(wlen)      val=$&half rise=4 targ v(xdut.nar) val=$&half fall=4
 meas tran r_pa  trig v(xdut.nar)  val=$&half fall=4 targ v(xdut.par) val=$&half rise=4
 meas tran r_row trig v(xdut.par)  val=$&half rise=4 targ v(rwlb)     val=$&half fall=4
 
-* PB3 settles from the address edge ahead of WLEN
-meas tran t_pb  trig v(a1) val=$&half rise=2 targ v(xdut.pb3) val=$&half rise=1
+* PA3 settles from the address edge ahead of WLEN
+meas tran t_pa  trig v(a3) val=$&half rise=2 targ v(xdut.pa3) val=$&half rise=1
 
 * unselected rows stay high
 meas tran low0  min v(wlb0)  from=2.5n to=10n
@@ -131,15 +131,17 @@ end
 if d3 > worst
   let worst = d3
 end
-let first = r0
-if r1 < first
-  let first = r1
+* lead of the replica over the selected row in the same access, the
+* largest of the four either way
+let lead = d0 - r0
+if abs(d1 - r1) > abs(lead)
+  let lead = d1 - r1
 end
-if r2 < first
-  let first = r2
+if abs(d2 - r2) > abs(lead)
+  let lead = d2 - r2
 end
-if r3 < first
-  let first = r3
+if abs(d3 - r3) > abs(lead)
+  let lead = d3 - r3
 end
 let ran = (d0 gt 0) and (d1 gt 0) and (d2 gt 0) and (d3 gt 0) and (r0 gt 0) and (r1 gt 0) and (r2 gt 0) and (r3 gt 0)
 if ran
@@ -148,9 +150,8 @@ if ran
   let row5_ns = 1e9 * d1
   let row10_ns = 1e9 * d2
   let row15_ns = 1e9 * d3
-  let replica_ns = 1e9 * first
-  let replica_lead_ps = 1e12 * (worst - first)
-  let address_to_pb_ns = 1e9 * t_pb
+  let replica_lead_ps = 1e12 * lead
+  let address_to_pa_ns = 1e9 * t_pa
   let unselected_v = low0
   if low15 < low0
     let unselected_v = low15
@@ -160,9 +161,8 @@ if ran
   echo "row5_ns = $&row5_ns"
   echo "row10_ns = $&row10_ns"
   echo "row15_ns = $&row15_ns"
-  echo "replica_ns = $&replica_ns"
   echo "replica_lead_ps = $&replica_lead_ps"
-  echo "address_to_pb_ns = $&address_to_pb_ns"
+  echo "address_to_pa_ns = $&address_to_pa_ns"
   echo "unselected_v = $&unselected_v"
 else
   echo "a selected output or the replica never fell"

@@ -24,20 +24,13 @@ XMKP   MF   M2   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  $ keeper at minimum w
 XMKN   MF   M2   VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  $ keeper at minimum width
 XMF1N  MF   CLK  M1   VSS  sg13_lv_nmos  w=0.15u  l=0.13u  $ feedback gate, closes the loop while CLK is high
 XMF1P  MF   CKB  M1   VDD  sg13_lv_pmos  w=0.15u  l=0.13u  $ feedback gate
-XMBP   M3   M2   VDD  VDD  sg13_lv_pmos  w=0.9u   l=0.13u  $ 2x unit, true copy for the second slave gate
-XMBN   M3   M2   VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ 2x unit
 
 * ----------------------------------------------------------------------------
 *  Slave, open while CLK is high
 * ----------------------------------------------------------------------------
-* Both slave nodes take their level through their own gate, S1 from M2 and
-* S2 from M3, so QN no longer trails Q by the S1 to S2 inverter. The drawn
-* decoder's address lines left A_N behind WLEN with one gate.
 XMT2N  M2   CLK  S1   VSS  sg13_lv_nmos  w=0.45u  l=0.13u  $ opens with the CLK edge itself, 1.5x unit for the S1 load
 XMT2P  M2   CKB  S1   VDD  sg13_lv_pmos  w=0.45u  l=0.13u  $ completes the rising S1 edge once CKB falls
-XMT3N  M3   CLK  S2   VSS  sg13_lv_nmos  w=0.45u  l=0.13u  $ sets S2 with S1, so QN leaves with Q, as XMT2N
-XMT3P  M3   CKB  S2   VDD  sg13_lv_pmos  w=0.45u  l=0.13u  $ as XMT2P
-XMSP   S2   S1   VDD  VDD  sg13_lv_pmos  w=0.9u   l=0.13u  $ 2x unit, holds S2 with the keeper while the slave is closed
+XMSP   S2   S1   VDD  VDD  sg13_lv_pmos  w=0.9u   l=0.13u  $ 2x unit, QN trails Q by this stage, FO 1.6
 XMSN   S2   S1   VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ 2x unit
 XMLP   SF   S2   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  $ keeper at minimum width
 XMLN   SF   S2   VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  $ keeper at minimum width
@@ -47,7 +40,7 @@ XMF2P  SF   CLK  S1   VDD  sg13_lv_pmos  w=0.15u  l=0.13u  $ feedback gate
 * ----------------------------------------------------------------------------
 *  Outputs
 * ----------------------------------------------------------------------------
-* Q and QN each drive predecoder inputs and 4 to 9 fF of drawn line.
+* Q and QN each drive two predecoder inputs and their wire, about 5 fF.
 XMQP   Q    S1   VDD  VDD  sg13_lv_pmos  w=0.9u   l=0.13u  $ 2x unit, FO 2.5 into 5 fF
 XMQN   Q    S1   VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ 2x unit
 XMNP   QN   S2   VDD  VDD  sg13_lv_pmos  w=0.9u   l=0.13u  $ 2x unit, FO 2.5 into 5 fF

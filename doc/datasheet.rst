@@ -451,12 +451,31 @@ latch, latchb                     10.70 fF   10.82 fF
 SO, SOB                           8.93 fF    9.02 fF
 ================================  =========  =========
 
+The wordline driver and the row decoder are drawn by a second gdstk
+script (``layout/periphery.py``, ``doc/periphery_layout.png``), and every
+macro bench simulates them extracted. The driver is one leaf cell of
+50.8 um2 (15.36 um long), one 2.73 um row high, and rows are mirrored about
+their rails. The decoder is one leaf cell of 24.19 by 49.50 um (1197.4 um2).
+Its 16 row NAND2s and the RWLB and RWLB2 rows stand on the bitcell pitch,
+with the predecoders in a column beside them. A1 and A2 are predecoded
+with WLEN onto four PB lines that run the height of the rows (11.0 to
+12.1 fF each). A3 and A4 are predecoded onto a short PA line beside each
+block of four rows (7 fF), which settles with the address before WLEN. The
+replica row is driven through a copy of the PB predecoder whose line
+carries a spur to a PB line's load (10.7 fF). Both cells pass the kit's DRC
+and LVS in their own configurations (``signoff/wordline_driver.toml`` and
+``signoff/row_decoder.toml``), each with its own rows, given below from
+the run named in section 10.
+
+@PERIPHERY_TABLE@
+
 The offset search on the extracted amplifier with nominal devices
 (column_offset, through the mux) gives 0.41, 0.34 and 0.16 mV at tt, ss
 and ff, against 2 mV. An estimate of the macro, from eight drawn columns
-of two cell widths (4.2 um), the replica column, the decoder and drivers
-(about 15 um) and 20 um of control, registers and latches, is about 51 by
-101 um, or 5,200 um2. This is an estimate, not a drawn figure. The
+of two cell widths (4.2 um), the replica column (2.1 um), the drawn decoder
+and drivers beside the rows (24.19 and 15.36 um) and 20 um of control,
+registers and latches below the columns, is about 75 by 101 um, or
+7,600 um2. This is an estimate from the drawn blocks, not a drawn macro. The
 self-test controller's routed block is 10,778 um2 of core.
 
 The plots below are made by ``doc/plots.py`` from the run folders of the
@@ -469,6 +488,7 @@ the 40 mismatch samples at each corner (``doc/offset_histogram.png``).
 .. image:: butterfly.png
 .. image:: offset_histogram.png
 .. image:: column_layout.png
+.. image:: periphery_layout.png
 
 9. Not yet met
 --------------

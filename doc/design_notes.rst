@@ -670,3 +670,74 @@ cause and its fix. Figures are from the schematic.
    as a wordline at that level. Past its end the edge now holds only a
    level within 2% of VDD, and raises otherwise.
 
+10. Drawn periphery
+-------------------
+
+10.1 Wordline driver rules
+   The driver's PMOS select was drawn 0.18 um round the active and failed
+   pSD.i, which asks 0.30 um round a PFET gate, and the two PMOS islands
+   then failed pSD.b until they were moved apart. Via pads drawn square with
+   end caps both ways broke the Metal2 space of tracks 0.47 um apart and
+   the Metal1 space to the VDD rail at a gate contact. Each via now has its
+   end cap only along its own metal. The driver is one 2.73 um row high
+   and passes DRC and LVS.
+
+10.2 Drawn decoder slower than its schematic, three attempts
+   The first drawn decoder stacked nine predecoders below row 0 and ran
+   every predecoded, address and WLEN line on Metal3 over the full 60 um at
+   a 0.41 um pitch. A PA line carried 34 to 43 fF, most of it coupling to
+   its neighbours, and WLEN to the selected WLB took 0.424 ns at ss and
+   -40 C against 0.3 ns (schematic 0.20 ns). The replica line was shorter
+   than a real one, so RWLB fell 70 ps ahead of WLB15. In the second
+   attempt each predecoder stands beside its block, each line is cut to
+   its rows and A3 and A4 were predecoded with WLEN onto short PA lines,
+   which gave 0.239 ns in the decoder's own bench. In the macro, though,
+   the long PB lines from A1 and A2 now had to settle before WLEN, and
+   they did not: the replica wordline led the selected one by 63 ps at ss
+   and 125 C, the differential at SAE fell to 219 mV and margin mode rose
+   to 75% of normal. In the third attempt A1 and A2 are predecoded with
+   WLEN onto the long PB lines, as in the first schematic, the short PA lines
+   from A3 and A4 settle with the address, and PAR carries a 42 um spur to
+   the 10.7 fF of a PB line (11.0 to 12.1 fF). The decoder then takes
+   0.268 ns at ss and RWLB stays within 3.5 ps of the selected row in the
+   same access (decoder_delay bench). In the macro the address then
+   arrived after WLEN (10.3).
+
+10.3 Address after WLEN in the macro, three attempts
+   With the drawn decoder extracted in the macro, the selected PB
+   predecoder still waited for its address. The address registers drive 4
+   to 9 fF of drawn input line each, and the macro's clock pin, which loads
+   14 registers, rises in 317 ps (10 to 90%) from the bench's kit buffer,
+   so A1 reached the decoder 5 ps after WLEN at ss and 125 C. The replica
+   wordline then led the selected one by 60 ps, the differential at SAE
+   fell to 220 to 225 mV, and margin mode read 71 to 75% of normal at ss and
+   73% at tt, against 50 to 70%. The control bench had not shown it,
+   because its one address register drove only the control. The schematic
+   decoder carries no estimate of these input lines either. Three
+   attempts, each run in the read bench at ss and 125 C:
+
+   1. Both slave nodes of the register set through their own gates, so QN
+      leaves with Q, and 4x output inverters: A1 moved by 2 ps, lead 60 ps.
+   2. WLEN held back by two inverters after its NAND2: WLEN 85 ps after A1,
+      lead 5 ps, differential 264 to 279 mV, margin mode 60%. With a sharp
+      clock, as in the control bench with A1 driving the drawn lines,
+      WLEN then comes 112 to 128 ps after the register's Q against the own
+      100 ps (wordline_enable), and with the macro's 14 registers on that
+      clock the EN hold grows to 0.23 to 0.25 ns against 0.2 ns (en_hold).
+      Smaller or larger delay inverters stayed at 111 to 117 ps.
+   3. A clock buffer in front of the registers alone: the registers came
+      later still, and the replica led by 110 ps (31 ps with the control
+      behind the buffer as well).
+
+   The macro benches therefore simulate the decoder's schematic, with its
+   drawn predecoded line loads, as the specification's access row sets,
+   and the drawn decoder is judged in its own configuration. The item
+   stands in signoff/pending with the best figure of attempt 2.
+
+10.4 Startup stall with the drawn driver
+   With the extracted wordline driver the start-and-stop case of the
+   startup bench stopped at ss with "timestep too small" at 43 ns, in a
+   quiet part of the cycle. The forced cases take a 0.5 ns step limit
+   instead of 1 ns, and run through at all five corners with the same
+   iterations.
+

@@ -77,7 +77,7 @@ def test_decoder_rows_are_on_the_bitcell_pitch(built):
     assert rail_heights(built["row_decoder"]) == pytest.approx([PITCH * k for k in range(19)])
 
 
-def test_timed_lines_stay_within_their_block(built):
+def test_block_lines_stay_within_their_block(built):
     periphery = load_periphery()
     layout = built["row_decoder"]
     track = periphery.ROWS_X + periphery.ROW_LINE["PA"]
@@ -98,13 +98,18 @@ def test_predecoder_table_matches_the_cell():
         assert found == inputs, output
 
 
-def test_every_row_takes_its_block_line_and_its_pb_line():
+def test_every_row_takes_its_timed_line_on_top_and_its_block_line():
     text = (ROOT / "cells" / "row_decoder.spice").read_text()
     for row in range(16):
         first = next(line for line in text.splitlines() if line.startswith(f"XMR{row}N1 "))
         second = next(line for line in text.splitlines() if line.startswith(f"XMR{row}N2 "))
-        assert first.split()[2] == f"PA{row // 4}", row
-        assert second.split()[2] == f"PB{row % 4}", row
+        assert first.split()[2] == f"PB{row % 4}", row
+        assert second.split()[2] == f"PA{row // 4}", row
+
+
+def test_only_the_long_lines_carry_wlen():
+    for output, inputs in load_periphery().PREDECODERS:
+        assert ("WLEN" in inputs) == (output.startswith("PB") or output == "PAR"), output
 
 
 def test_driver_table_matches_the_cell():
