@@ -464,10 +464,25 @@ block of four rows (7 fF), which settles with the address before WLEN. The
 replica row is driven through a copy of the PB predecoder whose line
 carries a spur to a PB line's load (10.7 fF). Both cells pass the kit's DRC
 and LVS in their own configurations (``signoff/wordline_driver.toml`` and
-``signoff/row_decoder.toml``), each with its own rows, given below from
-the run named in section 10.
+``signoff/row_decoder.toml``), each with its own rows, from the run named in section 10.
 
-@PERIPHERY_TABLE@
+The drawn blocks' own rows are given below at each corner and
+temperature, extracted.
+
+=================================  =======  =======  =======  =======  =======  =======  ========
+Figure                             tt -40   tt 125   ss -40   ss 125   ff -40   ff 125   Limit
+=================================  =======  =======  =======  =======  =======  =======  ========
+Far-end wordline rise, 10-90% (ns) 0.056    0.071    0.078    0.094    0.044    0.055    0.15
+WLEN to selected WLB (ns)          0.164    0.173    0.268    0.266    0.111    0.123    0.3
+Replica lead, same access (ps)     1.7      1.5      3.5      3.1      -1.0     -1.1     -10 to 10
+=================================  =======  =======  =======  =======  =======  =======  ========
+
+The wordline rise is driven from a kit NAND2 into 16 bitcells and the
+array's wordline wire, and the decoder's outputs each load a wordline
+driver. In the macro benches the decoder is still simulated as its
+schematic with the drawn line loads, because with the drawn decoder the
+address registers reach its inputs after WLEN (design notes 10.3,
+signoff/pending).
 
 The offset search on the extracted amplifier with nominal devices
 (column_offset, through the mux) gives 0.41, 0.34 and 0.16 mV at tt, ss
