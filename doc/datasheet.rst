@@ -514,15 +514,23 @@ sense amplifier resolves 100 mV in 257 ps at ss and -40 C against 200 ps
 own 10 mV row, as the 40-sample bench gives 11.8 mV there (design notes
 5.14 and 7.8), so the planted minimum-size latch is not told apart by that
 row. The CPU time of CI is above the 200 minutes of the plan (README
-section 5).
+section 5). The drawn row decoder is not yet simulated in the macro: with
+it, the address registers reach the decoder after WLEN at ss, the replica
+wordline leads the selected one by 60 ps, and margin mode reads 71 to 75%
+of normal (design notes 10.3).
 
 10. Sources of the figures
 --------------------------
 
 Unless a line says otherwise, every figure comes from the clean-clone CI
 run named in the README (``.ci/run``, which runs ``signoff run`` on
-``signoff/grolen.toml`` and ``signoff/column.toml``), schematic with the
-drawn column extracted (capacitance only). The snm and sense_offset
+``signoff/grolen.toml``, ``signoff/column.toml``,
+``signoff/wordline_driver.toml`` and ``signoff/row_decoder.toml``),
+schematic with the drawn column and the drawn wordline driver extracted
+(capacitance only). The specification sets the access time with the
+decoder and the wordline driver on schematic; the driver is simulated
+extracted instead, and the decoder as its schematic with the line loads
+of its drawn extraction. The snm and sense_offset
 figures come from the schematic cell and amplifier with 40 mismatch
 samples. The read-margin terms, Pf and yield come from the model, with
 parameters simulated by the model bench at each corner; the column

@@ -332,7 +332,7 @@ the README's results table.
        the kit's own sigmas, and the thresholds of the eight fitted
        devices are drawn around the design point of the linear fit and
        weighted by their likelihood ratio. The window is 25 ps, so about
-       one plain read in four fails. The bench prints the estimate's 95%
+       one plain read in five fails. The bench prints the estimate's 95%
        interval and that of pf_ratio. A known-answer test of the estimator
        at 4 sigma holds it within 5% of the Gaussian tail.
      - sampled_failure row (1.17, interval 0.97 to 1.37, at tt in the

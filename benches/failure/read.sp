@@ -18,7 +18,7 @@ Grolen column reads with a short sense window
 * SAE follows the wordline by a fixed 25 ps at the buffer inputs, 51 ps
 * between the 50% points at tt. The nominal read then has about 6 mV of
 * margin at the SA input pair, against about 11 mV of mismatch sigma, so
-* that about one read in four fails.
+* that about one read in five fails.
 .param window = 25p
 
 * ----------------------------------------------------------------------------

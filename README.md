@@ -82,13 +82,13 @@ simulation and the OpenROAD flow.
 | standby_current | at most 25 uA | 8.54 uA | ff, 1.32 V, 125 C | standby bench |
 | startup | 0 errors | 0 at every corner | every corner | startup bench, one-bit slice |
 | model_agreement | at most 15% | 5.13% | sf, 1.08 V, -40 C | model bench: model against its extracted column deck |
-| sampled_failure (stretch) | ratio 0.5 to 2 | 0.37, missed | tt, 1.20 V, 27 C | failure_check bench, schematic column |
+| sampled_failure (stretch) | ratio 0.5 to 2 | 1.17 (95% interval 0.97 to 1.37) | tt, 1.20 V, 27 C | failure_check bench, 200 plain and 200 importance-weighted runs of the schematic column |
 | bist_bench | 0 failed checks | 0 | logic, no corner | bist bench, cocotb in Icarus around the macro model |
-| bist_faults | 0 faults missed | 0 of 104 | logic, no corner | bist bench |
+| bist_faults | 0 faults missed | 0 of 672 (104 seeded, 560 listed, 8 unknown reads) | logic, no corner | bist bench |
 | bist_reset | 0 unknown outputs | 0 | logic, no corner | bist bench |
 | flow_routing | 0 violations | 0 | routed controller | flow bench, OpenROAD-flow-scripts |
-| flow_setup | slack at least 0 | 3.29 ns | slow, 1.08 V, 125 C, 5% derate | flow bench |
-| flow_hold | slack at least 0 | 0.18 ns | fast, 1.32 V, -40 C, 5% derate | flow bench |
+| flow_setup | slack at least 0 | 3.33 ns, worst of slow and fast | slow, 1.08 V, 125 C, 5% derate | flow bench, kit Liberty |
+| flow_hold | slack at least 0 | 0.18 ns, worst of slow and fast | fast, 1.32 V, -40 C, 5% derate | flow bench, kit Liberty |
 | differential_band (own) | 150 to 350 mV | 230 to 339 mV | every corner | read bench |
 | margin_band (own) | 50 to 70% | 59.9 to 66.7% | every corner | read bench |
 | replica_share (own) | at least 0.5 | 0.61 to 0.68 | every corner | read bench |
@@ -105,28 +105,40 @@ simulation and the OpenROAD flow.
 | column_differential (column.toml) | at least 150 mV | 256 mV | ss | column bench, extracted column |
 | sense_resolve (column.toml, own) | at most 200 ps | 257 ps, missed (pending) | ss, 1.08 V, -40 C | column_resolve bench, extracted amplifier |
 | systematic_offset (column.toml, own) | -2 to 2 mV | 0.41 mV | tt | column_offset bench, extracted amplifier |
+| wordline_rise (wordline_driver.toml, own) | at most 0.15 ns | 0.094 ns | ss, 1.08 V, 125 C | wordline_rise bench, extracted driver into 16 cells and the array wire |
+| decoder_delay (row_decoder.toml, own) | at most 0.3 ns | 0.268 ns | ss, 1.08 V, -40 C | decoder_delay bench, extracted decoder, rows 0, 5, 10 and 15 |
+| replica_lead (row_decoder.toml, own) | -10 to 10 ps | 3.5 ps | ss, 1.08 V, -40 C | decoder_delay bench, RWLB against the selected WLB in the same access |
 
 The read is timed by the replica: the bitline has moved 61 to 68% of its
 differential at SAE when the replica bitline trips (replica_share), and
 the differential at SAE stays inside the 150 to 350 mV design band at
 every corner and both temperatures. The stage times are in the datasheet,
-section 4. Two own rows, the CPU budget and one planted fault are open in
-`signoff/pending`. The extracted
+section 4. Two own rows, the CPU budget, one planted fault and the drawn
+decoder in the macro are open in `signoff/pending`. The extracted
 amplifier resolves 100 mV in 257 ps at ss, where the schematic takes
 200 ps, because its risers load each internal node with 9 to 11 fF (design
 notes 5.13). The shorter amplifier devices raised the offset at ff to
 11.8 mV in 40 samples (limit 15), and the model's 11.1 mV misses its own
 10 mV row, so the planted minimum-size latch is no longer told apart by
-that row (design notes 5.14). The stretch row sampled_failure misses
-(0.37): the importance-sampled estimate still samples a linear surrogate
-and is not rebuilt in this step.
+that row (design notes 5.14). The importance-sampled failure probability
+simulates every one of its samples on the schematic column, and agrees
+with the 200 plain mismatch runs (datasheet, section 6).
 
 The drawn column passes the kit's DRC and LVS in `signoff/column.toml`
-with an area of 403.2 um2 (4.90 by 82.29 um). The planted faults are run in
-each CI run: the bitline via left out of the column layout is caught by
-LVS, the replica cells drifting from the bitcell's sizes by
+with an area of 403.2 um2 (4.90 by 82.29 um). The wordline driver (50.8 um2,
+one 2.73 um row high) and the row decoder (24.19 by 49.50 um, 1197.4 um2)
+pass DRC, LVS and their own rows in `signoff/wordline_driver.toml` and
+`signoff/row_decoder.toml`. Every macro bench simulates the driver
+extracted. The decoder is simulated as its schematic with the drawn line
+loads, as the specification's access row sets: with the drawn decoder in
+the macro, the address registers, which drive 4 to 9 fF of drawn input
+line each, reach it after WLEN at ss, and margin mode rises to 71 to 75%
+of normal (design notes 10.3, `signoff/pending`). The planted faults are
+run in each CI run: the bitline via left out of the column layout is
+caught by LVS, the replica cells drifting from the bitcell's sizes by
 replica_strength, and the self-test controller taking its failing address
-from the sequencer instead of the read by bist_faults. The sense
+from the sequencer instead of the read, or comparing Q with logical
+inequality so that an unknown read passes, by bist_faults. The sense
 amplifier's cross-coupled pair at minimum size is listed in
 `signoff/pending`, as above.
 
