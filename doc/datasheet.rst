@@ -118,8 +118,8 @@ tS, setup of A, WE, D           0.13 ns      ss, 1.08 V, -40 C          register
 tH, hold of A, WE, D            0 ns         tt, ss, ff                 register bench, at most -0.02 ns
 tHEN, hold of EN                0.19 ns      ss, 1.08 V, -40 C          control bench
 Setup of EN                     not run      every corner               benches hold EN 8.2 ns ahead
-tCQ, clock to Q                 1.76 ns      ss, 1.08 V, 125 C          read bench, worst bit and edge
-tCQ, clock to Q                 1.09 ns      tt, 1.20 V, 27 C           read bench, worst bit and edge
+tCQ, clock to Q                 1.82 ns      ss, 1.08 V, -40 C          read bench, worst bit and edge
+tCQ, clock to Q                 1.12 ns      tt, 1.20 V, 27 C           read bench, worst bit and edge
 tCH, clock high                 1.5 ns       every corner               function bench (1.5 and 8.5 ns tested)
 tCL, clock low                  8.5 ns       every corner               function bench (8.5 and 1.4 ns tested)
 Cycle time                      10 ns        every corner               function bench, 100 MHz
@@ -141,12 +141,12 @@ output and Q).
 Stage (ps)                          Budget    tt -40 C  tt 125 C  ss -40 C  ss 125 C  ff -40 C  ff 125 C
 ==================================  ========  ========  ========  ========  ========  ========  ========
 CLK pin to WLEN                     400       192       192       316       303       129       135
-Predecode and decode                300       153       162       249       249       104       116
-Wordline driver and far-end rise    350       167       182       255       266       118       134
-Wordline to SAE                     350       212       248       350       381       146       178
+Predecode and decode                300       172       183       285       284       115       129
+Wordline driver and far-end rise    350       177       193       276       287       123       140
+Wordline to SAE                     350       212       247       350       381       145       177
 SAE to the amplifier output         200       186       181       330       306       115       117
-Output latch and Q                  400       159       164       262       258       103       112
-Clock to Q of the slowest bit       2000      1068      1130      1762      1763      714       792
+Output latch and Q                  400       158       164       262       258       103       112
+Clock to Q of the slowest bit       2000      1098      1161      1820      1819      730       810
 ==================================  ========  ========  ========  ========  ========  ========  ========
 
 The wordline-to-SAE stage at ss and 125 C (381 ps against 350) and the
@@ -164,33 +164,33 @@ row).
 
 The table gives the read path at each corner (process, supply,
 temperature), from the read bench of the whole run named in section 10,
-schematic with the drawn column extracted. Access is the worst bit and
+schematic with the drawn column and wordline driver extracted. Access is the worst bit and
 edge, the differential and margin the worst bit, and the share the
 differential at the replica trip (RDONE) over that at SAE.
 
 =================  =======  =========  ======  =====  =======  ======  =======
 Corner             Access   Diff. SAE  Margin  Share  Replica  T_fix   Leakage
 =================  =======  =========  ======  =====  =======  ======  =======
-tt, 1.20 V, 27 C   1.09 ns  306 mV     63.8%   0.63   147 ps   79 ps   0.1 mV
-tt, 1.20 V, -40 C  1.07 ns  309 mV     63.9%   0.64   139 ps   71 ps   0.0 mV
-tt, 1.20 V, 125 C  1.13 ns  289 mV     63.0%   0.62   157 ps   90 ps   0.3 mV
-ss, 1.08 V, -40 C  1.76 ns  275 mV     62.0%   0.67   243 ps   109 ps  0.0 mV
-ss, 1.08 V, 125 C  1.76 ns  263 mV     61.6%   0.65   254 ps   128 ps  0.0 mV
-ff, 1.32 V, 125 C  0.79 ns  303 mV     63.2%   0.62   109 ps   67 ps   1.7 mV
-ff, 1.32 V, -40 C  0.71 ns  335 mV     64.5%   0.63   92 ps    52 ps   0.0 mV
-sf, 1.08 V, -40 C  1.38 ns  245 mV     60.5%   0.68   185 ps   81 ps   0.0 mV
-sf, 1.08 V, 125 C  1.38 ns  230 mV     59.9%   0.65   193 ps   96 ps   0.1 mV
-fs, 1.08 V, 125 C  1.40 ns  305 mV     65.7%   0.61   186 ps   115 ps  1.0 mV
-fs, 1.08 V, -40 C  1.40 ns  333 mV     66.6%   0.62   170 ps   95 ps   0.0 mV
+tt, 1.20 V, 27 C   1.12 ns  304 mV     63.3%   0.63   148 ps   79 ps   0.0 mV
+tt, 1.20 V, -40 C  1.10 ns  307 mV     63.3%   0.64   141 ps   71 ps   0.0 mV
+tt, 1.20 V, 125 C  1.16 ns  289 mV     62.8%   0.62   159 ps   90 ps   0.3 mV
+ss, 1.08 V, -40 C  1.82 ns  272 mV     61.2%   0.66   245 ps   109 ps  0.0 mV
+ss, 1.08 V, 125 C  1.82 ns  262 mV     61.1%   0.64   256 ps   128 ps  0.0 mV
+ff, 1.32 V, 125 C  0.81 ns  302 mV     63.2%   0.62   110 ps   67 ps   1.8 mV
+ff, 1.32 V, -40 C  0.73 ns  333 mV     64.0%   0.63   92 ps    52 ps   0.0 mV
+sf, 1.08 V, -40 C  1.42 ns  243 mV     59.8%   0.67   187 ps   81 ps   0.0 mV
+sf, 1.08 V, 125 C  1.41 ns  229 mV     59.6%   0.65   195 ps   96 ps   0.1 mV
+fs, 1.08 V, 125 C  1.44 ns  303 mV     65.3%   0.61   187 ps   115 ps  1.1 mV
+fs, 1.08 V, -40 C  1.44 ns  330 mV     65.9%   0.62   172 ps   95 ps   0.0 mV
 =================  =======  =========  ======  =====  =======  ======  =======
 
 Replica is the time from the far end of the replica wordline to RDONE, and
 T_fix from RDONE to SAE in normal mode. The replica wordline reaches its
-far end within 3 ps of the addressed one at every corner. The wordline
+far end within 4 ps of the addressed one at every corner. The wordline
 closes 0.13 to 0.32 ns after SAE (control bench). Leakage is the fall of the
 line that should stay high, from precharge release to SAE, in the worst
 pattern less the same read with every cell holding the read value; WLEN
-releases the precharge 0.16 to 0.36 ns before the wordline rises.
+releases the precharge 0.18 to 0.42 ns before the wordline rises.
 
 The other characteristics are given below, from the same run unless noted.
 
@@ -201,8 +201,8 @@ Sense-amplifier offset sigma       8.5 mV                     tt                
 Sense-amplifier offset sigma       11.8 mV                    ff, 1.32 V, 125 C       sense_offset, 40 samples, schematic
 Read SNM, mean minus 3 sigma       184 mV                     tt                      snm, 40 samples, schematic cell
 Read SNM, mean minus 3 sigma       116 mV                     fs, 1.08 V, 125 C       snm, 40 samples, schematic cell
-Supply power, alternating access   314 uW                     tt, 100 MHz             function bench
-Read energy, per access            3.60 pJ                    tt, 100 MHz             function bench, alternate reads
+Supply power, alternating access   315 uW                     tt, 100 MHz             function bench
+Read energy, per access            3.62 pJ                    tt, 100 MHz             function bench, alternate reads
 Write energy, per access           2.68 pJ                    tt, 100 MHz             function bench, alternate writes
 SA input noise, estimate           1.3 to 1.9 mV rms          tt, ss, ff              sense_noise, signoff sim, outside CI
 SA resolve, 100 mV input           0.20 ns (0.26 extracted)   ss, 1.08 V, -40 C       sense_resolve outside CI; column_resolve
@@ -217,11 +217,11 @@ bench).
 =========================  ===============
 Corner                     Standby current
 =========================  ===============
-tt, 1.20 V, 27 C           0.034 uA
+tt, 1.20 V, 27 C           0.033 uA
 ss, 1.08 V, -40 C          0.001 uA
-ff, 1.32 V, 125 C          8.54 uA
+ff, 1.32 V, 125 C          8.50 uA
 sf, 1.08 V, -40 C          0.006 uA
-fs, 1.08 V, 125 C          2.16 uA
+fs, 1.08 V, 125 C          2.15 uA
 =========================  ===============
 
 The sense amplifier resolves in 0.20 ns at ss against a stage budget of
@@ -272,20 +272,20 @@ the model bench of the run named in section 10.
 ==================================  ======  ======  ======  ======  ======
 Term                                tt      ss      ff      sf      fs
 ==================================  ======  ======  ======  ======  ======
-Wordline to SAE, model (ps)         237     374     181     276     318
-Wordline to SAE, column deck (ps)   238     376     182     279     318
+Wordline to SAE, model (ps)         234     370     179     273     315
+Wordline to SAE, column deck (ps)   236     372     180     276     315
 Pull to trip, model (ps)            68      119     46      87      82
 Pull to trip, column deck (ps)      72      125     49      93      87
 T_fix, model (ps)                   166     252     131     186     232
-Bitline differential, model (mV)    319     290     314     250     317
-Bitline differential, deck (mV)     331     302     322     263     330
-Model against deck (%)              3.8     3.9     2.5     5.1     4.0
-Differential at SA inputs (mV)      285     257     285     227     278
-Leakage on BLB from release (mV)    0.0     0.0     2.1     0.0     1.2
+Bitline differential, model (mV)    315     287     311     247     313
+Bitline differential, deck (mV)     328     298     319     261     327
+Model against deck (%)              3.9     3.9     2.6     5.2     4.1
+Differential at SA inputs (mV)      282     254     282     225     275
+Leakage on BLB from release (mV)    0.0     0.0     2.1     0.0     1.3
 Offset sigma (mV)                   8.4     6.6     11.1    7.5     8.8
-Read-current spread, sigma (mV)     9.6     11.7    7.9     10.4    8.7
-Margin at SA inputs (sigma)         22.2    18.8    20.8    17.6    22.3
-log10 Pf                            -108    -78     -96     -69     -110
+Read-current spread, sigma (mV)     9.5     11.6    7.8     10.3    8.6
+Margin at SA inputs (sigma)         22.0    18.7    20.7    17.5    22.2
+log10 Pf                            -107    -78     -95     -68     -109
 Yield                               1.000   1.000   1.000   1.000   1.000
 ==================================  ======  ======  ======  ======  ======
 
@@ -293,7 +293,7 @@ The model's wordline-to-SAE time is within 1.3% of the deck's at every
 corner. Its pull to the trip is 4 to 6 ps short, because the replica
 wordline couples into the replica bitline through its eight access
 devices, which the model does not count. At most corners the deck's high
-line ends up to 26 mV above its level at release, because the rising
+line ends up to 30 mV above its level at release, because the rising
 wordline couples into both bitlines alike, so the kick leaves the
 differential alone. The model takes the read mux as open up to SAE and
 counts only the threshold mismatch of the amplifier.
@@ -302,19 +302,19 @@ The table sets the model's differential at SAE beside its column deck's
 and the whole-macro read bench's worst bit, at each corner, all from the
 run named in section 10. The read bench's row 15 sits at the far end of
 the macro's own wordline and replica, so it is the figure the model must
-predict. The model is 2.0 to 5.6% above the read bench at every corner
-and 2.5 to 5.1% below its own deck, which is itself 3 to 10% above the
+predict. The model is 1.7 to 5.3% above the read bench at every corner
+and 2.6 to 5.2% below its own deck, which is itself 6 to 10% above the
 read bench. The cause of the gap between the deck and the macro has not
 been traced.
 
 =================  ==========  ==========  ===============  ========
 Corner             Model (mV)  Deck (mV)   Read bench (mV)  Model (%)
 =================  ==========  ==========  ===============  ========
-tt, 1.20 V, 27 C   319         331         306              +4.1
-ss, 1.08 V, -40 C  290         302         275              +5.6
-ff, 1.32 V, 125 C  314         322         303              +3.8
-sf, 1.08 V, -40 C  250         263         245              +2.0
-fs, 1.08 V, 125 C  317         330         305              +3.9
+tt, 1.20 V, 27 C   315         328         304              +3.5
+ss, 1.08 V, -40 C  287         298         272              +5.3
+ff, 1.32 V, 125 C  311         319         302              +2.9
+sf, 1.08 V, -40 C  247         261         243              +1.7
+fs, 1.08 V, 125 C  313         327         303              +3.4
 =================  ==========  ==========  ===============  ========
 
 The earlier gap between the leakage figures (model 1.7 mV against the
@@ -329,12 +329,12 @@ wordline enable releases, and the model starts from the simulated level
 at release (2.1 mV at ff and 125 C, against 1.7 mV in the read bench).
 
 Margin mode screens weak cells. With an amplifier at six sigma of offset
-and noise, a cell reads in normal mode (k = 8) down to 17.1% of the
-nominal read current and fails in margin mode (k' = 24) below 29.2% (tt,
+and noise, a cell reads in normal mode (k = 8) down to 17.3% of the
+nominal read current and fails in margin mode (k' = 24) below 29.8% (tt,
 model bench, ``model.normal_fail_fraction`` and
 ``model.margin_screen_fraction``), so margin mode fails the cells between
-17.1 and 29.2% of nominal that a normal read still passes. At ss, -40 C
-the two fractions are 15.3 and 26.2%, and at sf 19.3 and 34.8%. The
+17.3 and 29.8% of nominal that a normal read still passes. At ss, -40 C
+the two fractions are 15.5 and 26.8%, and at sf 19.6 and 35.5%. The
 model's margin-mode differential is 58 to 64% of normal over the corners.
 
 A stretch check compares an importance-sampled Pf with 200 fixed-seed

@@ -346,7 +346,7 @@ the README's results table.
        and write time bench on the extracted column at ss and sf. A write
        now also kills its wordlines at the end of the extension, so the
        wordline is down before precharge returns. Fixed: write margin
-       35.7% of VDD mean minus three sigma at worst, flip time 0.19 of the
+       35.7% of VDD mean minus three sigma at worst, flip time 0.16 of the
        extension at ss.
      - write_margin and write_flip_share rows
    * - E8

@@ -59,8 +59,9 @@ The self-test controller sits in front of the macro's inputs.
 
 The table gives each row of the specification, and the project's own rows,
 with the worst figure over the corners that the row covers. Figures come
-from the clean-clone CI run named in section 5 (commit 46aa9d5), on the
-schematic macro with the drawn column extracted (capacitance only); the
+from the clean-clone CI run named in section 5 (commit e834a94), on the
+schematic macro with the drawn column and wordline driver extracted
+(capacitance only) and the decoder's schematic with its drawn line loads; the
 partner and replica columns use the drawn pitch and the extracted
 capacitance. Corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, passives
 wcs), ff (1.32 V, 125 C, passives bcs), sf (1.08 V, -40 C) and fs (1.08 V,
@@ -71,17 +72,17 @@ simulation and the OpenROAD flow.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| access_time | at most 5 ns | 1.76 ns | ss, 1.08 V, 125 C | read bench |
-| bitline_differential | at least 120 mV | 230 mV | sf, 1.08 V, 125 C | read bench |
+| access_time | at most 5 ns | 1.82 ns | ss, 1.08 V, -40 C | read bench |
+| bitline_differential | at least 120 mV | 229 mV | sf, 1.08 V, 125 C | read bench |
 | sense_offset (sigma of 40) | at most 15 mV | 11.8 mV | ff, 1.32 V, 125 C | sense_offset bench, schematic amplifier |
 | read_snm (mean minus 3 sigma of 40) | at least 50 mV | 115.7 mV | fs, 1.08 V, 125 C | snm bench, schematic cell |
-| margin_mode | 50 to 70% | 63.8 to 63.9% | tt, 1.20 V, 27 C | read bench |
+| margin_mode | 50 to 70% | 63.3 to 63.4% | tt, 1.20 V, 27 C | read bench |
 | function_typical | 0 bit errors | 0 | tt, 1.20 V, 27 C | function bench |
 | function | 0 bit errors | 0 at every corner | every corner | function bench |
-| supply_power | at most 500 uW | 314 uW | tt, 1.20 V, 27 C | function bench |
-| standby_current | at most 25 uA | 8.54 uA | ff, 1.32 V, 125 C | standby bench |
+| supply_power | at most 500 uW | 315 uW | tt, 1.20 V, 27 C | function bench |
+| standby_current | at most 25 uA | 8.50 uA | ff, 1.32 V, 125 C | standby bench |
 | startup | 0 errors | 0 at every corner | every corner | startup bench, one-bit slice |
-| model_agreement | at most 15% | 5.13% | sf, 1.08 V, -40 C | model bench: model against its extracted column deck |
+| model_agreement | at most 15% | 5.20% | sf, 1.08 V, -40 C | model bench: model against its extracted column deck |
 | sampled_failure (stretch) | ratio 0.5 to 2 | 1.17 (95% interval 0.97 to 1.37) | tt, 1.20 V, 27 C | failure_check bench, 200 plain and 200 importance-weighted runs of the schematic column |
 | bist_bench | 0 failed checks | 0 | logic, no corner | bist bench, cocotb in Icarus around the macro model |
 | bist_faults | 0 faults missed | 0 of 672 (104 seeded, 560 listed, 8 unknown reads) | logic, no corner | bist bench |
@@ -89,18 +90,18 @@ simulation and the OpenROAD flow.
 | flow_routing | 0 violations | 0 | routed controller | flow bench, OpenROAD-flow-scripts |
 | flow_setup | slack at least 0 | 3.33 ns, worst of slow and fast | slow, 1.08 V, 125 C, 5% derate | flow bench, kit Liberty |
 | flow_hold | slack at least 0 | 0.18 ns, worst of slow and fast | fast, 1.32 V, -40 C, 5% derate | flow bench, kit Liberty |
-| differential_band (own) | 150 to 350 mV | 230 to 339 mV | every corner | read bench |
-| margin_band (own) | 50 to 70% | 59.9 to 66.7% | every corner | read bench |
+| differential_band (own) | 150 to 350 mV | 229 to 337 mV | every corner | read bench |
+| margin_band (own) | 50 to 70% | 59.6 to 66.0% | every corner | read bench |
 | replica_share (own) | at least 0.5 | 0.61 to 0.68 | every corner | read bench |
-| replica_share_typical (own) | 0.55 to 0.65 | 0.634 | tt, 1.20 V, 27 C | read bench |
+| replica_share_typical (own) | 0.55 to 0.65 | 0.632 | tt, 1.20 V, 27 C | read bench |
 | replica_kick (own) | at most 10% | 3.5 to 5.1% | every corner | control bench, armed copy with its output held |
 | start_pulse (own) | window at least twice the set time | 2.64 | fs, 1.08 V, -40 C | control bench |
 | en_hold (own) | at most 0.2 ns | 0.187 ns | ss, 1.08 V, -40 C | control bench |
 | control_sequence (own) | 0 wrong levels | 0 | every corner | control bench |
 | wordline_enable (own) | at most 100 ps after the register's clock-to-Q | 77 ps | ss, 1.08 V, -40 C | control bench |
-| replica_strength (own) | 5 to 9 | 5.77 to 6.94 | every corner | control bench |
+| replica_strength (own) | 5 to 9 | 5.66 to 6.88 | every corner | control bench |
 | write_margin (own, mean minus 3 sigma of 40) | at least 10% of VDD | 35.7% | tt, 1.20 V, -40 C | write_margin bench, schematic cell |
-| write_flip_share (own) | at most 0.5 | 0.19 | ss, 1.08 V, -40 C | write_time bench, extracted column |
+| write_flip_share (own) | at most 0.5 | 0.16 | ss, 1.08 V, -40 C | write_time bench, extracted column |
 | model_offset (own) | at most 10 mV | 11.1 mV at ff, missed (pending) | ff, 1.32 V, 125 C | model bench: Pelgrom coefficients and simulated sensitivities |
 | column_differential (column.toml) | at least 150 mV | 256 mV | ss | column bench, extracted column |
 | sense_resolve (column.toml, own) | at most 200 ps | 257 ps, missed (pending) | ss, 1.08 V, -40 C | column_resolve bench, extracted amplifier |
@@ -109,7 +110,7 @@ simulation and the OpenROAD flow.
 | decoder_delay (row_decoder.toml, own) | at most 0.3 ns | 0.268 ns | ss, 1.08 V, -40 C | decoder_delay bench, extracted decoder, rows 0, 5, 10 and 15 |
 | replica_lead (row_decoder.toml, own) | -10 to 10 ps | 3.5 ps | ss, 1.08 V, -40 C | decoder_delay bench, RWLB against the selected WLB in the same access |
 
-The read is timed by the replica: the bitline has moved 61 to 68% of its
+The read is timed by the replica: the bitline has moved 61 to 67% of its
 differential at SAE when the replica bitline trips (replica_share), and
 the differential at SAE stays inside the 150 to 350 mV design band at
 every corner and both temperatures. The stage times are in the datasheet,
@@ -150,20 +151,20 @@ with the smallest margin and at typical. The datasheet gives every corner.
 
 | Term | tt, 1.20 V, 27 C | sf, 1.08 V, -40 C | Source |
 |---|---|---|---|
-| Wordline to SAE, model (column deck) | 237 ps (238 ps) | 276 ps (279 ps) | model bench, predicted from the replica |
-| Bitline differential, model (extracted column deck) | 319 mV (331 mV) | 250 mV (263 mV) | model bench |
-| Differential at the SA inputs, model (column deck) | 285 mV (303 mV) | 227 mV (242 mV) | model bench |
+| Wordline to SAE, model (column deck) | 234 ps (236 ps) | 273 ps (276 ps) | model bench, predicted from the replica |
+| Bitline differential, model (extracted column deck) | 315 mV (328 mV) | 247 mV (261 mV) | model bench |
+| Differential at the SA inputs, model (column deck) | 282 mV (300 mV) | 225 mV (240 mV) | model bench |
 | Leakage of the 15 opposite cells, high line from precharge release | 0.004 mV | 0.000 mV | model bench (2.1 mV at ff, 125 C) |
 | Sense-amplifier offset, sigma | 8.4 mV | 7.5 mV | model bench; 8.5 mV at tt in the 40-sample sense_offset bench |
-| Read-current spread at the SA inputs, sigma | 9.6 mV | 10.4 mV | model bench |
+| Read-current spread at the SA inputs, sigma | 9.5 mV | 10.3 mV | model bench |
 | Input-referred noise, estimate from .noise | 1.4 mV rms | 1.4 mV rms | model bench |
-| Margin at the SA inputs | 22.2 sigma | 17.6 sigma | model bench |
-| Per-bit failure probability (log10), yield | -108, 1.000 | -69, 1.000 | model bench, Y = exp(-256 Pf) |
+| Margin at the SA inputs | 22.0 sigma | 17.5 sigma | model bench |
+| Per-bit failure probability (log10), yield | -107, 1.000 | -68, 1.000 | model bench, Y = exp(-256 Pf) |
 
 The noise is an estimate at the DC sensing bias, because ngspice has no
 periodic noise analysis. A margin of more than 17 sigma means that random
 read failures are not a concern; the yield rounds to 1 at every corner.
-Margin mode fails a cell whose read current is below 29% of nominal at tt,
+Margin mode fails a cell whose read current is below 30% of nominal at tt,
 while a normal read fails only below 17% (model bench), so the production
 screen removes the cells between the two.
 
@@ -201,18 +202,15 @@ Two commands do all the set-up on a fresh machine:
 | `make` | installs what is missing, regenerates the netlists and stimulus, draws the column and the periphery, and runs the read bench and a 16-cycle write and read of the whole macro at tt through `signoff sim` (about 8 CPU minutes) |
 | `make test` | installs what is missing, checks the generated netlists against the committed ones, draws and extracts the column, the wordline driver and the row decoder, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-CI was run on a clean clone of commit 46aa9d5 at the end of this work, on
-eight cores with an empty HOME. It exited 0 after 52 minutes of wall
-time and 298 CPU minutes (297 user, 1.5 system): 357 tests passed,
-and `signoff run` ended SIGNOFF OPEN for the column and for the macro,
-with only the rows of `signoff/pending` open. The commits after it change
-only documents, plots, the reasons in `signoff/pending`, a comment in
-`cells/bitcell.spice` and one measurement function that now calls another
-(the tests give the same results); they were not put through a whole CI run. The figures in sections 2
-and 3 and in the datasheet come from this run. An earlier clean-clone run,
-of commit dcf23c7, ended SIGNOFF FAIL because the model bench's sense deck
-still closed the read mux with SAE and its latch never regenerated at ss
-and sf (design notes 7.8); every other figure of that run is the same.
+CI was run on a clean clone of commit e834a94 at the end of this work, on
+eight cores with an empty HOME. It exited 0 after 58 minutes of wall
+time and 337 CPU minutes (335 user, 1.9 system): 493 tests passed and 2
+listed misses were recorded, and `signoff run` ended SIGNOFF OPEN for the
+column and for the macro, with only the rows of `signoff/pending` open, and
+SIGNOFF PASS for the wordline driver and the row decoder. The commits
+after it change only documents, the pending reasons and one comment in
+`benches/failure/read.sp`; they were not put through a whole CI run. The
+figures in sections 2 and 3 and in the datasheet come from this run.
 
 The table below gives, for that run, the sum of the run times of each
 bench's runs, taken from the times of the files in its run folders. Each
@@ -220,30 +218,34 @@ ngspice run has one thread, so these sums are close to CPU time.
 
 | Bench | Runs | Minutes (sum of run times) |
 |---|---|---|
-| function | 5 | 174.6 |
-| read | 11 | 32.8 |
-| control | 10 | 18.1 |
-| sense_offset | 200 | 15.2 |
-| startup (one-bit slice) | 5 | 12.8 |
-| failure_check | 1 (200 samples) | 9.4 |
-| planted faults (replica, model and controller rows rerun) | 3 | 11.8 |
-| model | 5 | 3.8 |
-| flow | 1 | 2.7 |
-| snm | 200 | 2.0 |
-| standby | 5 | 1.4 |
-| write_time | 2 | 1.4 |
-| write_margin | 80 | 0.8 |
-| bist | 1 | 0.2 |
-| pip, netlist check, extraction, pytest, column configuration | | about 11, the total less the benches |
+| function | 5 | 187.3 |
+| read | 11 | 37.5 |
+| control | 10 | 18.5 |
+| sense_offset | 200 | 18.3 |
+| planted faults (replica, model and two controller rows rerun) | 4 | 15.1 |
+| startup (one-bit slice) | 5 | 15.1 |
+| failure_check | 1 (200 plain and 200 importance samples) | 14.8 |
+| model | 5 | 4.1 |
+| decoder_delay (row_decoder.toml) | 6 | 2.9 |
+| snm | 200 | 2.3 |
+| flow | 1 | 1.6 |
+| standby | 5 | 1.6 |
+| write_time | 2 | 1.6 |
+| bist | 1 | 1.4 |
+| write_margin | 80 | 0.9 |
+| wordline_rise (wordline_driver.toml) | 6 | 0.4 |
+| column configuration | 7 | 0.4 |
+| pip, netlist check, drawing, extraction, pytest | | about 13, the total less the benches |
 
-That is 298 CPU minutes against the 200 of the plan, so `cpu_budget`
-stays in `signoff/pending`. The function bench alone takes about 175: a
+That is 337 CPU minutes against the 200 of the plan, so `cpu_budget`
+stays in `signoff/pending`. The function bench alone takes about 187: a
 50 ps step limit, the one setting that runs through at every corner,
 makes about 26,000 of its 29,000 time points over the 1.3 us of its 130
-cycles (design notes 8.1). The startup bench on the one-bit slice takes
-11.5 minutes against 38.6 on the whole macro, and the read bench runs at
-the configuration's tolerance, 1.5 times the iterations of the harness's
-former one (design notes 6.6).
+cycles (design notes 8.1). The function runs took 7% longer than in the
+earlier clean-clone run, which simulated the schematic wordline driver.
+The startup bench on the one-bit slice takes
+15 minutes against 38.6 on the whole macro, and the read bench runs at
+the configuration's tolerance (design notes 6.6).
 
 Other targets: `make tables` sweeps the gm/ID and inverter delay tables in
 `tables/`, `make netlists` rewrites the generated column, array, replica
