@@ -241,11 +241,12 @@ Figures after the fix are schematic with the drawn column extracted
 -----------------------------------
 
 The replica-timed read was reviewed from its waveforms at ss and -40 C,
-its measurement code and the CI run on a clean clone. The table gives each
-fault, its severity, the fix or the reason for none and the test or run
-that covers it. Figures after the fix are from the benches named, on the
-schematic macro with the drawn column extracted, at the corners given in
-the README's results table.
+its measurement code, the self-test bench and flow, the rule script and
+the CI run on a clean clone. The table gives each fault, its severity, the
+fix or the reason for none and the test or run that covers it. Figures
+after the fix are from the benches named, on the schematic macro with the
+drawn column and wordline driver extracted, at the corners given in the
+README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +281,8 @@ the README's results table.
        about 13% of nominal read current.
      - medium
      - The segment is gone. MARGIN enables a second replica wordline with
-       16 more cells, two to a row (k = 8, k' = 24). Fixed: margin mode 63.8
-       to 63.9% at tt and 59.9 to 66.7% at every corner. The model gives the screened read current
+       16 more cells, two to a row (k = 8, k' = 24). Fixed: margin mode 63.3
+       to 63.4% at tt and 59.6 to 66.0% at every corner. The model gives the screened read current
        (datasheet, model section).
      - margin_mode and margin_band rows; model bench
        margin_screen_fraction
@@ -317,7 +318,7 @@ the README's results table.
        deck. Its column deck is timed by its own replica and sense gate,
        driven by the real control, decoder and wordline driver, with the
        other drawn columns' SAE wiring from the extraction.
-     - model_agreement row (2.5 to 5.1% over the corners against its
+     - model_agreement row (2.6 to 5.2% over the corners against its
        deck); datasheet model table beside the read bench
    * - E6
      - The importance-sampled failure probability sampled a linear
