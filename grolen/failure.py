@@ -42,33 +42,14 @@ class UnresolvedError(FailureError):
 
 
 # ----------------------------------------------------------------------------
-#  Devices of the linear model
+#  Devices of the linear fit
 # ----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Device:
-    path: str        # instance path inside one column sample
-    cell: str        # schematic file under cells/
-    instance: str    # device line in that file
-    kind: str        # nmos or pmos
-
-    def delvto(self, sample):
-        """The threshold shift of this device in sample `sample`, for alter."""
-        return f"@n.x{sample}.{self.path}.nsg13_lv_{self.kind}[delvto]"
-
-
-# Row 15 stores 0 on the BL side, so its BL-side access and pull-down carry
-# the read current.
-DEVICES = (
-    Device("xcell15.xma1", "bitcell", "XMA1", "nmos"),
-    Device("xcell15.xmd1", "bitcell", "XMD1", "nmos"),
-    Device("xsense.xmin", "sense_amp", "XMin", "nmos"),
-    Device("xsense.xminb", "sense_amp", "XMinb", "nmos"),
-    Device("xsense.xmn", "sense_amp", "XMn", "nmos"),
-    Device("xsense.xmnb", "sense_amp", "XMnb", "nmos"),
-    Device("xsense.xmp", "sense_amp", "XMp", "pmos"),
-    Device("xsense.xmpb", "sense_amp", "XMpb", "pmos"),
-)
+# Paths inside one column sample. Row 15 stores
+# 0 on the BL side, so its BL-side access and pull-down carry the read
+# current.
+FITTED = ("xcell15.xma1", "xcell15.xmd1", "xsense.xmin", "xsense.xminb",
+          "xsense.xmn", "xsense.xmnb", "xsense.xmp", "xsense.xmpb")
 
 # The margin is measured as the threshold shift of the SBLB-side input
 # device that flips the read. A higher threshold there weakens the side

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from grolen import failure, model
-from grolen.failure import DEVICES, KNOB, FailureError
+from grolen.failure import FITTED, KNOB, FailureError
 from grolen.model import ModelError
 from grolen.model_bench import BenchError, mismatch_coefficients
 
@@ -107,25 +107,24 @@ def simulate(folder, name, header, samples, wires, vdd, alters=()):
 #  Linear model from flip points
 # ----------------------------------------------------------------------------
 
-def linear_model(folder, header, wires, sigmas, vdd):
-    """Nominal margin, margin lost per sigma of each device, and the WL to SAE gap.
+def linear_model(folder, header, wires, fitted, sigmas, vdd):
+    """Nominal margin, margin lost per sigma of each fitted device, and the WL to SAE gap.
 
     Every case is one sample of a nominal column with its own knob setting:
     the nominal case, then each other device moved by plus one sigma, then
     by minus one sigma.
     """
-    knob = next(index for index, device in enumerate(DEVICES) if device.path == KNOB)
-    others = [index for index in range(len(DEVICES)) if index != knob]
+    knob = FITTED.index(KNOB)
+    others = [index for index in range(len(fitted)) if index != knob]
     cases = [[]]
-    cases += [[(DEVICES[index], sigmas[index])] for index in others]
-    cases += [[(DEVICES[index], -sigmas[index])] for index in others]
+    cases += [[(fitted[index], sigmas[index])] for index in others]
+    cases += [[(fitted[index], -sigmas[index])] for index in others]
 
     def run(name, knob_volts):
         alters = []
         for sample, volts in enumerate(knob_volts):
-            alters.append(f"alter {DEVICES[knob].delvto(sample)} = {volts:.6g}")
-            alters += [f"alter {device.delvto(sample)} = {step:.6g}"
-                       for device, step in cases[sample % len(cases)]]
+            alters.append(fitted[knob].alter(sample, "delvto", volts))
+            alters += [device.alter(sample, "delvto", step) for device, step in cases[sample % len(cases)]]
         return simulate(folder, name, header, len(knob_volts), wires, vdd, alters)
 
     search = failure.Bisection(len(cases), -KNOB_RANGE, KNOB_RANGE)
@@ -137,8 +136,8 @@ def linear_model(folder, header, wires, sigmas, vdd):
         search.update(fails)
     flips = search.flips()
 
-    flip_up = np.zeros(len(DEVICES))
-    flip_down = np.zeros(len(DEVICES))
+    flip_up = np.zeros(len(fitted))
+    flip_down = np.zeros(len(fitted))
     flip_up[others] = flips[1:1 + len(others)]
     flip_down[others] = flips[1 + len(others):]
     margin, lost = failure.linear_margin(flips[0], flip_up, flip_down, sigmas, sigmas, knob)
@@ -229,12 +228,13 @@ def run():
     devices = failure.kit_transistors(texts, "failure_column")
     sigmas = mismatch_sigmas(devices, coefficients)
     paths = [device.path for device in devices]
-    missing = [device.path for device in DEVICES if device.path not in paths]
+    missing = [path for path in FITTED if path not in paths]
     if missing:
         raise FailureError(f"the column has no {', '.join(missing)}")
-    model_rows = [paths.index(device.path) for device in DEVICES]
+    model_rows = [paths.index(path) for path in FITTED]
 
-    margin, lost, gap = linear_model(folder, header, wires, sigmas[model_rows, 0], vdd)
+    margin, lost, gap = linear_model(folder, header, wires, [devices[row] for row in model_rows],
+                                     sigmas[model_rows, 0], vdd)
     shift = np.zeros(len(devices))
     shift[model_rows] = failure.design_point(lost, margin)
     print(f"{'device':<14} {'sigma mV':>9} {'lost mV':>9} {'shift':>7}")

@@ -312,7 +312,8 @@ def test_every_model_device_is_in_the_failure_column():
     devices = failure.kit_transistors(texts, "failure_column")
     paths = [device.path for device in devices]
     assert len(paths) == len(set(paths))
-    assert {device.path for device in failure.DEVICES} <= set(paths)
+    assert set(failure.FITTED) <= set(paths)
+    assert failure.KNOB in failure.FITTED
     # 16 cells of six, and the SAE buffer of the sample
     assert sum(path.startswith("xcell") for path in paths) == 96
     assert {"xsae.xn0", "xsae.xp1"} <= set(paths)

@@ -124,16 +124,15 @@ def sigmas():
     texts = [(ROOT / name).read_text() for name in failure_bench.COLUMN_FILES] + [BUFFERS]
     sizes = {device.path: device for device in failure.kit_transistors(texts, "failure_column")}
     coefficients = {"nmos": 3.9e-3, "pmos": 2.2e-3}
-    return np.array([model.pelgrom_sigma(coefficients[device.kind], sizes[device.path].width,
-                                         sizes[device.path].length) for device in failure.DEVICES])
+    return np.array([model.pelgrom_sigma(coefficients[sizes[path].kind], sizes[path].width, sizes[path].length)
+                     for path in failure.FITTED])
 
 
 def test_bench_recovers_the_linear_margin(bench, capsys):
     code, found, error = run_bench(capsys)
     assert code == 0, error
 
-    lost = np.array([1.0 if device.path == failure.KNOB else -GAINS[device.path]
-                     for device in failure.DEVICES]) * sigmas()
+    lost = np.array([1.0 if path == failure.KNOB else -GAINS[path] for path in failure.FITTED]) * sigmas()
     spread = float(np.linalg.norm(lost))
     assert found["margin_mv"] == pytest.approx(MARGIN * 1e3, abs=0.35)
     assert found["sigma_mv"] == pytest.approx(spread * 1e3, rel=0.01)
