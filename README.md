@@ -208,8 +208,10 @@ time and 337 CPU minutes (335 user, 1.9 system): 493 tests passed and 2
 listed misses were recorded, and `signoff run` ended SIGNOFF OPEN for the
 column and for the macro, with only the rows of `signoff/pending` open, and
 SIGNOFF PASS for the wordline driver and the row decoder. The commits
-after it change only documents, a plot and the pending reasons; they were
-not put through a whole CI run. The
+after it change documents, a plot and the pending reasons, and the
+failure check's fitted devices now share the alter writer of the others;
+that bench alone was run again at tt with `signoff sim` and gave the same
+figures (pf_ratio 1.1695). They were not put through a whole CI run. The
 figures in sections 2 and 3 and in the datasheet come from this run.
 
 The table below gives, for that run, the sum of the run times of each
