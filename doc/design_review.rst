@@ -456,6 +456,13 @@ README's results table.
        precharge and bitcell comments give the drawn 30 fF, and the notes
        give the one-inversion path.
      - reading of the cells and notes
+   * - E18
+     - The datasheet's crossing table held figures of the read path before
+       the replica sense gate.
+     - low
+     - The crossing configuration was run again on the current design, and
+       the table gives that run.
+     - crossings.toml run; datasheet section 11
    * - Q1
      - Two inversions of a falling replica bitline give a falling SAE, the
        wrong polarity for the NMOS-tail latch.
