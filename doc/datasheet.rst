@@ -545,33 +545,26 @@ that the ranges allow, on commit 88fbcd9: ``signoff sim
 benches/blocks/crossings.toml read control snm sense_offset`` at its seven
 corners, with nominal devices, on the schematic macro with the drawn column
 extracted (capacitance only) and the wordline driver and row decoder as
-their schematics. The run took 38 CPU minutes. Access is the slower of the
-two Q edges of the worst-pattern read of row 15, the differential at SAE
-the smallest over the bits, and margin the margin-mode differential as a
-share of the normal one, over the bits. Leakage is the loss on the line
-that stays high, from precharge release to SAE, in the worst pattern less
-the same read with every cell holding row 15; a negative figure means the
-worst pattern lost less. EN hold and the start window (set window over the
-latch's set time) come from the control bench, read SNM from the nominal
-cell, and offset from the search on the nominal amplifier, as the middle
-of its 1 mV bracket.
+their schematics; 38 CPU minutes. Access, differential, margin and leakage
+are taken as in section 5. EN hold and the start window (set window over
+the latch's set time) come from the control bench, read SNM from the
+nominal cell, and offset from the search on the nominal amplifier, as the
+middle of its 1 mV bracket.
 
-===============================  =======  =========  =============  =========  ========  ======  ======  =======
-Crossing                         Access   Diff. SAE  Margin         Leakage    EN hold   Window  SNM     Offset
-===============================  =======  =========  =============  =========  ========  ======  ======  =======
-ss, 1.08 V, 125 C, passives wcs  1.80 ns  262 mV     61.2%          0.021 mV   0.183 ns  3.17    204 mV  0.5 mV
-ff, 1.08 V, 125 C, passives bcs  1.12 ns  257 mV     63.0%          2.290 mV   0.121 ns  3.48    142 mV  0.5 mV
-ff, 1.32 V, -40 C, passives bcs  0.73 ns  333 mV     64.1 to 64.2%  0.031 mV   0.080 ns  3.18    217 mV  1.5 mV
-sf, 1.08 V, 125 C                1.40 ns  229 mV     59.6 to 59.7%  0.167 mV   0.148 ns  3.49    198 mV  0.5 mV
-fs, 1.08 V, -40 C                1.43 ns  330 mV     66.1%          -0.009 mV  0.152 ns  2.64    190 mV  -0.5 mV
-tt, 1.20 V, 27 C, passives wcs   1.12 ns  311 mV     62.8 to 62.9%  -0.005 mV  0.117 ns  3.18    219 mV  0.5 mV
-tt, 1.20 V, 27 C, passives bcs   1.10 ns  297 mV     64.1 to 64.2%  0.006 mV   0.117 ns  3.18    219 mV  0.5 mV
-===============================  =======  =========  =============  =========  ========  ======  ======  =======
+===============================  =======  =========  ======  =======  ========  ======  ======  =======
+Crossing                         Access   Diff. SAE  Margin  Leakage  EN hold   Window  SNM     Offset
+===============================  =======  =========  ======  =======  ========  ======  ======  =======
+ss, 1.08 V, 125 C, passives wcs  1.80 ns  262 mV     61.2%   0.0 mV   0.183 ns  3.17    204 mV  0.5 mV
+ff, 1.08 V, 125 C, passives bcs  1.12 ns  257 mV     63.0%   2.3 mV   0.121 ns  3.48    142 mV  0.5 mV
+ff, 1.32 V, -40 C, passives bcs  0.73 ns  333 mV     64.1%   0.0 mV   0.080 ns  3.18    217 mV  1.5 mV
+sf, 1.08 V, 125 C                1.40 ns  229 mV     59.6%   0.2 mV   0.148 ns  3.49    198 mV  0.5 mV
+fs, 1.08 V, -40 C                1.43 ns  330 mV     66.1%   0.0 mV   0.152 ns  2.64    190 mV  -0.5 mV
+tt, 1.20 V, 27 C, passives wcs   1.12 ns  311 mV     62.8%   0.0 mV   0.117 ns  3.18    219 mV  0.5 mV
+tt, 1.20 V, 27 C, passives bcs   1.10 ns  297 mV     64.1%   0.0 mV   0.117 ns  3.18    219 mV  0.5 mV
+===============================  =======  =========  ======  =======  ========  ======  ======  =======
 
-Every row of the configuration was met at every crossing: access time at
-most 5 ns, differential at least 120 mV, margin 50 to 70%, no read error,
-no wrong control level, EN hold at most 0.2 ns, start window at least
-twice the set time, read SNM at least 50 mV and offset within 45 mV. The
-differential stays inside the 150 to 350 mV design band. The highest
-leakage, 2.29 mV, is at ff, 1.08 V and 125 C, the crossing of the 10 mV
-budget. Mismatch was not run at the crossings.
+Every row of ``crossings.toml`` was met at every crossing, with no read
+error and no wrong control level, and the differential stays inside the
+150 to 350 mV design band. The highest leakage, 2.3 mV, is at ff, 1.08 V
+and 125 C, the crossing of the 10 mV budget. Mismatch was not run at the
+crossings.
